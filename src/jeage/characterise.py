@@ -1,0 +1,263 @@
+# ---------------------------------------------------------------------------
+# characterise.py  Arc tables, pin capacitance and job plans
+# ---------------------------------------------------------------------------
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from .errors import FlowError, SimulationError
+from .kit import full_name, project_path, short_name
+from .kitlib import describe_cell, thresholds, read_header
+from .logic import Function, describe_state, side_states
+from .netlist import read_subckt
+from .spice import Job, render, run_jobs
+
+# Step control (see reports/step_control.md)
+MAX_STEP_PS      = 5.0
+FIRST_EDGE_NS    = 0.2
+SETTLE_NS        = 3.0
+SETTLE_NS_PER_PF = 50.0
+
+
+@dataclass
+class Arc:
+    related_pin: str
+    pin: str
+    index_1: list
+    index_2: list
+    states: list
+
+    @property
+    def name(self):
+        return f"{self.related_pin}_{self.pin}"
+
+    def corners(self):
+        last_slew, last_load = len(self.index_1) - 1, len(self.index_2) - 1
+        return [(0, 0), (0, last_load), (last_slew, 0), (last_slew, last_load)]
+
+    def grid(self):
+        return [(i, j) for i in range(len(self.index_1)) for j in range(len(self.index_2))]
+
+
+# ---------------------------------------------------------------------------
+# Arcs and counts
+# ---------------------------------------------------------------------------
+
+def cell_arcs(kit, cell):
+    """Arcs from the function, on the kit's index vectors of each related pin."""
+    description = describe_cell(kit, cell)
+    arcs = []
+    for output, text in description.outputs.items():
+        function = Function(text)
+        for pin in description.inputs:
+            if pin not in function.inputs:
+                continue
+            states = side_states(function, pin, [p for p in description.inputs if p in function.inputs])
+            if not states:
+                continue
+            kit_arc = next((a for a in description.arcs
+                            if a.related_pin == pin and a.pin == output), None)
+            if kit_arc is None:
+                raise FlowError(f"{description.name}: the kit has no index vectors for {pin} to {output}")
+            arcs.append(Arc(pin, output, kit_arc.index_1, kit_arc.index_2, states))
+    return arcs
+
+
+def plan(arcs):
+    """Jobs and transients before a run: screening exact, full grid at most."""
+    states = sum(len(arc.states) for arc in arcs)
+    screening = sum(len(arc.states) * len(arc.corners()) for arc in arcs)
+    full = sum(len(arc.states) * len(arc.grid()) for arc in arcs)
+    return {"side_states": states, "screening_jobs": states, "screening_transients": screening,
+            "full_jobs_at_most": states, "full_transients_at_most": full}
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+def edge_words(rising):
+    return "rise" if rising else "fall"
+
+
+def point_block(n, arc, state_sense, slew, load, vdd, limits):
+    ramp = slew / 0.6
+    settle = SETTLE_NS + SETTLE_NS_PER_PF * load
+    t1 = FIRST_EDGE_NS
+    t2 = t1 + ramp + settle
+    tstop = t2 + ramp + settle
+    pwl = f"0 0 {t1}n 0 {t1 + ramp}n {vdd} {t2}n {vdd} {t2 + ramp}n 0"
+    output_rises_first = state_sense == "positive_unate"
+    low, high = limits["slew_lower"] * vdd, limits["slew_upper"] * vdd
+    first_from, first_to = (low, high) if output_rises_first else (high, low)
+    return render(
+        "arc_point.sp", n=n, slew_ns=slew, load_pf=load, pwl=pwl, load=f"{load}p",
+        tmax=f"{MAX_STEP_PS}p", tstop=f"{tstop}n", pin=arc.related_pin, output=arc.pin,
+        half=0.5 * vdd, t1=f"{t1}n", t2=f"{t2}n",
+        in1="rise", in2="fall",
+        out1=edge_words(output_rises_first), out2=edge_words(not output_rises_first),
+        from1=first_from, to1=first_to, from2=first_to, to2=first_from)
+
+
+def arc_job(cell, arc, state, sense, points, netlist, ports, corner, limits, label):
+    vdd = corner["vdd"]
+    side = "\n".join(f"Vside_{pin} {pin} 0 {vdd if level else 0}" for pin, level in state.items())
+    blocks = [point_block(n, arc, sense, arc.index_1[i], arc.index_2[j], vdd, limits)
+              for n, (i, j) in enumerate(points)]
+    deck = render(
+        "arc.sp", title=f"{full_name(cell)} {arc.related_pin} to {arc.pin}, {describe_state(state)}, {label}",
+        models=corner["models"], section=corner["section"], netlist=Path(netlist).resolve(),
+        temp=corner["temp"], vdd=vdd, side_sources=side or "* none", pin=arc.related_pin,
+        output=arc.pin, ports=" ".join(ports), cell=full_name(cell), points="\n".join(blocks))
+    expected = [f"{kind}{edge}_{n}" for n in range(len(points)) for kind in "dsq" for edge in "12"]
+    name = f"{short_name(cell)}/{corner['name']}/{arc.name}/{describe_state(state).replace(' ', '_')}/{label}"
+    return Job(name, deck, expected)
+
+
+# ---------------------------------------------------------------------------
+# Results
+# ---------------------------------------------------------------------------
+
+def point_values(results, n, sense, vdd):
+    """Delays and transitions in ns, and input charges in pC, of one point."""
+    rise_first = sense == "positive_unate"
+    values = {
+        "d1": results[f"d1_{n}"] * 1e9, "s1": results[f"s1_{n}"] * 1e9,
+        "d2": results[f"d2_{n}"] * 1e9, "s2": results[f"s2_{n}"] * 1e9,
+    }
+    first = ("cell_rise", "rise_transition") if rise_first else ("cell_fall", "fall_transition")
+    second = ("cell_fall", "fall_transition") if rise_first else ("cell_rise", "rise_transition")
+    for value in (values["s1"], values["s2"]):
+        if value <= 0:
+            raise SimulationError(f"point {n}: a transition of {value} ns is not physical")
+    return {first[0]: values["d1"], first[1]: values["s1"],
+            second[0]: values["d2"], second[1]: values["s2"],
+            "charge_rise": -results[f"q1_{n}"] * 1e12, "charge_fall": results[f"q2_{n}"] * 1e12}
+
+
+def slowest(candidates):
+    """Index of the largest delay; ties keep the first. CANDIDATES: (delay, transition)."""
+    if not candidates:
+        raise FlowError("no side state to choose from")
+    best = 0
+    for index, (delay, _) in enumerate(candidates):
+        if delay > candidates[best][0]:
+            best = index
+    return best
+
+
+def screen(arc, screening):
+    """States kept for the full grid: slowest at any grid corner for either edge."""
+    kept = set()
+    for position in range(len(arc.corners())):
+        for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+            candidates = [(values[position][delay], values[position][transition])
+                          for values in screening]
+            kept.add(slowest(candidates))
+    return sorted(kept)
+
+
+def combine(arc, full_results, kept):
+    """Tables from the slowest kept state, with the transition of that same state."""
+    tables = {name: [[None] * len(arc.index_2) for _ in arc.index_1]
+              for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    chosen = {"cell_rise": [[None] * len(arc.index_2) for _ in arc.index_1],
+              "cell_fall": [[None] * len(arc.index_2) for _ in arc.index_1]}
+    for n, (i, j) in enumerate(arc.grid()):
+        for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+            candidates = [(values[n][delay], values[n][transition]) for values in full_results]
+            best = slowest(candidates)
+            tables[delay][i][j], tables[transition][i][j] = candidates[best]
+            chosen[delay][i][j] = kept[best]
+    return tables, chosen
+
+
+# ---------------------------------------------------------------------------
+# Cell
+# ---------------------------------------------------------------------------
+
+def characterise(kit, cell, corner, netlist, workers=None, build=None, log=print):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise FlowError(f"netlist {netlist} not found")
+    name = full_name(cell)
+    ports = read_subckt(netlist.read_text(), name, str(netlist)).ports
+    header = read_header(kit)
+    limits = thresholds(header)
+    limits = {"slew_lower": limits["slew_lower_threshold_pct_rise"] / 100,
+              "slew_upper": limits["slew_upper_threshold_pct_rise"] / 100}
+    vdd = corner["vdd"]
+    arcs = cell_arcs(kit, cell)
+    functions = describe_cell(kit, cell).outputs
+    counts = plan(arcs)
+    log(f"{name} {corner['name']}: {counts['side_states']} side states; screening "
+        f"{counts['screening_jobs']} jobs, {counts['screening_transients']} transients; full grid "
+        f"at most {counts['full_jobs_at_most']} jobs, {counts['full_transients_at_most']} transients")
+
+    # Screening at the four grid corners
+    screen_jobs = [arc_job(cell, arc, state, sense, arc.corners(), netlist, ports, corner,
+                           limits, "screen")
+                   for arc in arcs for state, sense in arc.states]
+    screen_results = iter(run_jobs(screen_jobs, workers, build))
+    screening = {}
+    for arc in arcs:
+        screening[arc.name] = []
+        for state, sense in arc.states:
+            results = next(screen_results)
+            screening[arc.name].append([point_values(results, n, sense, vdd)
+                                        for n in range(len(arc.corners()))])
+    kept = {arc.name: screen(arc, screening[arc.name]) for arc in arcs}
+    full_count = sum(len(k) for k in kept.values())
+    log(f"{name} {corner['name']}: screening kept {full_count} states; full grid "
+        f"{full_count} jobs, {sum(len(kept[a.name]) * len(a.grid()) for a in arcs)} transients")
+
+    # Full grid for the kept states
+    full_jobs = [arc_job(cell, arc, arc.states[k][0], arc.states[k][1], arc.grid(), netlist,
+                         ports, corner, limits, "grid")
+                 for arc in arcs for k in kept[arc.name]]
+    full_results = iter(run_jobs(full_jobs, workers, build))
+
+    # Tables and pin capacitance
+    measured = {"cell": name, "corner": corner["name"], "netlist": str(netlist),
+                "pins": {}, "arcs": []}
+    for arc in arcs:
+        values = []
+        for k in kept[arc.name]:
+            results = next(full_results)
+            values.append([point_values(results, n, arc.states[k][1], vdd)
+                           for n in range(len(arc.grid()))])
+        tables, chosen = combine(arc, values, kept[arc.name])
+        senses = sorted({arc.states[k][1] for k in kept[arc.name]})
+        measured["arcs"].append({
+            "related_pin": arc.related_pin, "pin": arc.pin,
+            "timing_sense": senses[0] if len(senses) == 1 else "non_unate",
+            "timing_type": "combinational", "index_1": arc.index_1, "index_2": arc.index_2,
+            **tables,
+            "states": [describe_state(arc.states[k][0]) for k in kept[arc.name]],
+            "chosen": chosen})
+
+    # Charge over a full swing, first side state, first grid point
+    for arc in arcs:
+        if arc.related_pin in measured["pins"]:
+            continue
+        point = screening[arc.name][0][0]
+        rise = point["charge_rise"] / vdd
+        fall = point["charge_fall"] / vdd
+        if rise <= 0 or fall <= 0:
+            raise SimulationError(f"{name} pin {arc.related_pin}: input charge is not positive")
+        measured["pins"][arc.related_pin] = {
+            "direction": "input", "rise_capacitance": rise, "fall_capacitance": fall,
+            "capacitance": 0.5 * (rise + fall)}
+    for arc in arcs:
+        measured["pins"].setdefault(arc.pin, {
+            "direction": "output", "function": functions[arc.pin],
+            "max_capacitance": arc.index_2[-1]})
+    return measured
+
+
+def write_measurement(measured, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(measured, indent=1))
+    return path

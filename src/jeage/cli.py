@@ -1,0 +1,150 @@
+# ---------------------------------------------------------------------------
+# cli.py  Command line of the jeage flow
+# ---------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+from .characterise import cell_arcs, characterise, plan, write_measurement
+from .errors import FlowError
+from .extract import DEFAULT_MODE, MODES, extract_cell
+from .kit import Kit, full_name, project_path
+from .liberty import merge, read_measurement, write_cell_library
+
+BUILD = project_path("build")
+
+
+# ---------------------------------------------------------------------------
+# Corners and samples
+# ---------------------------------------------------------------------------
+
+def load_corner(kit, name):
+    path = project_path("corners.toml")
+    with open(path, "rb") as handle:
+        corners = tomllib.load(handle)
+    if name not in corners:
+        raise FlowError(f"corner {name} is not in {path}")
+    corner = dict(corners[name], name=name, models=str(kit.path("models")))
+    return corner
+
+
+def sample(config):
+    """Cells and corners named by a signoff configuration."""
+    path = Path(config)
+    if not path.is_file():
+        raise FlowError(f"configuration {path} not found")
+    with open(path, "rb") as handle:
+        settings = tomllib.load(handle)
+    cells = settings.get("library", {}).get("cells")
+    corners = [corner["name"] for corner in settings.get("corner", [])]
+    if not cells or not corners:
+        raise FlowError(f"{path} names no cells or no corners")
+    return cells, corners
+
+
+def netlist_path(corner, cell, mode=DEFAULT_MODE):
+    folder = corner if mode == DEFAULT_MODE else f"{corner}_{mode}"
+    return BUILD / "netlist" / folder / f"{full_name(cell)}.sp"
+
+
+def measure_path(corner, cell, mode=DEFAULT_MODE):
+    folder = corner if mode == DEFAULT_MODE else f"{corner}_{mode}"
+    return BUILD / "measure" / folder / f"{full_name(cell)}.json"
+
+
+def liberty_path(corner, cell, mode=DEFAULT_MODE):
+    folder = corner if mode == DEFAULT_MODE else f"{corner}_{mode}"
+    return BUILD / "lib" / folder / f"{full_name(cell)}.lib"
+
+
+# ---------------------------------------------------------------------------
+# Stages
+# ---------------------------------------------------------------------------
+
+def stage_extract(kit, cell, mode):
+    path = extract_cell(kit, cell, netlist_path("tt", cell, mode), mode,
+                        BUILD / "magic" / mode / full_name(cell))
+    print(f"extracted {path}")
+
+
+def stage_characterise(kit, cell, corner_name, mode, workers):
+    corner = load_corner(kit, corner_name)
+    measured = characterise(kit, cell, corner, netlist_path(corner_name, cell, mode), workers, BUILD)
+    path = write_measurement(measured, measure_path(corner_name, cell, mode))
+    print(f"measured {path}")
+
+
+def stage_liberty(kit, cell, corner_name, mode):
+    measured = read_measurement(measure_path(corner_name, cell, mode))
+    width, height = kit.lef_size(cell)
+    path = write_cell_library(kit, measured, width * height, liberty_path(corner_name, cell, mode))
+    print(f"wrote {path}")
+
+
+def stage_merge(kit, corner_name, mode):
+    folder = liberty_path(corner_name, "x", mode).parent
+    output = folder.parent / f"{folder.name}.lib"
+    merge(sorted(folder.glob("*.lib")), corner_name, kit, output)
+    print(f"merged {output}")
+
+
+def build(kit, config, mode, workers):
+    cells, corners = sample(config)
+    for cell in cells:
+        counts = plan(cell_arcs(kit, cell))
+        print(f"plan {full_name(cell)}: " + ", ".join(f"{k} {v}" for k, v in counts.items()))
+    for cell in cells:
+        stage_extract(kit, cell, mode)
+    for corner in corners:
+        for cell in cells:
+            stage_characterise(kit, cell, corner, mode, workers)
+            stage_liberty(kit, cell, corner, mode)
+        stage_merge(kit, corner, mode)
+
+
+# ---------------------------------------------------------------------------
+# Entry point
+# ---------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="jeage")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count(),
+                        help="ngspice processes at once")
+    parser.add_argument("--mode", choices=sorted(MODES), default=DEFAULT_MODE,
+                        help="supply treatment of the resistance extraction")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name in ("extract", "characterise", "liberty", "count"):
+        command = commands.add_parser(name)
+        command.add_argument("cell")
+        command.add_argument("--corner", default="tt")
+    commands.add_parser("merge").add_argument("--corner", default="tt")
+    commands.add_parser("build").add_argument("--config", default="signoff/jeage-ci.toml")
+    arguments = parser.parse_args(argv)
+
+    try:
+        kit = Kit.load()
+        if arguments.command == "extract":
+            stage_extract(kit, arguments.cell, arguments.mode)
+        elif arguments.command == "characterise":
+            stage_characterise(kit, arguments.cell, arguments.corner, arguments.mode, arguments.jobs)
+        elif arguments.command == "liberty":
+            stage_liberty(kit, arguments.cell, arguments.corner, arguments.mode)
+        elif arguments.command == "count":
+            counts = plan(cell_arcs(kit, arguments.cell))
+            for key, value in counts.items():
+                print(f"{key:24s} {value}")
+        elif arguments.command == "merge":
+            stage_merge(kit, arguments.corner, arguments.mode)
+        elif arguments.command == "build":
+            build(kit, arguments.config, arguments.mode, arguments.jobs)
+    except FlowError as error:
+        print(f"jeage: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,129 @@
+# ---------------------------------------------------------------------------
+# kitlib.py  Header, pins and index vectors from the kit Liberty
+# ---------------------------------------------------------------------------
+
+import functools
+import re
+from dataclasses import dataclass, field
+
+from liberty.parser import parse_liberty
+
+from .errors import KitError
+from .kit import full_name
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@functools.lru_cache(maxsize=4)
+def _liberty_text(path):
+    return path.read_text()
+
+
+def _group_text(text, start):
+    depth = 0
+    for position in range(text.index("{", start), len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[start:position + 1]
+    raise KitError("unbalanced braces in the kit Liberty")
+
+
+def _parse(text, what):
+    try:
+        return parse_liberty(text)
+    except Exception as error:
+        raise KitError(f"liberty-parser cannot read {what}: {error}") from None
+
+
+def read_header(kit):
+    """The kit library group without its cells."""
+    text = _liberty_text(kit.path("liberty"))
+    first_cell = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
+    if first_cell is None:
+        raise KitError(f"{kit.path('liberty')} holds no cell")
+    return _parse(text[:first_cell.start()] + "}\n", "the kit Liberty header")
+
+
+def read_cell(kit, cell):
+    text = _liberty_text(kit.path("liberty"))
+    name = full_name(cell)
+    match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(name)}"?\s*\)', text, re.MULTILINE)
+    if match is None:
+        raise KitError(f"cell {name} not found in {kit.path('liberty')}")
+    body = _group_text(text, match.start())
+    return _parse("library (kit) {\n" + body + "\n}\n", f"cell {name}").groups[0]
+
+
+def attribute(group, name, default=None):
+    for item in group.attributes:
+        if item.name == name:
+            value = item.value
+            return value.value if hasattr(value, "value") else value
+    if default is None:
+        raise KitError(f"group {group.group_name} {group.args} has no attribute {name}")
+    return default
+
+
+def vector(table, name):
+    for item in table.attributes:
+        if item.name == name:
+            return [float(v) for v in str(item.value[0]).strip('"').split(",")]
+    raise KitError(f"table {table.group_name} has no {name}")
+
+
+# ---------------------------------------------------------------------------
+# Cell description
+# ---------------------------------------------------------------------------
+
+@dataclass
+class KitArc:
+    related_pin: str
+    pin: str
+    timing_sense: str
+    timing_type: str
+    index_1: list
+    index_2: list
+
+
+@dataclass
+class KitCell:
+    name: str
+    area: float
+    inputs: list
+    outputs: dict
+    arcs: list = field(default_factory=list)
+
+
+def describe_cell(kit, cell):
+    group = read_cell(kit, cell)
+    name = full_name(cell)
+    inputs, outputs, arcs = [], {}, []
+    for pin in group.get_groups("pin"):
+        pin_name = str(pin.args[0]).strip('"')
+        direction = attribute(pin, "direction")
+        if direction == "input":
+            inputs.append(pin_name)
+            continue
+        outputs[pin_name] = attribute(pin, "function", "")
+        for timing in pin.get_groups("timing"):
+            table = next((t for t in timing.groups if t.group_name in TABLES), None)
+            if table is None:
+                raise KitError(f"{name} pin {pin_name}: a timing group has no delay table")
+            arcs.append(KitArc(
+                related_pin=attribute(timing, "related_pin"), pin=pin_name,
+                timing_sense=attribute(timing, "timing_sense", "non_unate"),
+                timing_type=attribute(timing, "timing_type", "combinational"),
+                index_1=vector(table, "index_1"), index_2=vector(table, "index_2")))
+    return KitCell(name, float(attribute(group, "area")), inputs, outputs, arcs)
+
+
+def thresholds(header):
+    keys = ("input_threshold_pct_rise", "input_threshold_pct_fall",
+            "output_threshold_pct_rise", "output_threshold_pct_fall",
+            "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+            "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+            "slew_derate_from_library", "nom_voltage", "nom_temperature")
+    return {key: float(attribute(header, key)) for key in keys}

@@ -1,0 +1,149 @@
+# ---------------------------------------------------------------------------
+# liberty.py  Liberty writer for characterised cells
+# ---------------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from .errors import FlowError
+from .kit import full_name
+from .kitlib import read_cell, read_header
+
+LIBRARY_STEM = "jeage_sky130_fd_sc_hd__tt_025C_1v80"
+TEMPLATE     = "del_1_7_7"
+TABLE_ORDER  = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def library_name(corner):
+    return f"{LIBRARY_STEM}_{corner}"
+
+
+def number(value):
+    return f"{value:.10f}"
+
+
+def row(values):
+    return ", ".join(number(v) for v in values)
+
+
+# ---------------------------------------------------------------------------
+# Groups
+# ---------------------------------------------------------------------------
+
+def table_lines(kind, arc, indent):
+    lines = [f'{indent}{kind} ("{TEMPLATE}") {{',
+             f'{indent}    index_1("{row(arc["index_1"])}");',
+             f'{indent}    index_2("{row(arc["index_2"])}");']
+    rows = [f'"{row(values)}"' for values in arc[kind]]
+    lines.append(f"{indent}    values(" + (", \\\n" + indent + "        ").join(rows) + ");")
+    lines.append(f"{indent}}}")
+    return lines
+
+
+def timing_lines(arc, indent):
+    lines = [f"{indent}timing () {{"]
+    for kind in TABLE_ORDER:
+        lines += table_lines(kind, arc, indent + "    ")
+    lines += [f'{indent}    related_pin : "{arc["related_pin"]}";',
+              f'{indent}    timing_sense : "{arc["timing_sense"]}";',
+              f'{indent}    timing_type : "{arc["timing_type"]}";',
+              f"{indent}}}"]
+    return lines
+
+
+def pg_pin_lines(kit_cell, indent):
+    lines = []
+    for group in kit_cell.get_groups("pg_pin"):
+        lines.append(f'{indent}pg_pin ("{str(group.args[0]).strip(chr(34))}") {{')
+        for item in group.attributes:
+            value = item.value.value if hasattr(item.value, "value") else item.value
+            lines.append(f'{indent}    {item.name} : "{value}";')
+        lines.append(f"{indent}}}")
+    return lines
+
+
+def pin_lines(name, pin, arcs, indent):
+    lines = [f'{indent}pin ("{name}") {{', f'{indent}    direction : "{pin["direction"]}";']
+    if pin["direction"] == "input":
+        lines += [f'{indent}    capacitance : {number(pin["capacitance"])};',
+                  f'{indent}    rise_capacitance : {number(pin["rise_capacitance"])};',
+                  f'{indent}    fall_capacitance : {number(pin["fall_capacitance"])};',
+                  f'{indent}    max_transition : {number(pin["max_transition"])};']
+    else:
+        lines += [f'{indent}    function : "{pin["function"]}";',
+                  f'{indent}    max_capacitance : {number(pin["max_capacitance"])};']
+    lines += [f'{indent}    related_ground_pin : "VGND";',
+              f'{indent}    related_power_pin : "VPWR";']
+    for arc in arcs:
+        lines += timing_lines(arc, indent + "    ")
+    lines.append(f"{indent}}}")
+    return lines
+
+
+def cell_lines(kit, measured, area):
+    name = measured["cell"]
+    kit_cell = read_cell(kit, name)
+    indent = "    "
+    lines = [f'{indent}cell ("{name}") {{', f"{indent}    area : {number(area)};"]
+    lines += pg_pin_lines(kit_cell, indent + "    ")
+    for pin_name, pin in sorted(measured["pins"].items()):
+        pin = dict(pin)
+        arcs = [a for a in measured["arcs"] if a["pin"] == pin_name]
+        if pin["direction"] == "input":
+            slews = [a["index_1"][-1] for a in measured["arcs"] if a["related_pin"] == pin_name]
+            pin["max_transition"] = max(slews)
+        lines += pin_lines(pin_name, pin, arcs, indent + "    ")
+    lines.append(f"{indent}}}")
+    return lines
+
+
+# ---------------------------------------------------------------------------
+# Library files
+# ---------------------------------------------------------------------------
+
+def header_text(kit, corner):
+    header = read_header(kit)
+    header.args = [f'"{library_name(corner)}"']
+    text = str(header).rstrip()
+    if not text.endswith("}"):
+        raise FlowError("the kit header did not format as a group")
+    return text[:-1].rstrip() + "\n"
+
+
+def write_cell_library(kit, measured, area, path):
+    text = header_text(kit, measured["corner"]) + "\n".join(cell_lines(kit, measured, area)) + "\n}\n"
+    parse_liberty(text)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def merge(paths, corner, kit, output):
+    """Join per-cell libraries of one corner under one header."""
+    cells = []
+    for path in sorted(paths):
+        library = parse_liberty(Path(path).read_text())
+        if str(library.args[0]).strip('"') != library_name(corner):
+            raise FlowError(f"{path} is not a library of corner {corner}")
+        text = Path(path).read_text()
+        start = text.index('    cell ("')
+        cells.append(text[start:text.rstrip().rindex("}")].rstrip())
+    if not cells:
+        raise FlowError(f"no cell library to merge for corner {corner}")
+    text = header_text(kit, corner) + "\n".join(cells) + "\n}\n"
+    parse_liberty(text)
+    Path(output).write_text(text)
+    return output
+
+
+def read_measurement(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"measurement {path} not found")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise FlowError(f"measurement {path} is not JSON: {error}") from None

@@ -1,0 +1,141 @@
+# ---------------------------------------------------------------------------
+# spice.py  ngspice job runner with a content-addressed cache
+# ---------------------------------------------------------------------------
+
+import concurrent.futures
+import functools
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from .errors import SimulationError
+from .kit import project_path
+
+RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)\s*$")
+INCLUDE = re.compile(r"^\s*\.(?:lib|include|inc)\s+\"?([^\s\"]+)\"?", re.IGNORECASE | re.MULTILINE)
+ERROR = re.compile(r"^(?:Error|ERROR)\b|\bfailed!|^\s*Fatal|not found|cannot open|doAnalyses",
+                   re.MULTILINE)
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+def render(template_name, **values):
+    path = project_path("decks", "spice", template_name)
+    return Template(path.read_text()).substitute(**values)
+
+
+@dataclass
+class Job:
+    name: str
+    deck: str
+    expected: list = field(default_factory=list)
+
+    def includes(self):
+        return [Path(p) for p in INCLUDE.findall(self.deck)]
+
+
+@functools.lru_cache(maxsize=None)
+def ngspice_version(executable="ngspice"):
+    if shutil.which(executable) is None:
+        raise SimulationError(f"ngspice ({executable}) is not on PATH")
+    result = subprocess.run([executable, "--version"], capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    match = re.search(r"ngspice-\S+", result.stdout)
+    if match is None:
+        raise SimulationError(f"cannot read the ngspice version from '{result.stdout.strip()}'")
+    return match.group(0)
+
+
+@functools.lru_cache(maxsize=None)
+def file_digest(path):
+    """SHA-256 of a file and of every file it includes, depth first."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"included file {path} not found")
+    digest = hashlib.sha256(path.read_bytes())
+    text = path.read_text(errors="replace")
+    for name in INCLUDE.findall(text):
+        child = Path(name) if os.path.isabs(name) else path.parent / name
+        if child.is_file():
+            digest.update(file_digest(child).encode())
+    return digest.hexdigest()
+
+
+def job_key(job):
+    digest = hashlib.sha256(job.deck.encode())
+    digest.update(ngspice_version().encode())
+    for path in job.includes():
+        digest.update(file_digest(path).encode())
+    return digest.hexdigest()
+
+
+# ---------------------------------------------------------------------------
+# Running
+# ---------------------------------------------------------------------------
+
+def parse_results(job, log_text):
+    errors = [line for line in log_text.splitlines() if ERROR.search(line)]
+    if errors:
+        raise SimulationError(f"deck {job.name}: ngspice reported: {errors[0].strip()}")
+    results = {}
+    for line in log_text.splitlines():
+        match = RESULT.match(line.strip())
+        if match:
+            try:
+                results[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"deck {job.name}: result {match.group(1)} is "
+                                      f"'{match.group(2)}', not a number") from None
+    missing = [key for key in job.expected if key not in results]
+    if missing:
+        raise SimulationError(f"deck {job.name}: no value for {', '.join(missing[:5])}")
+    return results
+
+
+def run_job(job, build=None):
+    build = Path(build or project_path("build"))
+    key = job_key(job)
+    cached = build / "cache" / f"{key}.json"
+    if cached.is_file():
+        return json.loads(cached.read_text())["results"]
+
+    folder = build / "runs" / key
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(job.deck)
+    (folder / "job.txt").write_text(job.name + "\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                            text=True, stdin=subprocess.DEVNULL, env=environment)
+    log_text = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log_text)
+    if result.returncode < 0:
+        raise SimulationError(f"deck {job.name}: ngspice killed by signal {-result.returncode}")
+    if result.returncode != 0:
+        raise SimulationError(f"deck {job.name}: ngspice exited {result.returncode} "
+                              f"(see {folder / 'ngspice.log'})")
+    results = parse_results(job, log_text)
+
+    cached.parent.mkdir(parents=True, exist_ok=True)
+    temporary = cached.with_suffix(".tmp")
+    temporary.write_text(json.dumps({"job": job.name, "results": results}, indent=1))
+    temporary.replace(cached)
+    shutil.rmtree(folder, ignore_errors=True)
+    return results
+
+
+def run_jobs(jobs, workers=None, build=None):
+    """Run JOBS in a pool; any failure is raised after the pool drains."""
+    workers = workers or os.cpu_count()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_job, job, build) for job in jobs]
+        concurrent.futures.wait(futures)
+    return [future.result() for future in futures]
