@@ -81,7 +81,7 @@ def edge_words(rising):
     return "rise" if rising else "fall"
 
 
-def point_block(n, arc, state_sense, slew, load, vdd, limits):
+def point_block(n, arc, state_sense, slew, load, vdd, limits, max_step_ps=MAX_STEP_PS):
     ramp = slew / 0.6
     settle = SETTLE_NS + SETTLE_NS_PER_PF * load
     t1 = FIRST_EDGE_NS
@@ -93,17 +93,18 @@ def point_block(n, arc, state_sense, slew, load, vdd, limits):
     first_from, first_to = (low, high) if output_rises_first else (high, low)
     return render(
         "arc_point.sp", n=n, slew_ns=slew, load_pf=load, pwl=pwl, load=f"{load}p",
-        tmax=f"{MAX_STEP_PS}p", tstop=f"{tstop}n", pin=arc.related_pin, output=arc.pin,
+        tmax=f"{max_step_ps}p", tstop=f"{tstop}n", pin=arc.related_pin, output=arc.pin,
         half=0.5 * vdd, t1=f"{t1}n", t2=f"{t2}n",
         in1="rise", in2="fall",
         out1=edge_words(output_rises_first), out2=edge_words(not output_rises_first),
         from1=first_from, to1=first_to, from2=first_to, to2=first_from)
 
 
-def arc_job(cell, arc, state, sense, points, netlist, ports, corner, limits, label):
+def arc_job(cell, arc, state, sense, points, netlist, ports, corner, limits, label,
+            max_step_ps=MAX_STEP_PS):
     vdd = corner["vdd"]
     side = "\n".join(f"Vside_{pin} {pin} 0 {vdd if level else 0}" for pin, level in state.items())
-    blocks = [point_block(n, arc, sense, arc.index_1[i], arc.index_2[j], vdd, limits)
+    blocks = [point_block(n, arc, sense, arc.index_1[i], arc.index_2[j], vdd, limits, max_step_ps)
               for n, (i, j) in enumerate(points)]
     deck = render(
         "arc.sp", title=f"{full_name(cell)} {arc.related_pin} to {arc.pin}, {describe_state(state)}, {label}",
@@ -177,16 +178,23 @@ def combine(arc, full_results, kept):
 # Cell
 # ---------------------------------------------------------------------------
 
-def characterise(kit, cell, corner, netlist, workers=None, build=None, log=print):
+def slew_limits(kit):
+    values = thresholds(read_header(kit))
+    return {"slew_lower": values["slew_lower_threshold_pct_rise"] / 100,
+            "slew_upper": values["slew_upper_threshold_pct_rise"] / 100}
+
+
+def cell_ports(netlist, cell):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise FlowError(f"netlist {netlist} not found")
+    return read_subckt(netlist.read_text(), full_name(cell), str(netlist)).ports
+
+
+def characterise(kit, cell, corner, netlist, workers=None, build=None, log=print):
     name = full_name(cell)
-    ports = read_subckt(netlist.read_text(), name, str(netlist)).ports
-    header = read_header(kit)
-    limits = thresholds(header)
-    limits = {"slew_lower": limits["slew_lower_threshold_pct_rise"] / 100,
-              "slew_upper": limits["slew_upper_threshold_pct_rise"] / 100}
+    ports = cell_ports(netlist, cell)
+    limits = slew_limits(kit)
     vdd = corner["vdd"]
     arcs = cell_arcs(kit, cell)
     functions = describe_cell(kit, cell).outputs
@@ -261,3 +269,55 @@ def write_measurement(measured, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(measured, indent=1))
     return path
+
+
+# ---------------------------------------------------------------------------
+# Step control study
+# ---------------------------------------------------------------------------
+
+STEP_LIMIT_PS     = 0.5
+REFERENCE_STEP_PS = 1.0
+TABLE_NAMES       = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def worst_difference(chosen, reference):
+    """Largest absolute difference in ps over every point and table, with its place."""
+    if len(chosen) != len(reference) or not chosen:
+        raise FlowError("step comparison needs two equal, non-empty sets of points")
+    worst = (-1.0, None)
+    for n, (ours, theirs) in enumerate(zip(chosen, reference)):
+        for table in TABLE_NAMES:
+            difference = abs(ours[table] - theirs[table]) * 1e3
+            if difference > worst[0]:
+                worst = (difference, (n, table))
+    return worst
+
+
+def check_step(worst_ps, limit_ps=STEP_LIMIT_PS):
+    if not worst_ps < limit_ps:
+        raise FlowError(f"step control differs by {worst_ps:.3f} ps from a {REFERENCE_STEP_PS:g} ps "
+                        f"maximum step, at or over the {limit_ps} ps limit")
+
+
+def step_comparison(kit, cell, related_pin, corner, netlist, workers=None, build=None):
+    """One arc, first side state, every grid point at the chosen and at a 1 ps step."""
+    ports = cell_ports(netlist, cell)
+    limits = slew_limits(kit)
+    arc = next((a for a in cell_arcs(kit, cell) if a.related_pin == related_pin), None)
+    if arc is None:
+        raise FlowError(f"{full_name(cell)} has no arc from {related_pin}")
+    state, sense = arc.states[0]
+    rows = [[(i, j) for j in range(len(arc.index_2))] for i in range(len(arc.index_1))]
+    jobs = [arc_job(cell, arc, state, sense, points, netlist, ports, corner, limits,
+                    f"step{step:g}ps_row{i}", step)
+            for step in (MAX_STEP_PS, REFERENCE_STEP_PS) for i, points in enumerate(rows)]
+    results = run_jobs(jobs, workers, build)
+    values = [[point_values(r, n, sense, corner["vdd"]) for n in range(len(row))]
+              for r, row in zip(results, rows + rows)]
+    chosen = [v for row in values[:len(rows)] for v in row]
+    reference = [v for row in values[len(rows):] for v in row]
+    worst, place = worst_difference(chosen, reference)
+    n, table = place
+    return {"arc": arc, "state": describe_state(state), "worst_ps": worst,
+            "slew": arc.index_1[n // len(arc.index_2)], "load": arc.index_2[n % len(arc.index_2)],
+            "table": table, "points": len(chosen)}

@@ -8,7 +8,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .characterise import cell_arcs, characterise, plan, write_measurement
+from .characterise import (MAX_STEP_PS, REFERENCE_STEP_PS, STEP_LIMIT_PS, cell_arcs, characterise,
+                           check_step, plan, step_comparison, write_measurement)
 from .errors import FlowError
 from .extract import DEFAULT_MODE, MODES, extract_cell
 from .kit import Kit, full_name, project_path
@@ -91,6 +92,33 @@ def stage_merge(kit, corner_name, mode):
     print(f"merged {output}")
 
 
+def stage_step_check(kit, cell, pin, corner_name, workers):
+    corner = load_corner(kit, corner_name)
+    found = step_comparison(kit, cell, pin, corner, netlist_path(corner_name, cell), workers, BUILD)
+    arc = found["arc"]
+    lines = [
+        "# Step control of the transient decks",
+        "",
+        "## 1 Result",
+        "",
+        f"The decks run `tran` with a maximum step of {MAX_STEP_PS:g} ps. Against a "
+        f"{REFERENCE_STEP_PS:g} ps maximum step, the arc {full_name(cell)} {arc.related_pin} to "
+        f"{arc.pin} (side state {found['state']}, corner {corner_name}) differs by at most "
+        f"{found['worst_ps']:.3f} ps over its {found['points']} grid points and four tables. The "
+        f"worst point is {found['table']} at slew {found['slew']:g} ns and load {found['load']:g} pF, "
+        f"and the limit is {STEP_LIMIT_PS:g} ps.",
+        "",
+        "## 2 Run",
+        "",
+        f"The figures come from `jeage stepcheck {cell} {pin} --corner {corner_name}`, which "
+        "simulates the same deck at both step limits on the extracted netlist.",
+        ""]
+    path = project_path("reports", "step_control.md")
+    path.write_text("\n".join(lines))
+    print(f"worst step difference {found['worst_ps']:.3f} ps; wrote {path}")
+    check_step(found["worst_ps"])
+
+
 def build(kit, config, mode, workers):
     cells, corners = sample(config)
     for cell in cells:
@@ -121,6 +149,10 @@ def main(argv=None):
         command.add_argument("cell")
         command.add_argument("--corner", default="tt")
     commands.add_parser("merge").add_argument("--corner", default="tt")
+    command = commands.add_parser("stepcheck")
+    command.add_argument("cell")
+    command.add_argument("pin")
+    command.add_argument("--corner", default="tt")
     commands.add_parser("build").add_argument("--config", default="signoff/jeage-ci.toml")
     arguments = parser.parse_args(argv)
 
@@ -138,6 +170,8 @@ def main(argv=None):
                 print(f"{key:24s} {value}")
         elif arguments.command == "merge":
             stage_merge(kit, arguments.corner, arguments.mode)
+        elif arguments.command == "stepcheck":
+            stage_step_check(kit, arguments.cell, arguments.pin, arguments.corner, arguments.jobs)
         elif arguments.command == "build":
             build(kit, arguments.config, arguments.mode, arguments.jobs)
     except FlowError as error:

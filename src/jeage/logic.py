@@ -45,7 +45,7 @@ class Function:
                                 f"'{self.tokens[self.position]}'")
         self.inputs = sorted(set(self._names(self.tree)))
 
-    # Grammar: or := xor ('|' xor)*, xor := and ('^' and)*, and := unary (('&'|' ') unary)*
+    # Liberty precedence, loosest first: or, and, xor, then inversion
     def _peek(self):
         return self.tokens[self.position] if self.position < len(self.tokens) else None
 
@@ -57,25 +57,25 @@ class Function:
         return token
 
     def _or(self):
-        node = self._xor()
+        node = self._and()
         while self._peek() in ("|", "+"):
             self._take()
-            node = ("or", node, self._xor())
-        return node
-
-    def _xor(self):
-        node = self._and()
-        while self._peek() == "^":
-            self._take()
-            node = ("xor", node, self._and())
+            node = ("or", node, self._and())
         return node
 
     def _and(self):
-        node = self._unary()
-        while self._peek() not in (None, "|", "+", "^", ")"):
+        node = self._xor()
+        while self._peek() not in (None, "|", "+", ")"):
             if self._peek() in ("&", "*"):
                 self._take()
-            node = ("and", node, self._unary())
+            node = ("and", node, self._xor())
+        return node
+
+    def _xor(self):
+        node = self._unary()
+        while self._peek() == "^":
+            self._take()
+            node = ("xor", node, self._unary())
         return node
 
     def _unary(self):

@@ -141,12 +141,13 @@ def compare_devices(extracted, schematic, tolerance=0.01):
 
 
 def reorder_ports(text, name, ports):
-    """Rewrite the .subckt line of NAME to the given port order."""
-    pattern = re.compile(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", re.MULTILINE | re.IGNORECASE)
+    """Rewrite the .subckt line of NAME, with its continuations, to the given port order."""
+    pattern = re.compile(rf"^\.subckt\s+{re.escape(name)}\s+(.*(?:\n\+.*)*)$",
+                         re.MULTILINE | re.IGNORECASE)
     match = pattern.search(text)
     if match is None:
         raise NetlistError(f"no .subckt line for {name}")
-    present = match.group(1).split()
+    present = match.group(1).replace("\n+", " ").split()
     if sorted(present) != sorted(ports):
         raise NetlistError(f"{name}: ports {present} differ from the schematic's {ports}")
     return text[:match.start()] + f".subckt {name} {' '.join(ports)}" + text[match.end():]

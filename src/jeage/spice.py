@@ -6,6 +6,7 @@ import concurrent.futures
 import functools
 import hashlib
 import json
+import math
 import os
 import re
 import shutil
@@ -90,10 +91,13 @@ def parse_results(job, log_text):
         match = RESULT.match(line.strip())
         if match:
             try:
-                results[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
                 raise SimulationError(f"deck {job.name}: result {match.group(1)} is "
-                                      f"'{match.group(2)}', not a number") from None
+                                      f"'{match.group(2)}', not a finite number")
+            results[match.group(1)] = value
     missing = [key for key in job.expected if key not in results]
     if missing:
         raise SimulationError(f"deck {job.name}: no value for {', '.join(missing[:5])}")

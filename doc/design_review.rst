@@ -1,0 +1,235 @@
+===================
+jeage design review
+===================
+
+1 Purpose
+=========
+
+The table in section 2 is the project's own record of findings R1 to R13
+of the design review of the architecture, given in its section 1, Findings.
+Each finding keeps its number, and its row gives the failing case, the severity,
+the fix in the flow and the test or run that covers it. Where nothing in the
+repository covers a finding yet, the row says open and names the part of the
+flow that will cover it. Finding R13 comes from a probe run made after the
+review.
+
+The coverage column states what the repository holds now, which is the
+age-zero flow for nor3_4 and a221oi_1 at tt. Section numbers in the rows
+refer to the architecture.
+
+2 Findings
+==========
+
+The table below lists each finding of the design review of the architecture
+with its fix and its present coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 35 9 27 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With a stress step restarted each cycle, a PMOS at DF = 1 (SCE of
+       sdfxtp_1 at eol_idle) reaches N^(1/4) = 16 times the static shift,
+       about 1 V. At DF = 0.9 the periodic shift is 1.4 to 1.6 times the
+       static one.
+     - High
+     - A stress phase continues from the equivalent static time of the
+       present shift, δv is added once, and DF = 1 uses the static formula.
+     - Open. The NBTI model of section 6 and its unit tests (convergence in
+       N, monotony in DF, no excess over the static shift), when the model
+       is built.
+   * - R2
+     - Table I gives A in mV/nm/C^0.5, so the shift changes by a factor of
+       10 to 100 with the unit read for the oxide capacitance. With F/cm2
+       the paper's own conditions give 18 to 21 % of the threshold at 5
+       years against 22.7 % in Table II.
+     - High
+     - The implemented reading is the one that reproduces Table II at the
+       paper's conditions, and the comparison is printed.
+     - Open. The Table II comparison in ``doc/nbti_model.rst``, when the
+       model is built.
+   * - R3
+     - At a CLK transition of 1.5 ns the shortest full-swing pulse is
+       2.5 ns, outside the bracket of -1 to +2 ns, so an unchecked search
+       returns 2.000 ns. A hold trial judged by Q taking the new value lands
+       at -0.098 ns against a boundary of -0.069 ns, 29 ps off a 2 ps
+       bound.
+     - High
+     - Both ends of the bracket are simulated first and exactly one must
+       pass. A hold trial passes when Q keeps its old value. Pulse width is
+       searched from slew/0.6, with 14 steps.
+     - Open. The constraint searches of sdfxtp_1 (section 10).
+   * - R4
+     - A 10 kOhm pull to ground holds an enabled high Z of ebufn_4 at
+       1.42 V, so the 10 % disable point and the 80 % slew point of the
+       enable arc are never reached. With a capacitive load the disable
+       time becomes R·C, about 280 ps against the kit's 48 ps.
+     - High
+     - Z is set by an initial condition for enable. Disable is timed on the
+       output-stage current falling to 10 %, and this definition is
+       compared with signoff's at one point.
+     - Open. The three-state arcs of ebufn_4 (section 11).
+   * - R5
+     - The first load index of ebufn_4 (0.0005 pF plus 0.0052 pF of Z)
+       already holds the pin capacitance of Z, which OpenSTA adds again. A
+       deck loaded with the index value counts 5.2 fF twice, about +28 ps or
+       +30 % at the first point.
+     - Medium
+     - The deck loads the index value less the pin capacitance, once
+       signoff's convention is read from its report.
+     - Open. The ebufn_4 load convention (section 5), checked against one
+       report_dcalc load.
+   * - R6
+     - nor3_4 C to Y fall at 1.5 ns spans -51 to +23 ps in the kit, and the
+       ebufn_4 disable moves from -4.9 ps to about -41 ps with ageing. The
+       ratio of 8.4 doubles the fit error of its class.
+     - Medium
+     - The fit is k = Σ aged·fresh / Σ fresh², and three_state_disable arcs
+       are left out with a note in the report.
+     - Open. The derate fit (section 13), with tests of a negative and a
+       near-zero fresh delay.
+   * - R7
+     - For mux2i_2 A1 to Y rise the envelope netlist gives the A1 PMOS its
+       idle shift and the !S PMOS its uniform shift, about 1 % slower than
+       any listed workload. The plan also held two rules for the
+       transition.
+     - Low
+     - The gap is reported per arc, and an arc whose gap fails is left out
+       and listed. The transition always comes from the source of the
+       largest delay.
+     - Open. The eol_worst corner (section 12) and its equality test.
+   * - R8
+     - A CI sample of a221oi_1, sdfxtp_1, inv_1 and nand2_1 at tt and
+       eol_skewed needs 8216 transients and 84 model parses. That is 60 to
+       245 minutes on 2 cores before signoff, faults and Monte Carlo.
+     - High
+     - CI runs a list of (cell, corner) pairs that reaches each gate once,
+       screens side states at four grid points, and is timed on two cores
+       with ``taskset -c 0,1``.
+     - Partly covered. ``reports/budget.md`` gives the measured time of
+       every stage of ``.ci/run`` for the age-zero sample on all cores and
+       on two cores. The two-core budget of 45 minutes with an aged corner
+       stays open until an aged corner is in the CI sample.
+   * - R9
+     - The budget held no Monte Carlo or SSTA. The 900 Monte Carlo decks cost
+       2 hours of model parsing alone on 2 cores and 3.5 to 8.4 CPU hours
+       in all.
+     - High
+     - The n+1 SSTA runs share one ngspice process through ``alter``.
+       Clark's maximum is tested against a numpy sample, and the full Monte
+       Carlo runs in the release.
+     - Open. Monte Carlo and SSTA (sections 14 and 15).
+   * - R10
+     - Seven characterised corners need 39,700 to 45,800 transients, 1.2 to
+       5.7 hours on 8 cores, which is more than one session.
+     - High
+     - Side states are screened, bisection at aged corners starts from the
+       tt value plus or minus 200 ps, and the release resumes from the
+       cache. About 21,400 transients remain, 0.7 to 2.7 hours on 8 cores.
+     - Open. The release run (section 17), measured on its first full run.
+   * - R11
+     - The complement patch on A1 leaves no trace under uniform or
+       eol_worst, and rebuilding a corner inside a fault copy takes 30 to
+       120 minutes.
+     - High
+     - Each ``[[fault]]`` is a cheap value command, and
+       ``reports/fault_impact.md`` simulates the affected arc at a few
+       points at eol_skewed. The hours fault moves a rising arc by about
+       5.5 % against a 5 % bound, so its margin is printed.
+     - Open. The three planted faults and ``reports/fault_impact.md``
+       (section 16).
+   * - R12
+     - a221oi_1 has 21 side states (9 for C1 alone) and 1029 transients,
+       fa_1 has 18 side states and sdfxtp_1 has 108 to 144 searches. The
+       plan first gave 50 to 750 and about 1600.
+     - Medium
+     - The counts are computed by code from the functions and grids, and
+       printed before a run.
+     - ``tests/test_logic.py``, which compares the count of a221oi_1 (21
+       side states, 84 screening transients and at most 1029 full-grid
+       transients) with a hand count. The plan that ``jeage build``
+       prints before each run.
+   * - R13
+     - With Magic's resistance extraction on every net, nor3_4 is 10.9 %
+       slower than the kit's tables at the median of 96 random comparisons.
+       That is past the 10 % bound and would drop the tt corner. Lumped
+       supplies give 5.9 % and capacitance only gives 8.3 %.
+     - High
+     - The supply treatment is an engineering choice stated with its
+       reason, and the median of all three treatments is reported for every
+       cell.
+     - ``reports/extraction.md``, which gives the median error against the
+       kit's tables for all three supply treatments (resistance on every
+       net, resistance on signal nets with the supplies lumped, capacitance
+       only) for both cells. Section 3 of ``doc/datasheet.rst``, which
+       states the choice (supplies lumped, resistance on signal nets) and
+       its reason.
+
+3 Second review
+===============
+
+A second review of the architecture, by reading alone with nothing
+simulated, gave five further cases. Each case names the section of the
+architecture it concerns, and its status gives the rule the flow will follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - Case
+     - Failing case
+     - Status
+   * - S1, NBTI model (section 6)
+     - The cycle-by-cycle model depends on the cycle count N. At DF = 0.5
+       each recovery at cycle n removes a fraction near √(η(1 - DF)/n), so
+       the shift at a fixed age falls as N^(-1/8), about 8 % for each
+       doubling of N. With η near 0.35 and N = 65536 the shift is about
+       18 % of the static one. Adding squared shifts per phase instead
+       gives the static shift times (DF/(4η(1 - DF)))^(1/4), which is over
+       twice the static shift at DF = 0.99.
+     - Not built yet and listed in ``signoff/pending``. The model will be a
+       closed-form solution of the hydrogen-diffusion equations over many
+       cycles, the static shift times a function of DF alone (near √DF),
+       and it keeps all three tests of R1.
+   * - S2, Liberty (sections 9 and 16)
+     - The plan writes leakage, internal power and pin capacitance, but no
+       project check compares any of them at one point with a hand
+       calculation or a second simulation. Storing the supply energy of an
+       edge as internal power counts the load's C V² twice. For inv_1
+       driving 10 fF on a rising edge the load's share is 32 fJ.
+     - Pin capacitance is compared with a second simulation, a
+       constant-current charge of the pin, in
+       ``tests/test_pin_capacitance.py``. Leakage and internal power are
+       not written yet and are listed in ``signoff/pending``. Internal
+       energy will be written per edge with the load's energy removed and
+       leakage per state, with one point of each compared.
+   * - S3, worst-workload corner (section 12)
+     - The envelope netlist is faster on falling outputs, because a more
+       aged PMOS opposes the fall less. For nor3_4 C to Y fall at 1.5 ns
+       the gap is near 7 ps against a 2 ps bound, so a correct arc would be
+       dropped from eol_worst.
+     - Not built yet and listed in ``signoff/pending``. Such arcs will be
+       kept and held by the equality test against the three signed-off eol
+       corners, and the envelope mismatch will be listed as a 'tool:' row.
+   * - S4, stress fractions (section 7)
+     - A low gate counts as full stress even when the PMOS source is far
+       from VDD. In the series stack of nor3_4 under uniform, the PMOS next
+       to Y is fully stressed only when all three inputs are low, a
+       fraction of 0.125 and not 0.5.
+     - Not built yet and listed in ``signoff/pending``. A vector will count
+       as stress only when the gate is low and the source or drain is near
+       VDD, both read from the same operating point. The hand calculation
+       will include a stacked PMOS.
+   * - S5, three-state output (section 11)
+     - When Z sits on a capacitive load, no drive current flows before the
+       edge. Timing the disable arc on the output-stage current falling to
+       10 % of its value before the edge then times 10 % of leakage.
+     - Not built yet and listed in ``signoff/pending``. Z will be held by an
+       ideal source at a stated level such as VDD/2, so that drive current
+       flows before the edge, and the arc will be timed on the fall of that
+       current to 10 %.

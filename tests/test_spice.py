@@ -1,0 +1,113 @@
+# ---------------------------------------------------------------------------
+# test_spice.py  ngspice log parsing and the cached job runner
+# ---------------------------------------------------------------------------
+
+import re
+import shutil
+
+import pytest
+
+from jeage.errors import SimulationError
+from jeage.spice import Job, job_key, parse_results, run_job
+
+SCREEN_JOB = "nor3_1/tt/A_Y/B=0_C=0/screen"
+
+FAILED_MEASURE_LOG = """\
+No. of Data Rows : 211
+ meas tran d1_0 trig v(A) val=0.9 rise=1 targ v(Y) val=0.9 fall=1 failed!
+
+RESULT d1_0
+Note: Simulation executed from .control section
+Error: measure  d1_0  trig(TARG) : out of interval
+"""
+
+# Divider: 1.8 V over 3 kOhm above 1 kOhm
+DIVIDER_DECK = """\
+* resistor divider
+V1 in  0   1.8
+R1 in  out 3k
+R2 out 0   1k
+.control
+op
+echo RESULT v $&v(out)
+.endc
+.end
+"""
+DIVIDER_VOLTS = 1.8 * 1e3 / (3e3 + 1e3)
+
+# The ramp reaches 1.8 V but the divider output stops at 0.45 V.
+NEVER_CROSSES_DECK = """\
+* divider output never reaches half supply
+V1 in  0   pwl(0 0 1n 1.8)
+R1 in  out 3k
+R2 out 0   1k
+.control
+tran 10p 2n
+meas tran d1_0 trig v(in) val=0.9 rise=1 targ v(out) val=0.9 rise=1
+echo RESULT d1_0 $&d1_0
+.endc
+.end
+"""
+
+
+# ---------------------------------------------------------------------------
+# Log parsing
+# ---------------------------------------------------------------------------
+
+def test_results_are_floats():
+    job = Job(SCREEN_JOB, "", ["d1_0", "s1_0"])
+    results = parse_results(job, "RESULT d1_0 1.5e-10\nRESULT s1_0 4.25e-11\n")
+    assert results == {"d1_0": 1.5e-10, "s1_0": 4.25e-11}
+
+
+def test_failed_measure_names_deck():
+    job = Job(SCREEN_JOB, "", ["d1_0"])
+    with pytest.raises(SimulationError, match=f"deck {re.escape(SCREEN_JOB)}: .*failed!"):
+        parse_results(job, FAILED_MEASURE_LOG)
+
+
+def test_missing_result_raises():
+    job = Job(SCREEN_JOB, "", ["d1_0", "s1_0"])
+    with pytest.raises(SimulationError, match=f"deck {re.escape(SCREEN_JOB)}: no value for s1_0"):
+        parse_results(job, "RESULT d1_0 1.5e-10\n")
+
+
+def test_result_that_is_not_a_number_raises():
+    job = Job(SCREEN_JOB, "", ["d1_0"])
+    with pytest.raises(SimulationError, match="result d1_0 is 'nan-ish', not a finite number"):
+        parse_results(job, "RESULT d1_0 nan-ish\n")
+
+
+# ngspice echoes log(0) as -INF, so non-finite words do reach the log.
+@pytest.mark.parametrize("value", ["nan", "-INF"])
+def test_non_finite_result_raises(value):
+    job = Job(SCREEN_JOB, "", ["d1_0"])
+    with pytest.raises(SimulationError, match="d1_0"):
+        parse_results(job, f"RESULT d1_0 {value}\n")
+
+
+# ---------------------------------------------------------------------------
+# Running ngspice
+# ---------------------------------------------------------------------------
+
+@pytest.mark.ngspice
+def test_divider_result_and_cache(tmp_path):
+    job = Job("divider/op", DIVIDER_DECK, ["v"])
+
+    first = run_job(job, tmp_path)
+    assert first["v"] == pytest.approx(DIVIDER_VOLTS, rel=1e-6)
+    assert (tmp_path / "cache" / f"{job_key(job)}.json").is_file()
+
+    # A second ngspice run would make build/runs again.
+    shutil.rmtree(tmp_path / "runs")
+    second = run_job(job, tmp_path)
+    assert second == first
+    assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.ngspice
+def test_unresolved_measure_names_deck(tmp_path):
+    job = Job("divider/never_crosses", NEVER_CROSSES_DECK, ["d1_0"])
+    with pytest.raises(SimulationError, match=r"deck divider/never_crosses: "):
+        run_job(job, tmp_path)
+    assert not (tmp_path / "cache").exists()
