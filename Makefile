@@ -9,7 +9,7 @@ CONFIG   ?= signoff/jeage-ci.toml
 CORNER   ?= tt
 JOBS     ?= $(shell nproc)
 
-.PHONY: library test merge signoff release clean
+.PHONY: library test merge signoff release clean extraction-study histograms
 
 # CI sample: extract, characterise, write and merge
 library: $(VENV)/ready
@@ -35,3 +35,14 @@ $(VENV)/ready: pyproject.toml
 
 clean:
 	rm -rf build
+
+# Supply treatment study (datasheet section 3)
+extraction-study: $(VENV)/ready
+	$(JEAGE) -j $(JOBS) study-build
+	for mode in signal every c; do \
+	    signoff run signoff/extraction.toml --only reference -D mode=$$mode || true; \
+	done
+	$(JEAGE) study-report
+
+histograms: $(VENV)/ready
+	$(JEAGE) histograms --config $(CONFIG)

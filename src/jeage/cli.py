@@ -14,6 +14,8 @@ from .errors import FlowError
 from .extract import DEFAULT_MODE, MODES, extract_cell
 from .kit import Kit, full_name, project_path
 from .liberty import merge, read_measurement, write_cell_library
+from .pending import left_out, read_pending
+from .study import build_study, extraction_report, histogram_report
 
 BUILD = project_path("build")
 
@@ -56,9 +58,10 @@ def measure_path(corner, cell, mode=DEFAULT_MODE):
     return BUILD / "measure" / folder / f"{full_name(cell)}.json"
 
 
-def liberty_path(corner, cell, mode=DEFAULT_MODE):
+def liberty_path(corner, cell, mode=DEFAULT_MODE, written=True):
     folder = corner if mode == DEFAULT_MODE else f"{corner}_{mode}"
-    return BUILD / "lib" / folder / f"{full_name(cell)}.lib"
+    base = BUILD / "lib" if written else BUILD / "lib" / "left_out"
+    return base / folder / f"{full_name(cell)}.lib"
 
 
 # ---------------------------------------------------------------------------
@@ -81,8 +84,15 @@ def stage_characterise(kit, cell, corner_name, mode, workers):
 def stage_liberty(kit, cell, corner_name, mode):
     measured = read_measurement(measure_path(corner_name, cell, mode))
     width, height = kit.lef_size(cell)
-    path = write_cell_library(kit, measured, width * height, liberty_path(corner_name, cell, mode))
-    print(f"wrote {path}")
+    reason = left_out(cell, corner_name, read_pending()) if mode == DEFAULT_MODE else None
+    path = liberty_path(corner_name, cell, mode, written=reason is None)
+    path = write_cell_library(kit, measured, width * height, path)
+    stale = liberty_path(corner_name, cell, mode, written=reason is not None)
+    stale.unlink(missing_ok=True)
+    if reason:
+        print(f"left out of the {corner_name} library, written aside as {path}: {reason}")
+    else:
+        print(f"wrote {path}")
 
 
 def stage_merge(kit, corner_name, mode):
@@ -149,6 +159,10 @@ def main(argv=None):
         command.add_argument("cell")
         command.add_argument("--corner", default="tt")
     commands.add_parser("merge").add_argument("--corner", default="tt")
+    commands.add_parser("study-build").add_argument("--corner", default="tt")
+    commands.add_parser("study-report")
+    command = commands.add_parser("histograms")
+    command.add_argument("--config", default="signoff/jeage-ci.toml")
     command = commands.add_parser("stepcheck")
     command.add_argument("cell")
     command.add_argument("pin")
@@ -172,6 +186,17 @@ def main(argv=None):
             stage_merge(kit, arguments.corner, arguments.mode)
         elif arguments.command == "stepcheck":
             stage_step_check(kit, arguments.cell, arguments.pin, arguments.corner, arguments.jobs)
+        elif arguments.command == "study-build":
+            build_study(kit, load_corner(kit, arguments.corner), arguments.jobs, BUILD)
+        elif arguments.command == "study-report":
+            extraction_report(BUILD, project_path("reports", "extraction.md"))
+            print(f"wrote {project_path('reports', 'extraction.md')}")
+        elif arguments.command == "histograms":
+            name = Path(arguments.config).stem
+            medians = histogram_report(BUILD / "signoff" / name, arguments.config,
+                                       project_path("reports", "tt_errors.md"),
+                                       project_path("reports", "tt_errors.png"))
+            print("median abs error %: " + ", ".join(f"{k} {v:.2f}" for k, v in medians.items()))
         elif arguments.command == "build":
             build(kit, arguments.config, arguments.mode, arguments.jobs)
     except FlowError as error:

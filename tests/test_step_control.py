@@ -1,0 +1,51 @@
+# ---------------------------------------------------------------------------
+# test_step_control.py  Step comparison limit and worst pick
+# ---------------------------------------------------------------------------
+
+import pytest
+
+from jeage.characterise import check_step, worst_difference
+from jeage.errors import FlowError
+
+
+def point(rise, fall=0.1, rise_transition=0.2, fall_transition=0.3):
+    return {"cell_rise": rise, "cell_fall": fall,
+            "rise_transition": rise_transition, "fall_transition": fall_transition}
+
+
+def test_step_just_inside_limit_passes():
+    check_step(0.499)
+
+
+def test_step_just_past_limit_fails():
+    with pytest.raises(FlowError, match="0.501 ps"):
+        check_step(0.501)
+
+
+def test_step_at_limit_fails():
+    with pytest.raises(FlowError):
+        check_step(0.5)
+
+
+def test_worst_difference_in_both_orders():
+    chosen = [point(0.1000), point(0.2000)]
+    reference = [point(0.1003), point(0.2001)]
+    worst, place = worst_difference(chosen, reference)
+    assert worst == pytest.approx(0.3)
+    assert place == (0, "cell_rise")
+    worst, place = worst_difference(list(reversed(chosen)), list(reversed(reference)))
+    assert worst == pytest.approx(0.3)
+    assert place == (1, "cell_rise")
+
+
+def test_worst_difference_finds_a_transition():
+    worst, place = worst_difference([point(0.1, fall_transition=0.3004)], [point(0.1)])
+    assert place == (0, "fall_transition")
+    assert worst == pytest.approx(0.4)
+
+
+def test_worst_difference_rejects_unequal_sets():
+    with pytest.raises(FlowError):
+        worst_difference([point(0.1)], [])
+    with pytest.raises(FlowError):
+        worst_difference([], [])
