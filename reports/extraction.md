@@ -1,0 +1,15 @@
+# Supply treatment of the resistance extraction
+
+## 1 Result
+
+The table gives the median error of every delay and transition entry against the kit's tt tables, for each supply treatment of the Magic extraction. The overall figure is the reference check's own; the cell columns are medians of the same check's per-entry errors. The flow uses the treatment marked as chosen.
+
+| treatment | overall % | sky130_fd_sc_hd__a221oi_1 % | sky130_fd_sc_hd__nor3_4 % |
+|---|---|---|---|
+| resistance on signal nets, supplies lumped (chosen) | 13.96 | 19.66 | 5.10 |
+| resistance on every net | 19.53 | 24.63 | 10.48 |
+| capacitance only | 6.51 | 5.49 | 8.88 |
+
+## 2 Run
+
+The figures come from `make extraction-study`, which extracts both cells three times, characterises each netlist at tt and runs `signoff run signoff/extraction.toml --only reference -D mode=NAME` on each.
