@@ -163,10 +163,10 @@ with its fix and its present coverage.
      - The supply treatment is an engineering choice stated with its
        reason, and the median of all three treatments is reported for every
        cell.
-     - ``reports/extraction.md``, which gives the median error against the
-       kit's tables for all three supply treatments (resistance on every
-       net, resistance on signal nets with the supplies lumped, capacitance
-       only) for both cells. Section 3 of ``doc/datasheet.rst``, which
+     - ``reports/extraction.md`` (run ``make extraction-study``) gives the
+       median of all three treatments for both cells. With the supplies
+       lumped nor3_4 is at 5.10 %, with resistance on every net 10.48 %, and
+       with capacitance only 8.88 %. Section 3 of ``doc/datasheet.rst``
        states the choice (supplies lumped, resistance on signal nets) and
        its reason.
 
@@ -233,3 +233,51 @@ architecture it concerns, and its status gives the rule the flow will follow.
        ideal source at a stated level such as VDD/2, so that drive current
        flows before the edge, and the arc will be timed on the fall of that
        current to 10 %.
+
+4 Findings of the age-zero runs
+===============================
+
+The runs of the age-zero flow and its tests gave the findings below. Each
+row names the run or test that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 45 48
+
+   * - Finding
+     - Case
+     - Status
+   * - F1
+     - The kit's a221oi_1 tables hold, for each pin, a side state other
+       than the slowest. Tables from the slowest state, which section 5 and
+       signoff's arcs check require, lie 19.66 % from the kit at the median,
+       against a bound of 10 %. At the four grid corners one state of each
+       pin agrees with the kit within 1.8 to 8.4 % and the slowest lies 15.3
+       to 23.0 % above (``reports/side_states_a221oi_1.md``, run
+       ``jeage side-states a221oi_1``).
+     - Open. a221oi_1 is left out of the tt library and listed in
+       ``signoff/pending`` with its measured error. Writing ``when`` groups
+       for every state would not bring the median under the bound, since
+       the median of the 21 state medians at the grid corners is 15.0 %.
+   * - F2
+     - Capacitance-only extraction puts a221oi_1 at 5.49 % and both cells at
+       6.51 %, within the bound. It does so because leaving out the wiring
+       resistance of the pull-up stack cancels the side-state offset of F1.
+       The largest resistors of that path in the extracted netlist are
+       1.21 kOhm on a_109_297, 0.95 kOhm on a_193_297 and 0.64 kOhm on Y.
+       nor3_4, which has one state per arc, moves from 5.10 % to 8.88 %.
+     - Handled. The treatment stays as chosen on physical grounds, and the
+       datasheet says why.
+   * - F3
+     - The tests found three faults in the flow. Liberty's XOR bound looser
+       than AND, a result of nan or -INF passed as a number, and a
+       ``.subckt`` line that Magic wraps onto a continuation lost its last
+       ports.
+     - Fixed, each with its test in ``tests/test_logic.py``,
+       ``tests/test_spice.py`` and ``tests/test_netlist.py``.
+   * - F4
+     - The cache key skipped an included file that could not be found, so a
+       missing model file left the key unchanged. It also read the section
+       openers of the model library as file names.
+     - Fixed. A missing include is an error that names the file, and the
+       key follows every nested include (``tests/test_spice.py``).

@@ -4,7 +4,7 @@
 
 import pytest
 
-from jeage.characterise import arc_job, cell_arcs, cell_ports, point_values, slew_limits
+from jeage.characterise import arc_job, cell_arcs, cell_ports, job_values, slew_limits
 from jeage.extract import extract_cell
 from jeage.kit import Kit, full_name
 from jeage.spice import Job, render, run_jobs
@@ -38,7 +38,7 @@ def test_charge_over_swing_matches_constant_current_charging(tmp_path):
     current_job = Job("nor3_4/A/constant_current", deck, ["tfull"])
 
     ramp, current = run_jobs([ramp_job, current_job], 2, tmp_path / "build")
-    charged = point_values(ramp, 0, sense, VDD)["charge_rise"] / VDD
+    charged = job_values(arc, ramp, [(0, 0)], state, sense, VDD)[0]["charge_rise"] / VDD
     second = CURRENT_UA * 1e-6 * current["tfull"] / VDD * 1e12
     print(f"charge over swing {charged * 1e3:.3f} fF, constant current {second * 1e3:.3f} fF")
     assert charged == pytest.approx(second, rel=AGREEMENT)

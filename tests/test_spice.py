@@ -111,3 +111,35 @@ def test_unresolved_measure_names_deck(tmp_path):
     with pytest.raises(SimulationError, match=r"deck divider/never_crosses: "):
         run_job(job, tmp_path)
     assert not (tmp_path / "cache").exists()
+
+
+# ---------------------------------------------------------------------------
+# Cache keys
+# ---------------------------------------------------------------------------
+
+def test_included_names_skip_section_openers():
+    from jeage.spice import included_names
+
+    text = '.lib /models/all.spice tt\n.lib tt\n.include "cell.sp"\n.endl tt\n'
+    assert included_names(text) == ["/models/all.spice", "cell.sp"]
+
+
+def test_digest_follows_nested_includes(tmp_path):
+    from jeage.spice import file_digest
+
+    (tmp_path / "child.sp").write_text("* child one\n")
+    (tmp_path / "top.sp").write_text(".lib tt\n.include child.sp\n.endl tt\n")
+    before = file_digest(tmp_path / "top.sp")
+    file_digest.cache_clear()
+    (tmp_path / "child.sp").write_text("* child two\n")
+    assert file_digest(tmp_path / "top.sp") != before
+    file_digest.cache_clear()
+
+
+def test_missing_include_is_an_error(tmp_path):
+    from jeage.spice import file_digest
+
+    (tmp_path / "top.sp").write_text(".include gone.sp\n")
+    with pytest.raises(SimulationError, match="gone.sp"):
+        file_digest(tmp_path / "top.sp")
+    file_digest.cache_clear()

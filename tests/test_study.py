@@ -82,3 +82,29 @@ def test_figure_is_read_and_missing_figure_fails(tmp_path):
         read_figure(tmp_path, "y_pct")
     with pytest.raises(FlowError, match="not found"):
         read_figure(tmp_path / "none", "x_pct")
+
+
+def test_side_state_report_marks_the_slowest_in_both_orders(tmp_path):
+    import pandas as pd
+
+    from jeage.study import side_state_report
+
+    rows = [{"pin": "A", "state": "B=0", "median_abs_pct": 5.0, "median_signed_pct": 5.0,
+             "delay_sum_ns": 1.0},
+            {"pin": "A", "state": "B=1", "median_abs_pct": 9.0, "median_signed_pct": 9.0,
+             "delay_sum_ns": 2.0}]
+    for order in (rows, list(reversed(rows))):
+        output = tmp_path / "report.md"
+        side_state_report(pd.DataFrame(order), "sky130_fd_sc_hd__x", output)
+        marked = [line for line in output.read_text().splitlines() if line.endswith("| yes |")]
+        assert marked == ["| A | B=1 | 9.0 | 9.0 | yes |"]
+
+
+def test_kit_tables_hold_every_class_of_every_pin():
+    from jeage.kit import Kit
+    from jeage.kitlib import kit_tables
+
+    tables = kit_tables(Kit.load(), "nor3_4")
+    assert sorted({pin for pin, _ in tables}) == ["A", "B", "C"]
+    assert all(len(rows) == 7 and all(len(r) == 7 for r in rows) for rows in tables.values())
+    assert len(tables) == 12

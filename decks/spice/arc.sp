@@ -6,12 +6,14 @@
 .lib ${models} ${section}
 .include ${netlist}
 .temp ${temp}
+.option ${options}
 
-* Supplies
-Vvpwr VPWR 0 ${vdd}
-Vvpb  VPB  0 ${vdd}
-Vvgnd VGND 0 0
-Vvnb  VNB  0 0
+* Supplies; VPWR and VPB draw through one source so that its current is the cell's
+Vsupply SUPPLY 0 ${vdd}
+Vvpwr   SUPPLY VPWR 0
+Vvpb    SUPPLY VPB  0
+Vvgnd   VGND 0 0
+Vvnb    VNB  0 0
 
 * Side inputs
 ${side_sources}

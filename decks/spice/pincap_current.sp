@@ -6,6 +6,7 @@
 .lib ${models} ${section}
 .include ${netlist}
 .temp ${temp}
+.option ${options}
 
 * Supplies
 Vvpwr VPWR 0 ${vdd}

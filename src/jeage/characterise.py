@@ -2,6 +2,7 @@
 # characterise.py  Arc tables, pin capacitance and job plans
 # ---------------------------------------------------------------------------
 
+import itertools
 import json
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,6 +19,8 @@ MAX_STEP_PS      = 5.0
 FIRST_EDGE_NS    = 0.2
 SETTLE_NS        = 3.0
 SETTLE_NS_PER_PF = 50.0
+
+
 
 
 @dataclass
@@ -81,21 +84,23 @@ def edge_words(rising):
     return "rise" if rising else "fall"
 
 
-def point_block(n, arc, state_sense, slew, load, vdd, limits, max_step_ps=MAX_STEP_PS):
+def point_timing(slew, load):
+    """Edge start, ramp length and stop time in ns of one transient."""
     ramp = slew / 0.6
     settle = SETTLE_NS + SETTLE_NS_PER_PF * load
-    t1 = FIRST_EDGE_NS
-    t2 = t1 + ramp + settle
-    tstop = t2 + ramp + settle
-    pwl = f"0 0 {t1}n 0 {t1 + ramp}n {vdd} {t2}n {vdd} {t2 + ramp}n 0"
+    return FIRST_EDGE_NS, ramp, FIRST_EDGE_NS + ramp + settle
+
+
+def point_block(n, arc, state_sense, slew, load, vdd, limits, max_step_ps=MAX_STEP_PS):
+    t1, ramp, tstop = point_timing(slew, load)
     output_rises_first = state_sense == "positive_unate"
     low, high = limits["slew_lower"] * vdd, limits["slew_upper"] * vdd
     first_from, first_to = (low, high) if output_rises_first else (high, low)
     return render(
-        "arc_point.sp", n=n, slew_ns=slew, load_pf=load, pwl=pwl, load=f"{load}p",
+        "arc_point.sp", n=n, slew_ns=slew, load_pf=load, load=f"{load}p",
+        pwl_rise=f"0 0 {t1}n 0 {t1 + ramp}n {vdd}", pwl_fall=f"0 {vdd} {t1}n {vdd} {t1 + ramp}n 0",
         tmax=f"{max_step_ps}p", tstop=f"{tstop}n", pin=arc.related_pin, output=arc.pin,
-        half=0.5 * vdd, t1=f"{t1}n", t2=f"{t2}n",
-        in1="rise", in2="fall",
+        half=0.5 * vdd, t1=f"{t1}n",
         out1=edge_words(output_rises_first), out2=edge_words(not output_rises_first),
         from1=first_from, to1=first_to, from2=first_to, to2=first_from)
 
@@ -111,30 +116,89 @@ def arc_job(cell, arc, state, sense, points, netlist, ports, corner, limits, lab
         models=corner["models"], section=corner["section"], netlist=Path(netlist).resolve(),
         temp=corner["temp"], vdd=vdd, side_sources=side or "* none", pin=arc.related_pin,
         output=arc.pin, ports=" ".join(ports), cell=full_name(cell), points="\n".join(blocks))
-    expected = [f"{kind}{edge}_{n}" for n in range(len(points)) for kind in "dsq" for edge in "12"]
+    expected = [f"{kind}{edge}_{n}" for n in range(len(points)) for kind in "dsqe" for edge in "12"]
     name = f"{short_name(cell)}/{corner['name']}/{arc.name}/{describe_state(state).replace(' ', '_')}/{label}"
     return Job(name, deck, expected)
+
+
+def leakage_job(cell, inputs, netlist, ports, corner):
+    """One operating point per input vector, all in one job."""
+    vdd = corner["vdd"]
+    vectors = list(itertools.product((0, 1), repeat=len(inputs)))
+    sources = "\n".join(f"Vpin_{pin} {pin} 0 0" for pin in inputs)
+    blocks = []
+    for k, levels in enumerate(vectors):
+        state = dict(zip(inputs, levels))
+        alters = "\n".join(f"alter Vpin_{pin} dc = {vdd if level else 0}"
+                           for pin, level in state.items())
+        blocks.append(render("leakage_vector.sp", k=k, state=describe_state(state), alters=alters))
+    deck = render("leakage.sp", title=f"{full_name(cell)} leakage, {corner['name']}",
+                  models=corner["models"], section=corner["section"],
+                  netlist=Path(netlist).resolve(), temp=corner["temp"], vdd=vdd,
+                  input_sources=sources, ports=" ".join(ports), cell=full_name(cell),
+                  vectors="\n".join(blocks))
+    name = f"{short_name(cell)}/{corner['name']}/leakage"
+    return Job(name, deck, [f"supply_{k}" for k in range(len(vectors))]), vectors
+
+
+def leakage_values(results, inputs, vectors, vdd):
+    """Leakage power in nW of each vector, keyed by its Liberty condition."""
+    values = {}
+    for k, levels in enumerate(vectors):
+        power = -vdd * results[f"supply_{k}"] * 1e9
+        if power <= 0:
+            raise SimulationError(f"vector {k}: the supply delivers {power:.4g} nW, not a leakage")
+        values[condition(dict(zip(inputs, levels)))] = power
+    return values
 
 
 # ---------------------------------------------------------------------------
 # Results
 # ---------------------------------------------------------------------------
 
-def point_values(results, n, sense, vdd):
-    """Delays and transitions in ns, and input charges in pC, of one point."""
+def condition(state):
+    """Liberty condition of a full input state, pins in name order."""
+    return "&".join(pin if state[pin] else f"!{pin}" for pin in sorted(state))
+
+
+def point_values(results, n, sense, vdd, slew, load, leakage_after=(0.0, 0.0)):
+    """Delays and transitions in ns, input charges in pC and internal energies in pJ.
+
+    An edge's internal energy is the supply energy over its window, less the
+    leakage of the state it settles in (LEAKAGE_AFTER, nW, after the rising and
+    after the falling input) and half the load's C V2, as the header's
+    switching_power_split_model asks.
+    """
     rise_first = sense == "positive_unate"
-    values = {
-        "d1": results[f"d1_{n}"] * 1e9, "s1": results[f"s1_{n}"] * 1e9,
-        "d2": results[f"d2_{n}"] * 1e9, "s2": results[f"s2_{n}"] * 1e9,
-    }
-    first = ("cell_rise", "rise_transition") if rise_first else ("cell_fall", "fall_transition")
-    second = ("cell_fall", "fall_transition") if rise_first else ("cell_rise", "rise_transition")
-    for value in (values["s1"], values["s2"]):
-        if value <= 0:
-            raise SimulationError(f"point {n}: a transition of {value} ns is not physical")
-    return {first[0]: values["d1"], first[1]: values["s1"],
-            second[0]: values["d2"], second[1]: values["s2"],
-            "charge_rise": -results[f"q1_{n}"] * 1e12, "charge_fall": results[f"q2_{n}"] * 1e12}
+    first = ("cell_rise", "rise_transition", "rise_power") if rise_first else \
+        ("cell_fall", "fall_transition", "fall_power")
+    second = ("cell_fall", "fall_transition", "fall_power") if rise_first else \
+        ("cell_rise", "rise_transition", "rise_power")
+    t1, _, tstop = point_timing(slew, load)
+    window = (tstop - t1) * 1e-9
+    load_energy = 0.5 * load * 1e-12 * vdd * vdd
+    values = {}
+    for edge, names, leakage in (("1", first, leakage_after[0]), ("2", second, leakage_after[1])):
+        transition = results[f"s{edge}_{n}"] * 1e9
+        if transition <= 0:
+            raise SimulationError(f"point {n}: a transition of {transition} ns is not physical")
+        supply = -vdd * results[f"e{edge}_{n}"]
+        values[names[0]] = results[f"d{edge}_{n}"] * 1e9
+        values[names[1]] = transition
+        values[names[2]] = (supply - leakage * 1e-9 * window - load_energy) * 1e12
+    values["charge_rise"] = -results[f"q1_{n}"] * 1e12
+    values["charge_fall"] = results[f"q2_{n}"] * 1e12
+    return values
+
+
+def job_values(arc, results, points, state, sense, vdd, leakage=None):
+    """Values of every point of one job; LEAKAGE (nW by condition) feeds the energies."""
+    after = (0.0, 0.0)
+    if leakage is not None:
+        after = (leakage[condition({**state, arc.related_pin: 1})],
+                 leakage[condition({**state, arc.related_pin: 0})])
+    return [point_values(results, n, sense, vdd, arc.index_1[i], arc.index_2[j], after)
+            for n, (i, j) in enumerate(points)]
 
 
 def slowest(candidates):
@@ -159,17 +223,23 @@ def screen(arc, screening):
     return sorted(kept)
 
 
+EDGES = (("cell_rise", ("rise_transition", "rise_power")),
+         ("cell_fall", ("fall_transition", "fall_power")))
+
+
 def combine(arc, full_results, kept):
-    """Tables from the slowest kept state, with the transition of that same state."""
-    tables = {name: [[None] * len(arc.index_2) for _ in arc.index_1]
-              for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
-    chosen = {"cell_rise": [[None] * len(arc.index_2) for _ in arc.index_1],
-              "cell_fall": [[None] * len(arc.index_2) for _ in arc.index_1]}
+    """Tables from the slowest kept state; transition and energy follow that same state."""
+    names = [name for delay, followers in EDGES for name in (delay, *followers)
+             if name in full_results[0][0]]
+    tables = {name: [[None] * len(arc.index_2) for _ in arc.index_1] for name in names}
+    chosen = {delay: [[None] * len(arc.index_2) for _ in arc.index_1] for delay, _ in EDGES}
     for n, (i, j) in enumerate(arc.grid()):
-        for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
-            candidates = [(values[n][delay], values[n][transition]) for values in full_results]
+        for delay, followers in EDGES:
+            candidates = [(values[n][delay], values[n][followers[0]]) for values in full_results]
             best = slowest(candidates)
-            tables[delay][i][j], tables[transition][i][j] = candidates[best]
+            for name in (delay, *followers):
+                if name in tables:
+                    tables[name][i][j] = full_results[best][n][name]
             chosen[delay][i][j] = kept[best]
     return tables, chosen
 
@@ -197,24 +267,28 @@ def characterise(kit, cell, corner, netlist, workers=None, build=None, log=print
     limits = slew_limits(kit)
     vdd = corner["vdd"]
     arcs = cell_arcs(kit, cell)
-    functions = describe_cell(kit, cell).outputs
+    description = describe_cell(kit, cell)
     counts = plan(arcs)
     log(f"{name} {corner['name']}: {counts['side_states']} side states; screening "
         f"{counts['screening_jobs']} jobs, {counts['screening_transients']} transients; full grid "
         f"at most {counts['full_jobs_at_most']} jobs, {counts['full_transients_at_most']} transients")
 
-    # Screening at the four grid corners
+    # Screening at the four grid corners, and leakage of every vector
     screen_jobs = [arc_job(cell, arc, state, sense, arc.corners(), netlist, ports, corner,
                            limits, "screen")
                    for arc in arcs for state, sense in arc.states]
-    screen_results = iter(run_jobs(screen_jobs, workers, build))
+    inputs = description.inputs
+    leak_job, vectors = leakage_job(cell, inputs, netlist, ports, corner)
+    *screen_list, leak_results = run_jobs(screen_jobs + [leak_job], workers, build)
+    leakage = leakage_values(leak_results, inputs, vectors, vdd)
+    screen_results = iter(screen_list)
     screening = {}
     for arc in arcs:
         screening[arc.name] = []
         for state, sense in arc.states:
             results = next(screen_results)
-            screening[arc.name].append([point_values(results, n, sense, vdd)
-                                        for n in range(len(arc.corners()))])
+            screening[arc.name].append(job_values(arc, results, arc.corners(), state, sense, vdd,
+                                                  leakage))
     kept = {arc.name: screen(arc, screening[arc.name]) for arc in arcs}
     full_count = sum(len(k) for k in kept.values())
     log(f"{name} {corner['name']}: screening kept {full_count} states; full grid "
@@ -228,13 +302,13 @@ def characterise(kit, cell, corner, netlist, workers=None, build=None, log=print
 
     # Tables and pin capacitance
     measured = {"cell": name, "corner": corner["name"], "netlist": str(netlist),
-                "pins": {}, "arcs": []}
+                "pins": {}, "arcs": [], "leakage": leakage}
     for arc in arcs:
         values = []
         for k in kept[arc.name]:
             results = next(full_results)
-            values.append([point_values(results, n, arc.states[k][1], vdd)
-                           for n in range(len(arc.grid()))])
+            state, sense = arc.states[k]
+            values.append(job_values(arc, results, arc.grid(), state, sense, vdd, leakage))
         tables, chosen = combine(arc, values, kept[arc.name])
         senses = sorted({arc.states[k][1] for k in kept[arc.name]})
         measured["arcs"].append({
@@ -259,7 +333,7 @@ def characterise(kit, cell, corner, netlist, workers=None, build=None, log=print
             "capacitance": 0.5 * (rise + fall)}
     for arc in arcs:
         measured["pins"].setdefault(arc.pin, {
-            "direction": "output", "function": functions[arc.pin],
+            "direction": "output", "function": description.outputs[arc.pin],
             "max_capacitance": arc.index_2[-1]})
     return measured
 
@@ -312,7 +386,7 @@ def step_comparison(kit, cell, related_pin, corner, netlist, workers=None, build
                     f"step{step:g}ps_row{i}", step)
             for step in (MAX_STEP_PS, REFERENCE_STEP_PS) for i, points in enumerate(rows)]
     results = run_jobs(jobs, workers, build)
-    values = [[point_values(r, n, sense, corner["vdd"]) for n in range(len(row))]
+    values = [job_values(arc, r, row, state, sense, corner["vdd"])
               for r, row in zip(results, rows + rows)]
     chosen = [v for row in values[:len(rows)] for v in row]
     reference = [v for row in values[len(rows):] for v in row]

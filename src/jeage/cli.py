@@ -15,7 +15,8 @@ from .extract import DEFAULT_MODE, MODES, extract_cell
 from .kit import Kit, full_name, project_path
 from .liberty import merge, read_measurement, write_cell_library
 from .pending import left_out, read_pending
-from .study import build_study, extraction_report, histogram_report
+from .study import (build_study, extraction_report, histogram_report, side_state_report,
+                    side_state_study)
 
 BUILD = project_path("build")
 
@@ -163,6 +164,7 @@ def main(argv=None):
     commands.add_parser("study-report")
     command = commands.add_parser("histograms")
     command.add_argument("--config", default="signoff/jeage-ci.toml")
+    commands.add_parser("side-states").add_argument("cell")
     command = commands.add_parser("stepcheck")
     command.add_argument("cell")
     command.add_argument("pin")
@@ -197,6 +199,13 @@ def main(argv=None):
                                        project_path("reports", "tt_errors.md"),
                                        project_path("reports", "tt_errors.png"))
             print("median abs error %: " + ", ".join(f"{k} {v:.2f}" for k, v in medians.items()))
+        elif arguments.command == "side-states":
+            corner = load_corner(kit, "tt")
+            table = side_state_study(kit, arguments.cell, corner,
+                                     netlist_path("tt", arguments.cell), arguments.jobs, BUILD)
+            output = project_path("reports", f"side_states_{arguments.cell}.md")
+            side_state_report(table, full_name(arguments.cell), output)
+            print(f"wrote {output}")
         elif arguments.command == "build":
             build(kit, arguments.config, arguments.mode, arguments.jobs)
     except FlowError as error:

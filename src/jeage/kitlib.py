@@ -127,3 +127,20 @@ def thresholds(header):
             "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
             "slew_derate_from_library", "nom_voltage", "nom_temperature")
     return {key: float(attribute(header, key)) for key in keys}
+
+
+def kit_tables(kit, cell):
+    """The kit's delay and transition tables of CELL, for comparison only."""
+    tables = {}
+    for pin in read_cell(kit, cell).get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            related = attribute(timing, "related_pin")
+            for table in timing.groups:
+                if table.group_name not in TABLES:
+                    continue
+                rows = next((item.value for item in table.attributes if item.name == "values"), None)
+                if rows is None:
+                    raise KitError(f"{cell} {related}: table {table.group_name} has no values")
+                tables[(related, table.group_name)] = [
+                    [float(v) for v in str(row).strip('"').split(",")] for row in rows]
+    return tables

@@ -12,8 +12,10 @@ from .kit import full_name
 from .kitlib import read_cell, read_header
 
 LIBRARY_STEM = "jeage_sky130_fd_sc_hd__tt_025C_1v80"
-TEMPLATE     = "del_1_7_7"
-TABLE_ORDER  = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+TEMPLATE       = "del_1_7_7"
+POWER_TEMPLATE = "power_outputs_1"
+TABLE_ORDER    = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_ORDER    = ("rise_power", "fall_power")
 
 
 def library_name(corner):
@@ -32,8 +34,8 @@ def row(values):
 # Groups
 # ---------------------------------------------------------------------------
 
-def table_lines(kind, arc, indent):
-    lines = [f'{indent}{kind} ("{TEMPLATE}") {{',
+def table_lines(kind, arc, indent, template=TEMPLATE):
+    lines = [f'{indent}{kind} ("{template}") {{',
              f'{indent}    index_1("{row(arc["index_1"])}");',
              f'{indent}    index_2("{row(arc["index_2"])}");']
     rows = [f'"{row(values)}"' for values in arc[kind]]
@@ -50,6 +52,22 @@ def timing_lines(arc, indent):
               f'{indent}    timing_sense : "{arc["timing_sense"]}";',
               f'{indent}    timing_type : "{arc["timing_type"]}";',
               f"{indent}}}"]
+    return lines
+
+
+def power_lines(arc, indent):
+    lines = [f"{indent}internal_power () {{"]
+    for kind in POWER_ORDER:
+        lines += table_lines(kind, arc, indent + "    ", POWER_TEMPLATE)
+    lines += [f'{indent}    related_pin : "{arc["related_pin"]}";', f"{indent}}}"]
+    return lines
+
+
+def leakage_lines(leakage, indent):
+    lines = []
+    for condition, value in leakage.items():
+        lines += [f"{indent}leakage_power () {{", f"{indent}    value : {number(value)};",
+                  f'{indent}    when : "{condition}";', f"{indent}}}"]
     return lines
 
 
@@ -77,6 +95,9 @@ def pin_lines(name, pin, arcs, indent):
     lines += [f'{indent}    related_ground_pin : "VGND";',
               f'{indent}    related_power_pin : "VPWR";']
     for arc in arcs:
+        if all(kind in arc for kind in POWER_ORDER):
+            lines += power_lines(arc, indent + "    ")
+    for arc in arcs:
         lines += timing_lines(arc, indent + "    ")
     lines.append(f"{indent}}}")
     return lines
@@ -87,6 +108,11 @@ def cell_lines(kit, measured, area):
     kit_cell = read_cell(kit, name)
     indent = "    "
     lines = [f'{indent}cell ("{name}") {{', f"{indent}    area : {number(area)};"]
+    leakage = measured.get("leakage")
+    if leakage:
+        average = sum(leakage.values()) / len(leakage)
+        lines.append(f"{indent}    cell_leakage_power : {number(average)};")
+        lines += leakage_lines(leakage, indent + "    ")
     lines += pg_pin_lines(kit_cell, indent + "    ")
     for pin_name, pin in sorted(measured["pins"].items()):
         pin = dict(pin)

@@ -18,8 +18,14 @@ from string import Template
 from .errors import SimulationError
 from .kit import project_path
 
+# Simulator options of every deck, and of signoff's runs through [spice] options.
+# The default gmin of 1e-12 S adds some 2 pA per junction, more than the cells leak.
+OPTIONS = "gmin=1e-15"
+
 RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)\s*$")
-INCLUDE = re.compile(r"^\s*\.(?:lib|include|inc)\s+\"?([^\s\"]+)\"?", re.IGNORECASE | re.MULTILINE)
+INCLUDE = re.compile(r"^[ \t]*(?:\.include|\.inc)[ \t]+[\"']?([^\s\"']+)[\"']?"
+                     r"|^[ \t]*\.lib[ \t]+[\"']?([^\s\"']+)[\"']?[ \t]+\S+",
+                     re.IGNORECASE | re.MULTILINE)
 ERROR = re.compile(r"^(?:Error|ERROR)\b|\bfailed!|^\s*Fatal|not found|cannot open|doAnalyses",
                    re.MULTILINE)
 
@@ -30,7 +36,7 @@ ERROR = re.compile(r"^(?:Error|ERROR)\b|\bfailed!|^\s*Fatal|not found|cannot ope
 
 def render(template_name, **values):
     path = project_path("decks", "spice", template_name)
-    return Template(path.read_text()).substitute(**values)
+    return Template(path.read_text()).substitute(options=OPTIONS, **values)
 
 
 @dataclass
@@ -40,7 +46,7 @@ class Job:
     expected: list = field(default_factory=list)
 
     def includes(self):
-        return [Path(p) for p in INCLUDE.findall(self.deck)]
+        return [Path(name) for name in included_names(self.deck)]
 
 
 @functools.lru_cache(maxsize=None)
@@ -55,6 +61,11 @@ def ngspice_version(executable="ngspice"):
     return match.group(0)
 
 
+def included_names(text):
+    """Files named by .include and by .lib FILE SECTION; a lone .lib opens a section."""
+    return [include or library for include, library in INCLUDE.findall(text)]
+
+
 @functools.lru_cache(maxsize=None)
 def file_digest(path):
     """SHA-256 of a file and of every file it includes, depth first."""
@@ -62,10 +73,9 @@ def file_digest(path):
     if not path.is_file():
         raise SimulationError(f"included file {path} not found")
     digest = hashlib.sha256(path.read_bytes())
-    text = path.read_text(errors="replace")
-    for name in INCLUDE.findall(text):
+    for name in included_names(path.read_text(errors="replace")):
         child = Path(name) if os.path.isabs(name) else path.parent / name
-        if child.is_file():
+        if child != path:
             digest.update(file_digest(child).encode())
     return digest.hexdigest()
 

@@ -10,7 +10,7 @@ import pandas as pd
 from .characterise import characterise, write_measurement
 from .errors import FlowError
 from .extract import MODES, extract_cell
-from .kit import full_name, project_path
+from .kit import full_name, project_path, short_name
 from .liberty import write_cell_library
 
 STUDY_CELLS = ("nor3_4", "a221oi_1")
@@ -146,3 +146,55 @@ def histogram_report(signoff_folder, run_name, output, figure):
               "models/reference.tt.csv, drawn by `jeage histograms`.", ""]
     Path(output).write_text("\n".join(lines))
     return medians
+
+
+# ---------------------------------------------------------------------------
+# Side states against the kit
+# ---------------------------------------------------------------------------
+
+def side_state_study(kit, cell, corner, netlist, workers, build):
+    """Median error of each side state against the kit at the four grid corners."""
+    from .characterise import arc_job, cell_arcs, cell_ports, job_values, run_jobs, slew_limits
+    from .kitlib import kit_tables
+    from .logic import describe_state
+
+    kit_values = kit_tables(kit, cell)
+    ports = cell_ports(netlist, cell)
+    limits = slew_limits(kit)
+    rows = []
+    for arc in cell_arcs(kit, cell):
+        jobs = [arc_job(cell, arc, state, sense, arc.corners(), netlist, ports, corner, limits,
+                        "screen") for state, sense in arc.states]
+        for (state, sense), results in zip(arc.states, run_jobs(jobs, workers, build)):
+            errors = []
+            points = job_values(arc, results, arc.corners(), state, sense, corner["vdd"])
+            for values, (i, j) in zip(points, arc.corners()):
+                for table in TABLE_CLASSES:
+                    reference = kit_values[(arc.related_pin, table)][i][j]
+                    errors.append(100.0 * (values[table] - reference) / abs(reference))
+            delays = [values["cell_rise"] + values["cell_fall"] for values in points]
+            rows.append({"pin": arc.related_pin, "state": describe_state(state),
+                         "median_abs_pct": float(pd.Series(errors).abs().median()),
+                         "median_signed_pct": float(pd.Series(errors).median()),
+                         "delay_sum_ns": sum(delays)})
+    return pd.DataFrame(rows)
+
+
+def side_state_report(table, cell, output):
+    lines = [f"# Side states of {cell} against the kit", "",
+             "## 1 Result", "",
+             "Each row gives one side state of one related pin, simulated at the four corners "
+             "of the kit's grid, and the median error of its four tables against the kit's tt "
+             "tables there. The slowest state of each pin, which the written tables hold, is "
+             "the one with the largest delay sum.", "",
+             "| pin | side state | median abs % | median signed % | slowest |", "|---|---|---|---|---|"]
+    for pin, group in table.groupby("pin", sort=True):
+        slowest = group["delay_sum_ns"].idxmax()
+        for index, row in group.iterrows():
+            mark = "yes" if index == slowest else ""
+            lines.append(f"| {pin} | {row['state']} | {row['median_abs_pct']:.1f} | "
+                         f"{row['median_signed_pct']:.1f} | {mark} |")
+    lines += ["", "## 2 Run", "",
+              f"The figures come from `jeage side-states {short_name(cell)}` on the extracted netlist with "
+              "the supplies lumped.", ""]
+    Path(output).write_text("\n".join(lines))
