@@ -202,12 +202,14 @@ architecture it concerns, and its status gives the rule the flow will follow.
        calculation or a second simulation. Storing the supply energy of an
        edge as internal power counts the load's C V² twice. For inv_1
        driving 10 fF on a rising edge the load's share is 32 fJ.
-     - Pin capacitance is compared with a second simulation, a
-       constant-current charge of the pin, in
-       ``tests/test_pin_capacitance.py``. Leakage and internal power are
-       not written yet and are listed in ``signoff/pending``. Internal
-       energy will be written per edge with the load's energy removed and
-       leakage per state, with one point of each compared.
+     - Fixed. Each edge's internal energy is its supply energy less the
+       leakage of the state it settles in and half the load's C V², as the
+       kit header's split model asks, and leakage is written per input
+       state. ``tests/test_power.py`` compares one point of each with a hand
+       calculation (the energy at the largest load against ±½ C V², and the
+       all-low leakage of nor3_4 against twelve NMOS off currents), and
+       ``tests/test_pin_capacitance.py`` compares the pin capacitance with a
+       constant-current charge of the pin.
    * - S3, worst-workload corner (section 12)
      - The envelope netlist is faster on falling outputs, because a more
        aged PMOS opposes the fall less. For nor3_4 C to Y fall at 1.5 ns

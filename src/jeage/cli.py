@@ -8,6 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from .budget import budget_report
 from .characterise import (MAX_STEP_PS, REFERENCE_STEP_PS, STEP_LIMIT_PS, cell_arcs, characterise,
                            check_step, plan, step_comparison, write_measurement)
 from .errors import FlowError
@@ -165,6 +166,10 @@ def main(argv=None):
     command = commands.add_parser("histograms")
     command.add_argument("--config", default="signoff/jeage-ci.toml")
     commands.add_parser("side-states").add_argument("cell")
+    command = commands.add_parser("budget")
+    command.add_argument("all_cores_log")
+    command.add_argument("two_cores_log")
+    command.add_argument("--cores", type=int, default=os.cpu_count())
     command = commands.add_parser("stepcheck")
     command.add_argument("cell")
     command.add_argument("pin")
@@ -206,6 +211,11 @@ def main(argv=None):
             output = project_path("reports", f"side_states_{arguments.cell}.md")
             side_state_report(table, full_name(arguments.cell), output)
             print(f"wrote {output}")
+        elif arguments.command == "budget":
+            output = project_path("reports", "budget.md")
+            totals = budget_report(arguments.all_cores_log, arguments.two_cores_log,
+                                   arguments.cores, output)
+            print(f"wall {totals[0]} s on all cores, {totals[1]} s on two; wrote {output}")
         elif arguments.command == "build":
             build(kit, arguments.config, arguments.mode, arguments.jobs)
     except FlowError as error:

@@ -1,0 +1,63 @@
+# ---------------------------------------------------------------------------
+# budget.py  Stage times of CI runs for the budget report
+# ---------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+from .errors import FlowError
+
+STAGE_START = re.compile(r"^=== stage (\S+)$")
+STAGE_DONE  = re.compile(r"^=== stage (\S+) done: wall (\d+) s, cpu ([\d.]+) s$")
+
+
+def read_stages(path):
+    """Wall and CPU seconds of each finished stage of one .ci/run log."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"CI log {path} not found")
+    stages, started = {}, []
+    for line in path.read_text().splitlines():
+        if line.startswith("=== stage "):
+            done = STAGE_DONE.match(line)
+            start = STAGE_START.match(line)
+            if done:
+                name = done.group(1)
+                if name not in started:
+                    raise FlowError(f"{path}: stage {name} ends without a start")
+                stages[name] = (int(done.group(2)), float(done.group(3)))
+            elif start:
+                started.append(start.group(1))
+            else:
+                raise FlowError(f"{path}: cannot read '{line}'")
+    unfinished = [name for name in started if name not in stages]
+    if unfinished:
+        raise FlowError(f"{path}: stage {', '.join(unfinished)} did not finish")
+    if not stages:
+        raise FlowError(f"{path}: no stage found")
+    return stages
+
+
+def budget_report(all_cores_log, two_cores_log, cores, output):
+    wide = read_stages(all_cores_log)
+    narrow = read_stages(two_cores_log)
+    if list(wide) != list(narrow):
+        raise FlowError("the two CI logs ran different stages")
+    lines = ["# CI budget", "", "## 1 Result", "",
+             f"The table gives the wall and CPU time of each stage of `.ci/run`, from a fresh "
+             f"clone with an empty HOME, once on all {cores} cores and once limited to two "
+             "cores with `taskset -c 0,1`.", "",
+             f"| stage | wall s, {cores} cores | CPU s, {cores} cores | wall s, 2 cores | CPU s, 2 cores |",
+             "|---|---|---|---|---|"]
+    for name in wide:
+        lines.append(f"| {name} | {wide[name][0]} | {wide[name][1]:.0f} | {narrow[name][0]} | "
+                     f"{narrow[name][1]:.0f} |")
+    total_wide = sum(wall for wall, _ in wide.values())
+    total_narrow = sum(wall for wall, _ in narrow.values())
+    lines += [f"| all | {total_wide} | {sum(c for _, c in wide.values()):.0f} | {total_narrow} | "
+              f"{sum(c for _, c in narrow.values()):.0f} |", "",
+              "## 2 Run", "",
+              f"The figures come from `jeage budget {Path(all_cores_log).name} "
+              f"{Path(two_cores_log).name}` over the logs of the two runs of `.ci/run`.", ""]
+    Path(output).write_text("\n".join(lines))
+    return total_wide, total_narrow

@@ -1,0 +1,56 @@
+# ---------------------------------------------------------------------------
+# test_budget.py  Reading stage times from CI logs
+# ---------------------------------------------------------------------------
+
+import pytest
+
+from jeage.budget import budget_report, read_stages
+from jeage.errors import FlowError
+
+LOG = """=== stage venv
+pip output
+=== stage venv done: wall 64 s, cpu 50.5 s
+=== stage test
+=== stage test done: wall 23 s, cpu 40 s
+"""
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_stages_are_read(tmp_path):
+    assert read_stages(write(tmp_path, "log", LOG)) == {"venv": (64, 50.5), "test": (23, 40.0)}
+
+
+def test_unfinished_stage_fails(tmp_path):
+    with pytest.raises(FlowError, match="signoff did not finish"):
+        read_stages(write(tmp_path, "log", LOG + "=== stage signoff\n"))
+
+
+def test_garbled_stage_line_fails(tmp_path):
+    with pytest.raises(FlowError, match="cannot read"):
+        read_stages(write(tmp_path, "log", LOG + "=== stage signoff done in 5 s\n"))
+
+
+def test_missing_log_and_empty_log_fail(tmp_path):
+    with pytest.raises(FlowError, match="not found"):
+        read_stages(tmp_path / "none")
+    with pytest.raises(FlowError, match="no stage"):
+        read_stages(write(tmp_path, "log", "nothing\n"))
+
+
+def test_report_sums_each_run(tmp_path):
+    wide = write(tmp_path, "wide", LOG)
+    narrow = write(tmp_path, "narrow", LOG.replace("64 s", "70 s"))
+    assert budget_report(wide, narrow, 8, tmp_path / "budget.md") == (87, 93)
+    assert "| venv | 64 | 50 | 70 | 50 |" in (tmp_path / "budget.md").read_text()
+
+
+def test_logs_of_different_stages_fail(tmp_path):
+    wide = write(tmp_path, "wide", LOG)
+    narrow = write(tmp_path, "narrow", LOG.split("=== stage test\n")[0])
+    with pytest.raises(FlowError, match="different stages"):
+        budget_report(wide, narrow, 8, tmp_path / "budget.md")

@@ -1,9 +1,10 @@
 # jeage
 
 jeage writes Liberty for sky130_fd_sc_hd cells in which device age is a corner. This release
-holds the age-zero flow: cells are extracted from the kit GDS with Magic, characterised in
-ngspice at the tt corner, and written as Liberty that OpenSTA and Yosys read. The ageing
-corners, workloads and studies of the plan are listed in `signoff/pending` until they are built.
+holds the age-zero flow. Cells are extracted from the kit GDS with Magic, characterised in
+ngspice at the tt corner (delay, transition, internal energy, leakage per state and pin
+capacitance), and written as Liberty that OpenSTA and Yosys read. The ageing corners, workloads
+and studies of the plan are listed in `signoff/pending` until they are built.
 
 ## 1 Commands
 
@@ -15,7 +16,8 @@ CI sample named in `signoff/jeage-ci.toml`, into `build/lib/`. The second runs t
 
 Both create the Python environment in `.venv` on first use. `make merge CORNER=tt` joins the
 per-cell files of a corner into `build/lib/tt.lib`, and `make signoff` runs the sign-off of the
-CI sample.
+CI sample. `make library CONFIG=signoff/jeage.toml` builds every cell of the release
+configuration, and `make extraction-study` repeats the supply treatment study of the datasheet.
 
 ## 2 Tools
 
