@@ -126,7 +126,7 @@ with its fix and its present coverage.
      - Open. Monte Carlo and SSTA (sections 14 and 15).
    * - R10
      - Seven characterised corners need 39,700 to 45,800 transients, 1.2 to
-       5.7 hours on 8 cores, which is more than one session.
+       5.7 hours on 8 cores, too long for one uninterrupted run.
      - High
      - Side states are screened, bisection at aged corners starts from the
        tt value plus or minus 200 ps, and the release resumes from the
@@ -165,8 +165,8 @@ with its fix and its present coverage.
        cell.
      - ``reports/extraction.md`` (run ``make extraction-study``) gives the
        median of all three treatments for both cells. With the supplies
-       lumped nor3_4 is at 5.10 %, with resistance on every net 10.48 %, and
-       with capacitance only 8.88 %. Section 3 of ``doc/datasheet.rst``
+       lumped nor3_4 is at 6.34 %, with resistance on every net 11.38 %, and
+       with capacitance only 8.52 %. Section 3 of ``doc/datasheet.rst``
        states the choice (supplies lumped, resistance on signal nets) and
        its reason.
 
@@ -252,22 +252,23 @@ row names the run or test that shows it.
    * - F1
      - The kit's a221oi_1 tables hold, for each pin, a side state other
        than the slowest. Tables from the slowest state, which section 5 and
-       signoff's arcs check require, lie 19.66 % from the kit at the median,
+       signoff's arcs check require, lie 20.89 % from the kit at the median,
        against a bound of 10 %. At the four grid corners one state of each
-       pin agrees with the kit within 1.8 to 8.4 % and the slowest lies 15.3
+       pin agrees with the kit within 1.8 to 7.7 % and the slowest lies 18.0
        to 23.0 % above (``reports/side_states_a221oi_1.md``, run
        ``jeage side-states a221oi_1``).
      - Open. a221oi_1 is left out of the tt library and listed in
        ``signoff/pending`` with its measured error. Writing ``when`` groups
        for every state would not bring the median under the bound, since
-       the median of the 21 state medians at the grid corners is 15.0 %.
+       the median of the 21 state medians at the grid corners is 15.8 %.
    * - F2
-     - Capacitance-only extraction puts a221oi_1 at 5.49 % and both cells at
-       6.51 %, within the bound. It does so because leaving out the wiring
+     - Capacitance-only extraction puts a221oi_1 at 6.50 % and both cells at
+       7.45 %, within the bound, with every arc class of both cells under
+       10 % (the largest 9.96 %). It does so because leaving out the wiring
        resistance of the pull-up stack cancels the side-state offset of F1.
        The largest resistors of that path in the extracted netlist are
        1.21 kOhm on a_109_297, 0.95 kOhm on a_193_297 and 0.64 kOhm on Y.
-       nor3_4, which has one state per arc, moves from 5.10 % to 8.88 %.
+       nor3_4, which has one state per arc, moves from 6.34 % to 8.52 %.
      - Handled. The treatment stays as chosen on physical grounds, and the
        datasheet says why.
    * - F3
@@ -283,3 +284,15 @@ row names the run or test that shows it.
        openers of the model library as file names.
      - Fixed. A missing include is an error that names the file, and the
        key follows every nested include (``tests/test_spice.py``).
+   * - F5
+     - Each edge was simulated after the previous one, so a rising output
+       of nor3_4 started with the PMOS stack's internal nodes still partly
+       charged. The table gave 194.8 ps where signoff, starting from the DC
+       state, gave 204.1 ps, 4.8 % apart on a grid point.
+     - Fixed. Each edge runs its own transient from the DC state before it,
+       and the same point now agrees within 0.1 %.
+   * - F6
+     - The rise transitions of nor3_4 lie 11.23 % from the kit at the median
+       of their class, over 10 %, while signoff's reference figure over all
+       classes is 6.34 % (``reports/tt_errors.md``).
+     - Open and listed in ``signoff/pending``.

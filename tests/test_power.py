@@ -85,6 +85,8 @@ def test_internal_energy_at_the_largest_load_is_near_half_cv2(nor3):
     # The load takes C V2 from the supply on the rising output and nothing on the falling
     # one, so each edge sits near plus or minus half of it, offset by the cell's own charge.
     half_load = 0.5 * arc.index_2[last] * VDD * VDD
+    print(f"half C V2 {half_load:.4f} pJ, rise_power {values['rise_power']:.4f} pJ, "
+          f"fall_power {values['fall_power']:.4f} pJ")
     assert 1.0 < values["rise_power"] / half_load < 1.4
     assert -1.0 < values["fall_power"] / half_load < -0.9
 
@@ -104,4 +106,6 @@ def test_leakage_with_all_inputs_low_is_twelve_nmos_off_currents(nor3):
 
     # With Y high, the twelve pull-down devices each hold VDD across drain and source
     expected = 12 * VDD * abs(single["drain_current"]) * 1e9
+    print(f"leakage !A&!B&!C {leakage['!A&!B&!C'] * 1e3:.3f} pW, "
+          f"twelve NMOS off {expected * 1e3:.3f} pW")
     assert leakage["!A&!B&!C"] == pytest.approx(expected, rel=0.2)

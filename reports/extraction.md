@@ -6,9 +6,9 @@ The table gives the median error of every delay and transition entry against the
 
 | treatment | overall % | sky130_fd_sc_hd__a221oi_1 % | sky130_fd_sc_hd__nor3_4 % |
 |---|---|---|---|
-| resistance on signal nets, supplies lumped (chosen) | 13.96 | 19.66 | 5.10 |
-| resistance on every net | 19.53 | 24.63 | 10.48 |
-| capacitance only | 6.51 | 5.49 | 8.88 |
+| resistance on signal nets, supplies lumped (chosen) | 13.97 | 20.89 | 6.34 |
+| resistance on every net | 19.69 | 26.11 | 11.38 |
+| capacitance only | 7.45 | 6.50 | 8.52 |
 
 ## 2 Run
 
