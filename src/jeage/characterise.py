@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import FlowError, SimulationError
-from .kit import full_name, project_path, short_name
+from .kit import full_name, short_name
 from .kitlib import describe_cell, thresholds, read_header
 from .logic import Function, describe_state, side_states
 from .netlist import read_subckt
@@ -16,11 +16,12 @@ from .spice import Job, render, run_jobs
 
 # Step control (see reports/step_control.md)
 MAX_STEP_PS      = 5.0
+
+# Transient window; the settling time grows with the load so that the slowest
+# output edge still passes its 80 % point before the stop
 FIRST_EDGE_NS    = 0.2
 SETTLE_NS        = 3.0
 SETTLE_NS_PER_PF = 50.0
-
-
 
 
 @dataclass

@@ -60,10 +60,14 @@ def measure_path(corner, cell, mode=DEFAULT_MODE):
     return BUILD / "measure" / folder / f"{full_name(cell)}.json"
 
 
-def liberty_path(corner, cell, mode=DEFAULT_MODE, written=True):
+def liberty_folder(corner, mode=DEFAULT_MODE, written=True):
     folder = corner if mode == DEFAULT_MODE else f"{corner}_{mode}"
     base = BUILD / "lib" if written else BUILD / "lib" / "left_out"
-    return base / folder / f"{full_name(cell)}.lib"
+    return base / folder
+
+
+def liberty_path(corner, cell, mode=DEFAULT_MODE, written=True):
+    return liberty_folder(corner, mode, written) / f"{full_name(cell)}.lib"
 
 
 # ---------------------------------------------------------------------------
@@ -98,7 +102,7 @@ def stage_liberty(kit, cell, corner_name, mode):
 
 
 def stage_merge(kit, corner_name, mode):
-    folder = liberty_path(corner_name, "x", mode).parent
+    folder = liberty_folder(corner_name, mode)
     output = folder.parent / f"{folder.name}.lib"
     merge(sorted(folder.glob("*.lib")), corner_name, kit, output)
     print(f"merged {output}")

@@ -8,7 +8,6 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from .errors import FlowError
-from .kit import full_name
 from .kitlib import read_cell, read_header
 
 LIBRARY_STEM = "jeage_sky130_fd_sc_hd__tt_025C_1v80"

@@ -7,11 +7,14 @@ from pathlib import Path
 
 import pandas as pd
 
-from .characterise import characterise, write_measurement
+from .characterise import (arc_job, cell_arcs, cell_ports, characterise, job_values, run_jobs,
+                           slew_limits, write_measurement)
 from .errors import FlowError
 from .extract import MODES, extract_cell
-from .kit import full_name, project_path, short_name
+from .kit import full_name, short_name
+from .kitlib import kit_tables
 from .liberty import write_cell_library
+from .logic import describe_state
 
 STUDY_CELLS = ("nor3_4", "a221oi_1")
 MODE_WORDS  = {"every":  "resistance on every net",
@@ -113,6 +116,7 @@ def extraction_report(build, output):
 # ---------------------------------------------------------------------------
 
 def histogram_report(signoff_folder, run_name, output, figure):
+    # Headless backend, chosen before pyplot loads
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -154,10 +158,6 @@ def histogram_report(signoff_folder, run_name, output, figure):
 
 def side_state_study(kit, cell, corner, netlist, workers, build):
     """Median error of each side state against the kit at the four grid corners."""
-    from .characterise import arc_job, cell_arcs, cell_ports, job_values, run_jobs, slew_limits
-    from .kitlib import kit_tables
-    from .logic import describe_state
-
     kit_values = kit_tables(kit, cell)
     ports = cell_ports(netlist, cell)
     limits = slew_limits(kit)
