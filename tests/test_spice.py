@@ -2,6 +2,7 @@
 # test_spice.py  ngspice log parsing and the cached job runner
 # ---------------------------------------------------------------------------
 
+import os
 import re
 import shutil
 
@@ -143,3 +144,34 @@ def test_missing_include_is_an_error(tmp_path):
     with pytest.raises(SimulationError, match="gone.sp"):
         file_digest(tmp_path / "top.sp")
     file_digest.cache_clear()
+
+
+# ---------------------------------------------------------------------------
+# Killed and failing processes
+# ---------------------------------------------------------------------------
+
+def fake_ngspice(tmp_path, monkeypatch, body):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n"
+                      'if [ "$1" = "--version" ]; then echo "** ngspice-45 : fake"; exit 0; fi\n'
+                      + body + "\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+def test_killed_ngspice_names_the_deck(tmp_path, monkeypatch):
+    from jeage.spice import run_job
+
+    fake_ngspice(tmp_path, monkeypatch, "kill -9 $$")
+    with pytest.raises(SimulationError, match="deck killed/deck: ngspice killed by signal 9"):
+        run_job(Job("killed/deck", "* nothing\n.end\n", ["x"]), tmp_path / "build")
+
+
+def test_ngspice_exit_status_names_the_deck(tmp_path, monkeypatch):
+    from jeage.spice import run_job
+
+    fake_ngspice(tmp_path, monkeypatch, "exit 3")
+    with pytest.raises(SimulationError, match="deck failing/deck: ngspice exited 3"):
+        run_job(Job("failing/deck", "* nothing\n.end\n", ["x"]), tmp_path / "build")
