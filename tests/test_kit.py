@@ -81,3 +81,18 @@ def test_wrong_magic_version_names_both(tmp_path, monkeypatch):
 def test_matching_magic_version_passes(tmp_path, monkeypatch):
     fake_magic(tmp_path, monkeypatch, "8.3.629")
     assert check_magic_version(made_up_kit(tmp_path)) == "8.3.629"
+
+
+def test_corner_comes_with_the_model_library():
+    from jeage.kit import load_corner
+
+    corner = load_corner(Kit.load(), "tt")
+    assert (corner["name"], corner["vdd"], corner["temp"], corner["section"]) == ("tt", 1.8, 25, "tt")
+    assert corner["models"].endswith("sky130.lib.spice")
+
+
+def test_unknown_corner_is_an_error():
+    from jeage.kit import load_corner
+
+    with pytest.raises(KitError, match="nokit_corner"):
+        load_corner(Kit.load(), "nokit_corner")

@@ -4,9 +4,10 @@
 
 import pytest
 
-from jeage.characterise import arc_job, cell_arcs, cell_ports, job_values, slew_limits
+from jeage.characterise import (arc_job, cell_arcs, cell_ports, job_values, side_sources,
+                                slew_limits)
 from jeage.extract import extract_cell
-from jeage.kit import Kit, full_name
+from jeage.kit import Kit, load_corner, full_name
 from jeage.spice import Job, render, run_jobs
 
 CURRENT_UA  = 10.0
@@ -18,8 +19,7 @@ VDD         = 1.8
 def test_charge_over_swing_matches_constant_current_charging(tmp_path):
     kit = Kit.load()
     netlist = extract_cell(kit, "nor3_4", tmp_path / "nor3_4.sp")
-    corner = {"name": "tt", "vdd": VDD, "temp": 25, "section": "tt",
-              "models": str(kit.path("models"))}
+    corner = load_corner(kit, "tt")
     arc = next(a for a in cell_arcs(kit, "nor3_4") if a.related_pin == "A")
     state, sense = arc.states[0]
     ports = cell_ports(netlist, "nor3_4")
@@ -29,10 +29,9 @@ def test_charge_over_swing_matches_constant_current_charging(tmp_path):
                        slew_limits(kit), "pincap")
 
     # Time for a fixed current to lift the pin to VDD
-    side = "\n".join(f"Vside_{pin} {pin} 0 {VDD if level else 0}" for pin, level in state.items())
     deck = render("pincap_current.sp", title="nor3_4 A by constant current",
                   models=corner["models"], section="tt", netlist=netlist.resolve(), temp=25,
-                  vdd=VDD, side_sources=side, pin="A", current=f"{CURRENT_UA}u", output="Y",
+                  vdd=VDD, side_sources=side_sources(state, VDD), pin="A", current=f"{CURRENT_UA}u", output="Y",
                   load=f"{arc.index_2[0]}p", ports=" ".join(ports), cell=full_name("nor3_4"),
                   tstop="10n")
     current_job = Job("nor3_4/A/constant_current", deck, ["tfull"])

@@ -8,7 +8,7 @@ from jeage.characterise import (arc_job, cell_arcs, cell_ports, condition, job_v
                                 leakage_job, leakage_values, point_values, slew_limits)
 from jeage.errors import SimulationError
 from jeage.extract import extract_cell
-from jeage.kit import Kit
+from jeage.kit import Kit, load_corner
 from jeage.spice import Job, render, run_jobs
 
 VDD = 1.8
@@ -66,8 +66,7 @@ def nor3(tmp_path_factory):
     kit = Kit.load()
     folder = tmp_path_factory.mktemp("power")
     netlist = extract_cell(kit, "nor3_4", folder / "nor3_4.sp")
-    corner = {"name": "tt", "vdd": VDD, "temp": 25, "section": "tt",
-              "models": str(kit.path("models"))}
+    corner = load_corner(kit, "tt")
     return kit, netlist, corner, folder
 
 

@@ -106,16 +106,21 @@ def point_block(n, arc, state_sense, slew, load, vdd, limits, max_step_ps=MAX_ST
         from1=first_from, to1=first_to, from2=first_to, to2=first_from)
 
 
+def side_sources(state, vdd):
+    """DC sources that hold the side inputs of a state."""
+    return "\n".join(f"Vside_{pin} {pin} 0 {vdd if level else 0}"
+                     for pin, level in state.items()) or "* none"
+
+
 def arc_job(cell, arc, state, sense, points, netlist, ports, corner, limits, label,
             max_step_ps=MAX_STEP_PS):
     vdd = corner["vdd"]
-    side = "\n".join(f"Vside_{pin} {pin} 0 {vdd if level else 0}" for pin, level in state.items())
     blocks = [point_block(n, arc, sense, arc.index_1[i], arc.index_2[j], vdd, limits, max_step_ps)
               for n, (i, j) in enumerate(points)]
     deck = render(
         "arc.sp", title=f"{full_name(cell)} {arc.related_pin} to {arc.pin}, {describe_state(state)}, {label}",
         models=corner["models"], section=corner["section"], netlist=Path(netlist).resolve(),
-        temp=corner["temp"], vdd=vdd, side_sources=side or "* none", pin=arc.related_pin,
+        temp=corner["temp"], vdd=vdd, side_sources=side_sources(state, vdd), pin=arc.related_pin,
         output=arc.pin, ports=" ".join(ports), cell=full_name(cell), points="\n".join(blocks))
     expected = [f"{kind}{edge}_{n}" for n in range(len(points)) for kind in "dsqe" for edge in "12"]
     name = f"{short_name(cell)}/{corner['name']}/{arc.name}/{describe_state(state).replace(' ', '_')}/{label}"
@@ -213,19 +218,19 @@ def slowest(candidates):
     return best
 
 
+EDGES = (("cell_rise", ("rise_transition", "rise_power")),
+         ("cell_fall", ("fall_transition", "fall_power")))
+
+
 def screen(arc, screening):
     """States kept for the full grid: slowest at any grid corner for either edge."""
     kept = set()
     for position in range(len(arc.corners())):
-        for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        for delay, (transition, _) in EDGES:
             candidates = [(values[position][delay], values[position][transition])
                           for values in screening]
             kept.add(slowest(candidates))
     return sorted(kept)
-
-
-EDGES = (("cell_rise", ("rise_transition", "rise_power")),
-         ("cell_fall", ("fall_transition", "fall_power")))
 
 
 def combine(arc, full_results, kept):

@@ -13,7 +13,7 @@ from .characterise import (MAX_STEP_PS, REFERENCE_STEP_PS, STEP_LIMIT_PS, cell_a
                            check_step, plan, step_comparison, write_measurement)
 from .errors import FlowError
 from .extract import DEFAULT_MODE, MODES, extract_cell
-from .kit import Kit, full_name, project_path
+from .kit import Kit, full_name, load_corner, project_path
 from .liberty import merge, read_measurement, write_cell_library
 from .pending import left_out, read_pending
 from .study import (build_study, extraction_report, histogram_report, side_state_report,
@@ -25,16 +25,6 @@ BUILD = project_path("build")
 # ---------------------------------------------------------------------------
 # Corners and samples
 # ---------------------------------------------------------------------------
-
-def load_corner(kit, name):
-    path = project_path("corners.toml")
-    with open(path, "rb") as handle:
-        corners = tomllib.load(handle)
-    if name not in corners:
-        raise FlowError(f"corner {name} is not in {path}")
-    corner = dict(corners[name], name=name, models=str(kit.path("models")))
-    return corner
-
 
 def sample(config):
     """Cells and corners named by a signoff configuration."""

@@ -85,3 +85,17 @@ class Kit:
         if size is None:
             raise KitError(f"cell {name} has no SIZE in {self.path('lef')}")
         return float(size.group(1)), float(size.group(2))
+
+
+# ---------------------------------------------------------------------------
+# Corners
+# ---------------------------------------------------------------------------
+
+def load_corner(kit, name):
+    """A corner of corners.toml, with the kit's model library."""
+    path = project_path("corners.toml")
+    with open(path, "rb") as handle:
+        corners = tomllib.load(handle)
+    if name not in corners:
+        raise KitError(f"corner {name} is not in {path}")
+    return dict(corners[name], name=name, models=str(kit.path("models")))
