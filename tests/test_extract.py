@@ -54,3 +54,10 @@ def test_narrowed_device_fails_the_check(extracted):
 def test_unknown_cell_is_a_kit_error():
     with pytest.raises(KitError, match="nokit_cell"):
         Kit.load().schematic_text("nokit_cell")
+
+
+@pytest.mark.ngspice
+def test_two_extractions_give_the_same_text(extracted, tmp_path):
+    kit, text = extracted
+    again = extract_cell(kit, "a221oi_1", tmp_path / "again.sp").read_text()
+    assert again.splitlines()[1:] == text.splitlines()[1:]

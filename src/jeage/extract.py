@@ -2,6 +2,7 @@
 # extract.py  Magic RC extraction of kit cells
 # ---------------------------------------------------------------------------
 
+import platform
 import re
 import shutil
 import subprocess
@@ -68,16 +69,21 @@ def extract_cell(kit, cell, output, mode=DEFAULT_MODE, workdir=None):
     template = Template(project_path("decks", "magic", "extract.tcl").read_text())
     settings = MODES[mode]
     script = template.substitute(
-        gds=kit.path("gds"), cell=name, workdir=workdir,
+        gds=kit.path("gds"), cell=name, workdir=".",
         resistance=settings["resistance"].format(
             ignore="".join(f"extresist ignore {net}\n" for net in kit.supplies)),
-        extresist=settings["extresist"], output=workdir / f"{name}.spice")
+        extresist=settings["extresist"], output=f"{name}.spice")
     (workdir / "extract.tcl").write_text(script)
 
-    # Run Magic
-    result = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.path("magicrc")), "extract.tcl"],
-        cwd=workdir, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    # Run Magic in its folder with relative paths and address randomisation off.
+    # Its hash tables follow pointer values, so either would otherwise change the
+    # order and numbering of the parasitics, and with them every cache key.
+    if shutil.which("setarch") is None:
+        raise ExtractionError("setarch (util-linux) is not on PATH")
+    command = ["setarch", platform.machine(), "-R", "magic", "-dnull", "-noconsole",
+               "-rcfile", str(kit.path("magicrc")), "extract.tcl"]
+    result = subprocess.run(command, cwd=workdir, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
     (workdir / "magic.log").write_text(result.stdout + result.stderr)
     raw = workdir / f"{name}.spice"
     if result.returncode != 0 or not raw.is_file():
