@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .errors import FlowError, SimulationError
 from .kit import full_name, short_name
-from .kitlib import describe_cell, thresholds, read_header
+from .kitlib import TABLES, describe_cell, read_header, thresholds
 from .logic import Function, describe_state, side_states
 from .netlist import read_subckt
 from .spice import Job, render, run_jobs
@@ -357,7 +357,6 @@ def write_measurement(measured, path):
 
 STEP_LIMIT_PS     = 0.5
 REFERENCE_STEP_PS = 1.0
-TABLE_NAMES       = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 def worst_difference(chosen, reference):
@@ -366,7 +365,7 @@ def worst_difference(chosen, reference):
         raise FlowError("step comparison needs two equal, non-empty sets of points")
     worst = (-1.0, None)
     for n, (ours, theirs) in enumerate(zip(chosen, reference)):
-        for table in TABLE_NAMES:
+        for table in TABLES:
             difference = abs(ours[table] - theirs[table]) * 1e3
             if difference > worst[0]:
                 worst = (difference, (n, table))

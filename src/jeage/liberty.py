@@ -8,12 +8,11 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from .errors import FlowError
-from .kitlib import read_cell, read_header
+from .kitlib import TABLES, read_cell, read_header
 
-LIBRARY_STEM = "jeage_sky130_fd_sc_hd__tt_025C_1v80"
+LIBRARY_STEM   = "jeage_sky130_fd_sc_hd__tt_025C_1v80"
 TEMPLATE       = "del_1_7_7"
 POWER_TEMPLATE = "power_outputs_1"
-TABLE_ORDER    = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_ORDER    = ("rise_power", "fall_power")
 
 
@@ -45,7 +44,7 @@ def table_lines(kind, arc, indent, template=TEMPLATE):
 
 def timing_lines(arc, indent):
     lines = [f"{indent}timing () {{"]
-    for kind in TABLE_ORDER:
+    for kind in TABLES:
         lines += table_lines(kind, arc, indent + "    ")
     lines += [f'{indent}    related_pin : "{arc["related_pin"]}";',
               f'{indent}    timing_sense : "{arc["timing_sense"]}";',

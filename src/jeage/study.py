@@ -12,7 +12,7 @@ from .characterise import (arc_job, cell_arcs, cell_ports, characterise, job_val
 from .errors import FlowError
 from .extract import MODES, extract_cell
 from .kit import full_name, short_name
-from .kitlib import kit_tables
+from .kitlib import TABLES, kit_tables
 from .liberty import write_cell_library
 from .logic import describe_state
 
@@ -20,7 +20,6 @@ STUDY_CELLS = ("nor3_4", "a221oi_1")
 MODE_WORDS  = {"every":  "resistance on every net",
                "signal": "resistance on signal nets, supplies lumped",
                "c":      "capacitance only"}
-TABLE_CLASSES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 # ---------------------------------------------------------------------------
@@ -76,10 +75,10 @@ def cell_medians(table):
 
 def class_medians(table):
     medians = table.groupby("table")["error_pct"].apply(lambda e: e.abs().median()).to_dict()
-    missing = [name for name in TABLE_CLASSES if name not in medians]
+    missing = [name for name in TABLES if name not in medians]
     if missing:
         raise FlowError(f"reference table has no entry of {', '.join(missing)}")
-    return {name: medians[name] for name in TABLE_CLASSES}
+    return {name: medians[name] for name in TABLES}
 
 
 def extraction_report(build, output):
@@ -124,7 +123,7 @@ def histogram_report(signoff_folder, run_name, output, figure):
     table = read_reference(signoff_folder)
     medians = class_medians(table)
     axes = plt.subplots(2, 2, figsize=(9, 6), sharey=False)[1].ravel()
-    for axis, name in zip(axes, TABLE_CLASSES):
+    for axis, name in zip(axes, TABLES):
         errors = table.loc[table["table"] == name, "error_pct"]
         axis.hist(errors, bins=30, color="0.45")
         axis.axvline(0.0, color="black", linewidth=0.8)
@@ -142,7 +141,7 @@ def histogram_report(signoff_folder, run_name, output, figure):
              "kit's tt tables, one panel per arc class. The medians below are of the absolute "
              "error, and the specification bounds each at 10 %.", "",
              "| arc class | entries | median abs error % |", "|---|---|---|"]
-    for name in TABLE_CLASSES:
+    for name in TABLES:
         count = int((table["table"] == name).sum())
         lines.append(f"| {name} | {count} | {medians[name]:.2f} |")
     lines += ["", f"![errors]({Path(figure).name})", "", "## 2 Run", "",
@@ -169,7 +168,7 @@ def side_state_study(kit, cell, corner, netlist, workers, build):
             errors = []
             points = job_values(arc, results, arc.corners(), state, sense, corner["vdd"])
             for values, (i, j) in zip(points, arc.corners()):
-                for table in TABLE_CLASSES:
+                for table in TABLES:
                     reference = kit_values[(arc.related_pin, table)][i][j]
                     errors.append(100.0 * (values[table] - reference) / abs(reference))
             delays = [values["cell_rise"] + values["cell_fall"] for values in points]
