@@ -296,3 +296,11 @@ row names the run or test that shows it.
        of their class, over 10 %, while signoff's reference figure over all
        classes is 6.34 % (``reports/tt_errors.md``).
      - Open and listed in ``signoff/pending``.
+   * - F7
+     - Magic wrote the parasitics of one cell in a different order, with
+       different node numbers, on every run, since its hash tables follow
+       pointer values and the length of its paths. Every cache key changed
+       with each extraction, so a build could not resume from the cache.
+     - Fixed. Magic runs with relative paths and without address
+       randomisation, and ``tests/test_extract.py`` extracts a cell twice
+       in folders of different names and compares the text.
