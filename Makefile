@@ -4,19 +4,58 @@
 
 PYTHON   ?= python3
 VENV     := .venv
-JEAGE    := $(VENV)/bin/jeage
+# The tree's own source comes first on the path, so that a copy of the project
+# (a planted fault) runs its own code and writes its own build
+JEAGE    := PYTHONPATH=src $(VENV)/bin/python -m jeage
 CONFIG   ?= signoff/jeage-ci.toml
+RELEASE  := signoff/jeage.toml
 CORNER   ?= tt
 JOBS     ?= $(shell nproc)
 
-.PHONY: library test merge map signoff gates three-state-arcs release clean extraction-study histograms
+.PHONY: library test merge map signoff gates three-state-arcs release clean extraction-study \
+        histograms support-cells aged-netlists idvg shifts nbti-tables eol-worst stress-check \
+        age-check fault-impact
 
 # CI sample: extract, characterise, write and merge
 library: $(VENV)/ready
 	$(JEAGE) -j $(JOBS) build --config $(CONFIG)
 
 test: $(VENV)/ready
-	$(VENV)/bin/pytest -q
+	PYTHONPATH=src $(VENV)/bin/python -m pytest -q
+
+# inv_1 and nand2_1 at tt and eol_idle, left out and written aside, for mapping
+support-cells: $(VENV)/ready
+	$(JEAGE) -j $(JOBS) build --config $(CONFIG) --cells inv_1 nand2_1 --corners tt eol_idle
+
+# Stress tables, shift tables and aged netlists of every release cell and aged corner
+aged-netlists: $(VENV)/ready
+	$(JEAGE) -j $(JOBS) age-all --config $(RELEASE)
+
+# Threshold shift of each device geometry against its applied shift (5 %)
+idvg: aged-netlists
+	$(JEAGE) -j $(JOBS) idvg --config $(RELEASE)
+
+shifts: aged-netlists
+	$(JEAGE) shifts --config $(RELEASE)
+
+# Tables of doc/nbti_model.rst
+nbti-tables: $(VENV)/ready
+	$(JEAGE) -j $(JOBS) nbti-tables
+
+# Per-point maximum of the end-of-life corners of CONFIG
+eol-worst: $(VENV)/ready
+	$(JEAGE) worst --config $(CONFIG)
+
+# a221oi_1 A1 to Y rise at eol_skewed with each planted fault and without
+fault-impact: aged-netlists
+	$(JEAGE) -j $(JOBS) fault-impact --corner eol_skewed
+
+# Value checks of the planted faults
+stress-check: $(VENV)/ready
+	PYTHONPATH=src $(VENV)/bin/python -m pytest -q tests/test_stress.py -k hand
+
+age-check: $(VENV)/ready
+	PYTHONPATH=src $(VENV)/bin/python -m pytest -q tests/test_kit.py -k "age or eol"
 
 merge: $(VENV)/ready
 	$(JEAGE) merge --corner $(CORNER)
@@ -36,9 +75,10 @@ three-state-arcs: $(VENV)/ready
 gates: $(VENV)/ready
 	$(JEAGE) gates --config $(CONFIG)
 
-release: CONFIG = signoff/jeage.toml
+release: CONFIG = $(RELEASE)
 release: library
-	signoff run signoff/jeage.toml --release
+	$(JEAGE) worst --config $(RELEASE)
+	signoff run $(RELEASE) --release
 
 $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)

@@ -40,9 +40,11 @@ with its fix and its present coverage.
      - High
      - A stress phase continues from the equivalent static time of the
        present shift, δv is added once, and DF = 1 uses the static formula.
-     - Open. The NBTI model of section 6 and its unit tests (convergence in
-       N, monotony in DF, no excess over the static shift), when the model
-       is built.
+     - The long-term form of section 6 takes no cycle count, so it cannot
+       diverge in N. ``tests/test_nbti.py`` shows at DF 0.1, 0.5, 0.9 and
+       0.99 that the shift rises with DF, never exceeds the static shift,
+       equals it at DF = 1, and that the rejected cycle-by-cycle form falls
+       with N while the implemented one takes no N.
    * - R2
      - Table I gives A in mV/nm/C^0.5, so the shift changes by a factor of
        10 to 100 with the unit read for the oxide capacitance. With F/cm2
@@ -51,8 +53,10 @@ with its fix and its present coverage.
      - High
      - The implemented reading is the one that reproduces Table II at the
        paper's conditions, and the comparison is printed.
-     - Open. The Table II comparison in ``doc/nbti_model.rst``, when the
-       model is built.
+     - ``doc/nbti_model.rst`` section 4 prints the comparison (``make
+       nbti-tables``, printed by CI), and
+       ``tests/test_nbti.py::test_only_the_f_per_cm2_reading_lies_within_a_factor_of_two_of_table_two``
+       holds the chosen reading.
    * - R3
      - At a CLK transition of 1.5 ns the shortest full-swing pulse is
        2.5 ns, outside the bracket of -1 to +2 ns, so an unchecked search
@@ -150,8 +154,9 @@ with its fix and its present coverage.
        ``reports/fault_impact.md`` simulates the affected arc at a few
        points at eol_skewed. The hours fault moves a rising arc by about
        5.5 % against a 5 % bound, so its margin is printed.
-     - Open. The three planted faults and ``reports/fault_impact.md``
-       (section 16).
+     - The three ``[[fault]]`` entries of both configurations, each a value
+       command (``make idvg``, ``make stress-check``, ``make age-check``), and
+       ``reports/fault_impact.md`` (``make fault-impact``).
    * - R12
      - a221oi_1 has 21 side states (9 for C1 alone), fa_1 has 18 side states
        and sdfxtp_1 has 108 to 144 searches. The plan first gave 50 to 750
@@ -204,10 +209,13 @@ architecture it concerns, and its status gives the rule the flow will follow.
        18 % of the static one. Adding squared shifts per phase instead
        gives the static shift times (DF/(4η(1 - DF)))^(1/4), which is over
        twice the static shift at DF = 0.99.
-     - Not built yet and listed in ``signoff/pending``. Superseded by T5.
-       A function of DF alone would drop the recovery equation, so the
-       model takes the stress equation over the accumulated stress time
-       and the recovery equation over the accumulated relaxation time.
+     - Built, as T5 fixes it. The model takes the stress equation over the
+       accumulated stress time and the recovery equation over the
+       accumulated relaxation time, and ``doc/nbti_model.rst`` section 7
+       tabulates it beside the cycle-by-cycle form at N = 1024 and 65536.
+       ``tests/test_nbti.py::test_shift_takes_no_cycle_count_while_the_cycle_form_depends_on_it``
+       and ``::test_cycle_form_falls_some_eight_percent_a_doubling`` cover
+       it.
    * - S2, Liberty (sections 9 and 16)
      - The plan writes leakage, internal power and pin capacitance, but no
        project check compares any of them at one point with a hand
@@ -234,9 +242,11 @@ architecture it concerns, and its status gives the rule the flow will follow.
        from VDD. In the series stack of nor3_4 under uniform, the PMOS next
        to Y is fully stressed only when all three inputs are low, a
        fraction of 0.125 and not 0.5.
-     - Not built yet and listed in ``signoff/pending``. Superseded by T4.
-       The corners keep the specification's definition, and the
-       source-gated fraction is reported beside it.
+     - Built, as T4 fixes it. The corners keep the specification's
+       definition, and ``reports/shifts.md`` gives the source-gated
+       fraction beside it (0.125 for the nor3_4 PMOS next to Y under
+       uniform), checked by
+       ``tests/test_stress.py::test_nor3_4_stack_fractions_against_the_hand_calculation``.
    * - S5, three-state output (section 11)
      - When Z sits on a capacitive load, no drive current flows before the
        edge. Timing the disable arc on the output-stage current falling to
@@ -386,8 +396,11 @@ its failing case, severity, fix and the test or run that covers it.
      - The corners use the specification's fraction, which is conservative
        for rising arcs, and ``reports/shifts.md`` gives both fractions and
        both shifts per PMOS, with floating nodes named.
-     - Open. The stress fractions of section 7 and their hand
-       calculation.
+     - ``reports/shifts.md`` (``make shifts``) gives both fractions and
+       both shifts of every PMOS and names the undriven nodes (Z of
+       ebufn_4). ``tests/test_stress.py`` checks a221oi_1 under skewed and
+       the nor3_4 stack against hand calculations, and a made-up stack for
+       the floating share.
    * - T5
      - A factor of DF alone drops the paper's recovery equation, so a
        change of η changes no shift, and the squared-shift continuation
@@ -396,4 +409,6 @@ its failing case, severity, fix and the test or run that covers it.
      - The stress equation is applied over the accumulated stress time
        DF·t and the recovery equation over the accumulated relaxation time
        (1 - DF)·t, and the rejected forms are tabulated beside it.
-     - Open. The model tests of section 6, including one that changes η.
+     - ``tests/test_nbti.py::test_changing_eta_changes_the_shift``, the
+       other model tests of that file, and Table 3 of
+       ``doc/nbti_model.rst``.

@@ -35,3 +35,23 @@ def test_ci_sample_holds_no_cell_left_out():
     for cell in settings["library"]["cells"]:
         for corner in settings["corner"]:
             assert left_out(cell, corner["name"], rows) is None, cell
+
+
+@pytest.mark.parametrize("name", ["jeage.toml", "jeage-ci.toml"])
+def test_every_aged_corner_is_unlike_the_kit_and_eol_worst_is_in_no_configuration(name):
+    corners = load(project_path("corners.toml"))
+    for corner in load(project_path("signoff", name))["corner"]:
+        assert corner["name"] in corners and "combines" not in corners[corner["name"]]
+        aged = corners[corner["name"]]["workload"] != "none"
+        assert ("unlike_kit" in corner) == aged, corner["name"]
+
+
+def test_both_configurations_plant_the_same_faults():
+    faults = [load(project_path("signoff", name))["fault"]
+              for name in ("jeage.toml", "jeage-ci.toml")]
+    assert faults[0] == faults[1]
+    assert {fault["name"] for fault in faults[0]} == {
+        "nbti_on_nmos", "stress_complement_a1", "hours_as_seconds"}
+    for fault in faults[0]:
+        lines = project_path(fault["patch"]).read_text().splitlines()
+        assert lines[0].startswith("Deliberate test bug"), fault["patch"]

@@ -96,3 +96,57 @@ def test_unknown_corner_is_an_error():
 
     with pytest.raises(KitError, match="nokit_corner"):
         load_corner(Kit.load(), "nokit_corner")
+
+
+# ---------------------------------------------------------------------------
+# Ages of the corners
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, seconds", [
+    ("1 s", 1.0), ("1e4 s", 1e4), ("2 h", 7200.0), ("3 d", 259200.0), ("2 y", 63072000.0),
+    ("87600 h", 3.1536e8), ("0 s", 0.0)])
+def test_ages_in_each_unit_against_hand_values(text, seconds):
+    from jeage.kit import age_seconds
+
+    value = age_seconds(text)
+    assert value == pytest.approx(seconds, rel=1e-12), f"'{text}' is {value} s against {seconds} s"
+
+
+@pytest.mark.parametrize("text, words", [
+    ("87600 hours", "unit 'hours'"), ("87600", "not a number and a unit"),
+    ("-1 h", "negative"), ("ten h", "'ten' is not a number"), ("", "not a number and a unit")])
+def test_a_garbled_missing_or_negative_age_is_an_error(text, words):
+    from jeage.kit import age_seconds
+
+    with pytest.raises(KitError, match=words):
+        age_seconds(text)
+
+
+@pytest.mark.parametrize("corner", ["eol_uniform", "eol_skewed", "eol_idle", "eol_worst"])
+def test_eol_corners_are_ten_years_of_365_days(corner):
+    from jeage.kit import load_corner
+
+    value = load_corner(Kit.load(), corner)["age_s"]
+    assert value == 3.1536e8, f"{corner} age {value} s against 3.1536e8 s"
+
+
+def test_eol_shift_of_the_reference_pmos_against_a_hand_calculation():
+    # The shift of tests/test_nbti.py's hand calculation, at the corner's own age
+    from jeage.kit import load_corner
+    from jeage.nbti import read_coefficients, shift, stress_rate
+
+    coefficients = read_coefficients()
+    corner = load_corner(Kit.load(), "eol_uniform")
+    kv = stress_rate(coefficients, 4.23e-9, 0.897048, corner["vdd"], 0.0, corner["temp"])
+    value = shift(kv, 0.5, corner["age_s"], coefficients.eta, coefficients.delta_v)
+    assert value == pytest.approx(0.027639, rel=1e-3), \
+        f"{1e3 * value:.3f} mV at {corner['age_s']} s against 27.639 mV at 3.1536e8 s"
+
+
+def test_a_corner_without_an_age_is_an_error(tmp_path):
+    from jeage.kit import load_corner
+
+    path = tmp_path / "corners.toml"
+    path.write_text('[tt]\nvdd = 1.8\ntemp = 25\nsection = "tt"\n')
+    with pytest.raises(KitError, match="corner tt has no age"):
+        load_corner(Kit.load(), "tt", path)

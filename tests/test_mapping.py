@@ -18,7 +18,6 @@ TINY       = CASES / "tiny_gates.lib"
 ADDER      = CASES / "ripple_adder4.v"
 SWAPPED    = CASES / "ripple_adder4_swapped.v"
 REGISTER   = CASES / "register_bit.v"
-TT_LIBRARY = project_path("build", "lib", "tt.lib")
 
 TINY_CELLS = {"tiny_inv", "tiny_nand2", "tiny_nor2"}
 
@@ -58,42 +57,47 @@ def failure(results):
 # The project's merged library
 # ---------------------------------------------------------------------------
 
-MAPPING_ROW = "flow:mapping:tt"
+# The tt corner and the aged corner of the CI sample
+MAPPED_CORNERS = ["tt", "eol_idle"]
 
 # ABC's words for a library without the gates its mapper starts from
 ABC_SHORT_OF_CELLS = ("could not match both phases", "cell classes cannot be used")
 
 
-def built_library():
-    if not TT_LIBRARY.is_file():
-        pytest.fail(f"{TT_LIBRARY} not found; run `make` first to build and merge the tt library")
-    return TT_LIBRARY
+def built_library(corner):
+    path = project_path("build", "lib", f"{corner}.lib")
+    if not path.is_file():
+        pytest.fail(f"{path} not found; run `make` first to build and merge the {corner} library")
+    return path
 
 
-def test_both_designs_map_onto_the_merged_tt_library(tmp_path):
-    # While cells that ABC needs are left out of tt, the mapping is a listed
-    # miss: its row must stand, name the left-out cells and the failure ABC gives.
+@pytest.mark.parametrize("corner", MAPPED_CORNERS)
+def test_both_designs_map_onto_the_merged_library(tmp_path, corner):
+    # While cells that ABC needs are left out, the mapping is a listed miss: its
+    # row must stand, name the left-out cells and the failure ABC gives.
+    row = f"flow:mapping:{corner}"
     rows = dict(read_pending())
     try:
-        results = map_designs(built_library(), tmp_path)
+        results = map_designs(built_library(corner), tmp_path)
     except FlowError as error:
-        reason = rows.get(MAPPING_ROW)
-        assert reason is not None, f"{error}; list it in signoff/pending as {MAPPING_ROW}"
+        reason = rows.get(row)
+        assert reason is not None, f"{error}; list it in signoff/pending as {row}"
         assert any(words in str(error).lower() for words in ABC_SHORT_OF_CELLS), str(error)
-        missing = [cell for cell in ("inv_1", "nand2_1") if left_out(cell, "tt", read_pending())]
+        missing = [cell for cell in ("inv_1", "nand2_1") if left_out(cell, corner, read_pending())]
         assert missing and all(cell in reason for cell in missing), reason
         return
-    assert MAPPING_ROW not in rows, f"the mapping passes; remove {MAPPING_ROW} from signoff/pending"
+    assert row not in rows, f"the mapping passes; remove {row} from signoff/pending"
     assert [result.verdict for result in results] == ["pass", "pass"], failure(results)
 
 
-def test_both_designs_map_with_the_left_out_cells_put_back(tmp_path):
+@pytest.mark.parametrize("corner", MAPPED_CORNERS)
+def test_both_designs_map_with_the_left_out_cells_put_back(tmp_path, corner):
     # The same designs on every cell the flow wrote, so that mapping and the
-    # proof run on the project's own Liberty while the tt library lacks cells
-    built_library()
-    paths = sorted(project_path("build", "lib", "tt").glob("*.lib"))
-    paths += sorted(project_path("build", "lib", "left_out", "tt").glob("*.lib"))
-    library = merge(paths, "tt", Kit.load(), tmp_path / "tt_all.lib")
+    # proof run on the project's own Liberty while the library lacks cells
+    built_library(corner)
+    paths = sorted(project_path("build", "lib", corner).glob("*.lib"))
+    paths += sorted(project_path("build", "lib", "left_out", corner).glob("*.lib"))
+    library = merge(paths, corner, Kit.load(), tmp_path / f"{corner}_all.lib")
     results = map_designs(library, tmp_path / "runs")
     assert [result.verdict for result in results] == ["pass", "pass"], failure(results)
     assert all(kind.startswith("sky130_fd_sc_hd__") for r in results for kind in r.cells)

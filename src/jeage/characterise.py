@@ -470,7 +470,10 @@ def characterise(kit, cell, corner, netlist, workers=None, build=None, log=print
                 "added_index_1": found["added_index_1"], "added_index_2": found["added_index_2"],
                 "miss_before": found["miss_before"], "miss_after": found["miss_after"],
                 "states": [describe_state(arc.states[k][0]) for k in kept_here],
-                "chosen": chosen})
+                "chosen": chosen,
+                "fine": {"index_1": fine.index_1, "index_2": fine.index_2,
+                         **{name: fine_tables[name] for name in TABLES},
+                         "chosen": fine_chosen}})
 
     # Three-state groups, and the charge of their pins on each edge
     charges = {}

@@ -7,6 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+from .ageing import (IDVG_LIMIT, ShiftRow, age_cell, bench_problems, idvg_bench, read_rows)
+from .shiftreport import idvg_report, shift_report
 from .budget import budget_report
 from .characterise import (MAX_STEP_PS, REFERENCE_STEP_PS, STEP_LIMIT_PS, cell_arcs, characterise,
                            check_step, plan, step_comparison, write_measurement)
@@ -22,6 +24,8 @@ from .threestate import z_capacitance
 from .kit import Kit, full_name, load_corner, project_path
 from .liberty import merge, read_measurement, write_cell_library
 from .pending import left_out, read_pending
+from .modeltables import write_model_tables
+from .worst import worst_measurement
 from .study import (build_study, extraction_report, histogram_report, index_point_report,
                     load_index_errors, side_state_report, side_state_study, written_tables)
 
@@ -68,6 +72,21 @@ def stage_extract(kit, cell, mode):
     print(f"extracted {path}")
 
 
+def stage_age(kit, cell, corner_name, workers):
+    corner = load_corner(kit, corner_name)
+    path = age_cell(kit, cell, corner, netlist_path("tt", cell), BUILD, workers)
+    print(f"aged {path}")
+
+
+def stage_worst(kit, cell, corner_name):
+    corner = load_corner(kit, corner_name)
+    measured = worst_measurement([read_measurement(measure_path(name, cell))
+                                  for name in corner["combines"]],
+                                 corner["combines"], corner_name)
+    path = write_measurement(measured, measure_path(corner_name, cell))
+    print(f"combined {path}")
+
+
 def stage_characterise(kit, cell, corner_name, mode, workers):
     corner = load_corner(kit, corner_name)
     netlist = netlist_path(corner_name, cell, mode)
@@ -88,7 +107,10 @@ def stage_characterise(kit, cell, corner_name, mode, workers):
 def stage_liberty(kit, cell, corner_name, mode):
     measured = read_measurement(measure_path(corner_name, cell, mode))
     width, height = kit.lef_size(cell)
-    reason = left_out(cell, corner_name, read_pending()) if mode == DEFAULT_MODE else None
+    # A cell left out of tt is left out of every aged corner
+    rows = read_pending()
+    reason = (left_out(cell, corner_name, rows) or left_out(cell, "tt", rows)
+              if mode == DEFAULT_MODE else None)
     path = liberty_path(corner_name, cell, mode, written=reason is None)
     path = write_cell_library(kit, measured, width * height, path)
     stale = liberty_path(corner_name, cell, mode, written=reason is not None)
@@ -133,18 +155,149 @@ def stage_step_check(kit, cell, pin, corner_name, workers):
     check_step(found["worst_ps"])
 
 
-def build(kit, config, mode, workers):
+def build(kit, config, mode, workers, only_cells=None, only_corners=None):
     cells, corners = sample(config)
+    cells = [full_name(cell) for cell in only_cells] if only_cells else cells
+    corners = only_corners or corners
     for cell in cells:
         counts = plan(cell_arcs(kit, cell))
         print(f"plan {full_name(cell)}: " + ", ".join(f"{k} {v}" for k, v in counts.items()))
     for cell in cells:
         stage_extract(kit, cell, mode)
     for corner in corners:
+        if "combines" in load_corner(kit, corner):
+            raise FlowError(f"corner {corner} is combined from others, not characterised "
+                            "(jeage worst)")
         for cell in cells:
+            if corner != "tt":
+                stage_age(kit, cell, corner, workers)
             stage_characterise(kit, cell, corner, mode, workers)
             stage_liberty(kit, cell, corner, mode)
         stage_merge(kit, corner, mode)
+
+
+def aged_corners(config):
+    """Characterised aged corners of a configuration, those that combine none."""
+    _, corners = sample(config)
+    kit = Kit.load()
+    return [corner for corner in corners
+            if corner != "tt" and "combines" not in load_corner(kit, corner)]
+
+
+def age_all(kit, config, workers):
+    """Aged netlists of every cell of CONFIG at each of its aged corners; a cell
+    is extracted first where its tt netlist is missing."""
+    cells, _ = sample(config)
+    for cell in cells:
+        if not netlist_path("tt", cell).is_file():
+            stage_extract(kit, cell, DEFAULT_MODE)
+    for corner in aged_corners(config):
+        for cell in cells:
+            stage_age(kit, cell, corner, workers)
+
+
+def run_idvg(kit, config, workers):
+    from .netlist import read_subckt
+
+    cells, _ = sample(config)
+    corners = {name: load_corner(kit, name) for name in aged_corners(config)}
+    tables, fresh = [], {}
+    for cell in cells:
+        path = netlist_path("tt", cell)
+        if not path.is_file():
+            raise FlowError(f"netlist {path} not found; run make aged-netlists")
+        fresh[cell] = read_subckt(path.read_text(), full_name(cell), str(path)).body
+        for corner in corners:
+            aged = netlist_path(corner, cell)
+            if not aged.is_file():
+                raise FlowError(f"aged netlist {aged} not found; run make aged-netlists")
+            rows = read_rows(BUILD / "shift" / corner / f"{full_name(cell)}.csv", ShiftRow)
+            tables.append((cell, corner, rows,
+                           read_subckt(aged.read_text(), full_name(cell), str(aged))))
+    rows = idvg_bench(tables, fresh, corners, workers, BUILD)
+    problems = bench_problems(rows)
+    output = project_path("reports", "idvg.md")
+    worst = idvg_report(rows, problems, output, f"make idvg CONFIG={config}")
+    for row in rows:
+        print(f"{row.geometry:40s} {row.cell:28s} {row.corner:12s} {row.device:5s} "
+              f"applied {1e3 * row.applied:8.3f} mV measured {1e3 * row.measured:8.3f} mV")
+    print(f"Id-Vg worst PMOS error {100 * worst.error:.3f} % against {100 * IDVG_LIMIT:g} %; "
+          f"wrote {output}")
+    for problem in problems:
+        print(f"FAIL {problem}")
+    return 1 if problems else 0
+
+
+FAULTS       = ("nbti_on_nmos", "stress_complement_a1", "hours_as_seconds")
+IMPACT_CELL  = "a221oi_1"
+IMPACT_ARC   = ("A1", "Y", "cell_rise")
+
+
+def fault_impact(kit, corner_name, workers):
+    """A221oi_1 A1 to Y rise at CORNER_NAME with each planted fault and without."""
+    from .characterise import cell_arcs
+    from .faultimpact import arc_values, faulty_netlist, impact_report, impact_rows
+
+    corner = load_corner(kit, corner_name)
+    related, pin, table = IMPACT_ARC
+    arc = next(a for a in cell_arcs(kit, IMPACT_CELL) if (a.related_pin, a.pin) == (related, pin))
+    last_slew, last_load = len(arc.index_1) - 1, len(arc.index_2) - 1
+    points = [(i, j) for i in (0, last_slew) for j in (0, last_load // 2, last_load)]
+    clean_netlist = netlist_path(corner_name, IMPACT_CELL)
+    if not clean_netlist.is_file():
+        raise FlowError(f"aged netlist {clean_netlist} not found; run make aged-netlists")
+    clean = arc_values(kit, IMPACT_CELL, related, pin, table, corner, clean_netlist, points,
+                       workers, BUILD)
+    rows = []
+    for fault in FAULTS:
+        netlist = faulty_netlist(project_path("tests", "faults", f"{fault}.patch"), IMPACT_CELL,
+                                 corner_name, BUILD / "faults", BUILD, workers)
+        faulty = arc_values(kit, IMPACT_CELL, related, pin, table, corner, netlist, points,
+                            workers, BUILD)
+        rows += impact_rows(fault, clean, faulty)
+    output = project_path("reports", "fault_impact.md")
+    impact_report(rows, IMPACT_CELL, f"{related} to {pin} rise ({table})", corner_name, output,
+                  f"make fault-impact (jeage fault-impact --corner {corner_name})")
+    for row in rows:
+        print(f"{row.fault:22s} {row.slew:6g} ns {row.load:8g} pF clean {1e3 * row.clean:8.2f} ps "
+              f"faulty {1e3 * row.faulty:8.2f} ps move {1e3 * row.move:+7.2f} ps "
+              f"tolerance {1e3 * row.tolerance:5.2f} ps")
+    print(f"wrote {output}")
+
+
+def run_ageing_report(kit, config):
+    from .ageingreport import ageing_report
+
+    cells, _ = sample(config)
+    rows = read_pending()
+    cells = [cell for cell in cells if not left_out(cell, "tt", rows)]
+    corners = aged_corners(config)
+    worst_corner = load_corner(kit, "eol_worst")
+    fresh = [read_measurement(measure_path("tt", cell)) for cell in cells]
+    aged = {corner: [read_measurement(measure_path(corner, cell)) for cell in cells]
+            for corner in corners}
+
+    # The most aged corner of a cell carries the largest sum of shifts
+    most_aged = []
+    for cell in cells:
+        totals = {corner: sum(row.shift for row in read_rows(
+                      BUILD / "shift" / corner / f"{full_name(cell)}.csv", ShiftRow))
+                  for corner in worst_corner["combines"]}
+        corner = max(totals, key=totals.get)
+        most_aged.append((corner, read_measurement(measure_path(corner, cell))))
+    worst = [read_measurement(measure_path("eol_worst", cell)) for cell in cells]
+    output = project_path("reports", "ageing.md")
+    ageing_report(fresh, aged, worst, most_aged, output, f"jeage ageing-report --config {config}")
+    print(f"wrote {output}")
+
+
+def build_worst(kit, config, corner_name):
+    """eol_worst of every cell of CONFIG, from its built end-of-life corners."""
+    cells, _ = sample(config)
+    for cell in cells:
+        stage_worst(kit, cell, corner_name)
+        stage_liberty(kit, cell, corner_name, DEFAULT_MODE)
+    stage_merge(kit, corner_name, DEFAULT_MODE)
 
 
 # ---------------------------------------------------------------------------
@@ -180,7 +333,22 @@ def main(argv=None):
     command.add_argument("cell")
     command.add_argument("pin")
     command.add_argument("--corner", default="tt")
-    commands.add_parser("build").add_argument("--config", default="signoff/jeage-ci.toml")
+    command = commands.add_parser("build")
+    command.add_argument("--config", default="signoff/jeage-ci.toml")
+    command.add_argument("--cells", nargs="+", help="these cells in place of the configuration's")
+    command.add_argument("--corners", nargs="+", help="these corners in place of the configuration's")
+    commands.add_parser("nbti-tables")
+    commands.add_parser("ageing-report").add_argument("--config", default="signoff/jeage.toml")
+    commands.add_parser("fault-impact").add_argument("--corner", default="eol_skewed")
+    command = commands.add_parser("worst")
+    command.add_argument("--config", default="signoff/jeage.toml")
+    command.add_argument("--corner", default="eol_worst")
+    commands.add_parser("age-all").add_argument("--config", default="signoff/jeage.toml")
+    commands.add_parser("idvg").add_argument("--config", default="signoff/jeage.toml")
+    commands.add_parser("shifts").add_argument("--config", default="signoff/jeage.toml")
+    command = commands.add_parser("age")
+    command.add_argument("cell")
+    command.add_argument("--corner", required=True)
     arguments = parser.parse_args(argv)
 
     try:
@@ -237,7 +405,30 @@ def main(argv=None):
             print(f"wall {totals[0]} s on {arguments.cores} cores, {totals[1]} s on two; "
                   f"wrote {output}")
         elif arguments.command == "build":
-            build(kit, arguments.config, arguments.mode, arguments.jobs)
+            build(kit, arguments.config, arguments.mode, arguments.jobs, arguments.cells,
+                  arguments.corners)
+        elif arguments.command == "ageing-report":
+            run_ageing_report(kit, arguments.config)
+        elif arguments.command == "fault-impact":
+            fault_impact(kit, arguments.corner, arguments.jobs)
+        elif arguments.command == "nbti-tables":
+            output = project_path("doc", "nbti_tables.rst")
+            write_model_tables(load_corner(kit, "tt"), output, arguments.jobs, BUILD)
+            print(f"wrote {output}")
+        elif arguments.command == "worst":
+            build_worst(kit, arguments.config, arguments.corner)
+        elif arguments.command == "age-all":
+            age_all(kit, arguments.config, arguments.jobs)
+        elif arguments.command == "idvg":
+            return run_idvg(kit, arguments.config, arguments.jobs)
+        elif arguments.command == "shifts":
+            cells, _ = sample(arguments.config)
+            ages = {name: load_corner(kit, name)["age_s"] for name in aged_corners(arguments.config)}
+            output = project_path("reports", "shifts.md")
+            shift_report(cells, ages, BUILD, output, f"jeage shifts --config {arguments.config}")
+            print(f"wrote {output}")
+        elif arguments.command == "age":
+            stage_age(kit, arguments.cell, arguments.corner, arguments.jobs)
         elif arguments.command == "index-points":
             cells, _ = sample(arguments.config)
             output = project_path("reports", "index_points.md")

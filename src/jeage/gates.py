@@ -190,10 +190,28 @@ def read_configuration(path, root=None):
 # Both gates
 # ---------------------------------------------------------------------------
 
+def unlike_kit_corners(path, root=None):
+    """Corners of a configuration and its includes that set unlike_kit."""
+    path = Path(path)
+    root = Path(root or project_path())
+    settings = load_settings(path)
+    includes = settings.get("include", [])
+    includes = [includes] if isinstance(includes, str) else includes
+    variables = {key: str(value) for key, value in settings.get("vars", {}).items()}
+    found = []
+    for part in [settings] + [load_settings(root / expand(include, variables, path))
+                              for include in includes]:
+        found += [corner["name"] for corner in part.get("corner", []) if "unlike_kit" in corner]
+    return found
+
+
 def check_accuracy(config, build=None, pending=None):
-    """Problems of both accuracy gates and each corner's cell medians for one configuration."""
+    """Problems of both accuracy gates and each corner's cell medians for one configuration.
+
+    A corner that is unlike the kit by design (an aged one) has no kit median."""
     build = Path(build or project_path("build"))
     name, corners, cells = read_configuration(config)
+    unlike = set(unlike_kit_corners(config))
     library = require_library(build / "lib")
     rows = read_rows(pending)
     problems = pending_problems(rows, library)
@@ -208,6 +226,8 @@ def check_accuracy(config, build=None, pending=None):
         judged = {cell for cell in cells if left_out(cell, corner, rows) is None}
         problems += [f"{cell} is in {config} and not left out, yet not in the written {corner} "
                      "library" for cell in sorted(judged - set(places))]
+        if corner in unlike:
+            continue
         source = run / "models" / f"reference.{corner}.csv"
         found, medians[corner] = median_problems(read_reference(run, corner), judged, source)
         problems += found

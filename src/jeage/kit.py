@@ -91,11 +91,44 @@ class Kit:
 # Corners
 # ---------------------------------------------------------------------------
 
-def load_corner(kit, name):
-    """A corner of corners.toml, with the kit's model library."""
-    path = project_path("corners.toml")
+SECONDS_PER_UNIT = {"s": 1.0, "h": 3600.0, "d": 86400.0, "y": 365 * 86400.0}
+AGE              = re.compile(r"^\s*(\S+)\s*([a-z]+)\s*$")
+
+
+def age_seconds(text):
+    """An age such as '87600 h' in seconds; the one place a unit is converted."""
+    match = AGE.match(str(text))
+    if match is None:
+        raise KitError(f"age '{text}' is not a number and a unit (s, h, d or y)")
+    number, unit = match.groups()
+    if unit not in SECONDS_PER_UNIT:
+        raise KitError(f"age '{text}': unit '{unit}' is not one of s, h, d or y")
+    try:
+        value = float(number)
+    except ValueError:
+        raise KitError(f"age '{text}': '{number}' is not a number") from None
+    if not value >= 0 or value == float("inf"):
+        raise KitError(f"age '{text}' is negative or not finite")
+    return value * SECONDS_PER_UNIT[unit]
+
+
+def read_corners(path=None):
+    path = Path(path or project_path("corners.toml"))
+    if not path.is_file():
+        raise KitError(f"corner list {path} not found")
     with open(path, "rb") as handle:
-        corners = tomllib.load(handle)
+        try:
+            return tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise KitError(f"corner list {path} can't be read: {error}") from None
+
+
+def load_corner(kit, name, path=None):
+    """A corner of corners.toml, with its age in seconds and the kit's model library."""
+    corners = read_corners(path)
     if name not in corners:
-        raise KitError(f"corner {name} is not in {path}")
-    return dict(corners[name], name=name, models=str(kit.path("models")))
+        raise KitError(f"corner {name} is not in {path or project_path('corners.toml')}")
+    corner = corners[name]
+    if "age" not in corner:
+        raise KitError(f"corner {name} has no age")
+    return dict(corner, name=name, age_s=age_seconds(corner["age"]), models=str(kit.path("models")))

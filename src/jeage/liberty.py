@@ -9,6 +9,7 @@ from liberty.parser import parse_liberty
 
 from .errors import FlowError
 from .files import read_json
+from .kit import short_name
 from .kitlib import POWER_TABLES, TABLES, read_cell, read_header
 
 LIBRARY_STEM   = "jeage_sky130_fd_sc_hd__tt_025C_1v80"
@@ -219,7 +220,9 @@ def header_text(kit, corner, shapes=()):
 def write_cell_library(kit, measured, area, path):
     shapes = ([(table_shape(arc), False) for arc in measured["arcs"]]
               + [(table_shape(entry), True) for entry in measured.get("power", [])])
-    text = (header_text(kit, measured["corner"], shapes)
+    made = (f"/* {measured['cell']} at {measured['corner']}, written by `jeage liberty "
+            f"{short_name(measured['cell'])} --corner {measured['corner']}` */\n")
+    text = (made + header_text(kit, measured["corner"], shapes)
             + "\n".join(cell_lines(kit, measured, area)) + "\n}\n")
     parse_liberty(text)
     path = Path(path)

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import re
+from fnmatch import fnmatchcase
 from pathlib import Path
 
 from .errors import FlowError
@@ -28,10 +29,14 @@ def read_pending(path=None):
 
 
 def left_out(cell, corner, rows):
-    """The reason a cell is left out of a corner's library, or None."""
-    item = f"{full_name(cell)}/{corner}/present"
+    """The reason a cell is left out of a corner's library, or None; the row's
+    corner may be a pattern (CELL/*/present)."""
     for key, reason in rows:
         parts = key.split(":")
-        if len(parts) == 3 and parts[1] == "liberty" and parts[2] == item:
+        if len(parts) != 3 or parts[1] != "liberty":
+            continue
+        names = parts[2].split("/")
+        if (len(names) == 3 and names[2] == "present" and names[0] == full_name(cell)
+                and fnmatchcase(corner, names[1])):
             return reason
     return None

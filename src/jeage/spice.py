@@ -44,6 +44,7 @@ class Job:
     name: str
     deck: str
     expected: list = field(default_factory=list)
+    model_parameters: list = field(default_factory=list)
 
     def includes(self):
         return [Path(name) for name in included_names(self.deck)]
@@ -66,22 +67,38 @@ def included_names(text):
     return [include or library for include, library in INCLUDE.findall(text)]
 
 
-@functools.lru_cache(maxsize=None)
 def file_digest(path):
     """SHA-256 of a file and of every file it includes, depth first."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"included file {path} not found")
+    status = path.stat()
+    return content_digest(str(path), status.st_mtime_ns, status.st_size)
+
+
+# Keyed by modification time and size too, so that a file rewritten within one
+# process (an aged netlist of a fault study) is read again
+@functools.lru_cache(maxsize=None)
+def content_digest(name, modified_ns, size):
+    path = Path(name)
     digest = hashlib.sha256(path.read_bytes())
-    for name in included_names(path.read_text(errors="replace")):
-        child = Path(name) if os.path.isabs(name) else path.parent / name
+    for included in included_names(path.read_text(errors="replace")):
+        child = Path(included) if os.path.isabs(included) else path.parent / included
         if child != path:
             digest.update(file_digest(child).encode())
     return digest.hexdigest()
 
 
+file_digest.cache_clear = content_digest.cache_clear
+
+
 def job_key(job):
-    digest = hashlib.sha256(job.deck.encode())
+    """Key of the deck with each included path replaced by its content's digest, so
+    that equal netlists at different paths share their results."""
+    text = job.deck
+    for name in sorted(set(included_names(job.deck)), key=len, reverse=True):
+        text = text.replace(name, file_digest(Path(name)))
+    digest = hashlib.sha256(text.encode())
     digest.update(ngspice_version().encode())
     for path in job.includes():
         digest.update(file_digest(path).encode())
@@ -108,6 +125,17 @@ def parse_results(job, log_text):
                 raise SimulationError(f"deck {job.name}: result {match.group(1)} is "
                                       f"'{match.group(2)}', not a finite number")
             results[match.group(1)] = value
+
+    # Model parameters as showmod prints them, one name and value a line
+    for name in job.model_parameters:
+        match = re.search(rf"^\s*{re.escape(name)}\s+(\S+)\s*$", log_text, re.MULTILINE)
+        if match is None:
+            raise SimulationError(f"deck {job.name}: showmod printed no {name}")
+        try:
+            results[name] = float(match.group(1))
+        except ValueError:
+            raise SimulationError(f"deck {job.name}: {name} is '{match.group(1)}', "
+                                  "not a number") from None
     missing = [key for key in job.expected if key not in results]
     if missing:
         raise SimulationError(f"deck {job.name}: no value for {', '.join(missing[:5])}")

@@ -1,0 +1,3 @@
+* device ${k}: ${label}
+Vdrain${k} drain${k} 0 ${drain}
+${lines}

@@ -1,0 +1,4 @@
+* vector ${k}: ${state}
+${alters}
+op
+${prints}

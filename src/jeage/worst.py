@@ -1,0 +1,244 @@
+# ---------------------------------------------------------------------------
+# worst.py  Per-point maximum of the end-of-life corners
+# ---------------------------------------------------------------------------
+
+import copy
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .characterise import slowest
+from .errors import FlowError
+
+DELAY_EDGES = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
+
+
+def arc_key(arc):
+    return (arc["related_pin"], arc["pin"], arc.get("timing_sense"), arc["timing_type"])
+
+
+def point_value(arc, table, x, y):
+    """A table value at index values X and Y, from the written table or the fine one."""
+    for source in (arc, arc.get("fine")):
+        if source is None or table not in source:
+            continue
+        if x in source["index_1"] and y in source["index_2"]:
+            return source[table][source["index_1"].index(x)][source["index_2"].index(y)]
+    raise FlowError(f"{arc['related_pin']} to {arc['pin']}: no {table} value at "
+                    f"({x:g}, {y:g}) in the written or the fine table")
+
+
+def worst_arc(arcs, corners):
+    """One timing group holding, at each point, the largest delay of ARCS (one per
+    corner) with the transition of the same corner."""
+    first = arcs[0]
+    index_1 = sorted(set().union(*(arc["index_1"] for arc in arcs)))
+    index_2 = sorted(set().union(*(arc["index_2"] for arc in arcs)))
+    worst = {key: copy.deepcopy(value) for key, value in first.items()
+             if key not in ("fine", "chosen", "states", "miss_before", "miss_after")}
+    worst.update(index_1=index_1, index_2=index_2, source={})
+    for delay, transition in DELAY_EDGES:
+        if delay not in first:
+            continue
+        worst[delay] = [[None] * len(index_2) for _ in index_1]
+        if transition in first:
+            worst[transition] = [[None] * len(index_2) for _ in index_1]
+        worst["source"][delay] = [[None] * len(index_2) for _ in index_1]
+        for i, x in enumerate(index_1):
+            for j, y in enumerate(index_2):
+                candidates = [(point_value(arc, delay, x, y),
+                               point_value(arc, transition, x, y) if transition in arc else None)
+                              for arc in arcs]
+                best = slowest(candidates)
+                worst[delay][i][j] = candidates[best][0]
+                if transition in first:
+                    worst[transition][i][j] = candidates[best][1]
+                worst["source"][delay][i][j] = corners[best]
+    return worst
+
+
+def worst_measurement(measurements, corners, name):
+    """The measurement of corner NAME from those of CORNERS, one per corner, same cell."""
+    if len(measurements) != len(corners) or not measurements:
+        raise FlowError(f"{name}: {len(measurements)} measurements for corners {corners}")
+    cells = {measured["cell"] for measured in measurements}
+    if len(cells) != 1:
+        raise FlowError(f"{name}: measurements of several cells {sorted(cells)}")
+    first = measurements[0]
+
+    # Timing groups, matched by pins, sense and type
+    keys = [arc_key(arc) for arc in first["arcs"]]
+    for corner, measured in zip(corners, measurements):
+        if sorted(arc_key(arc) for arc in measured["arcs"]) != sorted(keys):
+            raise FlowError(f"{name}: corner {corner} has other timing groups than {corners[0]}")
+    arcs = []
+    for key in keys:
+        group = [next(arc for arc in measured["arcs"] if arc_key(arc) == key)
+                 for measured in measurements]
+        arcs.append(worst_arc(group, corners))
+
+    # Power, leakage and pin capacitance take the largest of the corners
+    power = []
+    for entry in first["power"]:
+        group = [next(p for p in measured["power"]
+                      if (p["related_pin"], p["pin"]) == (entry["related_pin"], entry["pin"]))
+                 for measured in measurements]
+        merged = copy.deepcopy(entry)
+        for table in ("rise_power", "fall_power"):
+            merged[table] = [[max(p[table][i][j] for p in group) for j in range(len(row))]
+                             for i, row in enumerate(entry[table])]
+        power.append(merged)
+    leakage = {state: max(measured["leakage"][state] for measured in measurements)
+               for state in first["leakage"]}
+    pins = copy.deepcopy(first["pins"])
+    for pin, values in pins.items():
+        for key in ("rise_capacitance", "fall_capacitance", "capacitance"):
+            if key in values:
+                values[key] = max(measured["pins"][pin][key] for measured in measurements)
+    return {"cell": first["cell"], "corner": name, "netlist": None, "combines": list(corners),
+            "pins": pins, "arcs": arcs, "power": power, "leakage": leakage}
+
+
+# ---------------------------------------------------------------------------
+# Checks of a written eol_worst library
+# ---------------------------------------------------------------------------
+
+def library_tables(path):
+    """Delay and transition tables of every cell of a Liberty file, keyed by
+    (cell, related pin, pin, timing sense, timing type, table)."""
+    from liberty.parser import parse_liberty
+
+    from .kitlib import TABLES, attribute, vector
+
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"library {path} not found")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise FlowError(f"liberty-parser cannot read {path}: {error}") from None
+    tables = {}
+    for cell in library.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        for pin in cell.get_groups("pin"):
+            output = str(pin.args[0]).strip('"')
+            for timing in pin.get_groups("timing"):
+                key = (name, attribute(timing, "related_pin"), output,
+                       attribute(timing, "timing_sense", "non_unate"),
+                       attribute(timing, "timing_type", "combinational"))
+                for table in timing.groups:
+                    if table.group_name not in TABLES:
+                        continue
+                    rows = next((item.value for item in table.attributes
+                                 if item.name == "values"), None)
+                    if rows is None:
+                        raise FlowError(f"{path}: {key} {table.group_name} has no values")
+                    values = [[float(v) for v in str(row).strip('"').split(",")] for row in rows]
+                    tables[key + (table.group_name,)] = (vector(table, "index_1"),
+                                                          vector(table, "index_2"), values)
+    if not tables:
+        raise FlowError(f"{path} holds no timing table")
+    return tables
+
+
+def corner_value(tables, fine, key, x, y):
+    """A corner's value at (X, Y): from its written table where it has the point,
+    else from the fine table of its measurement."""
+    if key not in tables:
+        raise FlowError(f"no table {key}")
+    index_1, index_2, values = tables[key]
+    for i, slew in enumerate(index_1):
+        for j, load in enumerate(index_2):
+            if math.isclose(slew, x, rel_tol=1e-9) and math.isclose(load, y, rel_tol=1e-9):
+                return values[i][j]
+    if fine is None:
+        raise FlowError(f"{key}: no value at ({x:g}, {y:g}) and no measurement to read it from")
+    return fine(key, x, y)
+
+
+def worst_problems(worst, corners, fines=None):
+    """Points where a table of WORST (as library_tables gives) is not the largest delay
+    of CORNERS (a list of such dicts), or where its transition is not that corner's.
+
+    FINES, one per corner, reads a value at a point that the corner's written
+    table does not hold.
+    """
+    fines = fines or [None] * len(corners)
+    problems = []
+    delays = [key for key in worst if key[-1] in ("cell_rise", "cell_fall")]
+    if not delays:
+        raise FlowError("the eol_worst library holds no delay table")
+    for key in delays:
+        transition = key[:-1] + ("rise_transition" if key[-1] == "cell_rise" else "fall_transition",)
+        index_1, index_2, values = worst[key]
+        for i, x in enumerate(index_1):
+            for j, y in enumerate(index_2):
+                found = [corner_value(c, f, key, x, y) for c, f in zip(corners, fines)]
+                best = slowest([(value, None) for value in found])
+                if not math.isclose(values[i][j], found[best], rel_tol=1e-6, abs_tol=1e-9):
+                    problems.append(f"{key}: {values[i][j]:g} at ({x:g}, {y:g}) against the "
+                                    f"largest {found[best]:g}")
+                    continue
+                if transition in worst:
+                    expected = corner_value(corners[best], fines[best], transition, x, y)
+                    got = worst[transition][2][i][j]
+                    if not math.isclose(got, expected, rel_tol=1e-6, abs_tol=1e-9):
+                        problems.append(f"{transition}: {got:g} at ({x:g}, {y:g}) against "
+                                        f"{expected:g} of the corner with the largest delay")
+    return problems
+
+
+def measurement_reader(measured):
+    """A reader of a measurement's written or fine value at a point, by table key."""
+    def read(key, x, y):
+        _, related, pin, sense, timing_type, table = key
+        for arc in measured["arcs"]:
+            if (arc["related_pin"], arc["pin"], arc.get("timing_sense"),
+                    arc["timing_type"]) == (related, pin, sense, timing_type):
+                return point_value(arc, table, x, y)
+        raise FlowError(f"the measurement of {measured['cell']} has no group {key[1:5]}")
+    return read
+
+
+# ---------------------------------------------------------------------------
+# Reads by OpenSTA and Yosys
+# ---------------------------------------------------------------------------
+
+STA_TIMEOUT_S   = 300
+WARNING         = re.compile(r"\b(warning|error)\b", re.IGNORECASE)
+
+
+def tool_read_problems(path, folder):
+    """Lines of OpenSTA's and Yosys's reads of a Liberty file that warn or err, and
+    any failure to run either tool."""
+    from .mapping import run_yosys
+
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise FlowError(f"library {path} not found")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if shutil.which("sta") is None:
+        raise FlowError("OpenSTA (sta) is not on PATH")
+    script = folder / "read.tcl"
+    script.write_text(f'read_liberty "{path}"\nputs "read done"\n')
+    try:
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                                cwd=folder, capture_output=True, text=True,
+                                stdin=subprocess.DEVNULL, timeout=STA_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise FlowError(f"OpenSTA ran past {STA_TIMEOUT_S} s reading {path}") from None
+    log = result.stdout + result.stderr
+    (folder / "sta.log").write_text(log)
+    problems = [f"OpenSTA: {line.strip()}" for line in log.splitlines() if WARNING.search(line)]
+    if result.returncode != 0 or "read done" not in log:
+        problems.append(f"OpenSTA exited {result.returncode} without finishing the read")
+
+    status, yosys_log = run_yosys([f'read_liberty -lib "{path}"'], folder, "read")
+    problems += [f"Yosys: {line.strip()}" for line in yosys_log.splitlines()
+                 if WARNING.search(line)]
+    if status != 0:
+        problems.append(f"Yosys exited {status} reading {path}")
+    return problems
