@@ -6,15 +6,19 @@ jeage datasheet
 ========
 
 jeage writes Liberty for sky130_fd_sc_hd cells in which the age of the
-devices is a corner. This release holds the age-zero flow, which extracts each
-cell from the kit GDS with Magic 8.3, characterises it in ngspice 45 at the tt
-corner (1.80 V, 25 C, model section tt of the combined sky130 library) and
-writes one Liberty file per cell and corner. The ageing corners, workloads and
-studies of the architecture are not built yet and stand in
-``signoff/pending``. Each cell carries delay and transition tables, internal
-energy tables, leakage per input state and pin capacitance. The delay and
-transition tables sit on the kit's index vectors with points added wherever
-linear interpolation between them would miss the simulation.
+devices is a corner. Each cell is extracted from the kit GDS with Magic 8.3
+and characterised in ngspice 45 at 1.80 V and 25 C with the model section tt
+of the combined sky130 library. The tt corner uses the extracted netlist.
+Each aged corner gives every PMOS its own NBTI threshold shift, from the share
+of time its gate sits low under a named workload and the age of the corner,
+applies it as a source in series with the gate, and characterises that
+netlist in the same way. One Liberty file is written per cell and corner. Each
+cell carries delay and transition tables, internal energy tables, leakage per
+input state and pin capacitance. The delay and transition tables sit on the
+kit's index vectors with points added wherever linear interpolation between
+them would miss the simulation. The sequential cell, the constraint arcs and
+the path, Monte Carlo and SSTA studies of the architecture are not built yet
+and stand in ``signoff/pending``.
 
 Each stage reads one input from disk and writes one output, so any stage can
 be rerun alone. The stages of this release are listed below.
@@ -28,22 +32,32 @@ be rerun alone. The stages of this release are listed below.
    * - extract
      - ``build/netlist/tt/CELL.sp``
      - Magic, ``decks/magic/extract.tcl``
+   * - stress
+     - ``build/stress/WORKLOAD/CELL.csv``
+     - ngspice ``.op``, ``decks/spice/stress.sp``
+   * - age
+     - ``build/shift/CORNER/CELL.csv``
+     - Python, ``src/jeage/nbti.py``
+   * - netlist
+     - ``build/netlist/CORNER/CELL.sp``
+     - Python, ``src/jeage/ageing.py``
    * - characterise
-     - ``build/measure/tt/CELL.json``
+     - ``build/measure/CORNER/CELL.json``
      - ngspice, ``decks/spice/arc.sp``
    * - liberty
-     - ``build/lib/tt/CELL.lib``
+     - ``build/lib/CORNER/CELL.lib``
      - Python with liberty-parser
    * - merge
-     - ``build/lib/tt.lib``
+     - ``build/lib/CORNER.lib``
      - ``make merge``
 
 2 Normal operation
 ==================
 
-``make`` builds the CI sample named in ``signoff/jeage-ci.toml``, and
-``make test`` runs the tests. ``make library CONFIG=signoff/jeage.toml``
-builds every cell of the release configuration. Before any simulation the
+``make`` builds the CI sample named in ``signoff/jeage-ci.toml`` (nor3_4 and
+mux2i_2 at tt and the three eol corners), and ``make test`` runs the tests.
+``make release`` builds every cell and corner of ``signoff/jeage.toml``,
+combines eol_worst and runs ``signoff run --release`` on it. Before any simulation the
 flow prints, for each cell, the count of side states and of the screening and
 halved-grid jobs and transients. Results are cached in ``build/cache`` under the
 SHA-256 of the deck text, the ngspice version and every included file, so an
@@ -325,37 +339,37 @@ in its row of ``signoff/pending``.
      - A, B, C to Y, negative unate
      - 3
      - 5.87
-     - tt
+     - tt and every aged corner
    * - a221oi_1
      - A1, A2, B1, B2, C1 to Y, negative unate
      - 21
      - 20.59
-     - none, left out
+     - none, left out (aged tables under build/lib/left_out/)
    * - mux2i_2
      - A0, A1 to Y negative unate, S to Y one group of each sense
      - 6
      - 9.20
-     - tt
+     - tt and every aged corner
    * - fa_1
      - A, B, CIN to COUT positive unate, and to SUM one group of each sense
      - 18
      - 6.75
-     - tt
+     - tt and every aged corner
    * - inv_1
      - A to Y, negative unate
      - 1
      - 12.70
-     - none, left out
+     - none, left out (aged tables under build/lib/left_out/)
    * - nand2_1
      - A, B to Y, negative unate
      - 2
      - 15.10
-     - none, left out
+     - none, left out (aged tables under build/lib/left_out/)
    * - ebufn_4
      - A to Z positive unate, TE_B to Z three_state_enable and three_state_disable
      - 5
      - 12.89
-     - none, left out
+     - none, left out (aged tables under build/lib/left_out/)
 
 Each cell's Liberty carries area from the LEF size, the kit's pg_pin groups,
 pin capacitance, function, one internal_power group per related pin of each
@@ -413,3 +427,165 @@ tool. With the cell in the library, ``make gates CONFIG=signoff/jeage.toml``
 measured a kit median of 12.89 %, so ebufn_4 is left out of the tt library
 and listed with that figure. signoff's arcs check passed every ebufn_4 item in
 that run and in ``make three-state-arcs``.
+
+9 Ageing model
+==============
+
+Every PMOS of an aged netlist carries its own NBTI threshold shift, from the
+reaction-diffusion model of the paper on an equivalent circuit for NBTI with
+the coefficients of its Table I. The coefficients are published 45 nm values
+applied to sky130 as an assumption, not a sky130 calibration.
+``doc/nbti_model.rst`` derives the implemented form, gives the unit of every
+term and prints the comparison with the paper's Table II. Over an age ``t``, a
+device whose gate is low a fraction ``DF`` of the time shifts by
+``sqrt(Kv) (DF t)^(1/4) (1 - sqrt(eta (1 - DF))) + dv``, the stress equation over
+the accumulated stress time and the recovery equation over the accumulated
+relaxation time. The form takes no cycle count, rises with ``DF`` and never
+exceeds the static shift of the same age.
+
+The threshold and oxide that enter ``Kv`` are read in ngspice at the corner,
+one job per device geometry. The threshold magnitude is the gate drive at
+which the drain current reaches 100 nA times W/L with 50 mV across the
+device, and the oxide thickness and permittivity are those that ``showmod``
+prints for the model bin ngspice selects. The sky130_fd_pr__pfet_01v8_hvt
+devices of the cells have 4.23 nm of oxide and thresholds of 0.870 V (w =
+0.42 um), 0.893 V (w = 0.94 um) and 0.897 V (w = 1 um) at 25 C. The stress
+bias is VGS = -VDD and VDS = 0.
+
+10 Workloads and stress fractions
+=================================
+
+A workload in ``workloads/NAME.toml`` gives the probability of logic 1 of each
+input and the duty of each clock. The shipped workloads are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Workload
+     - Content
+   * - uniform
+     - every input 0.5, clock duty 0.5
+   * - skewed
+     - a221oi_1 A1 0.9, A2 0.1, B1 0.8, B2 0.2, every other input 0.5
+   * - idle
+     - every data input 0.1, scan enable (SCE) 0.0, clock duty 0.5
+
+The reader rejects a probability outside 0 to 1, a pin or cell that the
+brief's cells lack, a missing section and a file that is missing or cannot be
+parsed, each with an error that names the file and the entry.
+
+The stress fraction of a PMOS is the share of time its gate sits low, as the
+specification defines it. The flow enumerates every input vector, reads the
+level of every device node from one ngspice operating point per vector of the
+extracted tt netlist, so that internal inverters are covered, and weighs each
+vector by the product of its pin probabilities, taking the inputs as
+independent. A gate between 10 % and 90 % of the supply in some vector stops
+the stage. From the same operating points ``reports/shifts.md`` (``make
+shifts``) gives for every PMOS the fraction with its source also within
+0.1 V of VDD and the shift it would give. A node that no rail or input reaches
+through resistors and conducting devices in some vector is named there and
+not given a level (Z of ebufn_4 while disabled, and the stack nodes of nor3_4
+and a221oi_1). The corners use the specification's fraction, which is
+conservative for rising arcs. For the nor3_4 PMOS next to Y under uniform it
+is 0.5, where the source-gated fraction is 0.125.
+
+11 Aged netlists and the Id-Vg bench
+====================================
+
+``make aged-netlists`` writes, for each cell and aged corner, the stress table
+``build/stress/WORKLOAD/CELL.csv``, the shift table
+``build/shift/CORNER/CELL.csv`` and the aged netlist
+``build/netlist/CORNER/CELL.sp``. Each PMOS instance line gets a new gate node
+and a source ``V<device> <gate>__nbti<k> <gate> DC <shift>``, so the device sees
+its gate raised by the shift. NMOS lines are left as they are, and the
+subcircuit keeps its name and ports. The corner stays out of the netlist's
+text, so corners that give equal shifts give equal netlists and share their
+cached results (nor3_4, mux2i_2 and fa_1 age alike under uniform and skewed).
+
+The Id-Vg bench (``make idvg``, deck ``decks/spice/idvg.sp``) sweeps, for each
+device geometry of the release cells, the device with the largest shift of
+any aged corner, once from its fresh line and once from its aged line with
+the series source, and reads the threshold by constant current. A PMOS must
+show its applied shift within 5 %, and an NMOS must move by less than 5 % of
+the largest applied shift. ``reports/idvg.md`` gives each device. The worst
+PMOS error is 0.002 % and no NMOS moves.
+
+12 Aged corners
+===============
+
+``corners.toml`` holds every corner with its age in its unit (s, h, d or y, a
+year being 365 days), and one function converts it to seconds. The corners
+are given below. Each shares the kit's typical process at 1.80 V and 25 C, and
+its library is named ``jeage_sky130_fd_sc_hd__tt_025C_1v80_CORNER``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Age
+     - Workload
+     - Made from
+   * - tt
+     - 0
+     - none
+     - the extracted netlist
+   * - age_1s, age_1e4s, age_1e8s
+     - 1 s, 1e4 s, 1e8 s
+     - uniform
+     - the aged netlist
+   * - eol_uniform, eol_skewed, eol_idle
+     - 87600 h
+     - uniform, skewed, idle
+     - the aged netlist
+   * - eol_worst
+     - 87600 h
+     - all three
+     - the per-point maximum of the three eol corners
+
+A characterised aged corner runs the flow of section 5 on the aged netlist
+and is signed off by signoff with ``unlike_kit``, since its tables differ from
+the kit's fresh ones by design. A cell left out of tt is left out of every
+aged corner, and its aged tables are written under ``build/lib/left_out/``.
+
+eol_worst (``make eol-worst``) holds at each point the largest delay of the
+three eol corners, with the transition of the same corner, and takes the
+largest leakage, energy and pin capacitance. Where the three corners carry
+different added index points, eol_worst carries their union, with values
+from the halved grid that each measurement keeps. No single netlist
+reproduces such a table, since rising outputs are slowest with the most aged
+PMOS and falling outputs with the least aged. It is therefore in no signoff
+configuration and stands on the row ``flow:corner:eol_worst``, whose reason
+starts with 'tool:'. ``tests/test_worst.py`` checks every built eol_worst
+value against the three signed-off eol corners and reads the merged file
+with OpenSTA and Yosys, failing on any warning. ``reports/ageing.md`` gives the
+gap between eol_worst and the most aged netlist per timing group.
+
+13 Planted faults
+=================
+
+Three planted faults stand in ``tests/faults/`` as patches whose first lines
+say that they are deliberate test bugs. Each is a ``[[fault]]`` entry of both
+signoff configurations, caught by a value command, as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Fault
+     - Caught by
+   * - ``nbti_on_nmos.patch``
+     - every transistor ages, NMOS included
+     - ``make idvg``: an NMOS shows a shift
+   * - ``stress_complement_a1.patch``
+     - a cell's pin probabilities read as those of logic 0
+     - ``make stress-check``: the a221oi_1 A1 PMOS under skewed against 0.1
+   * - ``hours_as_seconds.patch``
+     - an age in hours read as seconds
+     - ``make age-check``: the eol ages against 3.1536e8 s and their shift
+
+``make fault-impact`` applies each patch to a copy of the code, ages a221oi_1
+at eol_skewed with it, and simulates A1 to Y rise at the fastest and slowest
+input slew (``reports/fault_impact.md``). No fault moves the arc past the
+tolerance of 5 % or 2 ps. The largest moves are 0.03 of the tolerance for the
+NMOS shift, 0.96 for the complemented probabilities and 0.63 for the hours
+read as seconds, and each stands in ``signoff/pending`` with its value.

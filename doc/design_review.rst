@@ -113,7 +113,12 @@ with its fix and its present coverage.
      - The gap is reported per arc, and an arc whose gap fails is left out
        and listed. The transition always comes from the source of the
        largest delay.
-     - Open. The eol_worst corner (section 12) and its equality test.
+     - ``tests/test_worst.py`` checks every value of the built eol_worst
+       against the three eol corners, the transition taken from the corner
+       of the largest delay, with unequal values in every order.
+       ``reports/ageing.md`` section 2 gives the gap to the most aged
+       netlist per timing group. eol_worst is in no signoff configuration
+       (T1), so no arc of it is left out for its gap.
    * - R8
      - A CI sample of a221oi_1, sdfxtp_1, inv_1 and nand2_1 at tt and
        eol_skewed needs 8216 transients and 84 model parses. That is 60 to
@@ -362,8 +367,9 @@ its failing case, severity, fix and the test or run that covers it.
        not put in a signoff configuration. A project test of equality with
        the three signed-off eol corners and a read by OpenSTA and Yosys
        stand in, under a pending row that starts with 'tool:'.
-     - Open. The issue that builds the age corners, with the equality test
-       and the read.
+     - ``tests/test_worst.py`` (the equality test and the OpenSTA and Yosys
+       read of ``build/lib/eol_worst.lib``, both in CI) under the row
+       ``flow:corner:eol_worst`` of ``signoff/pending``.
    * - T2
      - A series resistance on Y cannot cause the fixed excess of nor3_4 at
        light load, since its error would grow with load, and each PMOS

@@ -15,6 +15,7 @@ from .logic import describe_state
 from .netlist import parse_subckts, read_subckt
 from .nbti import read_coefficients, shift, stress_rate
 from .spice import Job, render, run_jobs
+from .workloads import read_workload
 
 # A source within this much of VDD puts the PMOS under full bias (section 7)
 SOURCE_MARGIN_V  = 0.1
@@ -379,8 +380,6 @@ def clock_pins(kit, cell):
 
 def age_cell(kit, cell, corner, fresh, build, workers=None):
     """Stress table, shift table and aged netlist of CELL at an aged CORNER."""
-    from .workloads import read_workload
-
     build = Path(build)
     name = full_name(cell)
     workload = read_workload(corner["workload"], kit_inputs(kit))
@@ -462,10 +461,16 @@ def bench_choices(tables):
         sources = series_sources(aged.body)
         for device in aged.devices():
             key = geometry(device)
-            value = applied.get(device.name, 0.0) if device.is_pmos else abs(
-                sources.get(device.name, 0.0))
             if device.is_pmos and device.name not in applied:
                 raise FlowError(f"{full_name(cell)} {corner}: PMOS {device.name} has no shift")
+
+            # An NMOS without a series source has none applied
+            if device.is_pmos:
+                value = applied[device.name]
+            elif device.name in sources:
+                value = abs(sources[device.name])
+            else:
+                value = 0.0
             if key not in choices or value > choices[key][0]:
                 choices[key] = (value, cell, corner, device.name)
     return choices

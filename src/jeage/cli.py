@@ -7,27 +7,30 @@ import os
 import sys
 from pathlib import Path
 
-from .ageing import (IDVG_LIMIT, ShiftRow, age_cell, bench_problems, idvg_bench, read_rows)
-from .shiftreport import idvg_report, shift_report
+from .ageing import IDVG_LIMIT, ShiftRow, age_cell, bench_problems, idvg_bench, read_rows
+from .ageingreport import ageing_report
 from .budget import budget_report
 from .characterise import (MAX_STEP_PS, REFERENCE_STEP_PS, STEP_LIMIT_PS, cell_arcs, characterise,
                            check_step, plan, step_comparison, write_measurement)
 from .errors import FlowError
 from .extract import DEFAULT_MODE, MODES, extract_cell
+from .faultimpact import arc_values, faulty_netlist, impact_report, impact_rows
 from .gates import check_accuracy, read_configuration, summary
+from .kit import Kit, full_name, load_corner, project_path
 from .kitlib import describe_cell
+from .liberty import merge, read_measurement, write_cell_library
 from .lightload import run_light_load
 from .mapping import map_designs
 from .mapping import summary as mapping_summary
-from .threestate import CELL as THREE_STATE_CELL
-from .threestate import z_capacitance
-from .kit import Kit, full_name, load_corner, project_path
-from .liberty import merge, read_measurement, write_cell_library
-from .pending import left_out, read_pending
 from .modeltables import write_model_tables
-from .worst import worst_measurement
+from .netlist import read_subckt
+from .pending import left_out, read_pending
+from .shiftreport import idvg_report, shift_report
 from .study import (build_study, extraction_report, histogram_report, index_point_report,
                     load_index_errors, side_state_report, side_state_study, written_tables)
+from .threestate import CELL as THREE_STATE_CELL
+from .threestate import z_capacitance
+from .worst import point_value, worst_measurement
 
 BUILD = project_path("build")
 
@@ -197,8 +200,6 @@ def age_all(kit, config, workers):
 
 
 def run_idvg(kit, config, workers):
-    from .netlist import read_subckt
-
     cells, _ = sample(config)
     corners = {name: load_corner(kit, name) for name in aged_corners(config)}
     tables, fresh = [], {}
@@ -217,7 +218,7 @@ def run_idvg(kit, config, workers):
     rows = idvg_bench(tables, fresh, corners, workers, BUILD)
     problems = bench_problems(rows)
     output = project_path("reports", "idvg.md")
-    worst = idvg_report(rows, problems, output, f"make idvg CONFIG={config}")
+    worst = idvg_report(rows, problems, output, f"make idvg (jeage idvg --config {config})")
     for row in rows:
         print(f"{row.geometry:40s} {row.cell:28s} {row.corner:12s} {row.device:5s} "
               f"applied {1e3 * row.applied:8.3f} mV measured {1e3 * row.measured:8.3f} mV")
@@ -235,8 +236,6 @@ IMPACT_ARC   = ("A1", "Y", "cell_rise")
 
 def fault_impact(kit, corner_name, workers):
     """A221oi_1 A1 to Y rise at CORNER_NAME with each planted fault and without."""
-    from .characterise import cell_arcs
-    from .faultimpact import arc_values, faulty_netlist, impact_report, impact_rows
 
     corner = load_corner(kit, corner_name)
     related, pin, table = IMPACT_ARC
@@ -248,6 +247,16 @@ def fault_impact(kit, corner_name, workers):
         raise FlowError(f"aged netlist {clean_netlist} not found; run make aged-netlists")
     clean = arc_values(kit, IMPACT_CELL, related, pin, table, corner, clean_netlist, points,
                        workers, BUILD)
+
+    # The clean value against the characterised table at the first point
+    measured = read_measurement(measure_path(corner_name, IMPACT_CELL))
+    group = next(a for a in measured["arcs"] if (a["related_pin"], a["pin"]) == (related, pin)
+                 and a["timing_type"] == "combinational")
+    slew, load, value = clean[0]
+    written = point_value(group, table, slew, load)
+    if abs(written - value) > 1e-6:
+        raise FlowError(f"{IMPACT_CELL} {related} to {pin} {table} at ({slew:g}, {load:g}): "
+                        f"{value:g} ns here against {written:g} ns in its {corner_name} table")
     rows = []
     for fault in FAULTS:
         netlist = faulty_netlist(project_path("tests", "faults", f"{fault}.patch"), IMPACT_CELL,
@@ -257,7 +266,8 @@ def fault_impact(kit, corner_name, workers):
         rows += impact_rows(fault, clean, faulty)
     output = project_path("reports", "fault_impact.md")
     impact_report(rows, IMPACT_CELL, f"{related} to {pin} rise ({table})", corner_name, output,
-                  f"make fault-impact (jeage fault-impact --corner {corner_name})")
+                  f"make fault-impact (jeage fault-impact --corner {corner_name})",
+                  (slew, load, value, written))
     for row in rows:
         print(f"{row.fault:22s} {row.slew:6g} ns {row.load:8g} pF clean {1e3 * row.clean:8.2f} ps "
               f"faulty {1e3 * row.faulty:8.2f} ps move {1e3 * row.move:+7.2f} ps "
@@ -266,8 +276,6 @@ def fault_impact(kit, corner_name, workers):
 
 
 def run_ageing_report(kit, config):
-    from .ageingreport import ageing_report
-
     cells, _ = sample(config)
     rows = read_pending()
     cells = [cell for cell in cells if not left_out(cell, "tt", rows)]

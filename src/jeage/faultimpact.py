@@ -108,7 +108,7 @@ def impact_rows(name, clean, faulty):
             for (slew, load, before), (_, _, after) in zip(clean, faulty)]
 
 
-def impact_report(rows, cell, arc_label, corner_name, output, command):
+def impact_report(rows, cell, arc_label, corner_name, output, command, crosscheck):
     lines = ["# Fault impact on an aged arc", "", "## 1 Result", "",
              f"Each planted fault of `tests/faults/` is applied to a copy of the project's code, "
              f"which ages {full_name(cell)} at {corner_name} from the extracted netlist. The arc "
@@ -132,6 +132,10 @@ def impact_report(rows, cell, arc_label, corner_name, output, command):
                      f"{largest.slew:g} ns and {largest.load:g} pF, "
                      f"{abs(largest.move) / largest.tolerance:.2f} of the tolerance, so it "
                      f"{verdict} the tolerance.")
-    lines += ["", "## 2 Run", "", f"The figures come from `{command}`.", ""]
+    slew, load, value, written = crosscheck
+    lines += ["", f"The clean value at {slew:g} ns and {load:g} pF, {1e3 * value:.3f} ps, is a "
+              f"second simulation of the {corner_name} table of the cell, which holds "
+              f"{1e3 * written:.3f} ps there.", "",
+              "## 2 Run", "", f"The figures come from `{command}`.", ""]
     Path(output).write_text("\n".join(lines))
     return output

@@ -2,6 +2,7 @@
 # kitlib.py  Header, pins and index vectors from the kit Liberty
 # ---------------------------------------------------------------------------
 
+import copy
 import functools
 import re
 from dataclasses import dataclass, field
@@ -49,11 +50,15 @@ def read_header(kit):
 
 
 def read_cell(kit, cell):
-    text = _liberty_text(kit.path("liberty"))
+    return read_cell_at(kit.path("liberty"), cell)
+
+
+def read_cell_at(path, cell):
+    text = _liberty_text(path)
     name = full_name(cell)
     match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(name)}"?\s*\)', text, re.MULTILINE)
     if match is None:
-        raise KitError(f"cell {name} not found in {kit.path('liberty')}")
+        raise KitError(f"cell {name} not found in {path}")
     body = _group_text(text, match.start())
     return _parse("library (kit) {\n" + body + "\n}\n", f"cell {name}").groups[0]
 
@@ -100,8 +105,13 @@ class KitCell:
 
 
 def describe_cell(kit, cell):
-    group = read_cell(kit, cell)
-    name = full_name(cell)
+    """Pins, functions and timing groups of a kit cell; each cell is parsed once."""
+    return copy.deepcopy(_described(kit.path("liberty"), full_name(cell)))
+
+
+@functools.lru_cache(maxsize=64)
+def _described(path, name):
+    group = read_cell_at(path, name)
     inputs, outputs, arcs, three_state = [], {}, [], {}
     for pin in group.get_groups("pin"):
         pin_name = str(pin.args[0]).strip('"')

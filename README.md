@@ -1,11 +1,13 @@
 # jeage
 
-jeage writes Liberty for sky130_fd_sc_hd cells in which device age is a corner. This release
-holds the age-zero flow for nor3_4, a221oi_1, mux2i_2, fa_1, inv_1, nand2_1 and ebufn_4. Cells are
-extracted from the kit GDS with Magic, characterised in ngspice at the tt corner (delay,
-transition, internal energy, leakage per state and pin capacitance), and written as Liberty that
-OpenSTA and Yosys read. The ageing corners, workloads and studies of the plan are listed in
-`signoff/pending` until they are built.
+jeage writes Liberty for sky130_fd_sc_hd cells in which device age is a corner. Cells are
+extracted from the kit GDS with Magic and characterised in ngspice (delay, transition, internal
+energy, leakage per state and pin capacitance). At each aged corner every PMOS carries its own
+NBTI threshold shift, from the reaction-diffusion model and the share of time its gate sits low
+under a named workload, applied as a source in series with its gate. The Liberty is read by
+OpenSTA and Yosys. The cells are nor3_4, a221oi_1, mux2i_2, fa_1, inv_1, nand2_1 and ebufn_4, at
+tt, age_1s, age_1e4s, age_1e8s, eol_uniform, eol_skewed, eol_idle and eol_worst. What is not
+built or not met yet is listed in `signoff/pending`.
 
 ## 1 Commands
 
@@ -16,13 +18,19 @@ include mapping two small designs with the merged tt library in Yosys, so they f
     make
     make test
 
-Both create the Python environment in `.venv` on first use. `make merge CORNER=tt` joins the
-per-cell files of a corner into `build/lib/tt.lib`, `make signoff` runs the sign-off of the CI
-sample, and `make gates` then judges each cell's median against the kit and the accuracy rows of
-the pending list. `make library CONFIG=signoff/jeage.toml` builds every cell of the release
-configuration, `make three-state-arcs` runs signoff's liberty and arcs checks on ebufn_4 alone,
-and `make extraction-study` repeats the supply treatment and light-load studies of the
-datasheet.
+Both create the Python environment in `.venv` on first use, and every make target runs the
+tree's own `src` first on the path. `make merge CORNER=tt` joins the per-cell files of a corner
+into `build/lib/tt.lib`, `make signoff` runs the sign-off of the CI sample, and `make gates` then
+judges each cell's median against the kit and the accuracy rows of the pending list.
+
+The ageing targets are the following. `make aged-netlists` writes the stress tables, shift tables
+and aged netlists of every release cell and aged corner, `make idvg` runs the Id-Vg bench of the
+aged netlists, `make shifts` writes `reports/shifts.md`, `make nbti-tables` writes the tables of
+`doc/nbti_model.rst`, `make eol-worst` combines the end-of-life corners of the CI sample, and
+`make fault-impact` simulates one aged arc under each planted fault. `make release` builds every
+cell and corner of `signoff/jeage.toml` and signs it off with `--release`. `make
+three-state-arcs` runs signoff's liberty and arcs checks on ebufn_4 alone, and `make
+extraction-study` repeats the supply treatment and light-load studies of the datasheet.
 
 ## 2 Tools
 
@@ -46,4 +54,5 @@ one of them is served by the package registry under that name, so none was repla
 ## 4 Documents
 
 The datasheet is `doc/datasheet.rst`. The project's record of the design review findings is
-`doc/design_review.rst`, and short reports of measured figures are under `reports/`.
+`doc/design_review.rst`, the derivation of the NBTI shift is `doc/nbti_model.rst`, and short
+reports of measured figures are under `reports/`. Committed Liberty samples are under `liberty/`.

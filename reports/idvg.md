@@ -18,4 +18,4 @@ The worst PMOS error is 0.002 % (sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15, a221oi_
 
 ## 2 Run
 
-The figures come from `make idvg CONFIG=signoff/jeage.toml`.
+The figures come from `make idvg (jeage idvg --config signoff/jeage.toml)`.
