@@ -4,7 +4,7 @@
 
 import pytest
 
-from jeage.ageing import StressRow, driven_nodes, stress_levels, stress_table
+from jeage.ageing import driven_nodes, stress_levels, stress_table
 from jeage.errors import SimulationError
 from jeage.netlist import read_subckt
 from jeage.workloads import read_workload

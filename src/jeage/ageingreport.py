@@ -2,7 +2,6 @@
 # ageingreport.py  Aged against fresh delays, and the eol_worst gap
 # ---------------------------------------------------------------------------
 
-import math
 import statistics
 from pathlib import Path
 

@@ -5,7 +5,6 @@
 import argparse
 import os
 import sys
-from pathlib import Path
 
 from .ageing import IDVG_LIMIT, ShiftRow, age_cell, bench_problems, idvg_bench, read_rows
 from .ageingreport import ageing_report
@@ -279,7 +278,7 @@ def run_ageing_report(kit, config):
     cells, _ = sample(config)
     rows = read_pending()
     cells = [cell for cell in cells if not left_out(cell, "tt", rows)]
-    corners = aged_corners(config)
+    corners = sorted(aged_corners(config), key=lambda name: load_corner(kit, name)["age_s"])
     worst_corner = load_corner(kit, "eol_worst")
     fresh = [read_measurement(measure_path("tt", cell)) for cell in cells]
     aged = {corner: [read_measurement(measure_path(corner, cell)) for cell in cells]

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from .characterise import arc_job, cell_arcs, cell_ports, job_values, slew_limits, slowest
 from .errors import FlowError
-from .kit import full_name, project_path, short_name
+from .kit import full_name, project_path
 from .spice import run_jobs
 
 # The specification's tolerance of a table value: 5 % or 2 ps, the larger

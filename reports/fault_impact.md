@@ -31,6 +31,8 @@ The largest move of nbti_on_nmos is +0.36 ps at 0.01 ns and 0.0005 pF, 0.03 of t
 The largest move of stress_complement_a1 is +33.73 ps at 1.5 ns and 0.0005 pF, 0.96 of the tolerance, so it stays under the tolerance.
 The largest move of hours_as_seconds is -12.60 ps at 0.01 ns and 0.00524126 pF, 0.63 of the tolerance, so it stays under the tolerance.
 
+The clean value at 0.01 ns and 0.0005 pF, 271.595 ps, is a second simulation of the eol_skewed table of the cell, which holds 271.595 ps there.
+
 ## 2 Run
 
 The figures come from `make fault-impact (jeage fault-impact --corner eol_skewed)`.
