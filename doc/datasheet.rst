@@ -546,6 +546,52 @@ A characterised aged corner runs the flow of section 5 on the aged netlist
 and is signed off by signoff with ``unlike_kit``, since its tables differ from
 the kit's fresh ones by design. A cell left out of tt is left out of every
 aged corner, and its aged tables are written under ``build/lib/left_out/``.
+In the release run signoff's arcs check passed all 1066 items of nor3_4,
+mux2i_2 and fa_1 over tt and the six characterised aged corners.
+
+The ageing of the tt library over its cells is given below as the ratio k of
+aged to fresh values, fitted by least squares on the values themselves at the
+kit's grid points (``reports/ageing.md``, run ``jeage ageing-report``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cell_rise k
+     - cell_fall k
+     - rise_transition k
+     - fall_transition k
+   * - age_1s
+     - 1.0067
+     - 1.0047
+     - 1.0062
+     - 1.0003
+   * - age_1e4s
+     - 1.0087
+     - 1.0061
+     - 1.0080
+     - 1.0004
+   * - age_1e8s
+     - 1.0293
+     - 1.0207
+     - 1.0271
+     - 1.0015
+   * - eol_uniform, eol_skewed
+     - 1.0371
+     - 1.0263
+     - 1.0344
+     - 1.0019
+   * - eol_idle
+     - 1.0432
+     - 1.0375
+     - 1.0340
+     - 1.0026
+
+nor3_4, mux2i_2 and fa_1 have no input that the skewed workload sets, so
+eol_skewed equals eol_uniform for them. The falling delays of the
+single-stage nor3_4 shrink a little with age (k of 0.994 at eol_idle), since
+an aged PMOS opposes the fall less, while those of mux2i_2 and fa_1 grow
+(1.018 and 1.040), since their inner stages rise through aged PMOS.
 
 eol_worst (``make eol-worst``) holds at each point the largest delay of the
 three eol corners, with the transition of the same corner, and takes the

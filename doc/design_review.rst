@@ -14,7 +14,8 @@ flow that will cover it. Finding R13 comes from a probe run made after the
 review.
 
 The coverage column states what the repository holds now, which is the
-age-zero flow for nor3_4 and a221oi_1 at tt. Section numbers in the rows
+age-zero flow and the aged corners of the combinational and three-state
+cells, with the NBTI model, the workloads and the planted faults. Section numbers in the rows
 refer to the architecture.
 
 2 Findings
@@ -127,12 +128,13 @@ with its fix and its present coverage.
      - CI runs a list of (cell, corner) pairs that reaches each gate once,
        screens side states at four grid points, and is timed on two cores
        with ``taskset -c 0,1``.
-     - Partly covered. ``reports/budget.md`` gives the measured time of
-       every stage of ``.ci/run`` on six cores and on two (run ``jeage
-       budget`` over the logs of the two runs). With the CI sample and every
-       age-zero cell of the release built, the two-core run takes 2493 s
-       against the 2700 s of the plan. The two-core budget with an aged
-       corner stays open until an aged corner is in the CI sample.
+     - ``reports/budget.md`` gives the measured time of every stage of
+       ``.ci/run`` on eight cores and on two (run ``jeage budget`` over the
+       logs of the two runs). The CI sample is nor3_4 and mux2i_2 at tt and
+       the three eol corners, with inv_1 and nand2_1 at tt and eol_idle for
+       mapping, and the two-core run takes 1369 s against the 2700 s of the
+       plan. The release cells and the other aged corners run in ``make
+       release``, not in CI.
    * - R9
      - The budget held no Monte Carlo or SSTA. The 900 Monte Carlo decks cost
        2 hours of model parsing alone on 2 cores and 3.5 to 8.4 CPU hours

@@ -213,9 +213,9 @@ bin. The stress bias is ``VGS = -VDD``, ``VDS = 0`` at the corner temperature.
 Table 4 of section 7 gives the shift of the reference device, w = 1 um and
 l = 0.15 um, at 1 s, 1e4 s, 1e8 s and 87600 h, static and at ``DF`` of 0.5 and
 0.9. With the measured threshold of 0.897 V the static shift at 1e8 s is
-39.7 mV. The design review's estimate of about 49 mV at 1e8 s took the model
-card's ``vth0`` of -0.468 V in place of the device's threshold, which raises the
-overdrive from 0.90 V to 1.33 V.
+39.7 mV. The design review's estimate of about 49 mV at 1e8 s follows when
+the model card's ``vth0`` of -0.468 V stands in for the device's threshold,
+which raises the overdrive from 0.90 V to 1.33 V.
 
 7 Tables
 ========

@@ -54,3 +54,13 @@ def test_logs_of_different_stages_fail(tmp_path):
     narrow = write(tmp_path, "narrow", LOG.split("=== stage test\n")[0])
     with pytest.raises(FlowError, match="different stages"):
         budget_report(wide, narrow, 8, tmp_path / "budget.md")
+
+
+def test_report_says_whether_the_runs_shared_the_machine(tmp_path):
+    wide, narrow = tmp_path / "wide.log", tmp_path / "narrow.log"
+    wide.write_text("=== stage venv\n=== stage venv done: wall 10 s, cpu 9.0 s\n")
+    narrow.write_text("=== stage venv\n=== stage venv done: wall 12 s, cpu 9.5 s\n")
+    budget_report(wide, narrow, 8, tmp_path / "apart.md")
+    budget_report(wide, narrow, 6, tmp_path / "together.md", together=True)
+    assert "one after the other" in (tmp_path / "apart.md").read_text()
+    assert "at the same time" in (tmp_path / "together.md").read_text()

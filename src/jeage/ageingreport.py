@@ -99,6 +99,16 @@ def ageing_report(fresh, aged, worst, most_aged, output, command):
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     lines.append("")
 
+    # Per cell, since single-stage and multi-stage cells age apart on falling arcs
+    lines += ["The second table gives k of the delays per cell and corner.", "",
+              "| cell | corner | cell_rise k | cell_fall k |", "|---|---|---|---|"]
+    for position, before in enumerate(fresh):
+        for corner, measurements in aged.items():
+            values = [f"{least_squares_ratio(paired_values(before, measurements[position], t)):.4f}"
+                      for t in ("cell_rise", "cell_fall")]
+            lines.append(f"| {short_name(before['cell'])} | {corner} | " + " | ".join(values) + " |")
+    lines.append("")
+
     lines += ["## 2 eol_worst against the most aged netlist", "",
               "eol_worst holds at each point the largest delay of eol_uniform, eol_skewed and "
               "eol_idle, with the transition of the same corner. The table below gives, per "

@@ -40,7 +40,8 @@ def read_stages(path):
     return stages
 
 
-def budget_report(all_cores_log, two_cores_log, cores, output):
+def budget_report(all_cores_log, two_cores_log, cores, output, together=False):
+    """The budget table; TOGETHER says the two runs shared the machine on cores of their own."""
     wide = read_stages(all_cores_log)
     narrow = read_stages(two_cores_log)
     if list(wide) != list(narrow):
@@ -48,8 +49,10 @@ def budget_report(all_cores_log, two_cores_log, cores, output):
     lines = ["# CI budget", "", "## 1 Result", "",
              f"The table gives the wall and CPU time of each stage of `.ci/run`, from a fresh "
              f"clone with an empty HOME, once on {cores} cores and once limited to two cores "
-             "with `taskset -c 0,1`. The two runs went on at the same time, each on cores of "
-             "its own.", "",
+             "with `taskset -c 0,1`. " + ("The two runs went on at the same time, each on cores "
+                                          "of its own." if together else
+                                          "The two runs went one after the other, each alone on "
+                                          "the machine."), "",
              f"| stage | wall s, {cores} cores | CPU s, {cores} cores | wall s, 2 cores | CPU s, 2 cores |",
              "|---|---|---|---|---|"]
     for name in wide:

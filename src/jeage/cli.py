@@ -334,6 +334,8 @@ def main(argv=None):
     command.add_argument("all_cores_log")
     command.add_argument("two_cores_log")
     command.add_argument("--cores", type=int, default=os.cpu_count())
+    command.add_argument("--together", action="store_true",
+                         help="the two runs shared the machine on cores of their own")
     commands.add_parser("gates").add_argument("--config", default="signoff/jeage-ci.toml")
     commands.add_parser("index-points").add_argument("--config", default="signoff/jeage.toml")
     command = commands.add_parser("stepcheck")
@@ -408,7 +410,7 @@ def main(argv=None):
         elif arguments.command == "budget":
             output = project_path("reports", "budget.md")
             totals = budget_report(arguments.all_cores_log, arguments.two_cores_log,
-                                   arguments.cores, output)
+                                   arguments.cores, output, arguments.together)
             print(f"wall {totals[0]} s on {arguments.cores} cores, {totals[1]} s on two; "
                   f"wrote {output}")
         elif arguments.command == "build":

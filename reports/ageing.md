@@ -15,6 +15,29 @@ The first table gives, per arc class and corner, the ratio k of aged to fresh va
 | eol_skewed | 1.0371 | 1.0358 | 1.0263 | 1.0198 | 1.0344 | 1.0312 | 1.0019 | 1.0021 |
 | eol_idle | 1.0432 | 1.0476 | 1.0375 | 1.0164 | 1.0340 | 1.0250 | 1.0026 | 1.0033 |
 
+The second table gives k of the delays per cell and corner.
+
+| cell | corner | cell_rise k | cell_fall k |
+|---|---|---|---|
+| nor3_4 | age_1s | 1.0086 | 0.9992 |
+| nor3_4 | age_1e4s | 1.0112 | 0.9990 |
+| nor3_4 | age_1e8s | 1.0373 | 0.9968 |
+| nor3_4 | eol_uniform | 1.0472 | 0.9960 |
+| nor3_4 | eol_skewed | 1.0472 | 0.9960 |
+| nor3_4 | eol_idle | 1.0724 | 0.9941 |
+| mux2i_2 | age_1s | 1.0075 | 1.0021 |
+| mux2i_2 | age_1e4s | 1.0098 | 1.0027 |
+| mux2i_2 | age_1e8s | 1.0328 | 1.0089 |
+| mux2i_2 | eol_uniform | 1.0415 | 1.0113 |
+| mux2i_2 | eol_skewed | 1.0415 | 1.0113 |
+| mux2i_2 | eol_idle | 1.0599 | 1.0176 |
+| fa_1 | age_1s | 1.0061 | 1.0050 |
+| fa_1 | age_1e4s | 1.0080 | 1.0065 |
+| fa_1 | age_1e8s | 1.0268 | 1.0219 |
+| fa_1 | eol_uniform | 1.0339 | 1.0278 |
+| fa_1 | eol_skewed | 1.0339 | 1.0278 |
+| fa_1 | eol_idle | 1.0329 | 1.0395 |
+
 ## 2 eol_worst against the most aged netlist
 
 eol_worst holds at each point the largest delay of eol_uniform, eol_skewed and eol_idle, with the transition of the same corner. The table below gives, per timing group and delay table, the point where eol_worst lies furthest from the most aged corner of the cell, relative to the tolerance of 5 % or 2 ps, and the corner that eol_worst takes there.
