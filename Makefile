@@ -35,7 +35,8 @@ aged-netlists: $(VENV)/ready
 idvg: aged-netlists
 	$(JEAGE) -j $(JOBS) idvg --config $(RELEASE)
 
-shifts: aged-netlists
+# reports/shifts.md, from the tables that make aged-netlists writes
+shifts: $(VENV)/ready
 	$(JEAGE) shifts --config $(RELEASE)
 
 # Tables of doc/nbti_model.rst

@@ -471,7 +471,7 @@ input and the duty of each clock. The shipped workloads are given below.
      - every data input 0.1, scan enable (SCE) 0.0, clock duty 0.5
 
 The reader rejects a probability outside 0 to 1, a pin or cell that the
-brief's cells lack, a missing section and a file that is missing or cannot be
+specified and support cells lack, a missing section and a file that is missing or cannot be
 parsed, each with an error that names the file and the entry.
 
 The stress fraction of a PMOS is the share of time its gate sits low, as the

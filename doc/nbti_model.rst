@@ -131,7 +131,7 @@ the unit the code uses.
 Reading it in F/m2 in place of F/cm2 multiplies ``Kv`` by 100 and the shift by
 10, and reading it in F/um2 divides the shift by 100. The reading is fixed by
 comparison with the paper's Table II at the paper's stated conditions (45 nm
-PTM devices, 1.1 V, 100 C, an inverter input of duty 0.5), not by
+devices, 1.1 V, 100 C, an inverter input of duty 0.5), not by
 calibration.
 
 The paper prints neither the oxide thickness nor the threshold of its PMOS.

@@ -3,16 +3,15 @@
 # ---------------------------------------------------------------------------
 
 import csv
-import itertools
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from .characterise import input_vectors
 from .errors import FlowError, SimulationError
 from .kit import full_name, short_name
 from .kitlib import describe_cell
 from .logic import describe_state
-from .netlist import parse_subckts, read_subckt
+from .netlist import joined_groups, parse_subckts, piece_net, read_subckt, resistor_pairs
 from .nbti import read_coefficients, shift, stress_rate
 from .spice import Job, render, run_jobs
 from .workloads import read_workload
@@ -28,12 +27,6 @@ SWEEP_STEP_V     = 0.001
 
 RAILS            = ("VPWR", "VPB", "VGND", "VNB")
 AGED_NODE        = "__nbti"
-PIECE            = re.compile(r"\.[tn]\d+$")
-
-
-def net_name(node):
-    """The net of an extracted node piece (A.t5 is a piece of A)."""
-    return PIECE.sub("", node)
 
 
 def aged_devices(subckt):
@@ -54,15 +47,6 @@ def geometry_label(key):
 # Stress operating points
 # ---------------------------------------------------------------------------
 
-def resistor_edges(subckt):
-    edges = []
-    for line in subckt.body:
-        words = line.split()
-        if words and words[0][0].upper() == "R" and len(words) >= 3:
-            edges.append((words[1], words[2]))
-    return edges
-
-
 def top_node(node, ports):
     """A node of the cell as the deck names it: ports by their own name."""
     return node if node in ports else f"xcell.{node.lower()}"
@@ -71,13 +55,10 @@ def top_node(node, ports):
 def stress_job(cell, netlist, ports, inputs, nodes, corner):
     """One operating point per input vector, printing every device node."""
     vdd = corner["vdd"]
-    vectors = list(itertools.product((0, 1), repeat=len(inputs)))
-    sources = "\n".join(f"Vpin_{pin} {pin} 0 0" for pin in inputs)
+    sources, found = input_vectors(inputs, vdd)
+    vectors = [levels for levels, _, _ in found]
     blocks = []
-    for k, levels in enumerate(vectors):
-        state = dict(zip(inputs, levels))
-        alters = "\n".join(f"alter Vpin_{pin} dc = {vdd if level else 0}"
-                           for pin, level in state.items())
+    for k, (_, state, alters) in enumerate(found):
         prints = "\n".join(f"echo RESULT v{k}_{n} $&v({top_node(node, ports)})"
                            for n, node in enumerate(nodes))
         blocks.append(render("stress_vector.sp", k=k, state=describe_state(state),
@@ -95,27 +76,14 @@ def stress_job(cell, netlist, ports, inputs, nodes, corner):
 
 def driven_nodes(subckt, levels, inputs, vdd):
     """Nodes joined to a rail or an input through resistors and conducting devices."""
-    parent = {}
-
-    def find(node):
-        parent.setdefault(node, node)
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
-
-    def join(a, b):
-        parent[find(a)] = find(b)
-
-    for a, b in resistor_edges(subckt):
-        join(a, b)
+    pairs = resistor_pairs(subckt)
     for device in subckt.devices():
         drain, gate, source, _ = device.nodes
-        high = levels[gate] > 0.5 * vdd
-        if high == device.is_nmos:
-            join(drain, source)
-    roots = {find(node) for node in list(RAILS) + list(inputs)}
-    return {node for node in parent if find(node) in roots} | set(RAILS) | set(inputs)
+        if (levels[gate] > 0.5 * vdd) == device.is_nmos:
+            pairs.append((drain, source))
+    groups = joined_groups(pairs, list(RAILS) + list(inputs))
+    driving = {groups[node] for node in list(RAILS) + list(inputs)}
+    return {node for node, root in groups.items() if root in driving}
 
 
 @dataclass
@@ -174,10 +142,10 @@ def stress_table(cell, workload, subckt, inputs, vectors, levels, vdd, clocks=()
             top = drain if level[drain] >= level[source] else source
             if top not in driven_nodes(subckt, level, inputs, vdd):
                 floating += weight
-                floating_nodes.add(net_name(top))
+                floating_nodes.add(piece_net(top))
             elif level[top] >= vdd - SOURCE_MARGIN_V:
                 source_fraction += weight
-        rows.append(StressRow(device.name, device.model, *geometry(device)[1:], net_name(gate),
+        rows.append(StressRow(device.name, device.model, *geometry(device)[1:], piece_net(gate),
                               fraction, source_fraction, floating,
                               " ".join(sorted(floating_nodes))))
     return rows
@@ -369,8 +337,8 @@ def read_rows(path, kind):
 # ---------------------------------------------------------------------------
 
 def kit_inputs(kit):
-    """Input pins of every cell of the brief and the support cells, by full name."""
-    cells = kit.settings["cells"]["brief"] + kit.settings["cells"]["support"]
+    """Input pins of every specified and support cell, by full name."""
+    cells = kit.settings["cells"]["specified"] + kit.settings["cells"]["support"]
     return {full_name(cell): describe_cell(kit, cell).inputs for cell in cells}
 
 

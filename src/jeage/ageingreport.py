@@ -6,15 +6,11 @@ import statistics
 from pathlib import Path
 
 from .errors import FlowError
+from .grid import BOUND_NS, bound
 from .kit import short_name
 from .kitlib import TABLES
 from .shiftreport import CALIBRATION
 from .worst import point_value
-
-# The specification's tolerance of a table value: 5 % or 2 ps, the larger
-TOLERANCE_SHARE = 0.05
-TOLERANCE_NS    = 0.002
-
 
 def group_key(arc):
     return (arc["related_pin"], arc["pin"], arc.get("timing_sense"), arc["timing_type"])
@@ -51,7 +47,7 @@ def least_squares_ratio(pairs):
 
 def median_ratio(pairs):
     """Median of aged over fresh, over values whose fresh magnitude is at least 2 ps."""
-    ratios = [aged / fresh for fresh, aged in pairs if abs(fresh) >= TOLERANCE_NS]
+    ratios = [aged / fresh for fresh, aged in pairs if abs(fresh) >= BOUND_NS]
     if not ratios:
         raise FlowError("no fresh value of 2 ps or more to take a ratio of")
     return statistics.median(ratios)
@@ -70,7 +66,7 @@ def worst_gaps(worst, most_aged):
             for i, x in enumerate(arc["index_1"]):
                 for j, y in enumerate(arc["index_2"]):
                     gap = arc[table][i][j] - point_value(other, table, x, y)
-                    tolerance = max(TOLERANCE_SHARE * abs(arc[table][i][j]), TOLERANCE_NS)
+                    tolerance = bound(arc[table][i][j])
                     if best is None or abs(gap) / tolerance > abs(best[0]) / best[3]:
                         best = (gap, x, y, tolerance, arc["source"][table][i][j])
             rows.append((group_key(arc), table) + best)

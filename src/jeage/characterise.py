@@ -237,17 +237,26 @@ def disable_job(cell, arc, k, points, netlist, ports, corner, label):
     return arc_deck(cell, arc, state, blocks, netlist, ports, corner, label, expected, fixture)
 
 
-def leakage_job(cell, inputs, netlist, ports, corner):
-    """One operating point per input vector, all in one job."""
-    vdd = corner["vdd"]
-    vectors = list(itertools.product((0, 1), repeat=len(inputs)))
+def input_vectors(inputs, vdd):
+    """The pin sources of an operating-point deck, and every input vector with its
+    state and the alter lines that set it."""
     sources = "\n".join(f"Vpin_{pin} {pin} 0 0" for pin in inputs)
-    blocks = []
-    for k, levels in enumerate(vectors):
+    vectors = []
+    for levels in itertools.product((0, 1), repeat=len(inputs)):
         state = dict(zip(inputs, levels))
         alters = "\n".join(f"alter Vpin_{pin} dc = {vdd if level else 0}"
                            for pin, level in state.items())
-        blocks.append(render("leakage_vector.sp", k=k, state=describe_state(state), alters=alters))
+        vectors.append((levels, state, alters))
+    return sources, vectors
+
+
+def leakage_job(cell, inputs, netlist, ports, corner):
+    """One operating point per input vector, all in one job."""
+    vdd = corner["vdd"]
+    sources, found = input_vectors(inputs, vdd)
+    vectors = [levels for levels, _, _ in found]
+    blocks = [render("leakage_vector.sp", k=k, state=describe_state(state), alters=alters)
+              for k, (_, state, alters) in enumerate(found)]
     deck = render("leakage.sp", title=f"{full_name(cell)} leakage, {corner['name']}",
                   models=corner["models"], section=corner["section"],
                   netlist=Path(netlist).resolve(), temp=corner["temp"], vdd=vdd,

@@ -11,12 +11,9 @@ from pathlib import Path
 
 from .characterise import arc_job, cell_arcs, cell_ports, job_values, slew_limits, slowest
 from .errors import FlowError
+from .grid import bound
 from .kit import full_name, project_path
 from .spice import run_jobs
-
-# The specification's tolerance of a table value: 5 % or 2 ps, the larger
-TOLERANCE_SHARE = 0.05
-TOLERANCE_NS    = 0.002
 
 # What a fault copy needs of the project
 COPIED = ("src", "decks", "tech", "workloads", "corners.toml")
@@ -36,7 +33,7 @@ class ImpactRow:
 
     @property
     def tolerance(self):
-        return max(TOLERANCE_SHARE * abs(self.clean), TOLERANCE_NS)
+        return bound(self.clean)
 
     @property
     def exceeds(self):

@@ -231,11 +231,22 @@ def write_cell_library(kit, measured, area, path):
     return path
 
 
+def parse_library_file(path):
+    """The library group of a Liberty file; a missing or unreadable file is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"library {path} not found")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as error:
+        raise FlowError(f"liberty-parser cannot read library {path}: {error}") from None
+
+
 def merge(paths, corner, kit, output):
     """Join per-cell libraries of one corner under one header."""
     cells = []
     for path in sorted(paths):
-        library = parse_liberty(Path(path).read_text())
+        library = parse_library_file(path)
         if str(library.args[0]).strip('"') != library_name(corner):
             raise FlowError(f"{path} is not a library of corner {corner}")
         text = Path(path).read_text()

@@ -5,6 +5,7 @@
 import json
 import re
 import statistics
+from collections import defaultdict
 from pathlib import Path
 
 from .characterise import (MAX_STEP_PS, arc_deck, arc_job, cell_arcs, cell_ports, edge_words,
@@ -15,7 +16,8 @@ from .files import read_json
 from .grid import positions
 from .kitlib import kit_tables
 from .logic import describe_state
-from .netlist import read_subckt, reorder_ports, spice_number
+from .netlist import (element_lines, joined_groups, read_subckt, reorder_ports, resistor_pairs,
+                      piece_net, spice_number)
 from .spice import render, run_jobs
 
 CELL         = "nor3_4"
@@ -25,38 +27,17 @@ TABLES       = ("cell_rise", "rise_transition")
 PRECEDING_NS = 10.0
 WORKERS      = 3
 
-# Magic names the pieces of a resistor-split net NET.nK and its device terminals NET.tK
-PIECE = re.compile(r"^(.+)\.[nt]\d+$")
-
 
 # ---------------------------------------------------------------------------
 # Capacitance of the output net
 # ---------------------------------------------------------------------------
 
-def element_lines(subckt, letter):
-    lines = (line.split() for line in subckt.body)
-    return [words for words in lines if words and words[0][0].upper() == letter]
-
-
 def resistor_groups(subckt):
     """Nodes joined by resistors, as a map from each node to its group's name."""
-    parent = {}
-
-    def root(node):
-        parent.setdefault(node, node)
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
-
-    for words in element_lines(subckt, "R"):
-        if len(words) < 4:
-            raise NetlistError(f"{subckt.name}: resistor line '{' '.join(words)}' is incomplete")
-        parent[root(words[1])] = root(words[2])
-
+    roots = joined_groups(resistor_pairs(subckt))
     members = {}
-    for node in list(parent):
-        members.setdefault(root(node), []).append(node)
+    for node, root in roots.items():
+        members.setdefault(root, []).append(node)
     names = {}
     for nodes in members.values():
         ports = [node for node in nodes if node in subckt.ports]
@@ -68,15 +49,14 @@ def resistor_groups(subckt):
 def net_name(node, groups=None):
     if groups and node in groups:
         return groups[node]
-    match = PIECE.match(node)
-    return match.group(1) if match else node
+    return piece_net(node)
 
 
 def net_capacitance(subckt, net, supplies):
     """Capacitors on NET and its pieces in fF, to the supplies (ground) and to signals."""
     groups = resistor_groups(subckt)
     pieces = {node for node, name in groups.items() if name == net} or {net}
-    by_net, within = {}, 0.0
+    by_net, within = defaultdict(float), 0.0
     for words in element_lines(subckt, "C"):
         if len(words) < 4:
             raise NetlistError(f"{subckt.name}: capacitor line '{' '.join(words)}' is incomplete")
@@ -88,7 +68,7 @@ def net_capacitance(subckt, net, supplies):
             within += value
             continue
         other = net_name(second if first in pieces else first, groups)
-        by_net[other] = by_net.get(other, 0.0) + value
+        by_net[other] += value
     by_net = dict(sorted(by_net.items()))
     ground = sum(value for name, value in by_net.items() if name in supplies)
     coupling = sum(value for name, value in by_net.items() if name not in supplies)
@@ -462,7 +442,10 @@ def light_load_section(data, number):
               "schematic area um2 | schematic perimeter um |", "|---|---|---|---|---|---|"]
     for model in sorted(set(extracted) | set(schematic)):
         ours, theirs = extracted.get(model, {}), schematic.get(model, {})
-        lines.append(f"| {model} | {ours.get('junctions', 0)} | "
+
+        # A model with no junction on the extracted output counts none there
+        count = ours["junctions"] if ours else 0
+        lines.append(f"| {model} | {count} | "
                      f"{figure(ours.get('area_um2'), 4)} | {figure(ours.get('perimeter_um'), 3)} | "
                      f"{figure(theirs.get('area_um2'), 4)} | "
                      f"{figure(theirs.get('perimeter_um'), 3)} |")

@@ -13,11 +13,10 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from .errors import FlowError
 from .kit import project_path
 from .kitlib import TABLES, attribute
+from .liberty import parse_library_file
 
 DESIGNS = {
     "ripple_adder4": project_path("tests", "cases", "ripple_adder4.v"),
@@ -71,13 +70,7 @@ def unquoted(value):
 
 def read_library(path):
     """A Liberty file with its cell names, and which of them store state."""
-    path = Path(path)
-    if not path.is_file():
-        raise FlowError(f"library {path} not found")
-    try:
-        group = parse_liberty(path.read_text())
-    except Exception as error:
-        raise FlowError(f"liberty-parser cannot read library {path}: {error}") from None
+    group = parse_library_file(path)
     cells, sequential = set(), set()
     for cell in group.get_groups("cell"):
         cells.add(unquoted(cell.args[0]))

@@ -151,3 +151,51 @@ def reorder_ports(text, name, ports):
     if sorted(present) != sorted(ports):
         raise NetlistError(f"{name}: ports {present} differ from the schematic's {ports}")
     return text[:match.start()] + f".subckt {name} {' '.join(ports)}" + text[match.end():]
+
+
+# ---------------------------------------------------------------------------
+# Connectivity
+# ---------------------------------------------------------------------------
+
+# Magic names the pieces of a resistor-split net NET.nK and its device terminals NET.tK
+PIECE = re.compile(r"^(.+)\.[nt]\d+$")
+
+
+def piece_net(node):
+    """The net of an extracted node piece (A.t5 is a piece of A)."""
+    match = PIECE.match(node)
+    return match.group(1) if match else node
+
+
+def element_lines(subckt, letter):
+    lines = (line.split() for line in subckt.body)
+    return [words for words in lines if words and words[0][0].upper() == letter]
+
+
+def resistor_pairs(subckt):
+    """The two nodes of every resistor of SUBCKT."""
+    pairs = []
+    for words in element_lines(subckt, "R"):
+        if len(words) < 4:
+            raise NetlistError(f"{subckt.name}: resistor line '{' '.join(words)}' is incomplete")
+        pairs.append((words[1], words[2]))
+    return pairs
+
+
+def joined_groups(pairs, nodes=()):
+    """A map from each node of PAIRS and NODES to the root of the group that the
+    pairs join it into."""
+    parent = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for first, second in pairs:
+        parent[root(first)] = root(second)
+    for node in nodes:
+        root(node)
+    return {node: root(node) for node in list(parent)}

@@ -11,6 +11,8 @@ from pathlib import Path
 
 from .characterise import slowest
 from .errors import FlowError
+from .kitlib import TABLES, attribute, vector
+from .liberty import parse_library_file
 
 DELAY_EDGES = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
 
@@ -19,13 +21,23 @@ def arc_key(arc):
     return (arc["related_pin"], arc["pin"], arc.get("timing_sense"), arc["timing_type"])
 
 
+def grid_value(index_1, index_2, values, x, y):
+    """The value at index values X and Y, or None where the table lacks that point."""
+    for i, slew in enumerate(index_1):
+        for j, load in enumerate(index_2):
+            if math.isclose(slew, x, rel_tol=1e-9) and math.isclose(load, y, rel_tol=1e-9):
+                return values[i][j]
+    return None
+
+
 def point_value(arc, table, x, y):
     """A table value at index values X and Y, from the written table or the fine one."""
     for source in (arc, arc.get("fine")):
         if source is None or table not in source:
             continue
-        if x in source["index_1"] and y in source["index_2"]:
-            return source[table][source["index_1"].index(x)][source["index_2"].index(y)]
+        found = grid_value(source["index_1"], source["index_2"], source[table], x, y)
+        if found is not None:
+            return found
     raise FlowError(f"{arc['related_pin']} to {arc['pin']}: no {table} value at "
                     f"({x:g}, {y:g}) in the written or the fine table")
 
@@ -108,17 +120,7 @@ def worst_measurement(measurements, corners, name):
 def library_tables(path):
     """Delay and transition tables of every cell of a Liberty file, keyed by
     (cell, related pin, pin, timing sense, timing type, table)."""
-    from liberty.parser import parse_liberty
-
-    from .kitlib import TABLES, attribute, vector
-
-    path = Path(path)
-    if not path.is_file():
-        raise FlowError(f"library {path} not found")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise FlowError(f"liberty-parser cannot read {path}: {error}") from None
+    library = parse_library_file(path)
     tables = {}
     for cell in library.get_groups("cell"):
         name = str(cell.args[0]).strip('"')
@@ -148,11 +150,9 @@ def corner_value(tables, fine, key, x, y):
     else from the fine table of its measurement."""
     if key not in tables:
         raise FlowError(f"no table {key}")
-    index_1, index_2, values = tables[key]
-    for i, slew in enumerate(index_1):
-        for j, load in enumerate(index_2):
-            if math.isclose(slew, x, rel_tol=1e-9) and math.isclose(load, y, rel_tol=1e-9):
-                return values[i][j]
+    found = grid_value(*tables[key], x, y)
+    if found is not None:
+        return found
     if fine is None:
         raise FlowError(f"{key}: no value at ({x:g}, {y:g}) and no measurement to read it from")
     return fine(key, x, y)
