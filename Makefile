@@ -12,9 +12,16 @@ RELEASE  := signoff/jeage.toml
 CORNER   ?= tt
 JOBS     ?= $(shell nproc)
 
-.PHONY: library test merge map signoff gates three-state-arcs release clean extraction-study \
+.PHONY: all library test merge map signoff gates three-state-arcs release clean extraction-study \
         histograms support-cells aged-netlists idvg shifts nbti-tables eol-worst stress-check \
-        age-check fault-impact
+        age-check fault-impact left-out-medians
+
+# Everything the tests read: the CI sample, the support cells written aside and
+# eol_worst, each step after the one before
+all:
+	$(MAKE) library
+	$(MAKE) support-cells
+	$(MAKE) eol-worst
 
 # CI sample: extract, characterise, write and merge
 library: $(VENV)/ready
@@ -47,9 +54,24 @@ nbti-tables: $(VENV)/ready
 eol-worst: $(VENV)/ready
 	$(JEAGE) worst --config $(CONFIG)
 
-# a221oi_1 A1 to Y rise at eol_skewed with each planted fault and without
+# Every timing table of one cell a fault, with it and without, at the corner
+# where it acts most; the clean corners are built first for the cross-check
 fault-impact: aged-netlists
-	$(JEAGE) -j $(JOBS) fault-impact --corner eol_skewed
+	$(JEAGE) -j $(JOBS) build --config $(RELEASE) --cells nor3_4 --corners eol_idle
+	$(JEAGE) -j $(JOBS) build --config $(RELEASE) --cells a221oi_1 --corners eol_skewed
+	$(JEAGE) -j $(JOBS) fault-impact
+
+# Per-cell and per-class kit medians of the cells left out of tt. The reference
+# check fails on these cells by design and exits 1 with a judged report; any
+# other exit is a run that failed.
+left-out-medians: $(VENV)/ready
+	$(JEAGE) -j $(JOBS) build --config $(RELEASE) --cells a221oi_1 inv_1 nand2_1 ebufn_4 \
+	    --corners tt
+	rm -rf build/signoff/left_out
+	signoff run signoff/left_out.toml --only reference; \
+	status=$$?; \
+	if [ $$status -gt 1 ]; then echo "signoff failed on the left-out cells ($$status)"; exit 1; fi
+	$(JEAGE) left-out-medians
 
 # Value checks of the planted faults
 stress-check: $(VENV)/ready

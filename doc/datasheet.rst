@@ -449,8 +449,9 @@ which the drain current reaches 100 nA times W/L with 50 mV across the
 device, and the oxide thickness and permittivity are those that ``showmod``
 prints for the model bin ngspice selects. The sky130_fd_pr__pfet_01v8_hvt
 devices of the cells have 4.23 nm of oxide and thresholds of 0.870 V (w =
-0.42 um), 0.893 V (w = 0.94 um) and 0.897 V (w = 1 um) at 25 C. The stress
-bias is VGS = -VDD and VDS = 0.
+0.42 um), 0.893 V (w = 0.94 um) and 0.897 V (w = 1 um) at 25 C, as the device
+table of ``reports/shifts.md`` gives them (``make shifts``, after ``make
+aged-netlists``). The stress bias is VGS = -VDD and VDS = 0.
 
 10 Workloads and stress fractions
 =================================
@@ -507,8 +508,9 @@ device geometry of the release cells, the device with the largest shift of
 any aged corner, once from its fresh line and once from its aged line with
 the series source, and reads the threshold by constant current. A PMOS must
 show its applied shift within 5 %, and an NMOS must move by less than 5 % of
-the largest applied shift. ``reports/idvg.md`` gives each device. The worst
-PMOS error is 0.002 % and no NMOS moves.
+the largest series source applied to any benched device. A PMOS of an aged
+netlist that its shift table lacks fails the bench too. ``reports/idvg.md``
+gives each device. The worst PMOS error is 0.002 % and no NMOS moves.
 
 12 Aged corners
 ===============

@@ -6,23 +6,24 @@ jeage design review
 =========
 
 The table in section 2 is the project's own record of findings R1 to R13
-of the design review of the architecture, given in its section 1, Findings.
-Each finding keeps its number, and its row gives the failing case, the severity,
-the fix in the flow and the test or run that covers it. Where nothing in the
-repository covers a finding yet, the row says open and names the part of the
-flow that will cover it. Finding R13 comes from a probe run made after the
-review.
+of the design review of the architecture, given in its section 1, Findings,
+and of findings E5, V3 and V4, given in its section 3, Review after the ageing
+runs. Each finding keeps its number, and its row gives the failing case, the
+severity, the fix in the flow and the test or run that covers it. Where
+nothing in the repository covers a finding yet, the row says open and names
+the part of the flow that will cover it. Finding R13 comes from a probe run
+made after the review.
 
 The coverage column states what the repository holds now, which is the
 age-zero flow and the aged corners of the combinational and three-state
-cells, with the NBTI model, the workloads and the planted faults. Section numbers in the rows
-refer to the architecture.
+cells, with the NBTI model, the workloads, the planted faults and the
+fault-impact study. Section numbers in the rows refer to the architecture.
 
 2 Findings
 ==========
 
-The table below lists each finding of the design review of the architecture
-with its fix and its present coverage.
+The table below lists findings R1 to R13 and E5, V3 and V4 of the design
+review of the architecture with their fixes and their present coverage.
 
 .. list-table::
    :header-rows: 1
@@ -52,10 +53,15 @@ with its fix and its present coverage.
        the paper's own conditions give 18 to 21 % of the threshold at 5
        years against 22.7 % in Table II.
      - High
-     - The implemented reading is the one that reproduces Table II at the
-       paper's conditions, and the comparison is printed.
+     - The reading is chosen by a comparison with Table II at the paper's
+       conditions, and the comparison is printed. It is a comparison and
+       not a calibration, so no coefficient is tuned to close a gap.
      - ``doc/nbti_model.rst`` section 4 prints the comparison (``make
-       nbti-tables``, printed by CI), and
+       nbti-tables``, printed by CI). The static column was compared, and
+       with F/cm2 it gives 17.9 % of the threshold at 5 years against
+       Table II's 22.7 %. At duty 0.5 the same reading gives 9.3 %, a gap
+       that stands in ``signoff/pending`` as
+       ``flow:model:table_two_duty``.
        ``tests/test_nbti.py::test_only_the_f_per_cm2_reading_lies_within_a_factor_of_two_of_table_two``
        holds the chosen reading.
    * - R3
@@ -116,10 +122,12 @@ with its fix and its present coverage.
        largest delay.
      - ``tests/test_worst.py`` checks every value of the built eol_worst
        against the three eol corners, the transition taken from the corner
-       of the largest delay, with unequal values in every order.
-       ``reports/ageing.md`` section 2 gives the gap to the most aged
-       netlist per timing group. eol_worst is in no signoff configuration
-       (T1), so no arc of it is left out for its gap.
+       of the largest delay, with unequal values in every order, and its
+       leakage, internal power and pin capacitance against the largest of
+       the three. ``reports/ageing.md`` section 2 gives, per timing table,
+       the gap to each of the three eol netlists and says which netlist
+       reproduces every table of a cell. eol_worst is in no signoff
+       configuration (T1), so no arc of it is left out for its gap.
    * - R8
      - A CI sample of a221oi_1, sdfxtp_1, inv_1 and nand2_1 at tt and
        eol_skewed needs 8216 transients and 84 model parses. That is 60 to
@@ -193,6 +201,57 @@ with its fix and its present coverage.
        with capacitance only 8.32 %. Section 3 of ``doc/datasheet.rst``
        states the choice (supplies lumped, resistance on signal nets) and
        its reason.
+   * - E5
+     - ``nbti_on_nmos.patch`` aged every device, so the PMOS kept their
+       shifts and a221oi_1 A1 to Y rise at eol_skewed moved by at most
+       +0.36 ps. ``stress_complement_a1.patch`` complemented every pin of
+       a221oi_1, so A1, A2, B1 and B2 all swapped under skewed. The study
+       then gave the point with the largest share of the tolerance as the
+       largest move, -12.60 ps for hours_as_seconds, while its table held
+       -54.20 ps.
+     - High
+     - ``nbti_on_nmos.patch`` inverts the device filter of
+       ``aged_devices``, so every NMOS ages and no PMOS does.
+       ``stress_complement_a1.patch`` complements the stress fraction of
+       the a221oi_1 A1 PMOS alone. The study covers whole tables and gives
+       the largest move and the largest share of the tolerance as two
+       figures (section 16).
+     - signoff's faults check. With the NMOS patch ``make idvg`` finds an
+       NMOS that moves, and the bench prints 'an NMOS shows a shift'. With
+       the complement patch ``make stress-check`` finds the A1 PMOS
+       fraction under skewed away from the hand value of 0.1.
+       ``reports/fault_impact.md`` (``make fault-impact``) gives for each
+       fault its largest move in ps and its largest share of the 5 % or
+       2 ps tolerance, each with its table, arc and point.
+   * - V3
+     - Running two faults over every cell at eol_idle and eol_uniform
+       characterises four whole corners, 3 to 18 CPU hours, and the budget
+       held no row for it.
+     - Medium
+     - One cell per fault over all its timing tables, at the corner where
+       the fault acts most, about 1,000 transients. The release runs the
+       study, with a row in the budget table (section 16).
+     - ``make fault-impact`` characterises every timing table of one cell
+       at every point of the halved grid, with each patch and without it.
+       nbti_on_nmos and hours_as_seconds run on nor3_4 at eol_idle, and
+       stress_complement_a1 on a221oi_1 at eol_skewed. The release runs it
+       and CI does not, and ``reports/budget.md`` holds its measured time.
+   * - V4
+     - Under skewed the A1 PMOS of a221oi_1 has a stress fraction of 0.1,
+       and the complement patch gives it 0.9. The move on A1 to Y rise was
+       0.96 of the 5 % or 2 ps tolerance, so the fault was set up to stay
+       a miss.
+     - Medium
+     - A second workload case in ``tests/cases/``, A1 at 0.99 against A2 at
+       0.01, takes the A1 PMOS from 0.01 to 0.99, which the review puts at
+       about 1.4 times the tolerance by the slope of the first case. The
+       skewed case is kept and stays listed if it misses (section 16).
+     - ``make fault-impact`` runs stress_complement_a1 on a221oi_1 at
+       eol_skewed and again under
+       ``tests/cases/workload_a1_extreme.toml``.
+       ``reports/fault_impact.md`` gives both cases, and a fault whose
+       largest share of the tolerance stays under 1 stays a listed row in
+       ``signoff/pending``.
 
 3 Second review
 ===============

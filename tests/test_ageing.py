@@ -154,6 +154,22 @@ def test_a_bench_with_no_pmos_or_no_shift_fails():
         bench_problems([bench_row(PMOS, 0.0, 0.0)])
 
 
+def test_nmos_aged_in_place_of_the_pmos_fails_on_both_counts():
+    # The device filter inverted: the NMOS carry the sources, the PMOS none
+    missing = ["trial_1 eol_idle: PMOS X0 has no shift in its shift table"]
+    problems = bench_problems([bench_row(NMOS, 0.0416, -0.0409)], missing)
+    assert problems[0] == missing[0]
+    assert len(problems) == 2 and "an NMOS shows a shift of -40.900 mV" in problems[1]
+
+
+def test_an_nmos_source_counts_towards_the_largest_applied_shift_in_either_order():
+    rows = [bench_row(PMOS, 0.010, 0.010), bench_row(NMOS, 0.040, 0.00199)]
+    assert bench_problems(rows) == []
+    assert bench_problems(rows[::-1]) == []
+    assert len(bench_problems([bench_row(PMOS, 0.010, 0.010),
+                               bench_row(NMOS, 0.040, 0.00201)])) == 1
+
+
 def test_bench_picks_the_largest_shift_of_each_geometry_in_either_order():
     aged = read_subckt(aged_netlist(FRESH, CELL, {"X0": 0.04, "X2": 0.03}), CELL)
     rows = [ShiftRow("X0", "sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15, "A", 0.9, 0.9, 4e-9, 1e-7,
@@ -161,9 +177,19 @@ def test_bench_picks_the_largest_shift_of_each_geometry_in_either_order():
             ShiftRow("X2", "sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15, "A", 0.5, 0.9, 4e-9, 1e-7,
                      0.03)]
     for order in (rows, rows[::-1]):
-        choices = bench_choices([("trial_1", "eol_idle", order, aged)])
+        choices, missing = bench_choices([("trial_1", "eol_idle", order, aged)])
         assert choices[("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15)][3] == "X0"
         assert choices[("sky130_fd_pr__nfet_01v8", 0.65, 0.15)][0] == 0.0
+        assert missing == []
+
+
+def test_a_pmos_without_a_shift_row_is_listed_and_not_benched():
+    aged = read_subckt(aged_netlist(FRESH, CELL, {"X0": 0.04, "X2": 0.03}), CELL)
+    rows = [ShiftRow("X0", "sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15, "A", 0.9, 0.9, 4e-9, 1e-7,
+                     0.04)]
+    choices, missing = bench_choices([("trial_1", "eol_idle", rows, aged)])
+    assert missing == ["sky130_fd_sc_hd__trial_1 eol_idle: PMOS X2 has no shift in its shift table"]
+    assert choices[("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15)][3] == "X0"
 
 
 def test_series_sources_and_bench_lines_follow_the_aged_netlist():
@@ -186,19 +212,19 @@ def test_bench_measures_the_applied_shift_and_sees_a_planted_nmos_source(tmp_pat
                      0.04),
             ShiftRow("X2", "sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15, "A", 0.5, 0.9, 4e-9, 1e-7,
                      0.03)]
-    found = idvg_bench([(CELL, "eol_idle", rows, read_subckt(aged_text, CELL))],
-                       {CELL: fresh.body}, {"eol_idle": corner}, 2, tmp_path)
+    found, missing = idvg_bench([(CELL, "eol_idle", rows, read_subckt(aged_text, CELL))],
+                                {CELL: fresh.body}, {"eol_idle": corner}, 2, tmp_path)
     pmos = next(row for row in found if row.is_pmos)
     nmos = next(row for row in found if not row.is_pmos)
     assert pmos.measured == pytest.approx(0.04, rel=0.01)
     assert abs(nmos.measured) < 1e-5
-    assert bench_problems(found) == []
+    assert missing == [] and bench_problems(found) == []
 
     # A source on the NMOS as well, added by hand to the aged netlist
     planted = aged_text.replace("X1 Y A.t1 VGND", "X1 Y A.t1__nbti9 VGND").replace(
         ".ends", "VX1 A.t1__nbti9 A.t1 DC 2.0e-02\n.ends")
-    found = idvg_bench([(CELL, "eol_idle", rows, read_subckt(planted, CELL))],
-                       {CELL: fresh.body}, {"eol_idle": corner}, 2, tmp_path)
+    found, missing = idvg_bench([(CELL, "eol_idle", rows, read_subckt(planted, CELL))],
+                                {CELL: fresh.body}, {"eol_idle": corner}, 2, tmp_path)
     nmos = next(row for row in found if not row.is_pmos)
     assert abs(nmos.measured) == pytest.approx(0.02, rel=0.01)
     assert any("an NMOS shows a shift" in problem for problem in bench_problems(found))

@@ -4,9 +4,11 @@
 
 import pytest
 
-from jeage.ageingreport import least_squares_ratio, median_ratio, worst_gaps
+from jeage.ageingreport import (Gap, corner_gaps, gap_section, least_squares_ratio, median_ratio,
+                                netlist_gaps)
 from jeage.errors import FlowError
-from jeage.faultimpact import ImpactRow
+
+CORNERS = ["eol_uniform", "eol_skewed", "eol_idle"]
 
 
 def test_least_squares_ratio_against_a_hand_calculation():
@@ -31,28 +33,101 @@ def test_median_ratio_leaves_out_fresh_values_under_two_ps():
         least_squares_ratio([(0.0, 0.1)])
 
 
-def group(values, source="eol_uniform"):
-    return {"related_pin": "A", "pin": "Y", "timing_sense": "negative_unate",
-            "timing_type": "combinational", "index_1": [0.01, 1.5], "index_2": [0.001],
-            "cell_rise": [[values[0]], [values[1]]], "cell_fall": [[0.05], [0.06]],
-            "source": {"cell_rise": [[source], [source]], "cell_fall": [[source], [source]]}}
+# ---------------------------------------------------------------------------
+# eol_worst against each eol netlist
+# ---------------------------------------------------------------------------
+
+def measured(corner, rise, fall=(0.05, 0.06)):
+    """One timing group of a trial cell at two slews, with cell_rise RISE and cell_fall FALL."""
+    return {"cell": "sky130_fd_sc_hd__trial_1", "corner": corner, "combines": CORNERS,
+            "arcs": [{"related_pin": "A", "pin": "Y", "timing_sense": "negative_unate",
+                      "timing_type": "combinational", "index_1": [0.01, 1.5], "index_2": [0.001],
+                      "cell_rise": [[rise[0]], [rise[1]]], "cell_fall": [[fall[0]], [fall[1]]]}]}
 
 
-def test_worst_gap_takes_the_point_furthest_from_the_most_aged_corner_in_either_order():
-    aged = {"arcs": [group([0.100, 0.500])]}
-    for values, expected in (([0.110, 0.505], 0.010), ([0.101, 0.530], 0.030)):
-        rows = worst_gaps({"arcs": [group(values)]}, aged)
-        rise = next(row for row in rows if row[1] == "cell_rise")
-        assert rise[2] == pytest.approx(expected)
-    # Relative to the tolerance: 10 ps at 110 ps (5.5 ps) outweighs 12 ps at 512 ps (25.6 ps)
-    rows = worst_gaps({"arcs": [group([0.110, 0.512])]}, aged)
-    assert next(row for row in rows if row[1] == "cell_rise")[3] == 0.01
+def rise_gap(worst, corner):
+    return next(gap for gap in corner_gaps(worst, corner) if gap.table == "cell_rise")
 
 
-def test_fault_move_against_the_tolerance_just_either_side():
+def test_the_largest_gap_is_picked_at_either_point():
+    worst = measured("eol_worst", (0.110, 0.530))
+    first = rise_gap(worst, measured("eol_uniform", (0.100, 0.528)))
+    assert (first.slew, first.gap) == (0.01, pytest.approx(0.010))
+    second = rise_gap(worst, measured("eol_uniform", (0.1095, 0.500)))
+    assert (second.slew, second.gap) == (1.5, pytest.approx(0.030))
+    assert second.corner == "eol_uniform" and second.share == pytest.approx(0.030 / 0.0265)
+
+
+def test_the_gap_is_taken_relative_to_the_tolerance_and_in_either_sign():
+    # 10 ps at 110 ps (5.5 ps) outweighs 12 ps at 512 ps (25.6 ps)
+    worst = measured("eol_worst", (0.110, 0.512))
+    assert rise_gap(worst, measured("eol_idle", (0.100, 0.500))).slew == 0.01
+    # A corner above eol_worst by 4 ps at 100 ps outweighs one 1 ps under it
+    worst = measured("eol_worst", (0.100, 0.500))
+    found = rise_gap(worst, measured("eol_idle", (0.104, 0.499)))
+    assert (found.slew, found.gap) == (0.01, pytest.approx(-0.004))
+
+
+def test_each_corner_gets_its_own_largest_gap():
+    worst = measured("eol_worst", (0.110, 0.530))
+    eol = {"eol_uniform": measured("eol_uniform", (0.110, 0.500)),
+           "eol_skewed": measured("eol_skewed", (0.110, 0.530)),
+           "eol_idle": measured("eol_idle", (0.100, 0.530))}
+    gaps = netlist_gaps(worst, eol)
+    assert list(gaps) == CORNERS
+    rises = {name: next(gap for gap in found if gap.table == "cell_rise")
+             for name, found in gaps.items()}
+    assert rises["eol_uniform"].slew == 1.5 and rises["eol_uniform"].exceeds
+    assert rises["eol_skewed"].gap == 0.0 and not rises["eol_skewed"].exceeds
+    assert rises["eol_idle"].slew == 0.01 and rises["eol_idle"].exceeds
+
+
+@pytest.mark.parametrize("worst, value, exceeds", [
     # 5 % of 100 ps is 5 ps; under 40 ps the 2 ps floor holds
-    assert not ImpactRow("f", 0.01, 0.001, 0.100, 0.1049).exceeds
-    assert ImpactRow("f", 0.01, 0.001, 0.100, 0.1051).exceeds
-    assert ImpactRow("f", 0.01, 0.001, 0.100, 0.0949).exceeds
-    assert not ImpactRow("f", 0.01, 0.001, 0.020, 0.0219).exceeds
-    assert ImpactRow("f", 0.01, 0.001, 0.020, 0.0221).exceeds
+    (0.100, 0.0951, False), (0.100, 0.0949, True), (0.100, 0.1049, False), (0.100, 0.1051, True),
+    (0.020, 0.0181, False), (0.020, 0.0179, True), (0.020, 0.0219, False), (0.020, 0.0221, True),
+])
+def test_a_gap_just_under_the_tolerance_passes_and_just_past_it_misses(worst, value, exceeds):
+    gap = Gap("eol_idle", ("A", "Y", "negative_unate", "combinational"), "cell_rise", 0.01,
+              0.001, worst, value)
+    assert gap.exceeds == exceeds
+    assert (gap.share > 1) == exceeds
+
+
+def test_the_report_states_which_netlist_reproduces_every_table():
+    # The tolerance at 530 ps is 26.5 ps: eol_uniform lies 26.4 ps under it, eol_skewed 26.6
+    worst = measured("eol_worst", (0.110, 0.530))
+    eol = {"eol_uniform": measured("eol_uniform", (0.110, 0.5036)),
+           "eol_skewed": measured("eol_skewed", (0.110, 0.5034)),
+           "eol_idle": measured("eol_idle", (0.100, 0.530))}
+    text = "\n".join(gap_section([worst], [eol]))
+    assert "| trial_1 | A to Y negative_unate | cell_rise | 1.00 | +26.40 | 1.5, 0.001 | " in text
+    assert "| trial_1 | eol_uniform | 0 of 2 | A to Y negative_unate cell_rise | 1.00 | yes |" in text
+    assert "| trial_1 | eol_skewed | 1 of 2 | A to Y negative_unate cell_rise | 1.00 | no |" in text
+    assert "| trial_1 | eol_idle | 1 of 2 | A to Y negative_unate cell_rise | 1.82 | no |" in text
+    assert "Within the tolerance, trial_1 is reproduced by its eol_uniform netlist." in text
+    assert "the claim that no single netlist reproduces eol_worst does not stand" in text
+    eol["eol_uniform"] = measured("eol_uniform", (0.110, 0.5034))
+    text = "\n".join(gap_section([worst], [eol]))
+    assert "None of the eol netlists reproduces every table of trial_1" in text
+    assert "claim that no single netlist reproduces eol_worst therefore stands" in text
+    assert "reproduced by" not in text
+
+
+def test_a_missing_corner_measurement_group_or_point_is_an_error():
+    worst = measured("eol_worst", (0.110, 0.530))
+    eol = {name: measured(name, (0.100, 0.500)) for name in CORNERS}
+    with pytest.raises(FlowError, match="no eol_skewed measurement of sky130_fd_sc_hd__trial_1"):
+        netlist_gaps(worst, {name: eol[name] for name in ("eol_uniform", "eol_idle")})
+    with pytest.raises(FlowError, match="no eol_skewed measurement"):
+        gap_section([worst], [{name: eol[name] for name in ("eol_uniform", "eol_idle")}])
+    with pytest.raises(FlowError, match="1 eol_worst measurements against eol corners of 0"):
+        gap_section([worst], [])
+    other = measured("eol_idle", (0.100, 0.500))
+    other["arcs"][0]["timing_sense"] = "positive_unate"
+    with pytest.raises(FlowError, match="at eol_idle has no group"):
+        corner_gaps(worst, other)
+    fewer = measured("eol_idle", (0.100, 0.500))
+    fewer["arcs"][0]["index_1"] = [0.01, 1.0]
+    with pytest.raises(FlowError, match="no cell_rise value at \\(1.5, 0.001\\)"):
+        corner_gaps(worst, fewer)

@@ -4,7 +4,7 @@
 
 import pytest
 
-from jeage.budget import budget_report, read_stages
+from jeage.budget import budget_report, read_stages, read_study
 from jeage.errors import FlowError
 
 LOG = """=== stage venv
@@ -42,25 +42,44 @@ def test_missing_log_and_empty_log_fail(tmp_path):
         read_stages(write(tmp_path, "log", "nothing\n"))
 
 
+STUDY = "measured nor3_4\nfault-impact: wall 1234 s, cpu 8800 s, workers 8\nwrote report\n"
+
+
 def test_report_sums_each_run(tmp_path):
     wide = write(tmp_path, "wide", LOG)
     narrow = write(tmp_path, "narrow", LOG.replace("64 s", "70 s"))
-    assert budget_report(wide, narrow, 8, tmp_path / "budget.md") == (87, 93)
-    assert "| venv | 64 | 50 | 70 | 50 |" in (tmp_path / "budget.md").read_text()
+    study = write(tmp_path, "study", STUDY)
+    assert budget_report(wide, narrow, study, 8, tmp_path / "budget.md") == (87, 93)
+    text = (tmp_path / "budget.md").read_text()
+    assert "| venv | 64 | 50 | 70 | 50 |" in text
+    assert "| fault-impact | 1234 | 8800 | 8 |" in text
+
+
+def test_study_time_is_read_once_and_a_missing_or_garbled_one_fails(tmp_path):
+    assert read_study(write(tmp_path, "one", STUDY)) == (1234, 8800, 8)
+    with pytest.raises(FlowError, match="not found"):
+        read_study(tmp_path / "absent")
+    with pytest.raises(FlowError, match="0 fault-impact time lines"):
+        read_study(write(tmp_path, "none", "nothing\n"))
+    with pytest.raises(FlowError, match="2 fault-impact time lines"):
+        read_study(write(tmp_path, "two", STUDY + STUDY))
+    with pytest.raises(FlowError, match="can't be read"):
+        read_study(write(tmp_path, "garbled", "fault-impact: wall 12.5 s, cpu 80 s, workers 8\n"))
 
 
 def test_logs_of_different_stages_fail(tmp_path):
     wide = write(tmp_path, "wide", LOG)
     narrow = write(tmp_path, "narrow", LOG.split("=== stage test\n")[0])
     with pytest.raises(FlowError, match="different stages"):
-        budget_report(wide, narrow, 8, tmp_path / "budget.md")
+        budget_report(wide, narrow, write(tmp_path, "study", STUDY), 8, tmp_path / "budget.md")
 
 
 def test_report_says_whether_the_runs_shared_the_machine(tmp_path):
     wide, narrow = tmp_path / "wide.log", tmp_path / "narrow.log"
     wide.write_text("=== stage venv\n=== stage venv done: wall 10 s, cpu 9.0 s\n")
     narrow.write_text("=== stage venv\n=== stage venv done: wall 12 s, cpu 9.5 s\n")
-    budget_report(wide, narrow, 8, tmp_path / "apart.md")
-    budget_report(wide, narrow, 6, tmp_path / "together.md", together=True)
+    study = write(tmp_path, "study", STUDY)
+    budget_report(wide, narrow, study, 8, tmp_path / "apart.md")
+    budget_report(wide, narrow, study, 6, tmp_path / "together.md", together=True)
     assert "one after the other" in (tmp_path / "apart.md").read_text()
     assert "at the same time" in (tmp_path / "together.md").read_text()

@@ -4,7 +4,7 @@
 
 import pytest
 
-from jeage.ageing import driven_nodes, stress_levels, stress_table
+from jeage.ageing import SOURCE_MARGIN_V, driven_nodes, stress_levels, stress_table
 from jeage.errors import SimulationError
 from jeage.netlist import read_subckt
 from jeage.workloads import read_workload
@@ -99,6 +99,50 @@ def test_a_gate_between_logic_levels_is_an_error():
     with pytest.raises(SimulationError, match="X2: gate B.t0 sits at 0.900 V"):
         stress_table("stack", Fixed({"A": 0.5, "B": 0.5, "C": 0.5}), subckt, PINS, VECTORS,
                      levels, 1.8)
+
+
+# A gate level this far inside or outside a limit
+NEAR_V  = 1e-6
+HALF    = {"A": 0.5, "B": 0.5, "C": 0.5}
+
+
+@pytest.mark.parametrize("vector, level, stops", [
+    ((0, 0, 0), 0.1 * 1.8 + NEAR_V, True),
+    ((0, 0, 0), 0.1 * 1.8 - NEAR_V, False),
+    ((0, 1, 0), 0.9 * 1.8 - NEAR_V, True),
+    ((0, 1, 0), 0.9 * 1.8 + NEAR_V, False),
+])
+def test_a_gate_just_inside_a_logic_limit_stops_the_stage_and_just_outside_goes_on(
+        vector, level, stops):
+    subckt = read_subckt(STACK, "stack")
+    levels = stack_levels()
+    levels[VECTORS.index(vector)]["B.t0"] = level
+    if stops:
+        with pytest.raises(SimulationError, match=f"X2: gate B.t0 sits at {level:.3f} V"):
+            stress_table("stack", Fixed(HALF), subckt, PINS, VECTORS, levels, 1.8)
+        return
+
+    # Outside the band the level reads as the logic value it stands for
+    rows = stress_table("stack", Fixed(HALF), subckt, PINS, VECTORS, levels, 1.8)
+    assert rows[1].fraction == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("offset, source_fraction", [(NEAR_V, 0.25), (-NEAR_V, 0.0)])
+def test_a_source_just_above_vdd_less_the_margin_is_under_full_bias_and_just_below_not(
+        offset, source_fraction):
+    # With A and B low, a quarter of the time, X2 has its drain m1 and its source m2
+    # at the trial level. With A and C high its stack floats (0.125).
+    assert SOURCE_MARGIN_V == 0.1
+    subckt = read_subckt(STACK, "stack")
+    levels = stack_levels()
+    for vector in ((0, 0, 0), (0, 0, 1)):
+        level = levels[VECTORS.index(vector)]
+        level["m1"] = level["m2"] = 1.8 - 0.1 + offset
+    rows = stress_table("stack", Fixed(HALF), subckt, PINS, VECTORS, levels, 1.8)
+    assert rows[1].device == "X2"
+    assert rows[1].fraction == pytest.approx(0.5)
+    assert rows[1].source_fraction == pytest.approx(source_fraction)
+    assert rows[1].floating_share == pytest.approx(0.125)
 
 
 def test_driven_nodes_follow_the_conducting_devices():

@@ -271,3 +271,45 @@ def test_study_report_fails_on_a_missing_run(tmp_path):
     shutil.rmtree(build / "signoff" / "extraction-c")
     with pytest.raises(FlowError, match="extraction-c/report.json not found"):
         extraction_report(build, tmp_path / "extraction.md")
+
+
+# ---------------------------------------------------------------------------
+# Kit medians of the left-out cells
+# ---------------------------------------------------------------------------
+
+def judged(tmp_path, rows, status="fail"):
+    folder = reference(tmp_path, rows)
+    (folder / "report.json").write_text(json.dumps({"checks": {"reference": {"status": status}}}))
+    return folder
+
+
+def four_classes(cell, rise):
+    return [row(cell, "cell_rise", rise, 100), row(cell, "cell_fall", 103, 100),
+            row(cell, "rise_transition", 125, 100), row(cell, "fall_transition", 96, 100)]
+
+
+def test_left_out_medians_per_cell_and_class(tmp_path):
+    from jeage.study import left_out_report
+
+    rows = four_classes("sky130_fd_sc_hd__inv_1", 130) + four_classes("sky130_fd_sc_hd__nand2_1",
+                                                                     120)
+    output = tmp_path / "left_out.md"
+    for number, order in enumerate((rows, rows[::-1])):
+        medians = left_out_report(judged(tmp_path / str(number), order), ["inv_1", "nand2_1"],
+                                  output, "make left-out-medians")
+        median, classes = medians["sky130_fd_sc_hd__inv_1"]
+        assert classes["cell_rise"] == pytest.approx(30.0)
+        assert classes["cell_fall"] == pytest.approx(3.0)
+        assert median == pytest.approx(14.5)
+        assert medians["sky130_fd_sc_hd__nand2_1"][1]["cell_rise"] == pytest.approx(20.0)
+    assert "| inv_1 | 14.50 | 30.00 | 3.00 | 25.00 | 4.00 |" in output.read_text()
+
+
+def test_left_out_medians_of_an_unjudged_run_or_a_missing_cell_fail(tmp_path):
+    from jeage.study import left_out_report
+
+    rows = four_classes("sky130_fd_sc_hd__inv_1", 130)
+    with pytest.raises(FlowError, match="did not judge"):
+        left_out_report(judged(tmp_path / "a", rows, "error"), ["inv_1"], tmp_path / "x.md", "m")
+    with pytest.raises(FlowError, match="no entry of sky130_fd_sc_hd__nand2_1"):
+        left_out_report(judged(tmp_path / "b", rows), ["inv_1", "nand2_1"], tmp_path / "x.md", "m")

@@ -4,6 +4,7 @@
 
 import copy
 import itertools
+from string import Template
 
 import pytest
 
@@ -11,8 +12,9 @@ from jeage.errors import FlowError
 from jeage.gates import read_configuration
 from jeage.kit import load_corner, project_path, Kit
 from jeage.liberty import read_measurement
-from jeage.worst import (library_tables, measurement_reader, tool_read_problems,
-                         worst_measurement, worst_problems)
+from jeage.worst import (RELATIVE_TOLERANCE, figure_problems, library_figures, library_tables,
+                         measurement_reader, tool_read_problems, worst_measurement,
+                         worst_problems)
 
 CORNERS  = ["eol_uniform", "eol_skewed", "eol_idle"]
 BUILD    = project_path("build")
@@ -162,6 +164,138 @@ def test_tool_read_of_a_missing_library_fails(tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# The check of leakage, internal power and pin capacitance
+# ---------------------------------------------------------------------------
+
+# One cell whose leakage in state A, rise energy at (0.5, 0.001) and capacitance
+# of pin A are set by each test
+LIBRARY = Template("""\
+library ("trial") {
+    cell ("trial_1") {
+        leakage_power () {
+            value : $leakage;
+            when : "A";
+        }
+        leakage_power () {
+            value : 2.0;
+            when : "!A";
+        }
+        pin ("A") {
+            direction : "input";
+            capacitance : $capacitance;
+            rise_capacitance : 0.002;
+            fall_capacitance : 0.002;
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "!A";
+            internal_power () {
+                rise_power ("power_outputs_1") {
+                    index_1("0.01, 0.5");
+                    index_2("0.001");
+                    values("0.1", "$energy");
+                }
+                fall_power ("power_outputs_1") {
+                    index_1("0.01, 0.5");
+                    index_2("0.001");
+                    values("0.2", "0.25");
+                }
+                related_pin : "A";
+            }
+        }
+    }
+}
+""")
+
+
+def figures(folder, name, leakage, energy, capacitance, *edits):
+    """The figures of the library, with each (old, new) of EDITS made at its first place."""
+    text = LIBRARY.substitute(leakage=repr(leakage), energy=repr(energy),
+                              capacitance=repr(capacitance))
+    for old, new in edits:
+        assert old in text
+        text = text.replace(old, new, 1)
+    path = folder / f"{name}.lib"
+    path.write_text(text)
+    return library_figures(path)
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations([1.0, 1.1, 1.2])))
+def test_figure_check_passes_the_largest_and_fails_any_other_in_every_order(order, tmp_path):
+    corners = {name: figures(tmp_path, name, factor, 0.3 * factor, 0.002 * factor)
+               for name, factor in zip(CORNERS, order)}
+    assert figure_problems(figures(tmp_path, "largest", 1.2, 0.3 * 1.2, 0.002 * 1.2),
+                           corners) == []
+    problems = figure_problems(figures(tmp_path, "middle", 1.1, 0.3 * 1.1, 0.002 * 1.1), corners)
+    assert len(problems) == 3
+    assert any("leakage_power when A:" in problem for problem in problems)
+    assert any("internal_power of A to Y rise_power: 0.33 at (0.5, 0.001)" in problem
+               for problem in problems)
+    assert any("pin A capacitance:" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("figure", ["leakage", "energy", "capacitance"])
+def test_a_figure_just_past_the_tolerance_fails(figure, tmp_path):
+    base = {"leakage": 0.01, "energy": 0.01, "capacitance": 0.01}
+    corners = {name: figures(tmp_path, name, **base) for name in CORNERS}
+    for factor, count in ((1 + 0.9 * RELATIVE_TOLERANCE, 0), (1 - 0.9 * RELATIVE_TOLERANCE, 0),
+                          (1 + 1.1 * RELATIVE_TOLERANCE, 1), (1 - 1.1 * RELATIVE_TOLERANCE, 1)):
+        moved = dict(base, **{figure: 0.01 * factor})
+        assert len(figure_problems(figures(tmp_path, "worst", **moved), corners)) == count, factor
+
+
+@pytest.mark.parametrize("edit, message", [
+    (('when : "A";', ""), "leakage_power has no when"),
+    (("value : 2.0;", ""), "leakage_power when !A has no value"),
+    (("value : 2.0;", "value : 2.0x;"), "2.0x is not a number"),
+    (("value : 2.0;", "value : nan;"), "not a finite number"),
+    (("rise_capacitance : 0.002;", ""), "pin A has no rise_capacitance"),
+    (('values("0.2", "0.25");', 'values("0.2", "0.2 5");'), "fall_power values"),
+    (('values("0.2", "0.25");', 'values("0.2");'), "do not fill its 2 by 1 index"),
+    (('related_pin : "A";', ""), "internal_power has no related_pin"),
+    (('direction : "input";', ""), "pin A has no direction"),
+])
+def test_a_missing_or_garbled_figure_in_a_library_is_an_error(edit, message, tmp_path):
+    with pytest.raises(FlowError, match=message):
+        figures(tmp_path, "garbled", 1.0, 0.3, 0.002, edit)
+
+
+def test_a_missing_group_or_library_is_an_error(tmp_path):
+    corners = {name: figures(tmp_path, name, 1.0, 0.3, 0.002) for name in CORNERS}
+    no_state = figures(tmp_path, "no_state", 1.0, 0.3, 0.002,
+                       ("leakage_power () {", "unknown_group () {"))
+    with pytest.raises(FlowError, match="eol_worst has no trial_1 leakage_power when A, which "
+                                        "eol_uniform holds"):
+        figure_problems(no_state, corners)
+    with pytest.raises(FlowError, match="eol_skewed has no trial_1 leakage_power when A, which "
+                                        "eol_worst holds"):
+        figure_problems(corners["eol_uniform"], dict(corners, eol_skewed=no_state))
+    with pytest.raises(FlowError, match="fall_power is missing"):
+        figures(tmp_path, "no_fall", 1.0, 0.3, 0.002, ("fall_power", "unknown_group"))
+    with pytest.raises(FlowError, match="holds no internal power table"):
+        figures(tmp_path, "no_power", 1.0, 0.3, 0.002, ("internal_power", "unknown_group"))
+    with pytest.raises(FlowError, match="not found"):
+        library_figures(tmp_path / "absent.lib")
+    with pytest.raises(FlowError, match="no corner"):
+        figure_problems(corners["eol_idle"], {})
+
+
+def test_a_power_point_that_a_corner_lacks_is_an_error_and_one_that_eol_worst_lacks_fails(
+        tmp_path):
+    corners = {name: figures(tmp_path, name, 1.0, 0.3, 0.002) for name in CORNERS}
+    fewer = figures(tmp_path, "fewer", 1.0, 0.3, 0.002,
+                    ('index_1("0.01, 0.5");', 'index_1("0.01, 0.4");'))
+    with pytest.raises(FlowError, match="eol_skewed has no value at \\(0.5, 0.001\\)"):
+        figure_problems(corners["eol_idle"], dict(corners, eol_skewed=fewer))
+    more = figures(tmp_path, "more", 1.0, 0.3, 0.002,
+                   ('index_1("0.01, 0.5");', 'index_1("0.01, 0.4, 0.5");'),
+                   ('values("0.1", "0.3");', 'values("0.1", "0.2", "0.3");'))
+    problems = figure_problems(corners["eol_idle"], dict(corners, eol_skewed=more))
+    assert problems == ["trial_1 internal_power of A to Y rise_power: eol_worst lacks the point "
+                        "(0.4, 0.001) of eol_skewed"]
+
+
+# ---------------------------------------------------------------------------
 # The built eol_worst of the CI sample
 # ---------------------------------------------------------------------------
 
@@ -185,3 +319,26 @@ def test_every_built_eol_worst_value_is_the_largest_of_the_eol_corners():
 
 def test_the_merged_eol_worst_is_read_by_opensta_and_yosys_without_a_warning(tmp_path):
     assert tool_read_problems(built(BUILD / "lib" / "eol_worst.lib"), tmp_path) == []
+
+
+def test_every_built_eol_worst_leakage_energy_and_capacitance_is_the_largest_of_the_eol_corners():
+    _, _, cells = read_configuration(CI)
+    for cell in cells:
+        worst = library_figures(built(BUILD / "lib" / "eol_worst" / f"{cell}.lib"))
+        corners = {name: library_figures(built(BUILD / "lib" / name / f"{cell}.lib"))
+                   for name in CORNERS}
+        assert figure_problems(worst, corners) == [], cell
+
+
+@pytest.mark.parametrize("lose", ["power", "leakage", "pin"])
+def test_a_corner_without_a_power_leakage_or_pin_entry_is_an_error(lose):
+    first = measurement("eol_uniform", 0.3, 1.0)
+    second = measurement("eol_idle", 0.3, 1.0)
+    if lose == "power":
+        second["power"][0]["pin"] = "Z"
+    elif lose == "leakage":
+        del second["leakage"]["!A"]
+    else:
+        del second["pins"]["A"]["capacitance"]
+    with pytest.raises(FlowError, match="corner eol_idle has no"):
+        worst_measurement([first, second], ["eol_uniform", "eol_idle"], "eol_worst")

@@ -418,19 +418,22 @@ def series_sources(body):
 
 
 def bench_choices(tables):
-    """The device of each geometry to bench: a PMOS with the largest shift of its table,
-    an NMOS with the largest series source of its aged netlist (none when it is clean).
+    """The device of each geometry to bench, and the PMOS that their shift tables lack.
 
-    TABLES holds (cell, corner, shift rows, aged subcircuit) tuples.
+    A PMOS is taken with the largest shift of its table, an NMOS with the largest
+    series source of its aged netlist (none when it is clean). TABLES holds
+    (cell, corner, shift rows, aged subcircuit) tuples.
     """
-    choices = {}
+    choices, missing = {}, []
     for cell, corner, rows, aged in tables:
         applied = {row.device: row.shift for row in rows}
         sources = series_sources(aged.body)
         for device in aged.devices():
             key = geometry(device)
             if device.is_pmos and device.name not in applied:
-                raise FlowError(f"{full_name(cell)} {corner}: PMOS {device.name} has no shift")
+                missing.append(f"{full_name(cell)} {corner}: PMOS {device.name} has no shift "
+                               "in its shift table")
+                continue
 
             # An NMOS without a series source has none applied
             if device.is_pmos:
@@ -441,7 +444,7 @@ def bench_choices(tables):
                 value = 0.0
             if key not in choices or value > choices[key][0]:
                 choices[key] = (value, cell, corner, device.name)
-    return choices
+    return choices, missing
 
 
 def idvg_bench(tables, fresh_bodies, corners, workers=None, build=None):
@@ -450,7 +453,7 @@ def idvg_bench(tables, fresh_bodies, corners, workers=None, build=None):
     FRESH_BODIES maps a cell to its fresh subcircuit body lines; CORNERS maps a
     corner's name to its models, temperature and supply.
     """
-    choices = bench_choices(tables)
+    choices, missing = bench_choices(tables)
     bodies = {(cell, name): aged.body for cell, name, _, aged in tables}
     jobs, keys = [], sorted(choices)
     for key in keys:
@@ -467,22 +470,23 @@ def idvg_bench(tables, fresh_bodies, corners, workers=None, build=None):
         fresh, aged = thresholds([results["gate1"], results["gate2"]],
                                  corners[corner_name]["vdd"], is_pmos)
         rows.append(BenchRow(geometry_label(key), full_name(cell), corner_name, device,
-                             applied if is_pmos else 0.0, aged - fresh))
-    return rows
+                             applied, aged - fresh))
+    return rows, missing
 
 
-def bench_problems(rows, limit=IDVG_LIMIT):
-    """A PMOS off its applied shift by more than LIMIT, or an NMOS that moved by more
-    than LIMIT of the largest applied shift."""
+def bench_problems(rows, missing=(), limit=IDVG_LIMIT):
+    """A PMOS off its applied shift by more than LIMIT, a PMOS that its shift table
+    lacks (MISSING, as bench_choices gives), or an NMOS that moved by more than
+    LIMIT of the largest series source applied to any benched device."""
     if not rows:
         raise FlowError("the Id-Vg bench has no device")
     pmos = [row for row in rows if row.is_pmos]
-    if not pmos:
+    if not pmos and not missing:
         raise FlowError("the Id-Vg bench has no PMOS")
-    largest = max(row.applied for row in pmos)
+    largest = max(row.applied for row in rows)
     if not largest > 0:
-        raise FlowError("the Id-Vg bench applied no shift to any PMOS")
-    problems = []
+        raise FlowError("the Id-Vg bench applied no shift to any device")
+    problems = list(missing)
     for row in rows:
         if row.is_pmos and not row.error <= limit:
             problems.append(f"{row.geometry} ({row.cell} {row.corner} {row.device}): measured "

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import statistics
+from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import FlowError
@@ -53,29 +54,148 @@ def median_ratio(pairs):
     return statistics.median(ratios)
 
 
-def worst_gaps(worst, most_aged):
-    """Per group and delay table, the largest move from the most aged corner to eol_worst."""
-    rows = []
-    aged_arcs = {group_key(arc): arc for arc in most_aged["arcs"]}
+@dataclass
+class Gap:
+    corner: str
+    group: tuple
+    table: str
+    slew: float
+    load: float
+    worst: float
+    value: float
+
+    @property
+    def gap(self):
+        return self.worst - self.value
+
+    @property
+    def tolerance(self):
+        return bound(self.worst)
+
+    @property
+    def share(self):
+        return abs(self.gap) / self.tolerance
+
+    @property
+    def exceeds(self):
+        return abs(self.gap) > self.tolerance
+
+    def place(self):
+        return f"{self.group[0]} to {self.group[1]} {self.group[2]} {self.table}"
+
+
+def corner_gaps(worst, corner):
+    """Per timing group and table of WORST, the point of the largest gap to CORNER's
+    measurement as a share of the tolerance."""
+    name = corner["corner"]
+    if corner["cell"] != worst["cell"]:
+        raise FlowError(f"{name} measurement of {corner['cell']} set against eol_worst of "
+                        f"{worst['cell']}")
+    groups = {group_key(arc): arc for arc in corner["arcs"]}
+    gaps = []
     for arc in worst["arcs"]:
-        other = aged_arcs[group_key(arc)]
-        for table in ("cell_rise", "cell_fall"):
+        key = group_key(arc)
+        if key not in groups:
+            raise FlowError(f"{worst['cell']} at {name} has no group {key}")
+        for table in TABLES:
             if table not in arc:
                 continue
-            best = None
+            largest = None
             for i, x in enumerate(arc["index_1"]):
                 for j, y in enumerate(arc["index_2"]):
-                    gap = arc[table][i][j] - point_value(other, table, x, y)
-                    tolerance = bound(arc[table][i][j])
-                    if best is None or abs(gap) / tolerance > abs(best[0]) / best[3]:
-                        best = (gap, x, y, tolerance, arc["source"][table][i][j])
-            rows.append((group_key(arc), table) + best)
-    return rows
+                    found = Gap(name, key, table, x, y, arc[table][i][j],
+                                point_value(groups[key], table, x, y))
+                    if largest is None or found.share > largest.share:
+                        largest = found
+            gaps.append(largest)
+    if not gaps:
+        raise FlowError(f"eol_worst of {worst['cell']} holds no timing table")
+    return gaps
 
 
-def ageing_report(fresh, aged, worst, most_aged, output, command):
-    """FRESH: tt measurements; AGED: corner to measurements; WORST and MOST_AGED:
-    eol_worst and most aged corner measurements, per cell."""
+def netlist_gaps(worst, eol):
+    """corner_gaps of WORST against each corner that it combines, keyed by corner.
+    EOL maps a corner's name to its measurement of the cell."""
+    missing = [name for name in worst["combines"] if name not in eol]
+    if missing:
+        raise FlowError(f"no {', '.join(missing)} measurement of {worst['cell']} to set "
+                        "against eol_worst")
+    return {name: corner_gaps(worst, eol[name]) for name in worst["combines"]}
+
+
+def gap_cells(gap):
+    return f"{gap.share:.2f} | {1e3 * gap.gap:+.2f} | {gap.slew:g}, {gap.load:g}"
+
+
+def gap_section(worst, eol):
+    """Section 2 of the report: eol_worst of each cell against each eol netlist."""
+    if not worst or len(worst) != len(eol):
+        raise FlowError(f"{len(worst)} eol_worst measurements against eol corners of "
+                        f"{len(eol)} cells")
+    corners = worst[0]["combines"]
+    lines = ["## 2 eol_worst against each eol netlist", "",
+             "eol_worst holds at each point the largest delay of eol_uniform, eol_skewed and "
+             "eol_idle, with the transition of the same corner. Signoff simulates one netlist "
+             "per cell and corner, so eol_worst could stand on signoff only where one of these "
+             "netlists reproduces every table of a cell. The first table gives, for each "
+             "timing table and each eol corner, the largest gap between eol_worst and that "
+             "corner as a share of the tolerance of 5 % or 2 ps, the gap in ps and the point "
+             "(slew in ns, load in pF) where it lies. A share above 1 marks a table that the "
+             "corner's netlist misses. The gaps set table against table at the points of "
+             "eol_worst, so signoff's own misses between grid points come on top of them.", "",
+             "| cell | group | table | " + " | ".join(f"{name} share | gap ps | at"
+                                                  for name in corners) + " |",
+             "|---|---|---|" + "---|---|---|" * len(corners)]
+    summary = ["The second table states for each cell and eol netlist whether the netlist "
+               "reproduces every table of eol_worst within the tolerance, with its worst table.",
+               "", "| cell | netlist | tables past tolerance | worst table | share | reproduces |",
+               "|---|---|---|---|---|---|"]
+    unmatched, matched = [], []
+    for cell_worst, cell_eol in zip(worst, eol):
+        cell = short_name(cell_worst["cell"])
+        if cell_worst["combines"] != corners:
+            raise FlowError(f"eol_worst of {cell} combines {cell_worst['combines']}, "
+                            f"not {corners}")
+        gaps = netlist_gaps(cell_worst, cell_eol)
+        for row in zip(*(gaps[name] for name in corners)):
+            group = row[0].group
+            lines.append(f"| {cell} | {group[0]} to {group[1]} {group[2]} | {row[0].table} | "
+                         + " | ".join(gap_cells(gap) for gap in row) + " |")
+
+        # Each netlist's worst table and its verdict
+        reproducing = []
+        for name in corners:
+            misses = sum(gap.exceeds for gap in gaps[name])
+            largest = max(gaps[name], key=lambda gap: gap.share)
+            summary.append(f"| {cell} | {name} | {misses} of {len(gaps[name])} | "
+                           f"{largest.place()} | {largest.share:.2f} | "
+                           f"{'no' if misses else 'yes'} |")
+            if not misses:
+                reproducing.append(name)
+        if reproducing:
+            names = (", ".join(reproducing[:-1]) + " and " if len(reproducing) > 1 else "")
+            matched.append(f"Within the tolerance, {cell} is reproduced by its "
+                           f"{names}{reproducing[-1]} netlist"
+                           f"{'s' if len(reproducing) > 1 else ''}.")
+        else:
+            unmatched.append(cell)
+    lines += [""] + summary + [""]
+
+    if unmatched:
+        lines.append(f"None of the eol netlists reproduces every table of {', '.join(unmatched)} "
+                     "within the tolerance. The claim that no single netlist reproduces "
+                     "eol_worst therefore stands, and eol_worst rests on its equality test and "
+                     "its tool reads rather than on signoff.")
+    else:
+        lines.append("Every cell has an eol netlist that reproduces all its eol_worst tables "
+                     "within the tolerance, so on these figures the claim that no single "
+                     "netlist reproduces eol_worst does not stand.")
+    return lines + matched + [""]
+
+
+def ageing_report(fresh, aged, worst, eol, output, command):
+    """FRESH: tt measurements; AGED: corner to measurements; WORST: eol_worst
+    measurements; EOL: per cell, the eol corners' measurements by corner."""
     lines = ["# Ageing of the tt library", "", "## 1 Result", "",
              f"{CALIBRATION} The tables below compare each aged corner with tt over every "
              "timing group of the cells of the tt library, at the points of the kit's grid, "
@@ -105,29 +225,7 @@ def ageing_report(fresh, aged, worst, most_aged, output, command):
             lines.append(f"| {short_name(before['cell'])} | {corner} | " + " | ".join(values) + " |")
     lines.append("")
 
-    lines += ["## 2 eol_worst against the most aged netlist", "",
-              "eol_worst holds at each point the largest delay of eol_uniform, eol_skewed and "
-              "eol_idle, with the transition of the same corner. The table below gives, per "
-              "timing group and delay table, the point where eol_worst lies furthest from the "
-              "most aged corner of the cell, relative to the tolerance of 5 % or 2 ps, and the "
-              "corner that eol_worst takes there.", "",
-              "| cell | group | table | most aged | gap ps | slew ns | load pF | tolerance ps | "
-              "from |", "|---|---|---|---|---|---|---|---|---|"]
-    over = []
-    for cell_worst, (corner, cell_aged) in zip(worst, most_aged):
-        for key, table, gap, x, y, tolerance, source in worst_gaps(cell_worst, cell_aged):
-            label = f"{key[0]} to {key[1]} {key[2]}"
-            lines.append(f"| {short_name(cell_worst['cell'])} | {label} | {table} | {corner} | "
-                         f"{1e3 * gap:+.2f} | {x:g} | {y:g} | {1e3 * tolerance:.2f} | {source} |")
-            if abs(gap) > tolerance:
-                over.append(f"{short_name(cell_worst['cell'])} {label} {table}")
-    lines.append("")
-    if over:
-        lines += [f"The gap exceeds the tolerance on {len(over)} of them: {', '.join(over)}. "
-                  "No single netlist reproduces these tables, which is why eol_worst stands "
-                  "on its equality test and its tool reads, not on signoff.", ""]
-    else:
-        lines += ["Every gap lies within the tolerance.", ""]
+    lines += gap_section(worst, eol)
     lines += ["## 3 Run", "",
               f"The figures come from `{command}`, after `make release` and `jeage worst`.", ""]
     Path(output).write_text("\n".join(lines))

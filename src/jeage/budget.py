@@ -11,6 +11,7 @@ CI_LIMIT_S         = 3600
 TWO_CORE_BUDGET_S  = 2700
 STAGE_START = re.compile(r"^=== stage (\S+)$")
 STAGE_DONE  = re.compile(r"^=== stage (\S+) done: wall (\d+) s, cpu ([\d.]+) s$")
+STUDY_DONE  = re.compile(r"^fault-impact: wall (\d+) s, cpu (\d+) s, workers (\d+)$")
 
 
 def read_stages(path):
@@ -40,10 +41,25 @@ def read_stages(path):
     return stages
 
 
-def budget_report(all_cores_log, two_cores_log, cores, output, together=False):
+def read_study(path):
+    """Wall seconds, CPU seconds and workers of the one fault-impact run of a log."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"fault-impact log {path} not found")
+    found = [STUDY_DONE.match(line) for line in path.read_text().splitlines()
+             if line.startswith("fault-impact:")]
+    if len(found) != 1 or found[0] is None:
+        raise FlowError(f"{path}: {len(found)} fault-impact time lines, or one that can't be read; "
+                        "one of 'fault-impact: wall N s, cpu N s, workers N' is needed")
+    wall, cpu, workers = (int(value) for value in found[0].groups())
+    return wall, cpu, workers
+
+
+def budget_report(all_cores_log, two_cores_log, study_log, cores, output, together=False):
     """The budget table; TOGETHER says the two runs shared the machine on cores of their own."""
     wide = read_stages(all_cores_log)
     narrow = read_stages(two_cores_log)
+    study_wall, study_cpu, study_workers = read_study(study_log)
     if list(wide) != list(narrow):
         raise FlowError("the two CI logs ran different stages")
     lines = ["# CI budget", "", "## 1 Result", "",
@@ -64,8 +80,16 @@ def budget_report(all_cores_log, two_cores_log, cores, output, together=False):
               f"{sum(c for _, c in narrow.values()):.0f} |", "",
               f"CI may take {CI_LIMIT_S} s, and the plan gives it {TWO_CORE_BUDGET_S} s on two "
               f"cores. The two runs take {total_wide} s and {total_narrow} s.", "",
-              "## 2 Run", "",
+              "## 2 Release studies", "",
+              "The release runs the fault-impact study and CI does not. The table gives the "
+              "measured time of `jeage fault-impact` alone, after `make fault-impact` has built "
+              "the clean corners that it compares with, so that only the faulty netlists and "
+              "the second workload case are simulated.", "",
+              "| study | wall s | CPU s | ngspice processes |", "|---|---|---|---|",
+              f"| fault-impact | {study_wall} | {study_cpu} | {study_workers} |", "",
+              "## 3 Run", "",
               f"The figures come from `jeage budget {Path(all_cores_log).name} "
-              f"{Path(two_cores_log).name}` over the logs of the two runs of `.ci/run`.", ""]
+              f"{Path(two_cores_log).name} {Path(study_log).name}` over the logs of the two "
+              "runs of `.ci/run` and of one run of `make fault-impact`.", ""]
     Path(output).write_text("\n".join(lines))
     return total_wide, total_narrow

@@ -5,6 +5,7 @@
 import argparse
 import os
 import sys
+from pathlib import Path
 
 from .ageing import IDVG_LIMIT, ShiftRow, age_cell, bench_problems, idvg_bench, read_rows
 from .ageingreport import ageing_report
@@ -13,7 +14,8 @@ from .characterise import (MAX_STEP_PS, REFERENCE_STEP_PS, STEP_LIMIT_PS, cell_a
                            check_step, plan, step_comparison, write_measurement)
 from .errors import FlowError
 from .extract import DEFAULT_MODE, MODES, extract_cell
-from .faultimpact import arc_values, faulty_netlist, impact_report, impact_rows
+from .faultimpact import (CASES, crosscheck, impact_report, largest_move, largest_share,
+                          pending_problems, run_case, table_moves, usage)
 from .gates import check_accuracy, read_configuration, summary
 from .kit import Kit, full_name, load_corner, project_path
 from .kitlib import describe_cell
@@ -26,10 +28,11 @@ from .netlist import read_subckt
 from .pending import left_out, read_pending
 from .shiftreport import idvg_report, shift_report
 from .study import (build_study, extraction_report, histogram_report, index_point_report,
-                    load_index_errors, side_state_report, side_state_study, written_tables)
+                    left_out_report, load_index_errors, side_state_report, side_state_study,
+                    written_tables)
 from .threestate import CELL as THREE_STATE_CELL
 from .threestate import z_capacitance
-from .worst import point_value, worst_measurement
+from .worst import worst_measurement
 
 BUILD = project_path("build")
 
@@ -74,10 +77,15 @@ def stage_extract(kit, cell, mode):
     print(f"extracted {path}")
 
 
-def stage_age(kit, cell, corner_name, workers):
+def stage_age(kit, cell, corner_name, workers, workload=None, name=None):
+    """Age CELL at CORNER_NAME, or under WORKLOAD in place of the corner's as corner NAME."""
     corner = load_corner(kit, corner_name)
+    if workload:
+        corner = dict(corner, workload=str(workload),
+                      name=name or f"{corner_name}_{Path(workload).stem}")
     path = age_cell(kit, cell, corner, netlist_path("tt", cell), BUILD, workers)
     print(f"aged {path}")
+    return path
 
 
 def stage_worst(kit, cell, corner_name):
@@ -214,64 +222,60 @@ def run_idvg(kit, config, workers):
             rows = read_rows(BUILD / "shift" / corner / f"{full_name(cell)}.csv", ShiftRow)
             tables.append((cell, corner, rows,
                            read_subckt(aged.read_text(), full_name(cell), str(aged))))
-    rows = idvg_bench(tables, fresh, corners, workers, BUILD)
-    problems = bench_problems(rows)
+    rows, missing = idvg_bench(tables, fresh, corners, workers, BUILD)
+    problems = bench_problems(rows, missing)
     output = project_path("reports", "idvg.md")
     worst = idvg_report(rows, problems, output, f"make idvg (jeage idvg --config {config})")
     for row in rows:
         print(f"{row.geometry:40s} {row.cell:28s} {row.corner:12s} {row.device:5s} "
               f"applied {1e3 * row.applied:8.3f} mV measured {1e3 * row.measured:8.3f} mV")
-    print(f"Id-Vg worst PMOS error {100 * worst.error:.3f} % against {100 * IDVG_LIMIT:g} %; "
-          f"wrote {output}")
+    if worst:
+        print(f"Id-Vg worst PMOS error {100 * worst.error:.3f} % against {100 * IDVG_LIMIT:g} %")
+    print(f"wrote {output}")
     for problem in problems:
         print(f"FAIL {problem}")
     return 1 if problems else 0
 
 
-FAULTS       = ("nbti_on_nmos", "stress_complement_a1", "hours_as_seconds")
-IMPACT_CELL  = "a221oi_1"
-IMPACT_ARC   = ("A1", "Y", "cell_rise")
+def fault_impact(kit, workers):
+    """Every timing table of each case's cell with its planted fault and without."""
+    start_wall, start_cpu = usage()
+    summaries, per_table, crosschecks = [], [], []
+    for case in CASES:
+        clean_netlist = (netlist_path(case.corner, case.cell) if not case.workload else
+                         stage_age(kit, case.cell, case.corner, workers, case.workload))
+        if not clean_netlist.is_file():
+            raise FlowError(f"aged netlist {clean_netlist} not found; run make aged-netlists")
+        clean, faulty = run_case(kit, case, clean_netlist, BUILD, workers)
 
+        # The clean tables against the corner's written ones, where it was built
+        if not case.workload:
+            arc = clean["arcs"][0]
+            x, y = arc["index_1"][0], arc["index_2"][0]
+            written = read_measurement(measure_path(case.corner, case.cell))
+            group, value, stored = crosscheck(clean, written, "cell_rise", x, y)
+            crosschecks.append((case, group, "cell_rise", x, y, value, stored))
 
-def fault_impact(kit, corner_name, workers):
-    """A221oi_1 A1 to Y rise at CORNER_NAME with each planted fault and without."""
+        rows = table_moves(case.name, clean, faulty)
+        summaries.append((case, largest_move(rows), largest_share(rows)))
+        for group in dict.fromkeys((row.group, row.table) for row in rows):
+            mine = [row for row in rows if (row.group, row.table) == group]
+            per_table.append((case, *group, largest_move(mine), largest_share(mine)))
+    end_wall, end_cpu = usage()
 
-    corner = load_corner(kit, corner_name)
-    related, pin, table = IMPACT_ARC
-    arc = next(a for a in cell_arcs(kit, IMPACT_CELL) if (a.related_pin, a.pin) == (related, pin))
-    last_slew, last_load = len(arc.index_1) - 1, len(arc.index_2) - 1
-    points = [(i, j) for i in (0, last_slew) for j in (0, last_load // 2, last_load)]
-    clean_netlist = netlist_path(corner_name, IMPACT_CELL)
-    if not clean_netlist.is_file():
-        raise FlowError(f"aged netlist {clean_netlist} not found; run make aged-netlists")
-    clean = arc_values(kit, IMPACT_CELL, related, pin, table, corner, clean_netlist, points,
-                       workers, BUILD)
-
-    # The clean value against the characterised table at the first point
-    measured = read_measurement(measure_path(corner_name, IMPACT_CELL))
-    group = next(a for a in measured["arcs"] if (a["related_pin"], a["pin"]) == (related, pin)
-                 and a["timing_type"] == "combinational")
-    slew, load, value = clean[0]
-    written = point_value(group, table, slew, load)
-    if abs(written - value) > 1e-6:
-        raise FlowError(f"{IMPACT_CELL} {related} to {pin} {table} at ({slew:g}, {load:g}): "
-                        f"{value:g} ns here against {written:g} ns in its {corner_name} table")
-    rows = []
-    for fault in FAULTS:
-        netlist = faulty_netlist(project_path("tests", "faults", f"{fault}.patch"), IMPACT_CELL,
-                                 corner_name, BUILD / "faults", BUILD, workers)
-        faulty = arc_values(kit, IMPACT_CELL, related, pin, table, corner, netlist, points,
-                            workers, BUILD)
-        rows += impact_rows(fault, clean, faulty)
     output = project_path("reports", "fault_impact.md")
-    impact_report(rows, IMPACT_CELL, f"{related} to {pin} rise ({table})", corner_name, output,
-                  f"make fault-impact (jeage fault-impact --corner {corner_name})",
-                  (slew, load, value, written))
-    for row in rows:
-        print(f"{row.fault:22s} {row.slew:6g} ns {row.load:8g} pF clean {1e3 * row.clean:8.2f} ps "
-              f"faulty {1e3 * row.faulty:8.2f} ps move {1e3 * row.move:+7.2f} ps "
-              f"tolerance {1e3 * row.tolerance:5.2f} ps")
+    impact_report(summaries, per_table, crosschecks, output, "make fault-impact (jeage "
+                  "fault-impact)", (end_wall - start_wall, end_cpu - start_cpu, workers))
+    for case, move, share in summaries:
+        print(f"{case.name:30s} largest move {1e3 * move.move:+8.2f} ps ({move.place()}); "
+              f"largest share {share.share:.2f} ({share.place()})")
+    print(f"fault-impact: wall {end_wall - start_wall:.0f} s, cpu {end_cpu - start_cpu:.0f} s, "
+          f"workers {workers}")
     print(f"wrote {output}")
+    problems = pending_problems(summaries, read_pending())
+    for problem in problems:
+        print(f"FAIL signoff/pending: {problem}")
+    return 1 if problems else 0
 
 
 def run_ageing_report(kit, config):
@@ -284,17 +288,12 @@ def run_ageing_report(kit, config):
     aged = {corner: [read_measurement(measure_path(corner, cell)) for cell in cells]
             for corner in corners}
 
-    # The most aged corner of a cell carries the largest sum of shifts
-    most_aged = []
-    for cell in cells:
-        totals = {corner: sum(row.shift for row in read_rows(
-                      BUILD / "shift" / corner / f"{full_name(cell)}.csv", ShiftRow))
-                  for corner in worst_corner["combines"]}
-        corner = max(totals, key=totals.get)
-        most_aged.append((corner, read_measurement(measure_path(corner, cell))))
+    # eol_worst and each eol corner that it combines
     worst = [read_measurement(measure_path("eol_worst", cell)) for cell in cells]
+    eol = [{corner: read_measurement(measure_path(corner, cell))
+            for corner in worst_corner["combines"]} for cell in cells]
     output = project_path("reports", "ageing.md")
-    ageing_report(fresh, aged, worst, most_aged, output, f"jeage ageing-report --config {config}")
+    ageing_report(fresh, aged, worst, eol, output, f"jeage ageing-report --config {config}")
     print(f"wrote {output}")
 
 
@@ -333,6 +332,7 @@ def main(argv=None):
     command = commands.add_parser("budget")
     command.add_argument("all_cores_log")
     command.add_argument("two_cores_log")
+    command.add_argument("fault_impact_log")
     command.add_argument("--cores", type=int, default=os.cpu_count())
     command.add_argument("--together", action="store_true",
                          help="the two runs shared the machine on cores of their own")
@@ -347,8 +347,10 @@ def main(argv=None):
     command.add_argument("--cells", nargs="+", help="these cells in place of the configuration's")
     command.add_argument("--corners", nargs="+", help="these corners in place of the configuration's")
     commands.add_parser("nbti-tables")
+    commands.add_parser("left-out-medians").add_argument("--config",
+                                                         default="signoff/left_out.toml")
     commands.add_parser("ageing-report").add_argument("--config", default="signoff/jeage.toml")
-    commands.add_parser("fault-impact").add_argument("--corner", default="eol_skewed")
+    commands.add_parser("fault-impact")
     command = commands.add_parser("worst")
     command.add_argument("--config", default="signoff/jeage.toml")
     command.add_argument("--corner", default="eol_worst")
@@ -358,6 +360,8 @@ def main(argv=None):
     command = commands.add_parser("age")
     command.add_argument("cell")
     command.add_argument("--corner", required=True)
+    command.add_argument("--workload", help="a workload file in place of the corner's")
+    command.add_argument("--name", help="the aged corner's name with --workload")
     arguments = parser.parse_args(argv)
 
     try:
@@ -410,7 +414,8 @@ def main(argv=None):
         elif arguments.command == "budget":
             output = project_path("reports", "budget.md")
             totals = budget_report(arguments.all_cores_log, arguments.two_cores_log,
-                                   arguments.cores, output, arguments.together)
+                                   arguments.fault_impact_log, arguments.cores, output,
+                                   arguments.together)
             print(f"wall {totals[0]} s on {arguments.cores} cores, {totals[1]} s on two; "
                   f"wrote {output}")
         elif arguments.command == "build":
@@ -419,7 +424,16 @@ def main(argv=None):
         elif arguments.command == "ageing-report":
             run_ageing_report(kit, arguments.config)
         elif arguments.command == "fault-impact":
-            fault_impact(kit, arguments.corner, arguments.jobs)
+            return fault_impact(kit, arguments.jobs)
+        elif arguments.command == "left-out-medians":
+            name, _, cells = read_configuration(arguments.config)
+            output = project_path("reports", "left_out.md")
+            medians = left_out_report(BUILD / "signoff" / name, cells, output,
+                                      "make left-out-medians")
+            for cell, (median, classes) in medians.items():
+                print(f"kit median {cell} {median:.2f} % (" + ", ".join(
+                    f"{table} {value:.2f}" for table, value in classes.items()) + ")")
+            print(f"wrote {output}")
         elif arguments.command == "nbti-tables":
             output = project_path("doc", "nbti_tables.rst")
             write_model_tables(load_corner(kit, "tt"), output, arguments.jobs, BUILD)
@@ -437,7 +451,10 @@ def main(argv=None):
             shift_report(cells, ages, BUILD, output, f"jeage shifts --config {arguments.config}")
             print(f"wrote {output}")
         elif arguments.command == "age":
-            stage_age(kit, arguments.cell, arguments.corner, arguments.jobs)
+            if arguments.name and not arguments.workload:
+                raise FlowError("--name goes with --workload")
+            stage_age(kit, arguments.cell, arguments.corner, arguments.jobs, arguments.workload,
+                      arguments.name)
         elif arguments.command == "index-points":
             cells, _ = sample(arguments.config)
             output = project_path("reports", "index_points.md")

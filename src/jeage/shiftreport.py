@@ -6,6 +6,7 @@ from collections import OrderedDict
 from pathlib import Path
 
 from .ageing import ShiftRow, StressRow, read_rows
+from .errors import FlowError
 from .kit import full_name, short_name
 from .nbti import read_coefficients, shift
 
@@ -84,6 +85,34 @@ def cell_section(number, cell, workloads, eol_corners, age_corners, build, coeff
     return lines
 
 
+def device_parameters(cells, build, corner):
+    """Threshold, oxide and Kv of each PMOS geometry, from CORNER's shift tables."""
+    found = {}
+    for cell in cells:
+        path = Path(build) / "shift" / corner / f"{full_name(cell)}.csv"
+        for row in read_rows(path, ShiftRow):
+            key = (row.model, row.width_um, row.length_um)
+            values = (row.vth, row.toxe, row.kv)
+            if key in found and found[key][0] != values:
+                raise FlowError(f"{path}: {row.device} gives {key} other parameters than "
+                                f"{found[key][1]}")
+            found.setdefault(key, (values, f"{short_name(cell)} {row.device}"))
+    if not found:
+        raise FlowError(f"no PMOS in the {corner} shift tables of {', '.join(cells)}")
+    return {key: values for key, (values, _) in sorted(found.items())}
+
+
+def device_table(cells, build, corner):
+    lines = [f"The threshold magnitude and oxide thickness that enter Kv are read in ngspice "
+             f"once per PMOS geometry at the corner's supply and temperature. The table below "
+             f"gives them as the {corner} shift tables hold them.", "",
+             "| model | W/L um | threshold V | oxide nm | Kv V2/s0.5 |", "|---|---|---|---|---|"]
+    for (model, width, length), (vth, toxe, kv) in device_parameters(cells, build, corner).items():
+        lines.append(f"| {model} | {width:g}/{length:g} | {vth:.3f} | {1e9 * toxe:.3f} | "
+                     f"{kv:.4e} |")
+    return lines + [""]
+
+
 def shift_report(cells, ages, build, output, command):
     """AGES maps each corner's name to its age in seconds."""
     build = Path(build)
@@ -100,6 +129,7 @@ def shift_report(cells, ages, build, output, command):
              "probabilities, with the inputs taken as independent. The shift is that of the "
              "long-term form of doc/nbti_model.rst at the corner's age, read at the end of a "
              "stress phase.", ""]
+    lines += device_table(cells, build, eol_corners[0])
     for number, cell in enumerate(cells, 1):
         lines += cell_section(number, cell, workloads, eol_corners, age_corners, build,
                               coefficients, ages)
@@ -111,17 +141,18 @@ def shift_report(cells, ages, build, output, command):
 
 
 def idvg_report(rows, problems, output, command):
+    """The bench's report; the worst PMOS row, or None where no PMOS was benched."""
     pmos = [row for row in rows if row.is_pmos]
     nmos = [row for row in rows if not row.is_pmos]
-    worst = max(pmos, key=lambda row: row.error)
+    worst = max(pmos, key=lambda row: row.error) if pmos else None
     lines = ["# Id-Vg bench of the aged netlists", "", "## 1 Result", "",
-             "Each distinct device geometry of the cells is swept in ngspice from its fresh "
-             "line and from its aged line with the series gate source, and the threshold is "
-             "read by constant current (100 nA times W/L at 50 mV from the source). A PMOS is "
-             "taken where its shift table gives the largest shift, and its measured shift must "
-             "equal that shift within 5 %. An NMOS is taken where its aged netlist gives it the "
-             "largest series source, and must not move by more than 5 % of the largest PMOS "
-             "shift.", "",
+             f"{CALIBRATION} Each distinct device geometry of the cells is swept in ngspice from "
+             "its fresh line and from its aged line with the series gate source, and the "
+             "threshold is read by constant current (100 nA times W/L at 50 mV from the source). "
+             "A PMOS is taken where its shift table gives the largest shift, and its measured "
+             "shift must equal that shift within 5 %. An NMOS is taken where its aged netlist "
+             "gives it the largest series source, and must not move by more than 5 % of the "
+             "largest series source applied to any benched device.", "",
              "The table below gives each benched device.", "",
              "| geometry | cell | corner | device | applied mV | measured mV | error |",
              "|---|---|---|---|---|---|---|"]
@@ -129,10 +160,14 @@ def idvg_report(rows, problems, output, command):
         error = f"{100 * row.error:.3f} %" if row.is_pmos else f"{1e3 * row.error:.3f} mV"
         lines.append(f"| {row.geometry} | {short_name(row.cell)} | {row.corner} | {row.device} | "
                      f"{millivolts(row.applied)} | {1e3 * row.measured:.3f} | {error} |")
-    lines += ["", f"The worst PMOS error is {100 * worst.error:.3f} % ({worst.geometry}, "
-              f"{short_name(worst.cell)} at {worst.corner}) against 5 %. The largest NMOS move is "
-              f"{1e3 * max(row.error for row in nmos):.3f} mV." if nmos else
-              "No NMOS geometry was benched.", ""]
+    lines.append("")
+    if worst:
+        lines.append(f"The worst PMOS error is {100 * worst.error:.3f} % ({worst.geometry}, "
+                     f"{short_name(worst.cell)} at {worst.corner}) against 5 %.")
+    else:
+        lines.append("No PMOS was benched.")
+    lines += [f"The largest NMOS move is {1e3 * max(row.error for row in nmos):.3f} mV."
+              if nmos else "No NMOS geometry was benched.", ""]
     if problems:
         lines += ["The bench fails on the following.", ""] + [f"- {p}" for p in problems] + [""]
     lines += ["## 2 Run", "", f"The figures come from `{command}`.", ""]

@@ -11,10 +11,16 @@ from pathlib import Path
 
 from .characterise import slowest
 from .errors import FlowError
-from .kitlib import TABLES, attribute, vector
+from .kitlib import POWER_TABLES, TABLES, attribute
 from .liberty import parse_library_file
 
-DELAY_EDGES = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
+DELAY_EDGES   = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
+CAPACITANCES  = ("capacitance", "rise_capacitance", "fall_capacitance")
+
+# Values read from a measurement's fine table carry more decimals than the ten
+# of a written one, so equal values are compared with this tolerance
+RELATIVE_TOLERANCE  = 1e-6
+ABSOLUTE_TOLERANCE  = 1e-9
 
 
 def arc_key(arc):
@@ -92,23 +98,36 @@ def worst_measurement(measurements, corners, name):
         arcs.append(worst_arc(group, corners))
 
     # Power, leakage and pin capacitance take the largest of the corners
+    def largest(what, read):
+        found = []
+        for corner, measured in zip(corners, measurements):
+            try:
+                found.append(read(measured))
+            except (KeyError, IndexError, StopIteration):
+                raise FlowError(f"{name}: corner {corner} has no {what}") from None
+        return max(found)
+
+    def power_entry(measured, pins_of):
+        return next(p for p in measured["power"] if (p["related_pin"], p["pin"]) == pins_of)
+
     power = []
     for entry in first["power"]:
-        group = [next(p for p in measured["power"]
-                      if (p["related_pin"], p["pin"]) == (entry["related_pin"], entry["pin"]))
-                 for measured in measurements]
+        pins_of = (entry["related_pin"], entry["pin"])
         merged = copy.deepcopy(entry)
         for table in ("rise_power", "fall_power"):
-            merged[table] = [[max(p[table][i][j] for p in group) for j in range(len(row))]
+            merged[table] = [[largest(f"{table} of {pins_of[0]} to {pins_of[1]} at ({i}, {j})",
+                                      lambda m, i=i, j=j, t=table: power_entry(m, pins_of)[t][i][j])
+                              for j in range(len(row))]
                              for i, row in enumerate(entry[table])]
         power.append(merged)
-    leakage = {state: max(measured["leakage"][state] for measured in measurements)
+    leakage = {state: largest(f"leakage state {state}", lambda m, s=state: m["leakage"][s])
                for state in first["leakage"]}
     pins = copy.deepcopy(first["pins"])
     for pin, values in pins.items():
         for key in ("rise_capacitance", "fall_capacitance", "capacitance"):
             if key in values:
-                values[key] = max(measured["pins"][pin][key] for measured in measurements)
+                values[key] = largest(f"{key} of pin {pin}",
+                                      lambda m, p=pin, k=key: m["pins"][p][k])
     return {"cell": first["cell"], "corner": name, "netlist": None, "combines": list(corners),
             "pins": pins, "arcs": arcs, "power": power, "leakage": leakage}
 
@@ -117,15 +136,67 @@ def worst_measurement(measurements, corners, name):
 # Checks of a written eol_worst library
 # ---------------------------------------------------------------------------
 
+def matches(value, expected):
+    return math.isclose(value, expected, rel_tol=RELATIVE_TOLERANCE, abs_tol=ABSOLUTE_TOLERANCE)
+
+
+def number(value, where):
+    """VALUE as a finite float; WHERE names it in an error."""
+    try:
+        found = float(value)
+    except (TypeError, ValueError):
+        raise FlowError(f"{where}: {value!r} is not a number") from None
+    if not math.isfinite(found):
+        raise FlowError(f"{where}: {value!r} is not a finite number")
+    return found
+
+
+def group_name(group):
+    return str(group.args[0]).strip('"')
+
+
+def text_attribute(group, name, where):
+    for item in group.attributes:
+        if item.name == name:
+            value = item.value.value if hasattr(item.value, "value") else item.value
+            return str(value).strip('"')
+    raise FlowError(f"{where} has no {name}")
+
+
+def number_attribute(group, name, where):
+    for item in group.attributes:
+        if item.name == name:
+            return number(item.value, f"{where} {name}")
+    raise FlowError(f"{where} has no {name}")
+
+
+def numbers(text, where):
+    return [number(value, where) for value in str(text).strip('"').split(",")]
+
+
+def table_values(table, where):
+    """(index_1, index_2, values) of a table group, every value a number."""
+    found = {item.name: item.value for item in table.attributes}
+    for name in ("index_1", "index_2", "values"):
+        if name not in found:
+            raise FlowError(f"{where} has no {name}")
+    index_1 = numbers(found["index_1"][0], f"{where} index_1")
+    index_2 = numbers(found["index_2"][0], f"{where} index_2")
+    values = [numbers(row, f"{where} values") for row in found["values"]]
+    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+        raise FlowError(f"{where}: values do not fill its {len(index_1)} by {len(index_2)} index")
+    return index_1, index_2, values
+
+
 def library_tables(path):
     """Delay and transition tables of every cell of a Liberty file, keyed by
     (cell, related pin, pin, timing sense, timing type, table)."""
     library = parse_library_file(path)
     tables = {}
     for cell in library.get_groups("cell"):
-        name = str(cell.args[0]).strip('"')
+        name = group_name(cell)
         for pin in cell.get_groups("pin"):
-            output = str(pin.args[0]).strip('"')
+            output = group_name(pin)
             for timing in pin.get_groups("timing"):
                 key = (name, attribute(timing, "related_pin"), output,
                        attribute(timing, "timing_sense", "non_unate"),
@@ -133,13 +204,8 @@ def library_tables(path):
                 for table in timing.groups:
                     if table.group_name not in TABLES:
                         continue
-                    rows = next((item.value for item in table.attributes
-                                 if item.name == "values"), None)
-                    if rows is None:
-                        raise FlowError(f"{path}: {key} {table.group_name} has no values")
-                    values = [[float(v) for v in str(row).strip('"').split(",")] for row in rows]
-                    tables[key + (table.group_name,)] = (vector(table, "index_1"),
-                                                          vector(table, "index_2"), values)
+                    tables[key + (table.group_name,)] = table_values(
+                        table, f"{path}: {key} {table.group_name}")
     if not tables:
         raise FlowError(f"{path} holds no timing table")
     return tables
@@ -177,14 +243,14 @@ def worst_problems(worst, corners, fines=None):
             for j, y in enumerate(index_2):
                 found = [corner_value(c, f, key, x, y) for c, f in zip(corners, fines)]
                 best = slowest([(value, None) for value in found])
-                if not math.isclose(values[i][j], found[best], rel_tol=1e-6, abs_tol=1e-9):
+                if not matches(values[i][j], found[best]):
                     problems.append(f"{key}: {values[i][j]:g} at ({x:g}, {y:g}) against the "
                                     f"largest {found[best]:g}")
                     continue
                 if transition in worst:
                     expected = corner_value(corners[best], fines[best], transition, x, y)
                     got = worst[transition][2][i][j]
-                    if not math.isclose(got, expected, rel_tol=1e-6, abs_tol=1e-9):
+                    if not matches(got, expected):
                         problems.append(f"{transition}: {got:g} at ({x:g}, {y:g}) against "
                                         f"{expected:g} of the corner with the largest delay")
     return problems
@@ -200,6 +266,126 @@ def measurement_reader(measured):
                 return point_value(arc, table, x, y)
         raise FlowError(f"the measurement of {measured['cell']} has no group {key[1:5]}")
     return read
+
+
+# ---------------------------------------------------------------------------
+# Leakage, internal power and pin capacitance of a written eol_worst library
+# ---------------------------------------------------------------------------
+
+def library_figures(path):
+    """Leakage per state, internal power tables and pin capacitance of every cell of
+    a Liberty file.
+
+    Keys are (cell, "leakage_power", when), (cell, "internal_power", related pin,
+    pin, table) and (cell, "pin", pin, attribute). A table is held as (index_1,
+    index_2, values), the rest as numbers.
+    """
+    library = parse_library_file(path)
+    figures = {}
+
+    def add(key, value):
+        if key in figures:
+            raise FlowError(f"{path}: {figure_label(key)} appears twice")
+        figures[key] = value
+
+    cells = library.get_groups("cell")
+    if not cells:
+        raise FlowError(f"{path} holds no cell")
+    for cell in cells:
+        name = group_name(cell)
+        where = f"{path}: cell {name}"
+
+        # Leakage per input state
+        leakages = cell.get_groups("leakage_power")
+        if not leakages:
+            raise FlowError(f"{where} has no leakage_power group")
+        for group in leakages:
+            when = text_attribute(group, "when", f"{where} leakage_power")
+            add((name, "leakage_power", when),
+                number_attribute(group, "value", f"{where} leakage_power when {when}"))
+
+        for pin in cell.get_groups("pin"):
+            pin_name = group_name(pin)
+            at_pin = f"{where} pin {pin_name}"
+
+            # Capacitance of inputs and of three-state outputs
+            direction = text_attribute(pin, "direction", at_pin)
+            if direction == "input" or any(item.name == "three_state" for item in pin.attributes):
+                for key in CAPACITANCES:
+                    add((name, "pin", pin_name, key), number_attribute(pin, key, at_pin))
+
+            # Internal power per related pin
+            for power in pin.get_groups("internal_power"):
+                related = text_attribute(power, "related_pin", f"{at_pin} internal_power")
+                tables = {table.group_name: table for table in power.groups}
+                for kind in POWER_TABLES:
+                    at_table = f"{at_pin} internal_power of {related} {kind}"
+                    if kind not in tables:
+                        raise FlowError(f"{at_table} is missing")
+                    add((name, "internal_power", related, pin_name, kind),
+                        table_values(tables[kind], at_table))
+
+    for kind, what in (("internal_power", "internal power table"), ("pin", "pin capacitance")):
+        if not any(key[1] == kind for key in figures):
+            raise FlowError(f"{path} holds no {what}")
+    return figures
+
+
+def figure_label(key):
+    cell, kind = key[:2]
+    if kind == "leakage_power":
+        return f"{cell} leakage_power when {key[2]}"
+    if kind == "internal_power":
+        return f"{cell} internal_power of {key[2]} to {key[3]} {key[4]}"
+    return f"{cell} pin {key[2]} {key[3]}"
+
+
+def figure_problems(worst, corners):
+    """Figures of WORST that are not the largest of CORNERS, each as library_figures
+    gives them, with CORNERS keyed by corner name.
+
+    A figure that eol_worst or a corner lacks is an error, since the rule cannot
+    be checked without it.
+    """
+    if not corners:
+        raise FlowError("no corner to compare eol_worst with")
+    for name, figures in corners.items():
+        for absent, holder, lacking in ((set(worst) - set(figures), "eol_worst", name),
+                                        (set(figures) - set(worst), name, "eol_worst")):
+            if absent:
+                labels = ", ".join(figure_label(key) for key in sorted(absent))
+                raise FlowError(f"{lacking} has no {labels}, which {holder} holds")
+
+    problems = []
+    for key, found in worst.items():
+        label = figure_label(key)
+        if not isinstance(found, tuple):
+            largest = max(figures[key] for figures in corners.values())
+            if not matches(found, largest):
+                problems.append(f"{label}: {found:g} against the largest {largest:g}")
+            continue
+
+        # Tables, point by point
+        index_1, index_2, values = found
+        for name, figures in corners.items():
+            lost = [(x, y) for x in figures[key][0] for y in figures[key][1]
+                    if grid_value(index_1, index_2, values, x, y) is None]
+            if lost:
+                problems.append(f"{label}: eol_worst lacks the point ({lost[0][0]:g}, "
+                                f"{lost[0][1]:g}) of {name}")
+        for i, x in enumerate(index_1):
+            for j, y in enumerate(index_2):
+                candidates = []
+                for name, figures in corners.items():
+                    value = grid_value(*figures[key], x, y)
+                    if value is None:
+                        raise FlowError(f"{label}: {name} has no value at ({x:g}, {y:g})")
+                    candidates.append(value)
+                largest = max(candidates)
+                if not matches(values[i][j], largest):
+                    problems.append(f"{label}: {values[i][j]:g} at ({x:g}, {y:g}) against the "
+                                    f"largest {largest:g}")
+    return problems
 
 
 # ---------------------------------------------------------------------------

@@ -11,26 +11,37 @@ built or not met yet is listed in `signoff/pending`.
 
 ## 1 Commands
 
-Two commands do all the set-up on a fresh machine. The first builds the library, by default the
-CI sample named in `signoff/jeage-ci.toml`, into `build/lib/`. The second runs the tests, which
-include mapping two small designs with the merged tt library in Yosys, so they follow a build.
+Two commands do all the set-up on a fresh machine and run the tests. The first builds, by
+default, the CI sample named in `signoff/jeage-ci.toml` into `build/lib/`, then inv_1 and
+nand2_1 at tt and eol_idle, which stand under `build/lib/left_out/` while they miss the kit
+median, and last the combined corner eol_worst. The second runs the tests, which read what
+the first wrote.
 
     make
     make test
 
-Both create the Python environment in `.venv` on first use, and every make target runs the
-tree's own `src` first on the path. `make merge CORNER=tt` joins the per-cell files of a corner
-into `build/lib/tt.lib`, `make signoff` runs the sign-off of the CI sample, and `make gates` then
-judges each cell's median against the kit and the accuracy rows of the pending list.
+Among the tests, Yosys maps two small designs (a 4-bit ripple adder and four 2-to-1 muxes)
+with the merged tt and eol_idle libraries. ABC cannot map them while those libraries lack an
+inverter and a NAND2 or AND2 cell, so the tests hold that outcome as the listed misses
+`flow:mapping:tt` and `flow:mapping:eol_idle`. With the left-out inv_1 and nand2_1 put back,
+both designs map to library cells alone and Yosys proves each equivalent to its source.
+
+Both commands create the Python environment in `.venv` on first use, and every make target
+runs the tree's own `src` first on the path. `make merge CORNER=tt` joins the per-cell files of
+a corner into `build/lib/tt.lib`, `make signoff` runs the sign-off of the CI sample, and `make
+gates` then judges each cell's median against the kit and the accuracy rows of the pending
+list. `make left-out-medians` gives the per-cell and per-class kit medians of the cells left
+out of tt (`reports/left_out.md`).
 
 The ageing targets are the following. `make aged-netlists` writes the stress tables, shift tables
 and aged netlists of every release cell and aged corner, `make idvg` runs the Id-Vg bench of the
 aged netlists, `make shifts` writes `reports/shifts.md`, `make nbti-tables` writes the tables of
 `doc/nbti_model.rst`, `make eol-worst` combines the end-of-life corners of the CI sample, and
-`make fault-impact` simulates one aged arc under each planted fault. `make release` builds every
-cell and corner of `signoff/jeage.toml` and signs it off with `--release`. `make
-three-state-arcs` runs signoff's liberty and arcs checks on ebufn_4 alone, and `make
-extraction-study` repeats the supply treatment and light-load studies of the datasheet.
+`make fault-impact` characterises every timing table of one cell per planted fault, with the
+fault and without (`reports/fault_impact.md`). `make release` builds every cell and corner of
+`signoff/jeage.toml` and signs it off with `--release`. `make three-state-arcs` runs signoff's
+liberty and arcs checks on ebufn_4 alone, and `make extraction-study` repeats the supply
+treatment and light-load studies of the datasheet.
 
 ## 2 Tools
 
