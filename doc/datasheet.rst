@@ -55,7 +55,9 @@ be rerun alone. The stages of this release are listed below.
 ==================
 
 ``make`` builds the CI sample named in ``signoff/jeage-ci.toml`` (nor3_4 and
-mux2i_2 at tt and the three eol corners), and ``make test`` runs the tests.
+mux2i_2 at tt and the three eol corners, combined into eol_worst), with
+inv_1 and nand2_1 at tt and eol_idle written aside, and ``make test`` runs
+the tests, which read what ``make`` wrote.
 ``make release`` builds every cell and corner of ``signoff/jeage.toml``,
 combines eol_worst and runs ``signoff run --release`` on it. Before any simulation the
 flow prints, for each cell, the count of side states and of the screening and
@@ -298,12 +300,13 @@ unchanged. The kit's tables lie between the bare schematic and the
 extraction.
 
 inv_1 and nand2_1 carry the same excess on their rising edges, and on these
-small cells it outweighs the rest of the table. With each cell in the
-library, ``make gates CONFIG=signoff/jeage.toml`` measured a kit median of
-12.70 % for inv_1 (cell_rise 30.12 % and rise_transition 25.49 % at the median
-of their classes) and 15.10 % for nand2_1. Both are left out of the tt
-library and listed in ``signoff/pending`` with these figures. Their falling
-arcs lie within 2.6 to 10.2 % of the kit.
+small cells it outweighs the rest of the table. ``make left-out-medians``
+runs signoff's reference check on the cells left out of tt with their own
+tables (``reports/left_out.md``). It gives a kit median of 12.70 % for inv_1
+(cell_rise 30.12 % and rise_transition 25.49 % at the median of their
+classes) and 15.10 % for nand2_1. Both are left out of the tt library and
+listed in ``signoff/pending`` with these figures. Their falling classes lie
+within 2.59 to 10.16 % of the kit.
 
 a221oi_1 is left out of the tt library and of every aged corner. Its tables
 hold the slowest side state at each grid point, as Liberty's convention
@@ -423,10 +426,10 @@ plus its Z capacitance, shows that its decks load the index less the pin
 capacitance. The project loads its decks as signoff does, so that the arcs
 check holds, and Z's own capacitance then counts twice at every point. The row
 ``flow:load:ebufn_4_z`` of ``signoff/pending`` records this as a fault of the
-tool. With the cell in the library, ``make gates CONFIG=signoff/jeage.toml``
-measured a kit median of 12.89 %, so ebufn_4 is left out of the tt library
-and listed with that figure. signoff's arcs check passed every ebufn_4 item in
-that run and in ``make three-state-arcs``.
+tool. ``make left-out-medians`` gives ebufn_4 a kit median of 12.89 %
+(``reports/left_out.md``), so it is left out of the tt library and listed
+with that figure. ``make three-state-arcs`` runs signoff's arcs check on
+ebufn_4 alone.
 
 9 Ageing model
 ==============
@@ -599,14 +602,23 @@ eol_worst (``make eol-worst``) holds at each point the largest delay of the
 three eol corners, with the transition of the same corner, and takes the
 largest leakage, energy and pin capacitance. Where the three corners carry
 different added index points, eol_worst carries their union, with values
-from the halved grid that each measurement keeps. No single netlist
-reproduces such a table, since rising outputs are slowest with the most aged
-PMOS and falling outputs with the least aged. It is therefore in no signoff
-configuration and stands on the row ``flow:corner:eol_worst``, whose reason
-starts with 'tool:'. ``tests/test_worst.py`` checks every built eol_worst
-value against the three signed-off eol corners and reads the merged file
-with OpenSTA and Yosys, failing on any warning. ``reports/ageing.md`` gives the
-gap between eol_worst and the most aged netlist per timing group.
+from the halved grid that each measurement keeps. ``tests/test_worst.py``
+checks every built eol_worst table, leakage state, internal power table and
+pin capacitance against the three eol corners, and reads the merged file
+with OpenSTA and Yosys, failing on any warning.
+
+Rising outputs are slowest with the most aged PMOS and falling outputs with
+the least aged, so no eol netlist gives every eol_worst value exactly. The
+gap of every eol_worst table to each eol netlist, as a share of the tolerance
+of 5 % or 2 ps, is given in ``reports/ageing.md`` section 2 (``jeage
+ageing-report``). The most aged netlist, eol_idle, misses two tables (nor3_4
+C to Y cell_fall by 1.11 of the tolerance and fa_1 B to SUM fall_transition
+by 1.61), while each cell of the library has an eol netlist within the
+tolerance of all its tables, eol_uniform for nor3_4 (largest share 0.76)
+and fa_1 (0.56) and eol_idle for mux2i_2 (0.44). ``make eol-worst``
+therefore writes, for each cell, the netlist of the combined corner whose
+largest share is least as ``build/netlist/eol_worst/CELL.sp``, and signoff
+judges eol_worst on it in both configurations like any other corner.
 
 13 Planted faults
 =================
@@ -622,18 +634,52 @@ signoff configurations, caught by a value command, as the table below gives.
      - Fault
      - Caught by
    * - ``nbti_on_nmos.patch``
-     - every transistor ages, NMOS included
-     - ``make idvg``: an NMOS shows a shift
+     - the device filter of the ageing stage inverted, so every NMOS ages
+       and no PMOS does
+     - ``make idvg``: an NMOS shows a shift, and the PMOS lack their shifts
    * - ``stress_complement_a1.patch``
-     - a cell's pin probabilities read as those of logic 0
-     - ``make stress-check``: the a221oi_1 A1 PMOS under skewed against 0.1
+     - the stress fraction of the a221oi_1 A1 PMOS alone replaced by its
+       complement
+     - ``make stress-check``: the A1 PMOS under skewed against 0.1
    * - ``hours_as_seconds.patch``
      - an age in hours read as seconds
      - ``make age-check``: the eol ages against 3.1536e8 s and their shift
 
-``make fault-impact`` applies each patch to a copy of the code, ages a221oi_1
-at eol_skewed with it, and simulates A1 to Y rise at the fastest and slowest
-input slew (``reports/fault_impact.md``). No fault moves the arc past the
-tolerance of 5 % or 2 ps. The largest moves are 0.03 of the tolerance for the
-NMOS shift, 0.96 for the complemented probabilities and 0.63 for the hours
-read as seconds, and each stands in ``signoff/pending`` with its value.
+A value check cannot show how far a fault moves the timing, so ``make
+fault-impact`` applies each patch to a copy of the code, ages one cell with
+it at the corner where the fault acts most, and characterises every timing
+table of that cell on the faulty netlist and on the clean one, at every
+point of the halved grid (``reports/fault_impact.md``). The NMOS fault and
+the hours fault run on nor3_4 at eol_idle, and the complement fault on
+a221oi_1 at eol_skewed and again under the workload case
+``tests/cases/workload_a1_extreme.toml`` (A1 0.99 against A2 0.01). For each
+case the report gives the largest move in ps and the largest move as a share
+of the tolerance of 5 % or 2 ps, each with its table, arc and point. They
+are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Largest move
+     - Largest share of the tolerance
+   * - nbti_on_nmos, nor3_4 at eol_idle
+     - -122.53 ps, A to Y cell_rise at 1.5 ns and 0.154 pF
+     - 27.56, C to Y cell_fall at 1.5 ns and 0.0061 pF
+   * - hours_as_seconds, nor3_4 at eol_idle
+     - -94.98 ps, A to Y cell_rise at 1.5 ns and 0.154 pF
+     - 2.59, C to Y cell_fall at 1.5 ns and 0.0005 pF
+   * - stress_complement_a1, a221oi_1 at eol_skewed
+     - +40.51 ps, A1 to Y cell_rise at 1.5 ns and 0.0549 pF
+     - 0.996, A1 to Y cell_rise at 1.5 ns and 0.0005 pF
+   * - stress_complement_a1, workload case
+     - +60.11 ps, A1 to Y cell_rise at 1.5 ns and 0.0549 pF
+     - 1.49, A1 to Y cell_rise at 1.5 ns and 0.0005 pF
+
+The NMOS fault, the hours fault and the complement fault under the workload
+case each move a table past the tolerance. Under skewed the complement fault
+stays just under it, so that case stands in ``signoff/pending`` with its
+figure. The largest shares of the NMOS and hours faults lie on C to Y
+cell_fall at the slowest input slew, where the delay is near zero and the
+tolerance is the 2 ps floor. The release runs the study and CI does not, and
+``reports/budget.md`` gives its measured time.

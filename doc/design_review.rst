@@ -126,8 +126,9 @@ review of the architecture with their fixes and their present coverage.
        leakage, internal power and pin capacitance against the largest of
        the three. ``reports/ageing.md`` section 2 gives, per timing table,
        the gap to each of the three eol netlists and says which netlist
-       reproduces every table of a cell. eol_worst is in no signoff
-       configuration (T1), so no arc of it is left out for its gap.
+       reproduces every table of a cell. signoff's arcs check judges
+       eol_worst on the closest of them, so an arc whose gap fails would
+       miss there and be left out (T1).
    * - R8
      - A CI sample of a221oi_1, sdfxtp_1, inv_1 and nand2_1 at tt and
        eol_skewed needs 8216 transients and 84 model parses. That is 60 to
@@ -428,9 +429,15 @@ its failing case, severity, fix and the test or run that covers it.
        not put in a signoff configuration. A project test of equality with
        the three signed-off eol corners and a read by OpenSTA and Yosys
        stand in, under a pending row that starts with 'tool:'.
-     - ``tests/test_worst.py`` (the equality test and the OpenSTA and Yosys
-       read of ``build/lib/eol_worst.lib``, both in CI) under the row
-       ``flow:corner:eol_worst`` of ``signoff/pending``.
+     - ``reports/ageing.md`` section 2 (``jeage ageing-report``) measured the
+       gap of every eol_worst table to each eol netlist. The eol_uniform
+       netlist lies within the tolerance of every table of nor3_4, mux2i_2
+       and fa_1, while the eol_idle netlist misses two, so the premise of
+       this finding holds for the most aged netlist only. ``jeage worst``
+       now writes, per cell, the netlist of the combined corner whose
+       tables lie closest as eol_worst's netlist, and signoff judges
+       eol_worst in both configurations. ``tests/test_worst.py`` keeps the
+       equality test and the OpenSTA and Yosys read in CI.
    * - T2
      - A series resistance on Y cannot cause the fixed excess of nor3_4 at
        light load, since its error would grow with load, and each PMOS

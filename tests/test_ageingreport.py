@@ -106,11 +106,11 @@ def test_the_report_states_which_netlist_reproduces_every_table():
     assert "| trial_1 | eol_skewed | 1 of 2 | A to Y negative_unate cell_rise | 1.00 | no |" in text
     assert "| trial_1 | eol_idle | 1 of 2 | A to Y negative_unate cell_rise | 1.82 | no |" in text
     assert "Within the tolerance, trial_1 is reproduced by its eol_uniform netlist." in text
-    assert "the claim that no single netlist reproduces eol_worst does not stand" in text
+    assert "so eol_worst can stand on signoff's arcs check" in text
     eol["eol_uniform"] = measured("eol_uniform", (0.110, 0.5034))
     text = "\n".join(gap_section([worst], [eol]))
     assert "None of the eol netlists reproduces every table of trial_1" in text
-    assert "claim that no single netlist reproduces eol_worst therefore stands" in text
+    assert "expected to miss on that cell, which then leaves the corner" in text
     assert "reproduced by" not in text
 
 

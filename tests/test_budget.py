@@ -81,5 +81,8 @@ def test_report_says_whether_the_runs_shared_the_machine(tmp_path):
     study = write(tmp_path, "study", STUDY)
     budget_report(wide, narrow, study, 8, tmp_path / "apart.md")
     budget_report(wide, narrow, study, 6, tmp_path / "together.md", together=True)
+    budget_report(wide, narrow, study, 6, tmp_path / "shared.md", together=True, shared=True)
     assert "one after the other" in (tmp_path / "apart.md").read_text()
     assert "at the same time" in (tmp_path / "together.md").read_text()
+    assert "upper figures" not in (tmp_path / "together.md").read_text()
+    assert "upper figures" in (tmp_path / "shared.md").read_text()

@@ -38,12 +38,15 @@ def test_ci_sample_holds_no_cell_left_out():
 
 
 @pytest.mark.parametrize("name", ["jeage.toml", "jeage-ci.toml"])
-def test_every_aged_corner_is_unlike_the_kit_and_eol_worst_is_in_no_configuration(name):
+def test_every_aged_corner_is_unlike_the_kit_and_eol_worst_is_signed_off(name):
     corners = load(project_path("corners.toml"))
+    names = []
     for corner in load(project_path("signoff", name))["corner"]:
-        assert corner["name"] in corners and "combines" not in corners[corner["name"]]
+        assert corner["name"] in corners
         aged = corners[corner["name"]]["workload"] != "none"
         assert ("unlike_kit" in corner) == aged, corner["name"]
+        names.append(corner["name"])
+    assert "eol_worst" in names and set(corners["eol_worst"]["combines"]) <= set(names)
 
 
 def test_both_configurations_plant_the_same_faults():

@@ -139,10 +139,10 @@ def test_a_miss_needs_its_row_with_its_figure_and_a_catch_none():
     case = CASES[0]
     key = pending_key(case)
     miss = [summary(case, 0.100, 0.104)]
-    assert pending_problems(miss, [(key, "moves 0.80 of the 5 % or 2 ps tolerance at most")]) == []
+    assert pending_problems(miss, [(key, "moves 0.800 of the 5 % or 2 ps tolerance at most")]) == []
     assert "is missing" in pending_problems(miss, [])[0]
-    assert "does not give 0.80" in pending_problems(
-        miss, [(key, "moves 0.79 of the 5 % or 2 ps tolerance at most")])[0]
+    assert "does not give 0.800" in pending_problems(
+        miss, [(key, "moves 0.799 of the 5 % or 2 ps tolerance at most")])[0]
     caught = [summary(case, 0.100, 0.1051)]
     assert pending_problems(caught, []) == []
     assert "stands, while" in pending_problems(caught, [(key, "anything")])[0]
@@ -157,7 +157,7 @@ def test_report_gives_both_figures_with_their_places(tmp_path):
                            "make fault-impact", (12.0, 80.0, 8))
     text = output.read_text()
     assert "| hours_as_seconds | nor3_4 | eol_idle | -54.00 |" in text
-    assert "| 0.63 | A to Y negative_unate cell_rise at 0.01 ns and 0.005 pF" in text
+    assert "| 0.635 | A to Y negative_unate cell_rise at 0.01 ns and 0.005 pF" in text
     assert "not a sky130 calibration" in text
 
 

@@ -342,3 +342,30 @@ def test_a_corner_without_a_power_leakage_or_pin_entry_is_an_error(lose):
         del second["pins"]["A"]["capacitance"]
     with pytest.raises(FlowError, match="corner eol_idle has no"):
         worst_measurement([first, second], ["eol_uniform", "eol_idle"], "eol_worst")
+
+
+# ---------------------------------------------------------------------------
+# The netlist that signoff simulates for eol_worst
+# ---------------------------------------------------------------------------
+
+def test_reference_is_the_corner_with_the_least_largest_share_in_every_order():
+    from jeage.worst import reference_corner
+
+    # eol_worst holds 0.33 ns at (0.5, 0.01); the corners lie 0, 10 and 30 ps away
+    values = {"eol_uniform": 0.32, "eol_skewed": 0.30, "eol_idle": 0.33}
+    for order in itertools.permutations(CORNERS):
+        found = {name: measurement(name, values[name], 3.0) for name in order}
+        worst = worst_measurement([found[name] for name in order], list(order), "eol_worst")
+        name, share = reference_corner(worst, found)
+        assert name == "eol_idle" and share == pytest.approx(0.0)
+
+
+def test_reference_takes_the_first_of_equals_and_needs_every_corner():
+    from jeage.worst import reference_corner
+
+    found = {name: measurement(name, 0.33, 3.0) for name in CORNERS}
+    worst = worst_measurement([found[name] for name in CORNERS], CORNERS, "eol_worst")
+    assert reference_corner(worst, found)[0] == "eol_uniform"
+    del found["eol_skewed"]
+    with pytest.raises(FlowError, match="no eol_skewed measurement"):
+        reference_corner(worst, found)

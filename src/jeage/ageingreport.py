@@ -3,15 +3,14 @@
 # ---------------------------------------------------------------------------
 
 import statistics
-from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import FlowError
-from .grid import BOUND_NS, bound
+from .grid import BOUND_NS
 from .kit import short_name
 from .kitlib import TABLES
 from .shiftreport import CALIBRATION
-from .worst import point_value
+from .worst import Gap, corner_gaps, netlist_gaps, point_value
 
 def group_key(arc):
     return (arc["related_pin"], arc["pin"], arc.get("timing_sense"), arc["timing_type"])
@@ -54,75 +53,6 @@ def median_ratio(pairs):
     return statistics.median(ratios)
 
 
-@dataclass
-class Gap:
-    corner: str
-    group: tuple
-    table: str
-    slew: float
-    load: float
-    worst: float
-    value: float
-
-    @property
-    def gap(self):
-        return self.worst - self.value
-
-    @property
-    def tolerance(self):
-        return bound(self.worst)
-
-    @property
-    def share(self):
-        return abs(self.gap) / self.tolerance
-
-    @property
-    def exceeds(self):
-        return abs(self.gap) > self.tolerance
-
-    def place(self):
-        return f"{self.group[0]} to {self.group[1]} {self.group[2]} {self.table}"
-
-
-def corner_gaps(worst, corner):
-    """Per timing group and table of WORST, the point of the largest gap to CORNER's
-    measurement as a share of the tolerance."""
-    name = corner["corner"]
-    if corner["cell"] != worst["cell"]:
-        raise FlowError(f"{name} measurement of {corner['cell']} set against eol_worst of "
-                        f"{worst['cell']}")
-    groups = {group_key(arc): arc for arc in corner["arcs"]}
-    gaps = []
-    for arc in worst["arcs"]:
-        key = group_key(arc)
-        if key not in groups:
-            raise FlowError(f"{worst['cell']} at {name} has no group {key}")
-        for table in TABLES:
-            if table not in arc:
-                continue
-            largest = None
-            for i, x in enumerate(arc["index_1"]):
-                for j, y in enumerate(arc["index_2"]):
-                    found = Gap(name, key, table, x, y, arc[table][i][j],
-                                point_value(groups[key], table, x, y))
-                    if largest is None or found.share > largest.share:
-                        largest = found
-            gaps.append(largest)
-    if not gaps:
-        raise FlowError(f"eol_worst of {worst['cell']} holds no timing table")
-    return gaps
-
-
-def netlist_gaps(worst, eol):
-    """corner_gaps of WORST against each corner that it combines, keyed by corner.
-    EOL maps a corner's name to its measurement of the cell."""
-    missing = [name for name in worst["combines"] if name not in eol]
-    if missing:
-        raise FlowError(f"no {', '.join(missing)} measurement of {worst['cell']} to set "
-                        "against eol_worst")
-    return {name: corner_gaps(worst, eol[name]) for name in worst["combines"]}
-
-
 def gap_cells(gap):
     return f"{gap.share:.2f} | {1e3 * gap.gap:+.2f} | {gap.slew:g}, {gap.load:g}"
 
@@ -136,8 +66,9 @@ def gap_section(worst, eol):
     lines = ["## 2 eol_worst against each eol netlist", "",
              "eol_worst holds at each point the largest delay of eol_uniform, eol_skewed and "
              "eol_idle, with the transition of the same corner. Signoff simulates one netlist "
-             "per cell and corner, so eol_worst could stand on signoff only where one of these "
-             "netlists reproduces every table of a cell. The first table gives, for each "
+             "per cell and corner, so `jeage worst` gives eol_worst, per cell, the netlist of "
+             "the combined corner whose largest share below is least, and signoff's arcs "
+             "check judges eol_worst on it. The first table gives, for each "
              "timing table and each eol corner, the largest gap between eol_worst and that "
              "corner as a share of the tolerance of 5 % or 2 ps, the gap in ps and the point "
              "(slew in ns, load in pF) where it lies. A share above 1 marks a table that the "
@@ -183,13 +114,11 @@ def gap_section(worst, eol):
 
     if unmatched:
         lines.append(f"None of the eol netlists reproduces every table of {', '.join(unmatched)} "
-                     "within the tolerance. The claim that no single netlist reproduces "
-                     "eol_worst therefore stands, and eol_worst rests on its equality test and "
-                     "its tool reads rather than on signoff.")
+                     "within the tolerance, so signoff's arcs check of eol_worst is expected "
+                     "to miss on that cell, which then leaves the corner.")
     else:
         lines.append("Every cell has an eol netlist that reproduces all its eol_worst tables "
-                     "within the tolerance, so on these figures the claim that no single "
-                     "netlist reproduces eol_worst does not stand.")
+                     "within the tolerance, so eol_worst can stand on signoff's arcs check.")
     return lines + matched + [""]
 
 

@@ -55,8 +55,10 @@ def read_study(path):
     return wall, cpu, workers
 
 
-def budget_report(all_cores_log, two_cores_log, study_log, cores, output, together=False):
-    """The budget table; TOGETHER says the two runs shared the machine on cores of their own."""
+def budget_report(all_cores_log, two_cores_log, study_log, cores, output, together=False,
+                  shared=False):
+    """The budget table; TOGETHER says the two runs shared the machine on cores of their own,
+    and SHARED that other simulations ran on the machine meanwhile."""
     wide = read_stages(all_cores_log)
     narrow = read_stages(two_cores_log)
     study_wall, study_cpu, study_workers = read_study(study_log)
@@ -68,7 +70,9 @@ def budget_report(all_cores_log, two_cores_log, study_log, cores, output, togeth
              "with `taskset -c 0,1`. " + ("The two runs went on at the same time, each on cores "
                                           "of its own." if together else
                                           "The two runs went one after the other, each alone on "
-                                          "the machine."), "",
+                                          "the machine.")
+             + (" Other simulations of the project ran on the machine at the same time, unpinned, "
+                "so the wall times are upper figures." if shared else ""), "",
              f"| stage | wall s, {cores} cores | CPU s, {cores} cores | wall s, 2 cores | CPU s, 2 cores |",
              "|---|---|---|---|---|"]
     for name in wide:

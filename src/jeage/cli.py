@@ -32,7 +32,7 @@ from .study import (build_study, extraction_report, histogram_report, index_poin
                     written_tables)
 from .threestate import CELL as THREE_STATE_CELL
 from .threestate import z_capacitance
-from .worst import worst_measurement
+from .worst import reference_corner, worst_measurement
 
 BUILD = project_path("build")
 
@@ -176,8 +176,8 @@ def build(kit, config, mode, workers, only_cells=None, only_corners=None):
         stage_extract(kit, cell, mode)
     for corner in corners:
         if "combines" in load_corner(kit, corner):
-            raise FlowError(f"corner {corner} is combined from others, not characterised "
-                            "(jeage worst)")
+            print(f"corner {corner} is combined from others by jeage worst, not characterised")
+            continue
         for cell in cells:
             if corner != "tt":
                 stage_age(kit, cell, corner, workers)
@@ -249,7 +249,8 @@ def fault_impact(kit, workers):
         clean, faulty = run_case(kit, case, clean_netlist, BUILD, workers)
 
         # The clean tables against the corner's written ones, where it was built
-        if not case.workload:
+        checked = {(done.cell, done.corner) for done, *_ in crosschecks}
+        if not case.workload and (case.cell, case.corner) not in checked:
             arc = clean["arcs"][0]
             x, y = arc["index_1"][0], arc["index_2"][0]
             written = read_measurement(measure_path(case.corner, case.cell))
@@ -268,7 +269,7 @@ def fault_impact(kit, workers):
                   "fault-impact)", (end_wall - start_wall, end_cpu - start_cpu, workers))
     for case, move, share in summaries:
         print(f"{case.name:30s} largest move {1e3 * move.move:+8.2f} ps ({move.place()}); "
-              f"largest share {share.share:.2f} ({share.place()})")
+              f"largest share {share.share:.3f} ({share.place()})")
     print(f"fault-impact: wall {end_wall - start_wall:.0f} s, cpu {end_cpu - start_cpu:.0f} s, "
           f"workers {workers}")
     print(f"wrote {output}")
@@ -297,12 +298,33 @@ def run_ageing_report(kit, config):
     print(f"wrote {output}")
 
 
-def build_worst(kit, config, corner_name):
-    """eol_worst of every cell of CONFIG, from its built end-of-life corners."""
+def stage_reference_netlist(kit, cell, corner_name):
+    """The netlist that signoff simulates for a combined corner: that of the combined
+    corner whose tables lie closest to the combined ones."""
+    corner = load_corner(kit, corner_name)
+    worst = read_measurement(measure_path(corner_name, cell))
+    found = {name: read_measurement(measure_path(name, cell)) for name in corner["combines"]}
+    name, share = reference_corner(worst, found)
+    source = netlist_path(name, cell)
+    if not source.is_file():
+        raise FlowError(f"netlist {source} not found; run make aged-netlists")
+    path = netlist_path(corner_name, cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {full_name(cell)} at {corner_name}: the {name} netlist, every table within "
+                    f"{share:.3f} of the 5 % or 2 ps tolerance, written by jeage worst\n"
+                    + source.read_text())
+    print(f"reference netlist of {corner_name}: {path} from {name}, largest share {share:.3f}")
+
+
+def build_worst(kit, config, corner_name, only_cells=None):
+    """eol_worst of every cell of CONFIG, or of ONLY_CELLS, from its built end-of-life
+    corners, with the netlist that signoff simulates for it."""
     cells, _ = sample(config)
+    cells = [full_name(cell) for cell in only_cells] if only_cells else cells
     for cell in cells:
         stage_worst(kit, cell, corner_name)
         stage_liberty(kit, cell, corner_name, DEFAULT_MODE)
+        stage_reference_netlist(kit, cell, corner_name)
     stage_merge(kit, corner_name, DEFAULT_MODE)
 
 
@@ -336,6 +358,8 @@ def main(argv=None):
     command.add_argument("--cores", type=int, default=os.cpu_count())
     command.add_argument("--together", action="store_true",
                          help="the two runs shared the machine on cores of their own")
+    command.add_argument("--shared", action="store_true",
+                         help="other simulations ran on the machine meanwhile")
     commands.add_parser("gates").add_argument("--config", default="signoff/jeage-ci.toml")
     commands.add_parser("index-points").add_argument("--config", default="signoff/jeage.toml")
     command = commands.add_parser("stepcheck")
@@ -354,6 +378,7 @@ def main(argv=None):
     command = commands.add_parser("worst")
     command.add_argument("--config", default="signoff/jeage.toml")
     command.add_argument("--corner", default="eol_worst")
+    command.add_argument("--cells", nargs="+", help="these cells in place of the configuration's")
     commands.add_parser("age-all").add_argument("--config", default="signoff/jeage.toml")
     commands.add_parser("idvg").add_argument("--config", default="signoff/jeage.toml")
     commands.add_parser("shifts").add_argument("--config", default="signoff/jeage.toml")
@@ -415,7 +440,7 @@ def main(argv=None):
             output = project_path("reports", "budget.md")
             totals = budget_report(arguments.all_cores_log, arguments.two_cores_log,
                                    arguments.fault_impact_log, arguments.cores, output,
-                                   arguments.together)
+                                   arguments.together, arguments.shared)
             print(f"wall {totals[0]} s on {arguments.cores} cores, {totals[1]} s on two; "
                   f"wrote {output}")
         elif arguments.command == "build":
@@ -439,7 +464,7 @@ def main(argv=None):
             write_model_tables(load_corner(kit, "tt"), output, arguments.jobs, BUILD)
             print(f"wrote {output}")
         elif arguments.command == "worst":
-            build_worst(kit, arguments.config, arguments.corner)
+            build_worst(kit, arguments.config, arguments.corner, arguments.cells)
         elif arguments.command == "age-all":
             age_all(kit, arguments.config, arguments.jobs)
         elif arguments.command == "idvg":

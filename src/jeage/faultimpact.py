@@ -220,7 +220,7 @@ def pending_key(case):
 
 
 def share_text(row):
-    return f"{row.share:.2f} of the 5 % or 2 ps tolerance"
+    return f"{row.share:.3f} of the 5 % or 2 ps tolerance"
 
 
 def pending_problems(summaries, rows):
@@ -283,14 +283,14 @@ def impact_report(summaries, per_table, crosschecks, output, command, cost):
              "|---|---|---|---|---|---|---|"]
     for case, move, share in summaries:
         lines.append(f"| {case.name} | {short_name(case.cell)} | {case.label} | "
-                     f"{1e3 * move.move:+.2f} | {move.place()} | {share.share:.2f} | "
+                     f"{1e3 * move.move:+.2f} | {move.place()} | {share.share:.3f} | "
                      f"{share.place()} |")
     lines.append("")
     for case, move, share in summaries:
         verdict = ("reaches the tolerance, so it leaves the pending list" if share.share >= 1
                    else "stays under the tolerance, so it stays a listed miss")
         lines.append(f"{case.name} moves {1e3 * move.move:+.2f} ps at most, and its largest "
-                     f"share is {share.share:.2f}. The case {verdict}.")
+                     f"share is {share.share:.3f}. The case {verdict}.")
     lines += ["", "The table below gives the same two figures for every timing table of "
               "each case.", "",
               "| case | group | table | largest move ps | slew ns | load pF | largest share | "

@@ -7,10 +7,12 @@ import math
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 from .characterise import slowest
 from .errors import FlowError
+from .grid import bound
 from .kitlib import POWER_TABLES, TABLES, attribute
 from .liberty import parse_library_file
 
@@ -130,6 +132,90 @@ def worst_measurement(measurements, corners, name):
                                       lambda m, p=pin, k=key: m["pins"][p][k])
     return {"cell": first["cell"], "corner": name, "netlist": None, "combines": list(corners),
             "pins": pins, "arcs": arcs, "power": power, "leakage": leakage}
+
+
+# ---------------------------------------------------------------------------
+# eol_worst against the netlist of each corner it combines
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Gap:
+    corner: str
+    group: tuple
+    table: str
+    slew: float
+    load: float
+    worst: float
+    value: float
+
+    @property
+    def gap(self):
+        return self.worst - self.value
+
+    @property
+    def tolerance(self):
+        return bound(self.worst)
+
+    @property
+    def share(self):
+        return abs(self.gap) / self.tolerance
+
+    @property
+    def exceeds(self):
+        return abs(self.gap) > self.tolerance
+
+    def place(self):
+        return f"{self.group[0]} to {self.group[1]} {self.group[2]} {self.table}"
+
+
+def corner_gaps(worst, corner):
+    """Per timing group and table of WORST, the point of the largest gap to CORNER's
+    measurement as a share of the tolerance."""
+    name = corner["corner"]
+    if corner["cell"] != worst["cell"]:
+        raise FlowError(f"{name} measurement of {corner['cell']} set against eol_worst of "
+                        f"{worst['cell']}")
+    groups = {arc_key(arc): arc for arc in corner["arcs"]}
+    gaps = []
+    for arc in worst["arcs"]:
+        key = arc_key(arc)
+        if key not in groups:
+            raise FlowError(f"{worst['cell']} at {name} has no group {key}")
+        for table in TABLES:
+            if table not in arc:
+                continue
+            largest = None
+            for i, x in enumerate(arc["index_1"]):
+                for j, y in enumerate(arc["index_2"]):
+                    found = Gap(name, key, table, x, y, arc[table][i][j],
+                                point_value(groups[key], table, x, y))
+                    if largest is None or found.share > largest.share:
+                        largest = found
+            gaps.append(largest)
+    if not gaps:
+        raise FlowError(f"eol_worst of {worst['cell']} holds no timing table")
+    return gaps
+
+
+def netlist_gaps(worst, eol):
+    """corner_gaps of WORST against each corner that it combines, keyed by corner.
+    EOL maps a corner's name to its measurement of the cell."""
+    missing = [name for name in worst["combines"] if name not in eol]
+    if missing:
+        raise FlowError(f"no {', '.join(missing)} measurement of {worst['cell']} to set "
+                        "against eol_worst")
+    return {name: corner_gaps(worst, eol[name]) for name in worst["combines"]}
+
+def reference_corner(worst, eol):
+    """The combined corner whose tables lie closest to every table of WORST, as
+    (name, largest share of the tolerance); the first of equals in combine order."""
+    gaps = netlist_gaps(worst, eol)
+    best = None
+    for name in worst["combines"]:
+        share = max(gap.share for gap in gaps[name])
+        if best is None or share < best[1]:
+            best = (name, share)
+    return best
 
 
 # ---------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 
 ## 1 Result
 
-Each distinct device geometry of the cells is swept in ngspice from its fresh line and from its aged line with the series gate source, and the threshold is read by constant current (100 nA times W/L at 50 mV from the source). A PMOS is taken where its shift table gives the largest shift, and its measured shift must equal that shift within 5 %. An NMOS is taken where its aged netlist gives it the largest series source, and must not move by more than 5 % of the largest PMOS shift.
+The NBTI coefficients are the published 45 nm values of the paper's Table I, applied to sky130 as an assumption, not a sky130 calibration. Each distinct device geometry of the cells is swept in ngspice from its fresh line and from its aged line with the series gate source, and the threshold is read by constant current (100 nA times W/L at 50 mV from the source). A PMOS is taken where its shift table gives the largest shift, and its measured shift must equal that shift within 5 %. An NMOS is taken where its aged netlist gives it the largest series source, and must not move by more than 5 % of the largest series source applied to any benched device.
 
 The table below gives each benched device.
 
@@ -14,7 +14,8 @@ The table below gives each benched device.
 | sky130_fd_pr__pfet_01v8_hvt w=0.94 l=0.15 | ebufn_4 | eol_idle | X3 | 41.78 | 41.779 | 0.000 % |
 | sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 | a221oi_1 | eol_idle | X1 | 41.65 | 41.646 | 0.002 % |
 
-The worst PMOS error is 0.002 % (sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15, a221oi_1 at eol_idle) against 5 %. The largest NMOS move is 0.000 mV.
+The worst PMOS error is 0.002 % (sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15, a221oi_1 at eol_idle) against 5 %.
+The largest NMOS move is 0.000 mV.
 
 ## 2 Run
 

@@ -4,6 +4,14 @@
 
 The NBTI coefficients are the published 45 nm values of the paper's Table I, applied to sky130 as an assumption, not a sky130 calibration. The stress fraction of a PMOS is the share of time its gate sits low, as the specification defines it, and the corners use it. Each input vector's gate and source levels come from one ngspice operating point of the extracted netlist at tt, and the vectors are weighted by the product of the workload's pin probabilities, with the inputs taken as independent. The shift is that of the long-term form of doc/nbti_model.rst at the corner's age, read at the end of a stress phase.
 
+The threshold magnitude and oxide thickness that enter Kv are read in ngspice once per PMOS geometry at the corner's supply and temperature. The table below gives them as the eol_uniform shift tables hold them.
+
+| model | W/L um | threshold V | oxide nm | Kv V2/s0.5 |
+|---|---|---|---|---|
+| sky130_fd_pr__pfet_01v8_hvt | 0.42/0.15 | 0.870 | 4.230 | 1.2646e-07 |
+| sky130_fd_pr__pfet_01v8_hvt | 0.94/0.15 | 0.893 | 4.230 | 1.2150e-07 |
+| sky130_fd_pr__pfet_01v8_hvt | 1/0.15 | 0.897 | 4.230 | 1.2063e-07 |
+
 ### 1.1 nor3_4
 
 The table below gives, for each group of PMOS devices of sky130_fd_sc_hd__nor3_4 that share a gate, a geometry and their fractions, the share of time the gate sits low (DF), the share with the source also within 0.1 V of VDD (DF source), the share in which that source is not driven by any rail (floating), and the end-of-life shift of each fraction.
