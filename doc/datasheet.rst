@@ -551,8 +551,10 @@ A characterised aged corner runs the flow of section 5 on the aged netlist
 and is signed off by signoff with ``unlike_kit``, since its tables differ from
 the kit's fresh ones by design. A cell left out of tt is left out of every
 aged corner, and its aged tables are written under ``build/lib/left_out/``.
-In the release run signoff's arcs check passed all 1066 items of nor3_4,
-mux2i_2 and fa_1 over tt and the six characterised aged corners.
+In the release run (``signoff run signoff/jeage.toml --release``, the last
+step of ``make release``) signoff's arcs check passed all 1219 items of
+nor3_4, mux2i_2 and fa_1 over tt, the six characterised aged corners and
+eol_worst, and its faults check caught all three planted faults.
 
 The ageing of the tt library over its cells is given below as the ratio k of
 aged to fresh values, fitted by least squares on the values themselves at the

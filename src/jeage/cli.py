@@ -243,7 +243,8 @@ def fault_impact(kit, workers):
     summaries, per_table, crosschecks = [], [], []
     for case in CASES:
         clean_netlist = (netlist_path(case.corner, case.cell) if not case.workload else
-                         stage_age(kit, case.cell, case.corner, workers, case.workload))
+                         stage_age(kit, case.cell, case.corner, workers,
+                                   project_path(case.workload)))
         if not clean_netlist.is_file():
             raise FlowError(f"aged netlist {clean_netlist} not found; run make aged-netlists")
         clean, faulty = run_case(kit, case, clean_netlist, BUILD, workers)
