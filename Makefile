@@ -54,7 +54,7 @@ nbti-tables: $(VENV)/ready
 eol-worst: $(VENV)/ready
 	$(JEAGE) worst --config $(CONFIG)
 
-# Every timing table of one cell a fault, with it and without, at the corner
+# Every timing table of one cell per fault, with it and without, at the corner
 # where it acts most; the clean corners are built first for the cross-check
 fault-impact: aged-netlists
 	$(JEAGE) -j $(JOBS) build --config $(RELEASE) --cells nor3_4 --corners eol_idle

@@ -86,14 +86,17 @@ def budget_report(all_cores_log, two_cores_log, study_log, cores, output, togeth
               f"cores. The two runs take {total_wide} s and {total_narrow} s.", "",
               "## 2 Release studies", "",
               "The release runs the fault-impact study and CI does not. The table gives the "
-              "measured time of `jeage fault-impact` alone, after `make fault-impact` has built "
+              "measured time of the step `jeage fault-impact` by itself, after `make "
+              "fault-impact` has built "
               "the clean corners that it compares with, so that only the faulty netlists and "
               "the second workload case are simulated.", "",
               "| study | wall s | CPU s | ngspice processes |", "|---|---|---|---|",
               f"| fault-impact | {study_wall} | {study_cpu} | {study_workers} |", "",
               "## 3 Run", "",
               f"The figures come from `jeage budget {Path(all_cores_log).name} "
-              f"{Path(two_cores_log).name} {Path(study_log).name}` over the logs of the two "
-              "runs of `.ci/run` and of one run of `make fault-impact`.", ""]
+              f"{Path(two_cores_log).name} {Path(study_log).name} --cores {cores}"
+              + (" --together" if together else "") + (" --shared" if shared else "")
+              + "` over the logs of the two runs of `.ci/run` and of one run of `make "
+              "fault-impact`.", ""]
     Path(output).write_text("\n".join(lines))
     return total_wide, total_narrow
