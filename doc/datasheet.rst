@@ -667,16 +667,16 @@ are given below.
      - Largest share of the tolerance
    * - nbti_on_nmos, nor3_4 at eol_idle
      - -122.53 ps, A to Y cell_rise at 1.5 ns and 0.154 pF
-     - 27.56, C to Y cell_fall at 1.5 ns and 0.0061 pF
+     - 27.562, C to Y cell_fall at 1.5 ns and 0.0061 pF
    * - hours_as_seconds, nor3_4 at eol_idle
      - -94.98 ps, A to Y cell_rise at 1.5 ns and 0.154 pF
-     - 2.59, C to Y cell_fall at 1.5 ns and 0.0005 pF
+     - 2.594, C to Y cell_fall at 1.5 ns and 0.0005 pF
    * - stress_complement_a1, a221oi_1 at eol_skewed
      - +40.51 ps, A1 to Y cell_rise at 1.5 ns and 0.0549 pF
      - 0.996, A1 to Y cell_rise at 1.5 ns and 0.0005 pF
    * - stress_complement_a1, workload case
      - +60.11 ps, A1 to Y cell_rise at 1.5 ns and 0.0549 pF
-     - 1.49, A1 to Y cell_rise at 1.5 ns and 0.0005 pF
+     - 1.494, A1 to Y cell_rise at 1.5 ns and 0.0005 pF
 
 The NMOS fault, the hours fault and the complement fault under the workload
 case each move a table past the tolerance. Under skewed the complement fault
