@@ -136,3 +136,12 @@ def test_positions_find_the_kit_points_among_added_ones():
     assert positions([0.01, 0.05, 0.1, 1.5], [0.01, 0.1, 1.5], "x") == [0, 2, 3]
     with pytest.raises(FlowError, match="x: the kit's index value 0.2 is not among"):
         positions([0.01, 0.05, 0.1], [0.01, 0.2], "x")
+
+
+def test_bound_share_against_five_percent_or_the_two_picosecond_floor():
+    from jeage.grid import bound_share
+
+    assert bound_share(0.00501, 0.100) == pytest.approx(1.002)
+    assert bound_share(-0.00499, 0.100) == pytest.approx(0.998)
+    assert bound_share(0.00201, 0.010) == pytest.approx(1.005)
+    assert bound_share(-0.00199, -0.010) == pytest.approx(0.995)

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from .characterise import characterise
 from .errors import FlowError
-from .grid import bound
+from .grid import bound_share
 from .kit import full_name, load_corner, project_path, short_name
 from .kitlib import TABLES
 from .shiftreport import CALIBRATION
@@ -65,16 +65,12 @@ class ImpactRow:
         return self.faulty - self.clean
 
     @property
-    def tolerance(self):
-        return bound(self.clean)
-
-    @property
     def share(self):
-        return abs(self.move) / self.tolerance
+        return bound_share(self.move, self.clean)
 
     @property
     def exceeds(self):
-        return abs(self.move) > self.tolerance
+        return self.share > 1
 
     def place(self):
         return (f"{self.group} {self.table} at {self.slew:g} ns and {self.load:g} pF "

@@ -54,6 +54,11 @@ def bound(value):
     return max(BOUND_PCT / 100.0 * abs(value), BOUND_NS)
 
 
+def bound_share(difference, reference):
+    """DIFFERENCE as a share of the 5 % or 2 ps bound of REFERENCE."""
+    return abs(difference) / bound(reference)
+
+
 def miss(tables, index_1, index_2, fine_1, fine_2, fine_tables):
     """Worst miss of TABLES against the fine tables at the fine points off their grid.
 
@@ -69,7 +74,7 @@ def miss(tables, index_1, index_2, fine_1, fine_2, fine_tables):
             for name in TIMING_TABLES:
                 simulated = fine_tables[name][a][b]
                 guess = interpolate(index_1, index_2, tables[name], x, y)
-                share = abs(guess - simulated) / bound(simulated)
+                share = bound_share(guess - simulated, simulated)
                 if worst is None or share > worst[0]:
                     worst = (share, name, x, y, guess, simulated)
     return worst

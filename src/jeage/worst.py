@@ -12,7 +12,7 @@ from pathlib import Path
 
 from .characterise import slowest
 from .errors import FlowError
-from .grid import bound
+from .grid import bound_share
 from .kitlib import POWER_TABLES, TABLES, attribute
 from .liberty import parse_library_file
 
@@ -153,16 +153,12 @@ class Gap:
         return self.worst - self.value
 
     @property
-    def tolerance(self):
-        return bound(self.worst)
-
-    @property
     def share(self):
-        return abs(self.gap) / self.tolerance
+        return bound_share(self.gap, self.worst)
 
     @property
     def exceeds(self):
-        return abs(self.gap) > self.tolerance
+        return self.share > 1
 
     def place(self):
         return f"{self.group[0]} to {self.group[1]} {self.group[2]} {self.table}"
