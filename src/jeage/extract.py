@@ -12,6 +12,8 @@ from string import Template
 from .errors import ExtractionError
 from .kit import full_name, project_path
 from .netlist import compare_devices, device_summary, read_subckt, reorder_ports
+from .parasitics import (capacitance_problems, net_checks, net_totals, read_ext,
+                         restore_capacitance, worst_net)
 
 # Supply treatments of the resistance extraction (datasheet section 3)
 MODES = {
@@ -22,6 +24,10 @@ MODES = {
     "c":      {"resistance": "", "extresist": "off"},
 }
 DEFAULT_MODE = "signal"
+
+# Source and drain resistance from the model cards alone, or from both the
+# cards and Magic (the netlist before the repair, for the studies)
+SOURCE_DRAIN = ("model", "twice")
 DEVICE_TOLERANCE = 0.01
 
 
@@ -54,16 +60,82 @@ def check_devices(kit, cell, netlist_text, tolerance=DEVICE_TOLERANCE):
     return extracted
 
 
-def extract_cell(kit, cell, output, mode=DEFAULT_MODE, workdir=None):
-    """Extract CELL from the kit GDS into OUTPUT, ports in schematic order."""
+# ---------------------------------------------------------------------------
+# Technology with source and drain resistance left to the models
+# ---------------------------------------------------------------------------
+
+def zeroed_lines(text, keyword, layers):
+    """TEXT with the resistance of each of LAYERS' KEYWORD lines set to zero,
+    in every extraction style; a layer that no line names is an error."""
+    for layer in layers:
+        pattern = re.compile(rf"^(\s*{keyword}\s+{re.escape(layer)}\s+)\d+(\.\d*)?",
+                             re.MULTILINE)
+        text, count = pattern.subn(r"\g<1>0", text)
+        if count == 0:
+            raise ExtractionError(f"the technology file has no '{keyword} {layer}' line")
+    return text
+
+
+def derived_technology(kit, folder):
+    """A magicrc that loads the kit's technology with the extracted source and
+    drain resistance zeroed (tech/kit.toml [extraction])."""
+    shorted = kit.settings["extraction"]
+    text = kit.path("technology").read_text()
+    text = zeroed_lines(text, "resist", shorted["shorted_resist"])
+    text = zeroed_lines(text, "contact", shorted["shorted_contact"])
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    technology = folder / kit.path("technology").name
+    technology.write_text(text)
+
+    rc = kit.path("magicrc").read_text()
+    load = re.compile(r"^tech load .*\b" + re.escape(technology.name) + r"\s*$", re.MULTILINE)
+    rc, count = load.subn(lambda _: f"tech load {technology.resolve()}", rc)
+    if count != 1:
+        raise ExtractionError(f"{kit.path('magicrc')}: {count} lines load {technology.name}, "
+                              "where one is needed")
+    magicrc = folder / kit.path("magicrc").name
+    magicrc.write_text(rc)
+    return magicrc.resolve()
+
+
+# ---------------------------------------------------------------------------
+# Extraction
+# ---------------------------------------------------------------------------
+
+def check_capacitance(name, resistive, reference):
+    """Per-net total capacitance of the resistance extraction against the
+    capacitance-only one, within 1 %."""
+    checks = net_checks(net_totals(resistive, name, "resistance extraction"),
+                        net_totals(reference, name, "capacitance-only extraction"))
+    problems = capacitance_problems(checks)
+    if problems:
+        raise ExtractionError(f"{name}: per-net capacitance differs from the capacitance-only "
+                              "extraction by over 1 %: " + "; ".join(problems))
+    return checks
+
+
+def extract_cell(kit, cell, output, mode=DEFAULT_MODE, workdir=None, log=print,
+                 source_drain="model", restore=True):
+    """Extract CELL from the kit GDS into OUTPUT, ports in schematic order.
+
+    The flow's netlist leaves source and drain resistance to the model cards and
+    restores the capacitance. The extraction studies also ask for the kit's own
+    technology file (SOURCE_DRAIN "twice") and for ext2spice's capacitance as it
+    comes (RESTORE false), which is the netlist before the repairs.
+    """
     if mode not in MODES:
         raise ExtractionError(f"unknown extraction mode '{mode}'")
+    if source_drain not in SOURCE_DRAIN:
+        raise ExtractionError(f"unknown source and drain treatment '{source_drain}'")
     check_magic_version(kit)
     name = full_name(cell)
     output = Path(output)
     workdir = Path(workdir or output.parent / f"magic_{mode}_{name}")
     shutil.rmtree(workdir, ignore_errors=True)
     workdir.mkdir(parents=True)
+    magicrc = (derived_technology(kit, workdir / "technology") if source_drain == "model"
+               else kit.path("magicrc"))
 
     # Render the script
     template = Template(project_path("decks", "magic", "extract.tcl").read_text())
@@ -72,7 +144,8 @@ def extract_cell(kit, cell, output, mode=DEFAULT_MODE, workdir=None):
         gds=kit.path("gds"), cell=name, workdir=".",
         resistance=settings["resistance"].format(
             ignore="".join(f"extresist ignore {net}\n" for net in kit.supplies)),
-        extresist=settings["extresist"], output=f"{name}.spice")
+        extresist=settings["extresist"], output=f"{name}.spice",
+        reference=f"{name}.c.spice")
     (workdir / "extract.tcl").write_text(script)
 
     # Run Magic in its folder with relative paths and address randomisation off.
@@ -81,18 +154,29 @@ def extract_cell(kit, cell, output, mode=DEFAULT_MODE, workdir=None):
     if shutil.which("setarch") is None:
         raise ExtractionError("setarch (util-linux) is not on PATH")
     command = ["setarch", platform.machine(), "-R", "magic", "-dnull", "-noconsole",
-               "-rcfile", str(kit.path("magicrc")), "extract.tcl"]
+               "-rcfile", str(magicrc), "extract.tcl"]
     result = subprocess.run(command, cwd=workdir, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL)
     (workdir / "magic.log").write_text(result.stdout + result.stderr)
-    raw = workdir / f"{name}.spice"
-    if result.returncode != 0 or not raw.is_file():
+    raw, reference, ext = (workdir / f"{name}{suffix}" for suffix in (".spice", ".c.spice", ".ext"))
+    if result.returncode != 0 or not all(path.is_file() for path in (raw, reference, ext)):
         raise ExtractionError(f"Magic failed on {name} (see {workdir / 'magic.log'})")
+
+    # Capacitance as the .ext file holds it, checked net by net
+    text = raw.read_text()
+    if settings["extresist"] == "on" and restore:
+        text = restore_capacitance(text, name, read_ext(ext.read_text(), str(ext)))
+        (workdir / f"{name}.restored.spice").write_text(text)
+        worst = worst_net(check_capacitance(name, text, reference.read_text()))
+        log(f"{name}: per-net capacitance within {100 * worst.error:.3f} % of the "
+            f"capacitance-only extraction (worst {worst.net})")
 
     # Schematic port order and device check
     schematic_ports = read_subckt(kit.schematic_text(cell), name, "kit schematic").ports
-    text = reorder_ports(raw.read_text(), name, schematic_ports)
+    text = reorder_ports(text, name, schematic_ports)
     check_devices(kit, cell, text)
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(f"* {name}: Magic extraction, supply mode '{mode}'\n" + text)
+    variant = "" if (source_drain, restore) == ("model", True) else (
+        f", source and drain {source_drain}, capacitance {'restored' if restore else 'as written'}")
+    output.write_text(f"* {name}: Magic extraction, supply mode '{mode}'{variant}\n" + text)
     return output
