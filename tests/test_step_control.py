@@ -4,7 +4,7 @@
 
 import pytest
 
-from jeage.characterise import check_step, worst_difference
+from jeage.characterise import check_step, point_timing, worst_difference
 from jeage.errors import FlowError
 
 
@@ -49,3 +49,24 @@ def test_worst_difference_rejects_unequal_sets():
         worst_difference([point(0.1)], [])
     with pytest.raises(FlowError):
         worst_difference([], [])
+
+
+# ---------------------------------------------------------------------------
+# Stop time off the step grid
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("load", [0.0, 0.0005, 0.0227538, 0.66275, 1.03547])
+def test_settle_is_a_whole_number_of_ten_picoseconds_and_never_shorter(load):
+    t1, ramp, stop = point_timing(0.01, load)
+    settle_ps = (stop - t1 - ramp) * 1e3
+    assert settle_ps == pytest.approx(round(settle_ps / 10) * 10, abs=1e-6)
+    assert settle_ps >= (3.0 + 50.0 * load) * 1e3 - 1e-6
+    assert settle_ps < (3.0 + 50.0 * load) * 1e3 + 10.0
+
+
+def test_the_load_whose_stop_fell_on_the_step_grid_ends_half_a_step_off():
+    # inv_8 at 0.66275 pF: 3 ns plus 50 ns/pF put the stop 7.5 ps plus a whole
+    # number of 5 ps steps after the ramp, on ngspice's grid
+    t1, ramp, stop = point_timing(0.01, 0.66275)
+    after_grid_start = (stop - t1 - ramp) * 1e3 - 7.5
+    assert after_grid_start / 5.0 % 1.0 == pytest.approx(0.5, abs=1e-6)

@@ -3,11 +3,12 @@
 # ---------------------------------------------------------------------------
 
 import itertools
-import json
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import FlowError, SimulationError
+from .files import write_json
 from .grid import add_index_points, halved, subgrid
 from .kit import full_name, short_name
 from .kitlib import POWER_TABLES, TABLES, describe_cell, read_header, thresholds
@@ -26,6 +27,12 @@ EDGES_PER_POINT  = 2
 FIRST_EDGE_NS    = 0.2
 SETTLE_NS        = 3.0
 SETTLE_NS_PER_PF = 50.0
+
+# ngspice 45 steps 0.5, 1, 2 and 4 ps after the ramp and then the maximum step.
+# A stop that lands on that grid leaves a last step of some 1e-21 s, which can
+# abort with 'Timestep too small' (inv_8 at 0.66275 pF). A settle time rounded
+# up to 10 ps keeps the stop half a step off the grid at a 5 or a 1 ps step.
+SETTLE_GRID_NS   = 0.01
 
 
 THREE_STATE = ("three_state_enable", "three_state_disable")
@@ -132,8 +139,8 @@ def edge_words(rising):
 def point_timing(slew, load):
     """Edge start, ramp length and stop time in ns of one transient."""
     ramp = slew / 0.6
-    settle = SETTLE_NS + SETTLE_NS_PER_PF * load
-    return FIRST_EDGE_NS, ramp, FIRST_EDGE_NS + ramp + settle
+    steps = math.ceil((SETTLE_NS + SETTLE_NS_PER_PF * load) / SETTLE_GRID_NS - 1e-6)
+    return FIRST_EDGE_NS, ramp, FIRST_EDGE_NS + ramp + steps * SETTLE_GRID_NS
 
 
 def point_block(n, arc, state_sense, slew, load, vdd, limits, max_step_ps=MAX_STEP_PS):
@@ -606,10 +613,7 @@ def pin_capacitance(point, vdd, what):
 
 
 def write_measurement(measured, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(measured, indent=1))
-    return path
+    return write_json(measured, path)
 
 
 # ---------------------------------------------------------------------------
@@ -658,6 +662,6 @@ def step_comparison(kit, cell, related_pin, corner, netlist, workers=None, build
     reference = [v for row in values[len(rows):] for v in row]
     worst, place = worst_difference(chosen, reference)
     n, table = place
-    return {"arc": arc, "state": describe_state(state), "worst_ps": worst,
+    return {"cell": full_name(cell), "arc": arc, "state": describe_state(state), "worst_ps": worst,
             "slew": arc.index_1[n // len(arc.index_2)], "load": arc.index_2[n % len(arc.index_2)],
             "table": table, "points": len(chosen)}

@@ -20,6 +20,23 @@ def read_json(path, what):
         raise FlowError(f"{what} {path} is not JSON: {error}") from None
 
 
+def write_json(data, path):
+    """DATA as indented JSON at PATH, its folder made first."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1))
+    return path
+
+
+def read_record(path, what, needed):
+    """The JSON object at PATH, which must hold every key of NEEDED."""
+    data = read_json(path, what)
+    missing = [key for key in needed if not isinstance(data, dict) or key not in data]
+    if missing:
+        raise FlowError(f"{what} {path} lacks {', '.join(missing)}")
+    return data
+
+
 def read_toml(path, what):
     """The TOML document at PATH; WHAT names it in an error."""
     path = Path(path)

@@ -2,7 +2,6 @@
 # lightload.py  Terms of the light-load excess of nor3_4
 # ---------------------------------------------------------------------------
 
-import json
 import re
 import statistics
 from collections import defaultdict
@@ -12,7 +11,7 @@ from .characterise import (MAX_STEP_PS, arc_deck, arc_job, cell_arcs, cell_ports
                            job_values, leakage_job, leakage_values, point_timing, slew_limits)
 from .errors import FlowError, NetlistError
 from .kit import Kit, full_name, load_corner, project_path, short_name
-from .files import read_json
+from .files import read_json, read_record, write_json
 from .grid import positions
 from .kitlib import kit_tables
 from .logic import describe_state
@@ -340,19 +339,12 @@ def measure_light_load(kit, corner, netlist, measurement, folder, workers=WORKER
 # ---------------------------------------------------------------------------
 
 def write_light_load(data, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(data, indent=1))
-    return path
+    return write_json(data, path)
 
 
 def read_light_load(path):
-    data = read_json(path, "light-load data")
-    needed = ("cell", "index_2", "y_capacitance", "junctions", "leakage_nw", "summary")
-    missing = [key for key in needed if not isinstance(data, dict) or key not in data]
-    if missing:
-        raise FlowError(f"light-load data {path} lacks {', '.join(missing)}")
-    return data
+    return read_record(path, "light-load data", ("cell", "index_2", "y_capacitance",
+                                                 "junctions", "leakage_nw", "summary"))
 
 
 def run_light_load(output=None, workers=WORKERS, corner_name="tt"):
