@@ -13,14 +13,12 @@ CORNER   ?= tt
 JOBS     ?= $(shell nproc)
 
 .PHONY: all library test merge map signoff gates three-state-arcs release clean extraction-study \
-        histograms support-cells aged-netlists idvg shifts nbti-tables eol-worst stress-check \
-        age-check fault-impact left-out-medians
+        histograms aged-netlists idvg shifts nbti-tables eol-worst stress-check \
+        age-check fault-impact cell-medians step-control kit-consistency
 
-# Everything the tests read: the CI sample, the support cells written aside and
-# eol_worst, each step after the one before
+# Everything the tests read: the CI sample and eol_worst, one after the other
 all:
 	$(MAKE) library
-	$(MAKE) support-cells
 	$(MAKE) eol-worst
 
 # CI sample: extract, characterise, write and merge
@@ -29,10 +27,6 @@ library: $(VENV)/ready
 
 test: $(VENV)/ready
 	PYTHONPATH=src $(VENV)/bin/python -m pytest -q
-
-# inv_1 and nand2_1 at tt and eol_idle, left out and written aside, for mapping
-support-cells: $(VENV)/ready
-	$(JEAGE) -j $(JOBS) build --config $(CONFIG) --cells inv_1 nand2_1 --corners tt eol_idle
 
 # Stress tables, shift tables and aged netlists of every release cell and aged corner
 aged-netlists: $(VENV)/ready
@@ -61,17 +55,28 @@ fault-impact: aged-netlists
 	$(JEAGE) -j $(JOBS) build --config $(RELEASE) --cells a221oi_1 --corners eol_skewed
 	$(JEAGE) -j $(JOBS) fault-impact
 
-# Per-cell and per-class kit medians of the cells left out of tt. The reference
-# check fails on these cells by design and exits 1 with a judged report; any
-# other exit is a run that failed.
-left-out-medians: $(VENV)/ready
-	$(JEAGE) -j $(JOBS) build --config $(RELEASE) --cells a221oi_1 inv_1 nand2_1 ebufn_4 \
-	    --corners tt
-	rm -rf build/signoff/left_out
-	signoff run signoff/left_out.toml --only reference; \
+# Bare schematic at the heaviest load and extraction at the lightest, against
+# the kit, for the release cells and the support candidates of tech/kit.toml.
+# It reads the full medians of 'make cell-medians', which must be made first,
+# and stops with an error when that run is missing or did not judge the cells.
+kit-consistency: $(VENV)/ready
+	$(JEAGE) -j $(JOBS) kit-consistency
+
+# Per-cell and per-class kit medians of every release cell at tt. The reference
+# check fails on the cells that miss the median and exits 1 with a judged report;
+# any other exit is a run that failed.
+cell-medians: $(VENV)/ready
+	$(JEAGE) -j $(JOBS) build --config $(RELEASE) --corners tt
+	rm -rf build/signoff/cell_medians
+	signoff run signoff/cell_medians.toml --only reference; \
 	status=$$?; \
-	if [ $$status -gt 1 ]; then echo "signoff failed on the left-out cells ($$status)"; exit 1; fi
-	$(JEAGE) left-out-medians
+	if [ $$status -gt 1 ]; then echo "signoff failed on the tt cells ($$status)"; exit 1; fi
+	$(JEAGE) cell-medians
+
+# Maximum step of the decks against a 1 ps step, on a221oi_1 and the fastest
+# cells; it exits 1 where an arc misses the 0.5 ps limit
+step-control: $(VENV)/ready
+	$(JEAGE) -j $(JOBS) stepcheck a221oi_1:A1 inv_1:A nand2_1:A
 
 # Value checks of the planted faults
 stress-check: $(VENV)/ready
@@ -125,6 +130,12 @@ extraction-study: library
 	    if [ $$status -gt 1 ]; then echo "signoff failed on mode $$mode ($$status)"; exit 1; fi; \
 	done
 	$(JEAGE) study-report
+
+# Source and drain resistance counted once or twice, and the inv_1 first-point
+# ladder of the extraction repairs (reports/extraction_repairs.md)
+.PHONY: extraction-repairs
+extraction-repairs: $(VENV)/ready
+	$(JEAGE) -j $(JOBS) extraction-repairs
 
 histograms: $(VENV)/ready
 	$(JEAGE) histograms --config $(CONFIG)

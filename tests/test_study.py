@@ -274,7 +274,7 @@ def test_study_report_fails_on_a_missing_run(tmp_path):
 
 
 # ---------------------------------------------------------------------------
-# Kit medians of the left-out cells
+# Kit median of every cell
 # ---------------------------------------------------------------------------
 
 def judged(tmp_path, rows, status="fail"):
@@ -288,28 +288,32 @@ def four_classes(cell, rise):
             row(cell, "rise_transition", 125, 100), row(cell, "fall_transition", 96, 100)]
 
 
-def test_left_out_medians_per_cell_and_class(tmp_path):
-    from jeage.study import left_out_report
+def test_cell_medians_per_cell_and_class(tmp_path):
+    from jeage.study import cell_median_report
 
     rows = four_classes("sky130_fd_sc_hd__inv_1", 130) + four_classes("sky130_fd_sc_hd__nand2_1",
                                                                      120)
-    output = tmp_path / "left_out.md"
+    output = tmp_path / "cell_medians.md"
     for number, order in enumerate((rows, rows[::-1])):
-        medians = left_out_report(judged(tmp_path / str(number), order), ["inv_1", "nand2_1"],
-                                  output, "make left-out-medians")
+        medians = cell_median_report(judged(tmp_path / str(number), order), ["inv_1", "nand2_1"],
+                                     ["nand2_1"], output, "make cell-medians")
         median, classes = medians["sky130_fd_sc_hd__inv_1"]
         assert classes["cell_rise"] == pytest.approx(30.0)
         assert classes["cell_fall"] == pytest.approx(3.0)
         assert median == pytest.approx(14.5)
         assert medians["sky130_fd_sc_hd__nand2_1"][1]["cell_rise"] == pytest.approx(20.0)
-    assert "| inv_1 | 14.50 | 30.00 | 3.00 | 25.00 | 4.00 |" in output.read_text()
+    text = output.read_text()
+    assert "| inv_1 | left out | 14.50 | 30.00 | 3.00 | 25.00 | 4.00 |" in text
+    assert "| nand2_1 | tt | 12.00 | 20.00 | 3.00 | 25.00 | 4.00 |" in text
 
 
-def test_left_out_medians_of_an_unjudged_run_or_a_missing_cell_fail(tmp_path):
-    from jeage.study import left_out_report
+def test_cell_medians_of_an_unjudged_run_or_a_missing_cell_fail(tmp_path):
+    from jeage.study import cell_median_report
 
     rows = four_classes("sky130_fd_sc_hd__inv_1", 130)
     with pytest.raises(FlowError, match="did not judge"):
-        left_out_report(judged(tmp_path / "a", rows, "error"), ["inv_1"], tmp_path / "x.md", "m")
+        cell_median_report(judged(tmp_path / "a", rows, "error"), ["inv_1"], [], tmp_path / "x.md",
+                           "m")
     with pytest.raises(FlowError, match="no entry of sky130_fd_sc_hd__nand2_1"):
-        left_out_report(judged(tmp_path / "b", rows), ["inv_1", "nand2_1"], tmp_path / "x.md", "m")
+        cell_median_report(judged(tmp_path / "b", rows), ["inv_1", "nand2_1"], [],
+                           tmp_path / "x.md", "m")

@@ -12,12 +12,14 @@ from .ageingreport import ageing_report
 from .budget import budget_report
 from .characterise import (MAX_STEP_PS, REFERENCE_STEP_PS, STEP_LIMIT_PS, cell_arcs, characterise,
                            check_step, plan, step_comparison, write_measurement)
+from .consistency import (consistency_report, full_medians,
+                          measure_consistency, write_consistency)
 from .errors import FlowError
 from .extract import DEFAULT_MODE, MODES, extract_cell
 from .faultimpact import (CASES, crosscheck, impact_report, largest_move, largest_share,
                           pending_problems, run_case, table_moves, usage)
 from .gates import check_accuracy, read_configuration, summary
-from .kit import Kit, full_name, load_corner, project_path
+from .kit import Kit, full_name, load_corner, project_path, short_name
 from .kitlib import describe_cell
 from .liberty import merge, read_measurement, write_cell_library
 from .lightload import run_light_load
@@ -26,9 +28,10 @@ from .mapping import summary as mapping_summary
 from .modeltables import write_model_tables
 from .netlist import read_subckt
 from .pending import left_out, read_pending
+from .repairs import run_repairs
 from .shiftreport import idvg_report, shift_report
 from .study import (build_study, extraction_report, histogram_report, index_point_report,
-                    left_out_report, load_index_errors, side_state_report, side_state_study,
+                    cell_median_report, load_index_errors, side_state_report, side_state_study,
                     written_tables)
 from .threestate import CELL as THREE_STATE_CELL
 from .threestate import z_capacitance
@@ -65,6 +68,20 @@ def liberty_folder(corner, mode=DEFAULT_MODE, written=True):
 
 def liberty_path(corner, cell, mode=DEFAULT_MODE, written=True):
     return liberty_folder(corner, mode, written) / f"{full_name(cell)}.lib"
+
+
+def written_at_tt(cells):
+    """The cells of CELLS whose tt Liberty stands in the library, not aside."""
+    written = []
+    for cell in cells:
+        places = [liberty_path("tt", cell, written=flag).is_file() for flag in (True, False)]
+        if places.count(True) != 1:
+            raise FlowError(f"{full_name(cell)} has {places.count(True)} tt Liberty files, in "
+                            f"{liberty_folder('tt')} and {liberty_folder('tt', written=False)}, "
+                            "where one is needed")
+        if places[0]:
+            written.append(cell)
+    return written
 
 
 # ---------------------------------------------------------------------------
@@ -138,31 +155,48 @@ def stage_merge(kit, corner_name, mode):
     print(f"merged {output}")
 
 
-def stage_step_check(kit, cell, pin, corner_name, workers):
+def stage_step_check(kit, arcs, corner_name, workers):
+    """The chosen against the reference step on each CELL:PIN of ARCS, one report."""
     corner = load_corner(kit, corner_name)
-    found = step_comparison(kit, cell, pin, corner, netlist_path(corner_name, cell), workers, BUILD)
-    arc = found["arc"]
+    found = []
+    for text in arcs:
+        cell, _, pin = text.partition(":")
+        if not pin:
+            raise FlowError(f"'{text}' names no pin; give CELL:PIN")
+        found.append(step_comparison(kit, cell, pin, corner, netlist_path(corner_name, cell),
+                                     workers, BUILD))
+    rows = [f"| {short_name(arc['cell'])} | {arc['arc'].related_pin} to "
+            f"{arc['arc'].pin} | {arc['state']} | {arc['points']} | {arc['worst_ps']:.3f} | "
+            f"{arc['table']} | {arc['slew']:g} | {arc['load']:g} | "
+            f"{'pass' if arc['worst_ps'] < STEP_LIMIT_PS else 'miss'} |" for arc in found]
+    command = f"jeage stepcheck {' '.join(arcs)} --corner {corner_name}"
     lines = [
         "# Step control of the transient decks",
         "",
         "## 1 Result",
         "",
-        f"The decks run `tran` with a maximum step of {MAX_STEP_PS:g} ps. Against a "
-        f"{REFERENCE_STEP_PS:g} ps maximum step, the arc {full_name(cell)} {arc.related_pin} to "
-        f"{arc.pin} (side state {found['state']}, corner {corner_name}) differs by at most "
-        f"{found['worst_ps']:.3f} ps over its {found['points']} grid points and four tables. The "
-        f"worst point is {found['table']} at slew {found['slew']:g} ns and load {found['load']:g} pF, "
-        f"and the limit is {STEP_LIMIT_PS:g} ps.",
+        f"The decks run `tran` with a maximum step of {MAX_STEP_PS:g} ps. Each arc below, in its "
+        f"first side state at corner {corner_name}, is simulated at every grid point with that step "
+        f"and with a {REFERENCE_STEP_PS:g} ps maximum step, and the table gives the largest "
+        f"difference over the points and the four tables against a limit of {STEP_LIMIT_PS:g} ps.",
+        "",
+        "| cell | arc | side state | points | worst ps | table | slew ns | load pF | verdict |",
+        "|---|---|---|---|---|---|---|---|---|",
+        *rows,
         "",
         "## 2 Run",
         "",
-        f"The figures come from `jeage stepcheck {cell} {pin} --corner {corner_name}`, which "
-        "simulates the same deck at both step limits on the extracted netlist.",
+        f"The figures come from `{command}`, which simulates the same decks at both step limits "
+        "on the extracted netlists.",
         ""]
     path = project_path("reports", "step_control.md")
     path.write_text("\n".join(lines))
-    print(f"worst step difference {found['worst_ps']:.3f} ps; wrote {path}")
-    check_step(found["worst_ps"])
+    for arc in found:
+        print(f"{arc['cell']} {arc['arc'].related_pin}: worst step difference "
+              f"{arc['worst_ps']:.3f} ps")
+    print(f"wrote {path}")
+    for arc in found:
+        check_step(arc["worst_ps"])
 
 
 def build(kit, config, mode, workers, only_cells=None, only_corners=None):
@@ -280,6 +314,36 @@ def fault_impact(kit, workers):
     return 1 if problems else 0
 
 
+def kit_consistency(kit, workers):
+    """Both ends of the kit consistency screen for the built cells and the candidates."""
+    _, _, built = read_configuration(project_path("signoff", "jeage.toml"))
+    candidates = kit.settings["cells"].get("candidates")
+    if not candidates:
+        raise FlowError("tech/kit.toml [cells] names no candidates")
+    cells = {cell: "built" for cell in built}
+    for cell in candidates:
+        cells.setdefault(full_name(cell), "candidate")
+
+    # Full medians of make cell-medians, read before any deck runs
+    name, _, judged = read_configuration(project_path("signoff", "cell_medians.toml"))
+    reference = BUILD / "signoff" / name
+    medians = full_medians(reference, judged)
+
+    folder = BUILD / "consistency"
+    data = measure_consistency(kit, load_corner(kit, "tt"), cells, folder, workers, BUILD)
+    data_path = write_consistency(data, folder / "kit_consistency.json")
+    output = project_path("reports", "kit_consistency.md")
+    consistency_report(data, output, "make kit-consistency",
+                       data_path.relative_to(project_path()), medians,
+                       reference.relative_to(project_path()), "make cell-medians")
+    for entry in data["cells"]:
+        found = entry["screen"]
+        print(f"{entry['cell']:32s} {entry['role']:9s} median end error "
+              f"{found['median_pct']:5.1f} % {'in' if found['passed'] else 'out'}")
+    print(f"wrote {data_path}")
+    print(f"wrote {output}")
+
+
 def run_ageing_report(kit, config):
     cells, _ = sample(config)
     rows = read_pending()
@@ -364,23 +428,24 @@ def main(argv=None):
     commands.add_parser("gates").add_argument("--config", default="signoff/jeage-ci.toml")
     commands.add_parser("index-points").add_argument("--config", default="signoff/jeage.toml")
     command = commands.add_parser("stepcheck")
-    command.add_argument("cell")
-    command.add_argument("pin")
+    command.add_argument("arcs", nargs="+", metavar="CELL:PIN")
     command.add_argument("--corner", default="tt")
     command = commands.add_parser("build")
     command.add_argument("--config", default="signoff/jeage-ci.toml")
     command.add_argument("--cells", nargs="+", help="these cells in place of the configuration's")
     command.add_argument("--corners", nargs="+", help="these corners in place of the configuration's")
     commands.add_parser("nbti-tables")
-    commands.add_parser("left-out-medians").add_argument("--config",
-                                                         default="signoff/left_out.toml")
+    commands.add_parser("cell-medians").add_argument("--config",
+                                                     default="signoff/cell_medians.toml")
     commands.add_parser("ageing-report").add_argument("--config", default="signoff/jeage.toml")
     commands.add_parser("fault-impact")
+    commands.add_parser("kit-consistency")
     command = commands.add_parser("worst")
     command.add_argument("--config", default="signoff/jeage.toml")
     command.add_argument("--corner", default="eol_worst")
     command.add_argument("--cells", nargs="+", help="these cells in place of the configuration's")
     commands.add_parser("age-all").add_argument("--config", default="signoff/jeage.toml")
+    commands.add_parser("extraction-repairs")
     commands.add_parser("idvg").add_argument("--config", default="signoff/jeage.toml")
     commands.add_parser("shifts").add_argument("--config", default="signoff/jeage.toml")
     command = commands.add_parser("age")
@@ -405,7 +470,7 @@ def main(argv=None):
         elif arguments.command == "merge":
             stage_merge(kit, arguments.corner, arguments.mode)
         elif arguments.command == "stepcheck":
-            stage_step_check(kit, arguments.cell, arguments.pin, arguments.corner, arguments.jobs)
+            stage_step_check(kit, arguments.arcs, arguments.corner, arguments.jobs)
         elif arguments.command == "study-build":
             build_study(kit, load_corner(kit, arguments.corner), arguments.jobs, BUILD)
         elif arguments.command == "map":
@@ -451,11 +516,13 @@ def main(argv=None):
             run_ageing_report(kit, arguments.config)
         elif arguments.command == "fault-impact":
             return fault_impact(kit, arguments.jobs)
-        elif arguments.command == "left-out-medians":
+        elif arguments.command == "kit-consistency":
+            kit_consistency(kit, arguments.jobs)
+        elif arguments.command == "cell-medians":
             name, _, cells = read_configuration(arguments.config)
-            output = project_path("reports", "left_out.md")
-            medians = left_out_report(BUILD / "signoff" / name, cells, output,
-                                      "make left-out-medians")
+            output = project_path("reports", "cell_medians.md")
+            medians = cell_median_report(BUILD / "signoff" / name, cells, written_at_tt(cells),
+                                         output, "make cell-medians")
             for cell, (median, classes) in medians.items():
                 print(f"kit median {cell} {median:.2f} % (" + ", ".join(
                     f"{table} {value:.2f}" for table, value in classes.items()) + ")")
@@ -486,6 +553,17 @@ def main(argv=None):
             output = project_path("reports", "index_points.md")
             index_point_report([read_measurement(measure_path("tt", cell)) for cell in cells],
                                output, arguments.config)
+            print(f"wrote {output}")
+        elif arguments.command == "extraction-repairs":
+            output = project_path("reports", "extraction_repairs.md")
+            data = run_repairs(kit, load_corner(kit, "tt"), arguments.jobs, BUILD / "repairs",
+                               output, "make extraction-repairs")
+            for key, values in data["ron_ohm"].items():
+                print(f"on-resistance {key:18s} " + ", ".join(
+                    f"{kind} {value:.1f} Ohm" for kind, value in values.items()))
+            for key, values in data["ladder_ps"].items():
+                print(f"first point {key:18s} " + ", ".join(
+                    f"{table} {value:.2f} ps" for table, value in values.items()))
             print(f"wrote {output}")
         elif arguments.command == "gates":
             problems, medians = check_accuracy(arguments.config, BUILD)

@@ -154,26 +154,30 @@ def extraction_report(build, output, cells=STUDY_CELLS):
 
 
 # ---------------------------------------------------------------------------
-# Cells left out of tt
+# Kit median of every cell at tt
 # ---------------------------------------------------------------------------
 
-def left_out_report(folder, cells, output, command):
-    """Per-cell and per-class kit medians of a reference run over the left-out cells."""
+def cell_median_report(folder, cells, written, output, command):
+    """Per-cell and per-class kit medians of a reference run over CELLS, of
+    which those in WRITTEN stand in the tt library and the rest are left out."""
     cells = sorted(full_name(cell) for cell in cells)
+    written = {full_name(cell) for cell in written}
     table = judged_run(folder, cells)
     overall = cell_medians(table)
-    lines = ["# Kit medians of the cells left out of tt", "", "## 1 Result", "",
+    lines = ["# Kit median of every cell at tt", "", "## 1 Result", "",
              "A cell whose median error against the kit's tt tables exceeds 10 % is left out of "
              "the tt library and of every aged corner, and its tables are written under "
-             "build/lib/left_out/. The table below gives, for each such cell, its median of the "
-             "absolute error over every delay and transition entry, and the median of each arc "
-             "class, from signoff's reference check with the cell's own tables.", "",
-             "| cell | median % | " + " | ".join(f"{name} %" for name in TABLES) + " |",
-             "|---|---|" + "---|" * len(TABLES)]
+             "build/lib/left_out/. The table below gives, for each cell that the flow builds, its "
+             "median of the absolute error over every delay and transition entry and the median "
+             "of each arc class, from signoff's reference check with the cell's own tables, and "
+             "the library the cell stands in.", "",
+             "| cell | library | median % | " + " | ".join(f"{name} %" for name in TABLES) + " |",
+             "|---|---|---|" + "---|" * len(TABLES)]
     medians = {}
     for cell in cells:
         medians[cell] = (overall[cell], class_medians(table[table["cell"] == cell]))
-        lines.append(f"| {short_name(cell)} | {overall[cell]:.2f} | "
+        place = "tt" if cell in written else "left out"
+        lines.append(f"| {short_name(cell)} | {place} | {overall[cell]:.2f} | "
                      + " | ".join(f"{medians[cell][1][name]:.2f}" for name in TABLES) + " |")
     lines += ["", "## 2 Run", "", f"The figures come from `{command}`.", ""]
     Path(output).write_text("\n".join(lines))
