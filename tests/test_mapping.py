@@ -8,8 +8,7 @@ import pytest
 
 from jeage import mapping
 from jeage.errors import FlowError
-from jeage.kit import Kit, project_path
-from jeage.liberty import merge
+from jeage.kit import project_path
 from jeage.mapping import check_netlist, map_design, map_designs, read_library, summary
 from jeage.pending import left_out, read_pending
 
@@ -87,18 +86,6 @@ def test_both_designs_map_onto_the_merged_library(tmp_path, corner):
         assert missing and all(cell in reason for cell in missing), reason
         return
     assert row not in rows, f"the mapping passes; remove {row} from signoff/pending"
-    assert [result.verdict for result in results] == ["pass", "pass"], failure(results)
-
-
-@pytest.mark.parametrize("corner", MAPPED_CORNERS)
-def test_both_designs_map_with_the_left_out_cells_put_back(tmp_path, corner):
-    # The same designs on every cell the flow wrote, so that mapping and the
-    # proof run on the project's own Liberty while the library lacks cells
-    built_library(corner)
-    paths = sorted(project_path("build", "lib", corner).glob("*.lib"))
-    paths += sorted(project_path("build", "lib", "left_out", corner).glob("*.lib"))
-    library = merge(paths, corner, Kit.load(), tmp_path / f"{corner}_all.lib")
-    results = map_designs(library, tmp_path / "runs")
     assert [result.verdict for result in results] == ["pass", "pass"], failure(results)
     assert all(kind.startswith("sky130_fd_sc_hd__") for r in results for kind in r.cells)
 

@@ -5,33 +5,32 @@ extracted from the kit GDS with Magic and characterised in ngspice (delay, trans
 energy, leakage per state and pin capacitance). At each aged corner every PMOS carries its own
 NBTI threshold shift, from the reaction-diffusion model and the share of time its gate sits low
 under a named workload, applied as a source in series with its gate. The Liberty is read by
-OpenSTA and Yosys. The cells are nor3_4, a221oi_1, mux2i_2, fa_1, inv_1, nand2_1 and ebufn_4, at
-tt, age_1s, age_1e4s, age_1e8s, eol_uniform, eol_skewed, eol_idle and eol_worst. What is not
-built or not met yet is listed in `signoff/pending`.
+OpenSTA and Yosys. The cells the specification names are nor3_4, a221oi_1, mux2i_2, fa_1 and
+ebufn_4, and the support cells for mapping and paths are inv_1, nand2_1, inv_4, inv_6, inv_8,
+nand2_2, nand2_4 and buf_4, at tt, age_1s, age_1e4s, age_1e8s, eol_uniform, eol_skewed, eol_idle and
+eol_worst. What is not built or not met yet is listed in `signoff/pending`.
 
 ## 1 Commands
 
 Two commands do all the set-up on a fresh machine and run the tests. The first builds, by
-default, the CI sample named in `signoff/jeage-ci.toml` into `build/lib/`, then inv_1 and
-nand2_1 at tt and eol_idle, which stand under `build/lib/left_out/` while they miss the kit
-median, and last the combined corner eol_worst. The second runs the tests, which read what
-the first wrote.
+default, the CI sample named in `signoff/jeage-ci.toml` (nor3_4, mux2i_2, inv_1 and nand2_1)
+into `build/lib/`, and then the combined corner eol_worst. Every extraction checks, net by net,
+that the resistance netlist carries the capacitance of the capacitance-only one within 1 %.
+The second runs the tests, which read what the first wrote.
 
     make
     make test
 
 Among the tests, Yosys maps two small designs (a 4-bit ripple adder and four 2-to-1 muxes)
-with the merged tt and eol_idle libraries. ABC cannot map them while those libraries lack an
-inverter and a NAND2 or AND2 cell, so the tests hold that outcome as the listed misses
-`flow:mapping:tt` and `flow:mapping:eol_idle`. With the left-out inv_1 and nand2_1 put back,
-both designs map to library cells alone and Yosys proves each equivalent to its source.
+with the merged tt and eol_idle libraries. Both designs map to library cells alone, and Yosys
+proves each equivalent to its source.
 
 Both commands create the Python environment in `.venv` on first use, and every make target
 runs the tree's own `src` first on the path. `make merge CORNER=tt` joins the per-cell files of
 a corner into `build/lib/tt.lib`, `make signoff` runs the sign-off of the CI sample, and `make
 gates` then judges each cell's median against the kit and the accuracy rows of the pending
-list. `make left-out-medians` gives the per-cell and per-class kit medians of the cells left
-out of tt (`reports/left_out.md`).
+list. `make cell-medians` gives the per-cell and per-class kit medians of every release cell
+at tt, written or left out (`reports/cell_medians.md`).
 
 The ageing targets are the following. `make aged-netlists` writes the stress tables, shift tables
 and aged netlists of every release cell and aged corner, `make idvg` runs the Id-Vg bench of the
@@ -42,6 +41,15 @@ fault and without (`reports/fault_impact.md`). `make release` builds every cell 
 `signoff/jeage.toml` and signs it off with `--release`. `make three-state-arcs` runs signoff's
 liberty and arcs checks on ebufn_4 alone, and `make extraction-study` repeats the supply
 treatment and light-load studies of the datasheet.
+
+The extraction targets are the following. `make extraction-repairs` compares the on-resistance
+of the extracted inv_1 devices with the devices alone and simulates inv_1 at the first grid
+point on every netlist from the extraction before the repairs to the bare kit schematic
+(`reports/extraction_repairs.md`). `make kit-consistency` sets the bare kit schematic and the
+extraction against the kit's tables at the two ends of the first slew row, for every built
+cell and for the support candidates of `tech/kit.toml`, after `make cell-medians`
+(`reports/kit_consistency.md`). `make step-control` compares the decks' maximum step with a
+1 ps step on a221oi_1, inv_1 and nand2_1 (`reports/step_control.md`).
 
 ## 2 Tools
 
