@@ -120,6 +120,11 @@ def test_capacitance_follows_the_scale_line():
                                  for pair, value in plain.couplings.items()}
 
 
+def test_ext_coupling_of_a_net_without_a_node_line_fails():
+    with pytest.raises(ExtractionError, match="couplings of a_90_90, which no node line names"):
+        read_ext(case(f"{SPLIT}.ext") + 'cap "a_90_90#" "Y" 2.5\n', "split.ext")
+
+
 def test_ext_without_node_lines_fails():
     text = "\n".join(line for line in case(f"{SPLIT}.ext").splitlines()
                      if not line.startswith("node"))

@@ -59,6 +59,10 @@ def read_ext(text, source=".ext file"):
         raise ExtractionError(f"{source}: no substrate line")
     if not nodes:
         raise ExtractionError(f"{source}: no node lines")
+    stray = sorted({net for pair in couplings for net in pair} - set(nodes) - {substrate})
+    if stray:
+        raise ExtractionError(f"{source}: couplings of {', '.join(stray)}, which no node line "
+                              "names")
     return ExtCapacitance(substrate, nodes, dict(couplings))
 
 
@@ -126,9 +130,9 @@ def restore_capacitance(text, name, ext):
     subckt = read_subckt(text, name, "resistance extraction")
     body = subckt.body
     nets = nodes_by_net(body)
-    for net in set(ext.nodes) | {net for pair in ext.couplings for net in pair}:
-        if net not in nets and (written_af(ext.nodes.get(net, 0.0)) > 0 or any(
-                net in pair and written_af(value) > 0 for pair, value in ext.couplings.items())):
+    for net, value in ext.nodes.items():
+        if net not in nets and (written_af(value) > 0 or any(
+                net in pair and written_af(part) > 0 for pair, part in ext.couplings.items())):
             raise ExtractionError(f"{name}: .ext net {net} has no node in the netlist")
 
     # Substrate shares and couplings as written
