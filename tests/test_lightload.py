@@ -138,3 +138,19 @@ def test_schematic_and_preceded_edge_run(tmp_path):
     preceded = preceded_values(preceded_results, 0)
     assert wired_values["cell_rise"] > bare_values["cell_rise"]
     assert 0.5 * bare_values["cell_rise"] < preceded["delay"] < 2.0 * bare_values["cell_rise"]
+
+
+# ---------------------------------------------------------------------------
+# Sense of the excess
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("excess, words", [
+    ([9.7, 0.8], "9.7 % above the kit's tt tables at the first load and 0.8 % at the last"),
+    ([-4.9, -10.1], "4.9 % below the kit's tt tables at the first load and 10.1 % at the last"),
+    ([2.0, -3.0], "2.0 % from the kit's tt tables at the first load and -3.0 % at the last"),
+    ([-3.0, 2.0], "-3.0 % from the kit's tt tables at the first load and 2.0 % at the last")])
+def test_excess_is_worded_with_its_sense_at_both_ends(excess, words):
+    from jeage.lightload import excess_words
+
+    data = {"summary": {"cell_rise": {"excess_pct": [excess[0], 1.0, excess[1]]}}}
+    assert excess_words(data, "cell_rise") == words

@@ -320,7 +320,9 @@ def kit_consistency(kit, workers):
     candidates = kit.settings["cells"].get("candidates")
     if not candidates:
         raise FlowError("tech/kit.toml [cells] names no candidates")
-    cells = {cell: "built" for cell in built}
+    # A candidate keeps its role once it has joined the library
+    screened = {full_name(cell) for cell in candidates}
+    cells = {cell: "candidate" if cell in screened else "built" for cell in built}
     for cell in candidates:
         cells.setdefault(full_name(cell), "candidate")
 
@@ -386,6 +388,12 @@ def build_worst(kit, config, corner_name, only_cells=None):
     corners, with the netlist that signoff simulates for it."""
     cells, _ = sample(config)
     cells = [full_name(cell) for cell in only_cells] if only_cells else cells
+
+    # A cell left out of tt has no aged corner to combine
+    rows = read_pending()
+    for cell in [cell for cell in cells if left_out(cell, "tt", rows)]:
+        print(f"{cell} is left out of tt and so of {corner_name}: {left_out(cell, 'tt', rows)}")
+    cells = [cell for cell in cells if not left_out(cell, "tt", rows)]
     for cell in cells:
         stage_worst(kit, cell, corner_name)
         stage_liberty(kit, cell, corner_name, DEFAULT_MODE)

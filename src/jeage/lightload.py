@@ -386,6 +386,21 @@ def term_table(data, table):
     return lines
 
 
+def excess_words(data, table):
+    """The excess of TABLE at the first and the last load, as words with their sense."""
+    excess = data["summary"][table]["excess_pct"]
+    ends = (excess[0], excess[-1])
+    if all(value >= 0 for value in ends):
+        sense = "above"
+    elif all(value < 0 for value in ends):
+        sense = "below"
+    else:
+        return (f"{figure(ends[0])} % from the kit's tt tables at the first load and "
+                f"{figure(ends[1])} % at the last")
+    return (f"{figure(abs(ends[0]))} % {sense} the kit's tt tables at the first load and "
+            f"{figure(abs(ends[1]))} % at the last")
+
+
 def light_load_section(data, number):
     """Markdown section NUMBER on the light-load excess, every figure from DATA."""
     cell, pin, output = data["cell"], data["related_pin"], data["pin"]
@@ -395,10 +410,11 @@ def light_load_section(data, number):
     leakage = {kind: 1e3 * sum(values.values()) for kind, values in data["leakage_nw"].items()}
     vectors = len(data["leakage_nw"]["extracted"])
     lines = [f"## {number} Light-load excess of {short_name(cell)}", "",
-             f"The {pin} to {output} rise of {cell} ({data['side_state']}) is slower than the "
-             "kit's tt tables by a roughly fixed amount at light load. Two terms can give a fixed "
-             "excess. The first is the DC start, since each table edge runs its own transient "
-             "from the DC state before it. The second is the capacitance of "
+             f"The {pin} to {output} rise of {cell} ({data['side_state']}) lies "
+             f"{excess_words(data, 'cell_rise')} in cell_rise and "
+             f"{excess_words(data, 'rise_transition')} in rise_transition. Two terms can give a "
+             "fixed excess at light load. The first is the DC start, since each table edge runs "
+             "its own transient from the DC state before it. The second is the capacitance of "
              f"{output} that the extraction adds to the devices. Both are measured here at every "
              f"point of the kit's grid and reduced to the median over the "
              f"{len(data['index_1'])} slews at each load.", "",
