@@ -54,10 +54,10 @@ be rerun alone. The stages of this release are listed below.
 2 Normal operation
 ==================
 
-``make`` builds the CI sample named in ``signoff/jeage-ci.toml`` (nor3_4 and
-mux2i_2 at tt and the three eol corners, combined into eol_worst), with
-inv_1 and nand2_1 at tt and eol_idle written aside, and ``make test`` runs
-the tests, which read what ``make`` wrote.
+``make`` builds the CI sample named in ``signoff/jeage-ci.toml`` (nor3_4,
+mux2i_2, inv_1 and nand2_1 at tt and the three eol corners, combined into
+eol_worst), and ``make test`` runs the tests, which read what ``make``
+wrote.
 ``make release`` builds every cell and corner of ``signoff/jeage.toml``,
 combines eol_worst and runs ``signoff run --release`` on it. Before any simulation the
 flow prints, for each cell, the count of side states and of the screening and
@@ -83,22 +83,90 @@ library. CI runs this stage after ``signoff run``.
 
 Magic reads the kit GDS, extracts the cell flat with coupling capacitance, and
 runs ``extresist`` with resistance on the signal nets while the supply nets
-VPWR, VGND, VPB and VNB stay lumped. ``ext2spice`` writes the netlist with
-``cthresh 0`` and ``extresist on``. The ``.subckt`` line is rewritten to the
-port order of the kit's schematic netlist. A product check compares the
-extracted devices with the kit's schematic by model, count and total width
-per model, and a difference over 1 % stops the extraction with the cause. A
-Magic version other than 8.3, a missing kit file or a netlist that cannot be
-read also stop the run with an error that names it.
+VPWR, VGND, VPB and VNB stay lumped. The same run writes two netlists with
+``ext2spice`` and ``cthresh 0``, one with ``extresist on`` and one with
+capacitance only. The ``.subckt`` line is rewritten to the port order of the
+kit's schematic netlist. A product check compares the extracted devices with
+the kit's schematic by model, count and total width per model, and a
+difference over 1 % stops the extraction with the cause. A Magic version other
+than 8.3, a missing kit file or a netlist that cannot be read also stop the
+run with an error that names it.
+
+Resistance extraction must add resistance and nothing else, and Magic 8.3 adds
+capacitance twice. ``extresist`` gives every piece of a split net a share of
+the net's coupling as capacitance to substrate, while ``ext2spice`` keeps the
+coupling capacitors as well. inv_1 Y carries 96.10 aF to substrate in the
+``.ext`` file and 388.90 aF in Magic's resistance netlist, beside 292.80 aF of
+coupling. Where ``extresist`` renames a net whole, so that no node keeps the
+net's own name, ``ext2spice`` instead drops the net's couplings and its own
+substrate capacitance and puts the couplings' total on substrate. Every
+internal net of a221oi_1 and fa_1 is renamed this way. The flow therefore
+writes the capacitors of the resistance netlist anew from the ``.ext`` file
+(``src/jeage/parasitics.py``). Each net's substrate capacitance is its
+``.ext`` value, spread over the net's pieces in the proportions of Magic's
+netlist, and each coupling takes its ``.ext`` value, on the pieces that carry
+it or, where Magic dropped it, spread over the renamed net's pieces. Magic
+writes every capacitor under 1 aF as zero in both netlists, and the repair
+follows that rule for the values it writes.
+
+A product check holds the repair. For every net, the total capacitance of the
+resistance netlist must equal that of the capacitance-only netlist within
+1 %, since splitting a net into pieces moves its capacitance and cannot add
+any, and a net missing from either netlist is an error. The check runs in
+every extraction and prints the cell's worst net. Over the cells of this
+release no net differs by more than 0.003 %, while Magic's own resistance
+netlist of inv_1 puts 681.68 aF on Y against 388.89 aF.
+
+Source and drain resistance is counted once, by the model cards. The cards of
+sky130_fd_pr__pfet_01v8_hvt and sky130_fd_pr__nfet_01v8 give every device
+``rsh`` times a default ``nrd = nrs = 0.14/w``, about 259 Ohm a side for a
+1 um PMOS and 75 Ohm for a 1 um NMOS, and Magic adds its diffusion sheet and
+diffusion contact resistance on top. Magic therefore extracts with a derived
+copy of the kit's technology file in which the resistances named under
+``[extraction]`` in ``tech/kit.toml`` are zero, and no netlist sets ``nrd`` or
+``nrs``. The other way to count the resistance once, Magic's resistance with
+``nrd = nrs = 0``, is not taken, because with the supplies lumped every source
+on a rail would then have no resistance at all. The linear-region
+on-resistance of the inv_1 PMOS in the cell is 4302.4 Ohm against 4295.0 Ohm
+for the same device alone under its card, and of the NMOS 1468.2 Ohm against
+1451.0 Ohm. With the resistance counted twice they were 4524.6 and 1598.9
+Ohm (``reports/extraction_repairs.md``, run ``make extraction-repairs``).
+
+The two repairs move inv_1 A to Y rise at the first grid point (0.01 ns and
+0.0005 pF) as given below, from the same report. The kit's table gives 20.34
+ps and 14.54 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - cell_rise ps
+     - rise_transition ps
+   * - Magic's resistance netlist, before both repairs
+     - 27.97
+     - 23.69
+   * - coupling repair alone
+     - 25.49
+     - 20.71
+   * - both repairs, the flow's netlist
+     - 25.36
+     - 20.50
+   * - both repairs, Magic's resistance with nrd = nrs = 0
+     - 24.04
+     - 19.21
+   * - kit schematic with the extracted capacitors, no junction areas
+     - 20.71
+     - 15.62
+   * - kit schematic, no parasitics
+     - 17.20
+     - 11.77
 
 The supplies are lumped for a physical reason. A lone cell feeds each rail
 from a single port, so all its current flows along the full rail, while in a
 placed row the rails abut on both sides and are strapped to the power grid.
 Rail resistance inside one cell therefore overstates the drop that the cell
 sees, and that drop belongs to the grid's IR analysis, not to cell timing.
-Resistance on the signal nets is real wiring of the cell and stays. Of the two
-cells, nor3_4 has a single side state per arc and so compares with the kit
-without any convention in the way, and it agrees best with this treatment.
+Resistance on the signal nets is real wiring of the cell and stays.
 
 The median error against the kit's tt tables of each treatment is given
 below, from ``reports/extraction.md`` (run ``make extraction-study``).
@@ -111,21 +179,21 @@ below, from ``reports/extraction.md`` (run ``make extraction-study``).
      - a221oi_1 %
      - Both %
    * - Resistance on signal nets, supplies lumped (chosen)
-     - 5.87
-     - 20.59
-     - 11.76
+     - 6.24
+     - 6.93
+     - 6.52
    * - Resistance on every net
-     - 10.81
-     - 24.95
-     - 16.96
+     - 5.94
+     - 7.49
+     - 6.66
    * - Capacitance only
      - 8.32
      - 6.34
      - 7.21
 
-Capacitance only brings a221oi_1 within the bound, and every arc class of both
-cells under 10 %, because two errors cancel, as section 6 explains. It is not
-chosen for that reason.
+With both repairs in place the three treatments lie within 2.4 points of each
+other for either cell, and the choice between them no longer decides whether
+a cell meets the bound.
 
 4 Simulation
 ============
@@ -140,9 +208,9 @@ Each grid point runs two transients, one for each input edge, and each starts
 from the DC state before its edge, so that no edge inherits the charge that a
 previous one left on the internal nodes of a stack. signoff's runs start each
 edge from DC as well. The convention has a measured size. On nor3_4 A to Y
-rise, an edge that follows the opposite edge 10 ns earlier is faster by 11.6
-ps of cell_rise at every load index, which is 6.2 % at the first and 1.0 % at
-the last, and its rise transition differs by 0.2 ps or less, each a median
+rise, an edge that follows the opposite edge 10 ns earlier is faster by 9.5
+ps of cell_rise at every load index, which is 6.1 % at the first and 0.9 % at
+the last, and its rise transition differs by 0.3 ps or less, each a median
 over the seven slews (``reports/extraction.md`` section 2, run ``make
 extraction-study``). The three-state arcs of ebufn_4 run one edge a point, from
 ``decks/spice/enable_point.sp`` and ``decks/spice/disable_point.sp`` (section
@@ -151,10 +219,17 @@ from 20 % to 80 %, as the kit header states. The input is a straight ramp whose 
 failed measure, a non-finite result, an ngspice error or a killed process
 raises an error that names the deck.
 
-The transient runs with a maximum step of 5 ps. On a221oi_1 A1 to Y, at all 49
-grid points and in all four tables, it differs from a 1 ps maximum step by
-0.210 ps at most, against a limit of 0.5 ps (``reports/step_control.md``, run
-``jeage stepcheck a221oi_1 A1``).
+The transient runs with a maximum step of 5 ps, and each transient settles
+for 3 ns plus 50 ns per pF of load, rounded up to a whole 10 ps. ngspice 45
+steps 0.5, 1, 2 and 4 ps after the input ramp and then the maximum step, and a
+stop that fell on that grid left a last step of some 1e-21 s, which aborted
+five transients of inv_8 at 0.66275 pF with 'Timestep too small'. The rounding
+keeps every stop half a step off the grid. Against a 1 ps maximum step, at all
+49 grid points and in all four tables of one arc, the 5 ps step differs by
+0.202 ps at most on a221oi_1 A1 to Y and 0.386 ps on nand2_1 A to Y, within a
+limit of 0.5 ps, and by 0.632 ps on inv_1 A to Y fall_transition at 0.01 ns
+and 0.0005 pF, which misses it and stands in ``signoff/pending``
+(``reports/step_control.md``, run ``make step-control``).
 
 5 Arcs and tables
 =================
@@ -177,14 +252,14 @@ judged first, and the centres of cells after them against the table with
 those points. The added points of every arc and the worst miss before and
 after, as a share of the bound, are listed in ``reports/index_points.md``
 (run ``jeage index-points``). On nor3_4 every arc gains the slews 87.8,
-202.4, 466.5 and 1075.4 ps, and the worst miss falls from 2.08 of the bound
-(C to Y cell_fall at 1075.4 ps and 2.34 fF) to 0.48. Internal energy is
+202.4, 466.5 and 1075.4 ps, and the worst miss falls from 2.06 of the bound
+(C to Y cell_fall at 1075.4 ps and 6.07 fF) to 0.43. Internal energy is
 written on the kit's own grid, from the slowest state of either sense.
 
 Each side state runs two transients at every point, one per input edge. The
 counts of every cell are given below. ``jeage count CELL`` prints the first
-two, and ``make library CONFIG=signoff/jeage.toml`` prints all of them as it
-runs. The three-state arcs of ebufn_4 are not screened and run one edge a
+two, and ``make library CONFIG=signoff/jeage.toml`` prints all of them at tt as
+it runs. The three-state arcs of ebufn_4 are not screened and run one edge a
 point, as section 8 describes, so its four enable and disable states add 352
 transients to the 338 of A to Z.
 
@@ -204,8 +279,8 @@ transients to the 338 of A to Z.
    * - a221oi_1
      - 21
      - 168
-     - 10
-     - 3380
+     - 7
+     - 2366
    * - mux2i_2
      - 6
      - 48
@@ -231,11 +306,41 @@ transients to the 338 of A to Z.
      - 8
      - 1
      - 690
+   * - inv_4
+     - 1
+     - 8
+     - 1
+     - 338
+   * - inv_6
+     - 1
+     - 8
+     - 1
+     - 338
+   * - inv_8
+     - 1
+     - 8
+     - 1
+     - 338
+   * - nand2_2
+     - 2
+     - 16
+     - 2
+     - 676
+   * - nand2_4
+     - 2
+     - 16
+     - 2
+     - 676
+   * - buf_4
+     - 1
+     - 8
+     - 1
+     - 338
 
 Input pin capacitance is the charge drawn through the pin over a full swing at
 the first grid point of the pin's first side state, divided by VDD, for each
-edge. On nor3_4 pin A it is 9.742 fF rising and 9.810 fF falling, against
-9.790 fF and 9.868 fF from a second simulation that charges and discharges
+edge. On nor3_4 pin A it is 9.330 fF rising and 9.439 fF falling, against
+9.351 fF and 9.498 fF from a second simulation that charges and discharges
 the pin with a constant 10 uA (``pytest -s tests/test_pin_capacitance.py``).
 The enable pin of a three-state cell takes its rising charge from the disable
 edge and its falling charge from the enable edge. The ``max_capacitance`` of
@@ -248,7 +353,7 @@ That split follows ``switching_power_split_model`` of the kit header, so
 OpenSTA's switching power adds the other half once per edge. The energy of
 each grid point comes from the same side state as its delay. At the largest
 load of nor3_4 A to Y (153.8 fF) and the fastest slew, half the load's C V² is
-0.2492 pJ, and the written energies are 0.3171 pJ rising and -0.2400 pJ
+0.2492 pJ, and the written energies are 0.3066 pJ rising and -0.2379 pJ
 falling (``pytest -s tests/test_power.py``).
 
 Leakage is written for every input state from one operating point each, and
@@ -260,66 +365,136 @@ alone (the same test).
 ==========
 
 CI runs every check of ``signoff run`` on the CI sample
-(``signoff/jeage-ci.toml``, nor3_4 and mux2i_2) and on the release
-configuration (``signoff/jeage.toml``, every cell built), each on the written
-library and the same extracted netlists. The reference check interpolates
+(``signoff/jeage-ci.toml``, nor3_4, mux2i_2, inv_1 and nand2_1), on the
+written library and the same extracted netlists, and the release runs it on
+``signoff/jeage.toml``, every cell built. The reference check interpolates
 the kit's tables at every point of the written tables. signoff pools its
 median over the cells of a corner, so ``make gates`` reads the same table and
 judges each cell against the specification's bound of 10 %. The medians of
-the cells in the tt library are given below, from ``make gates
-CONFIG=signoff/jeage.toml`` after ``signoff run signoff/jeage.toml``.
+every cell at tt are given below, from ``make cell-medians``
+(``reports/cell_medians.md``), which runs the reference check on the cells of
+the tt library and on those left out with their own tables.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Median abs error %
+     - cell_rise %
+     - cell_fall %
+     - rise_transition %
+     - fall_transition %
    * - nor3_4
-     - 5.87
+     - 6.24
+     - 6.65
+     - 4.77
+     - 8.52
+     - 4.49
+   * - a221oi_1
+     - 6.93
+     - 11.01
+     - 3.14
+     - 10.37
+     - 3.64
    * - mux2i_2
-     - 9.20
+     - 6.58
+     - 8.97
+     - 3.34
+     - 13.38
+     - 5.05
    * - fa_1
-     - 6.75
+     - 9.07
+     - 11.41
+     - 5.27
+     - 10.82
+     - 5.66
+   * - inv_1
+     - 9.51
+     - 26.45
+     - 3.18
+     - 21.08
+     - 3.95
+   * - nand2_1
+     - 8.95
+     - 17.81
+     - 5.60
+     - 18.22
+     - 6.59
+   * - inv_4
+     - 2.91
+     - 2.22
+     - 4.02
+     - 1.62
+     - 3.93
+   * - inv_6
+     - 4.09
+     - 2.93
+     - 5.22
+     - 4.60
+     - 4.06
+   * - inv_8
+     - 4.52
+     - 3.45
+     - 5.96
+     - 4.52
+     - 4.05
+   * - nand2_2
+     - 4.48
+     - 7.06
+     - 1.87
+     - 6.01
+     - 2.66
+   * - nand2_4
+     - 3.02
+     - 2.29
+     - 3.13
+     - 2.95
+     - 4.15
+   * - buf_4
+     - 3.13
+     - 0.54
+     - 7.10
+     - 1.04
+     - 4.82
+   * - ebufn_4, left out
+     - 12.26
+     - 8.73
+     - 15.21
+     - 13.27
+     - 11.70
 
-The medians per arc class of each cell, and the median signed error at each
-of the kit's load indices, are given in ``reports/tt_errors.md`` (drawn by
-``make histograms CONFIG=signoff/jeage.toml`` from the same run). They are
-reported figures and gate nothing.
+The medians per arc class gate nothing, since the specification bounds the
+median of a cell's tables taken together. The median signed error at each of
+the kit's load indices is given in ``reports/tt_errors.md`` (drawn by ``make
+histograms CONFIG=signoff/jeage.toml`` from the release run).
 
-The rise transitions of nor3_4 carry a nearly fixed excess at light load,
-about 24 ps on A to Y, which is 27.4 % at the first load index and 2.2 % at
-the last, while the drive at heavy load agrees. Two terms that give a fixed
-excess were measured (``reports/extraction.md`` section 2, run ``make
-extraction-study``). The DC start accounts for 11.6 ps of the 16.9 ps excess
-of A to Y cell_rise at the first load index, and for none of the transition
-excess. The extraction gives Y 3.91 fF of wire capacitance, and junctions of
+The rise tables of the small cells lie furthest from the kit, inv_1 by 26.45 %
+in cell_rise at the median of the class, while their fall tables lie within
+3.18 to 6.59 %. The reason is the kit's own tables and not the extraction.
+The bare kit schematic, with no parasitics at all, rises 1.30 times slower
+than the kit's table for inv_1 and 1.19 times for nand2_1 at the heaviest
+load of the first slew row, where parasitics hardly matter, and falls within
+6 % of it (``reports/kit_consistency.md``, run ``make kit-consistency``). The
+kit's tables were therefore made with device behaviour that the machine's
+model library does not give, and no table is scaled toward them. The stronger
+inverters and NAND2 cells lie within 15 % of the kit at both ends of the first
+slew row, and their medians lie within 2.91 to 4.52 %.
+
+nor3_4 rises faster than the kit, by 4.9 % of cell_rise at the first load
+index and 10.1 % at the last, a median over the seven slews
+(``reports/extraction.md`` section 2, run ``make extraction-study``). The DC
+start of each edge adds 9.5 ps at every load index, which is 6.1 % at the
+first. The extraction gives Y 2.17 fF of wire capacitance, and junctions of
 1.053 um2 on the twelve NMOS drains and 0.540 um2 on the four PMOS drains,
-while the kit's schematic gives its devices no junction area at all. Both
-match the drawn layout, so no physical error was found and the extraction is
-unchanged. The kit's tables lie between the bare schematic and the
-extraction.
+while the kit's schematic gives its devices no junction area at all.
 
-inv_1 and nand2_1 carry the same excess on their rising edges, and on these
-small cells it outweighs the rest of the table. ``make left-out-medians``
-runs signoff's reference check on the cells left out of tt with their own
-tables (``reports/left_out.md``). It gives a kit median of 12.70 % for inv_1
-(cell_rise 30.12 % and rise_transition 25.49 % at the median of their
-classes) and 15.10 % for nand2_1. Both are left out of the tt library and
-listed in ``signoff/pending`` with these figures. Their falling classes lie
-within 2.59 to 10.16 % of the kit.
-
-a221oi_1 is left out of the tt library and of every aged corner. Its tables
-hold the slowest side state at each grid point, as Liberty's convention
-without ``when`` requires, and its median error against the kit is 20.59 %.
-This is a finding about the kit's tables, which follow faster states. At the
-four grid corners one side state of each pin agrees with the kit within 1.8
-to 7.7 % over both edges, while the written rise tables of each pin lie 22.3
-to 31.4 % above the kit and the fall tables 7.1 to 14.3 %
-(``reports/side_states_a221oi_1.md``, run ``jeage side-states a221oi_1``).
-No state is picked for its agreement with the kit, because a default arc
-faster than some state of the cell is optimistic in STA. Capacitance-only
-extraction hides the offset by leaving out the wiring resistance of the
-pull-up stack, as finding F2 of ``doc/design_review.rst`` records.
+The tables of every cell hold the slowest side state at each grid point, as
+Liberty's convention without ``when`` requires. On a221oi_1 the written rise
+tables lie 8.6 to 12.3 % above the kit at the median of each table and the
+fall tables 1.3 to 6.8 %, and one state of each pin holds every point of its
+table (``reports/side_states_a221oi_1.md``, run ``jeage side-states
+a221oi_1``). No state is picked for its agreement with the kit, because a
+default arc faster than some state of the cell is optimistic in STA.
 
 7 Cells
 =======
@@ -327,8 +502,8 @@ pull-up stack, as finding F2 of ``doc/design_review.rst`` records.
 The cells of this release are given below with their timing groups, side
 states, median error against the kit and the corners whose library holds
 them. The counts come from ``jeage count CELL``, and the medians from ``make
-gates CONFIG=signoff/jeage.toml`` or, for a cell left out, from the run named
-in its row of ``signoff/pending``.
+cell-medians``. The support cells after nand2_1 were screened by the
+kit-consistency report and joined when their full median passed.
 
 .. list-table::
    :header-rows: 1
@@ -341,38 +516,68 @@ in its row of ``signoff/pending``.
    * - nor3_4
      - A, B, C to Y, negative unate
      - 3
-     - 5.87
+     - 6.24
      - tt and every aged corner
    * - a221oi_1
      - A1, A2, B1, B2, C1 to Y, negative unate
      - 21
-     - 20.59
-     - none, left out (aged tables under build/lib/left_out/)
+     - 6.93
+     - tt and every aged corner
    * - mux2i_2
      - A0, A1 to Y negative unate, S to Y one group of each sense
      - 6
-     - 9.20
+     - 6.58
      - tt and every aged corner
    * - fa_1
      - A, B, CIN to COUT positive unate, and to SUM one group of each sense
      - 18
-     - 6.75
+     - 9.07
      - tt and every aged corner
    * - inv_1
      - A to Y, negative unate
      - 1
-     - 12.70
-     - none, left out (aged tables under build/lib/left_out/)
+     - 9.51
+     - tt and every aged corner
    * - nand2_1
      - A, B to Y, negative unate
      - 2
-     - 15.10
-     - none, left out (aged tables under build/lib/left_out/)
+     - 8.95
+     - tt and every aged corner
+   * - inv_4
+     - A to Y, negative unate
+     - 1
+     - 2.91
+     - tt and every aged corner
+   * - inv_6
+     - A to Y, negative unate
+     - 1
+     - 4.09
+     - tt and every aged corner
+   * - inv_8
+     - A to Y, negative unate
+     - 1
+     - 4.52
+     - tt and every aged corner
+   * - nand2_2
+     - A, B to Y, negative unate
+     - 2
+     - 4.48
+     - tt and every aged corner
+   * - nand2_4
+     - A, B to Y, negative unate
+     - 2
+     - 3.02
+     - tt and every aged corner
+   * - buf_4
+     - A to X, positive unate
+     - 1
+     - 3.13
+     - tt and every aged corner
    * - ebufn_4
      - A to Z positive unate, TE_B to Z three_state_enable and three_state_disable
      - 5
-     - 12.89
-     - none, left out (aged tables under build/lib/left_out/)
+     - 12.26
+     - none, left out (tt tables under build/lib/left_out/)
 
 Each cell's Liberty carries area from the LEF size, the kit's pg_pin groups,
 pin capacitance, function, one internal_power group per related pin of each
@@ -403,19 +608,20 @@ tenth of its value before the edge. The held output makes the delay
 independent of the load, so each slew is simulated once and its value written
 at every load. Liberty's cell_fall is the 1 to Z delay and cell_rise the 0 to
 Z delay. In ``build/measure/tt/sky130_fd_sc_hd__ebufn_4.json``, which ``make
-library CONFIG=signoff/jeage.toml`` writes, the 1 to Z delay is 56.6 ps at the
-fastest TE_B slew and -72.9 ps at the slowest, against 41.4 ps and -94.4 ps in
-the kit's tt Liberty, and the 0 to Z delay runs from 45.7 ps to 122.5 ps. Negative delays are written as they come. A
+library CONFIG=signoff/jeage.toml`` writes, the 1 to Z delay is 39.8 ps at the
+fastest TE_B slew and -97.3 ps at the slowest, against 41.4 ps and -94.4 ps in
+the kit's tt Liberty, and the 0 to Z delay runs from 49.0 ps to 129.1 ps.
+Negative delays are written as they come. A
 disabled output has no edge of its own, so the transitions of the disable
 group are the scalar zero that Liberty and the kit use. At the fastest slew a
 second simulation, with Z held by 100 pF set to half the supply and timed by
-measures of its own, gives 56.52 ps against 56.55 ps
+measures of its own, gives 39.15 ps against 39.82 ps
 (``pytest -s tests/test_three_state_arcs.py``).
 
 The capacitance of Z with the driver off is the charge drawn over a full
-swing driven onto Z with TE_B high. It is 10.21 fF with A high and 9.03 fF
-with A low, and the larger is written. A constant current of 5 uA gives 10.73
-fF rising and 9.53 fF falling with A high, against 10.70 fF and 9.71 fF from
+swing driven onto Z with TE_B high. It is 9.41 fF with A high and 8.56 fF
+with A low, and the larger is written. A constant current of 5 uA gives 9.94
+fF rising and 8.91 fF falling with A high, against 9.88 fF and 8.94 fF from
 the swing (``pytest -s tests/test_threestate.py``). The kit writes 5.20 fF.
 
 signoff's decks load Z with the index value of a table. OpenSTA looks the
@@ -426,8 +632,8 @@ plus its Z capacitance, shows that its decks load the index less the pin
 capacitance. The project loads its decks as signoff does, so that the arcs
 check holds, and Z's own capacitance then counts twice at every point. The row
 ``flow:load:ebufn_4_z`` of ``signoff/pending`` records this as a fault of the
-tool. ``make left-out-medians`` gives ebufn_4 a kit median of 12.89 %
-(``reports/left_out.md``), so it is left out of the tt library and listed
+tool. ``make cell-medians`` gives ebufn_4 a kit median of 12.26 %
+(``reports/cell_medians.md``), so it is left out of the tt library and listed
 with that figure. ``make three-state-arcs`` runs signoff's arcs check on
 ebufn_4 alone.
 
@@ -488,8 +694,8 @@ the stage. From the same operating points ``reports/shifts.md`` (``make
 shifts``) gives for every PMOS the fraction with its source also within
 0.1 V of VDD and the shift it would give. A node that no rail or input reaches
 through resistors and conducting devices in some vector is named there and
-not given a level (Z of ebufn_4 while disabled, and the stack nodes of nor3_4
-and a221oi_1). The corners use the specification's fraction, which is
+not given a level (a_320_309 of ebufn_4, the stack nodes of nor3_4 and
+a221oi_1, and a_1163_413 of fa_1). The corners use the specification's fraction, which is
 conservative for rising arcs. For the nor3_4 PMOS next to Y under uniform it
 is 0.5, where the source-gated fraction is 0.125.
 
@@ -552,9 +758,11 @@ and is signed off by signoff with ``unlike_kit``, since its tables differ from
 the kit's fresh ones by design. A cell left out of tt is left out of every
 aged corner, and its aged tables are written under ``build/lib/left_out/``.
 In the release run (``signoff run signoff/jeage.toml --release``, the last
-step of ``make release``) signoff's arcs check passed all 1219 items of
-nor3_4, mux2i_2 and fa_1 over tt, the six characterised aged corners and
-eol_worst, and its faults check caught all three planted faults.
+step of ``make release``) signoff's arcs check passed all 2679 items of the
+twelve cells of the library over tt, the six characterised aged corners and
+eol_worst, and its faults check caught all three planted faults. The run
+ends SIGNOFF OPEN, on the eight liberty items of ebufn_4, which is left out
+of every corner and stands in ``signoff/pending``.
 
 The ageing of the tt library over its cells is given below as the ratio k of
 aged to fresh values, fitted by least squares on the values themselves at the
@@ -569,36 +777,42 @@ kit's grid points (``reports/ageing.md``, run ``jeage ageing-report``).
      - rise_transition k
      - fall_transition k
    * - age_1s
-     - 1.0067
-     - 1.0047
-     - 1.0062
-     - 1.0003
+     - 1.0072
+     - 1.0037
+     - 1.0066
+     - 1.0002
    * - age_1e4s
-     - 1.0087
-     - 1.0061
-     - 1.0080
-     - 1.0004
+     - 1.0094
+     - 1.0048
+     - 1.0086
+     - 1.0002
    * - age_1e8s
-     - 1.0293
-     - 1.0207
-     - 1.0271
-     - 1.0015
-   * - eol_uniform, eol_skewed
-     - 1.0371
-     - 1.0263
-     - 1.0344
-     - 1.0019
+     - 1.0315
+     - 1.0163
+     - 1.0289
+     - 1.0007
+   * - eol_uniform
+     - 1.0399
+     - 1.0206
+     - 1.0366
+     - 1.0009
+   * - eol_skewed
+     - 1.0411
+     - 1.0206
+     - 1.0380
+     - 1.0009
    * - eol_idle
-     - 1.0432
-     - 1.0375
-     - 1.0340
-     - 1.0026
+     - 1.0531
+     - 1.0296
+     - 1.0462
+     - 1.0013
 
-nor3_4, mux2i_2 and fa_1 have no input that the skewed workload sets, so
-eol_skewed equals eol_uniform for them. The falling delays of the
-single-stage nor3_4 shrink a little with age (k of 0.994 at eol_idle), since
-an aged PMOS opposes the fall less, while those of mux2i_2 and fa_1 grow
-(1.018 and 1.040), since their inner stages rise through aged PMOS.
+Only a221oi_1 has inputs that the skewed workload sets, so eol_skewed equals
+eol_uniform for every other cell. The falling delays of the single-stage
+cells shrink a little with age (k of 0.994 for nor3_4 and 0.999 for inv_1 at
+eol_idle), since an aged PMOS opposes the fall less, while those of mux2i_2,
+fa_1 and buf_4 grow (1.021, 1.041 and 1.045), since their inner stages rise
+through aged PMOS.
 
 eol_worst (``make eol-worst``) holds at each point the largest delay of the
 three eol corners, with the transition of the same corner, and takes the
@@ -613,11 +827,14 @@ Rising outputs are slowest with the most aged PMOS and falling outputs with
 the least aged, so no eol netlist gives every eol_worst value exactly. The
 gap of every eol_worst table to each eol netlist, as a share of the tolerance
 of 5 % or 2 ps, is given in ``reports/ageing.md`` section 2 (``jeage
-ageing-report``). The most aged netlist, eol_idle, misses two tables (nor3_4
-C to Y cell_fall by 1.11 of the tolerance and fa_1 B to SUM fall_transition
-by 1.61), while each cell of the library has an eol netlist within the
-tolerance of all its tables, eol_uniform for nor3_4 (largest share 0.76)
-and fa_1 (0.56) and eol_idle for mux2i_2 (0.44). ``make eol-worst``
+ageing-report``). The most aged netlist, eol_idle, misses a falling table of
+nor3_4 and of every inverter and NAND2 cell (nor3_4 C to Y
+cell_fall by 1.28 of the tolerance, inv_1 A to Y cell_fall by 1.74, nand2_4 A
+to Y cell_fall by 2.15) and fa_1 CIN to COUT rise_transition by 1.86, and eol_skewed misses a221oi_1 A1 to Y
+cell_rise by 1.07. Each cell of the library still has an eol netlist within
+the tolerance of all its tables. It is eol_uniform for every cell but two, with
+largest shares from 0.64 (a221oi_1) to 0.87 (inv_6 and inv_8), and eol_idle
+for mux2i_2 (0.62) and buf_4 (0.30). ``make eol-worst``
 therefore writes, for each cell, the netlist of the combined corner whose
 largest share is least as ``build/netlist/eol_worst/CELL.sp``, and signoff
 judges eol_worst on it in both configurations like any other corner.
@@ -666,22 +883,20 @@ are given below.
      - Largest move
      - Largest share of the tolerance
    * - nbti_on_nmos, nor3_4 at eol_idle
-     - -122.53 ps, A to Y cell_rise at 1.5 ns and 0.154 pF
-     - 27.562, C to Y cell_fall at 1.5 ns and 0.0061 pF
+     - -114.63 ps, A to Y cell_rise at 1.5 ns and 0.154 pF
+     - 26.781, C to Y cell_fall at 1.5 ns and 0.0061 pF
    * - hours_as_seconds, nor3_4 at eol_idle
-     - -94.98 ps, A to Y cell_rise at 1.5 ns and 0.154 pF
-     - 2.594, C to Y cell_fall at 1.5 ns and 0.0005 pF
+     - -88.98 ps, A to Y cell_rise at 1.5 ns and 0.154 pF
+     - 2.978, C to Y cell_fall at 1.5 ns and 0.0005 pF
    * - stress_complement_a1, a221oi_1 at eol_skewed
-     - +40.51 ps, A1 to Y cell_rise at 1.5 ns and 0.0549 pF
-     - 0.996, A1 to Y cell_rise at 1.5 ns and 0.0005 pF
+     - +40.50 ps, A1 to Y cell_rise at 1.5 ns and 0.0549 pF
+     - 1.070, A1 to Y cell_rise at 1.5 ns and 0.0005 pF
    * - stress_complement_a1, workload case
      - +60.11 ps, A1 to Y cell_rise at 1.5 ns and 0.0549 pF
-     - 1.494, A1 to Y cell_rise at 1.5 ns and 0.0005 pF
+     - 1.606, A1 to Y cell_rise at 1.5 ns and 0.0005 pF
 
-The NMOS fault, the hours fault and the complement fault under the workload
-case each move a table past the tolerance. Under skewed the complement fault
-stays just under it, so that case stands in ``signoff/pending`` with its
-figure. The largest shares of the NMOS and hours faults lie on C to Y
+Every case moves a table past the tolerance, the complement fault under
+skewed by 1.070 of it. The largest shares of the NMOS and hours faults lie on C to Y
 cell_fall at the slowest input slew, where the delay is near zero and the
 tolerance is the 2 ps floor. The release runs the study and CI does not, and
 ``reports/budget.md`` gives its measured time.

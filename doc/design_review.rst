@@ -7,8 +7,8 @@ jeage design review
 
 The table in section 2 is the project's own record of findings R1 to R13
 of the design review of the architecture, given in its section 1, Findings,
-and of findings E5, V3 and V4, given in its section 3, Review after the ageing
-runs. Each finding keeps its number, and its row gives the failing case, the
+and of findings E1, E2, E3, E5, V3, V4 and V5, given in its section 3, Review
+after the ageing runs. Each finding keeps its number, and its row gives the failing case, the
 severity, the fix in the flow and the test or run that covers it. Where
 nothing in the repository covers a finding yet, the row says open and names
 the part of the flow that will cover it. Finding R13 comes from a probe run
@@ -22,8 +22,9 @@ fault-impact study. Section numbers in the rows refer to the architecture.
 2 Findings
 ==========
 
-The table below lists findings R1 to R13 and E5, V3 and V4 of the design
-review of the architecture with their fixes and their present coverage.
+The table below lists findings R1 to R13 and E1, E2, E3, E5, V3, V4 and V5
+of the design review of the architecture with their fixes and their present
+coverage.
 
 .. list-table::
    :header-rows: 1
@@ -197,11 +198,12 @@ review of the architecture with their fixes and their present coverage.
        reason, and the median of all three treatments is reported for every
        cell.
      - ``reports/extraction.md`` (run ``make extraction-study``) gives the
-       median of all three treatments for both cells. With the supplies
-       lumped nor3_4 is at 5.87 %, with resistance on every net 10.81 %, and
-       with capacitance only 8.32 %. Section 3 of ``doc/datasheet.rst``
-       states the choice (supplies lumped, resistance on signal nets) and
-       its reason.
+       median of all three treatments for both cells. After the repairs of
+       E1 and E2, nor3_4 is at 6.24 % with the supplies lumped, 5.94 % with
+       resistance on every net and 8.32 % with capacitance only, so the
+       treatment no longer decides the bound. Section 3 of
+       ``doc/datasheet.rst`` states the choice (supplies lumped, resistance
+       on signal nets) and its reason.
    * - E5
      - ``nbti_on_nmos.patch`` aged every device, so the PMOS kept their
        shifts and a221oi_1 A1 to Y rise at eol_skewed moved by at most
@@ -252,7 +254,82 @@ review of the architecture with their fixes and their present coverage.
        ``tests/cases/workload_a1_extreme.toml``.
        ``reports/fault_impact.md`` gives both cases, and a fault whose
        largest share of the tolerance stays under 1 stays a listed row in
-       ``signoff/pending``.
+       ``signoff/pending``. On the repaired extraction the fault reaches
+       1.070 of the tolerance under skewed and 1.606 under the workload
+       case, so no row stands for it.
+   * - E1
+     - Magic 8.3's ``extresist`` gives every piece of a split net a share of
+       the net's coupling as capacitance to substrate, while ``ext2spice``
+       keeps the coupling too. inv_1 Y carries 96.10 aF to substrate in the
+       ``.ext`` file and 388.90 aF after ``extresist``, with 292.80 aF of
+       coupling kept, and A to Y rise at the first grid point is 2.4 ps slow.
+       Where ``extresist`` renames a net whole, as it does every internal
+       net of a221oi_1 and fa_1, ``ext2spice`` drops the net's couplings
+       and its own substrate capacitance and puts the couplings on
+       substrate.
+     - High
+     - The capacitors of the resistance netlist are written anew from the
+       ``.ext`` file (``src/jeage/parasitics.py``). Each net's substrate
+       capacitance is its ``.ext`` value, spread over its pieces in the
+       netlist's proportions, and a dropped coupling is written back. A
+       product check compares every net's total capacitance with the
+       capacitance-only netlist of the same Magic run, within 1 %, and
+       stops the extraction otherwise (section 3).
+     - The check runs in every extraction, so in CI on every extracted
+       cell, and prints each cell's worst net. ``tests/test_parasitics.py``
+       holds cases just past 1 % on both sides, a net missing from either
+       netlist and garbled ``.ext`` lines, and ``tests/test_extract.py``
+       shows that Magic's own inv_1 netlist fails the check (Y at 681.68 aF
+       against 388.89 aF) and the flow's passes. ``reports/cell_medians.md``
+       (``make cell-medians``) gives the kit medians after the repair.
+   * - E2
+     - The cards of sky130_fd_pr__pfet_01v8_hvt and nfet_01v8 hold ``rsh``
+       times a default ``nrd = nrs = 0.14/w``, and Magic adds diffusion
+       and diffusion contact resistance on top. The inv_1 PMOS shows
+       4524.6 Ohm of linear-region resistance in the cell against 4295.0
+       Ohm for the device alone, and the NMOS 1598.9 against 1451.0 Ohm.
+     - Medium
+     - The model's resistance is kept. Magic extracts with a derived
+       technology file in which the diffusion sheet and diffusion contact
+       resistances of ``tech/kit.toml`` are zero. The other choice,
+       ``nrd = nrs = 0`` with Magic's resistance, would leave every source
+       on a lumped rail with none.
+     - ``reports/extraction_repairs.md`` (``make extraction-repairs``)
+       gives the on-resistance of the extracted PMOS and NMOS of inv_1 on
+       every netlist and of the devices alone: 4302.4 against 4295.0 Ohm
+       and 1468.2 against 1451.0 Ohm with the model's choice, and inv_1 at
+       the first grid point under both choices. ``tests/test_extract.py``
+       checks the derived technology file and the drain resistance it
+       leaves.
+   * - E3
+     - With no parasitics at all, the kit's schematic of inv_1 rises 1.30
+       times slower than the kit's table at the heaviest load of the first
+       slew row, where parasitics hardly matter, while its fall agrees.
+       No extraction brings such a cell to the kit.
+     - Finding
+     - No table is scaled toward the kit. A kit-consistency report gives,
+       for every built cell and the support candidates, the bare schematic
+       against the kit at the heaviest load and the corrected extraction at
+       the lightest, and the per-cell kit median stays the gate.
+     - ``reports/kit_consistency.md`` (``make kit-consistency``) repeats
+       the review's heaviest-load ratios within 0.01. After the repairs of
+       E1 and E2, inv_1 and nand2_1 meet the per-cell median (9.51 and
+       8.95 %, ``reports/cell_medians.md``) although their rise tables lie
+       21 to 26 % from the kit at the median of their classes.
+   * - V5
+     - The bare schematic at 0.01 ns and 0.0005 pF is 12 to 41 % faster
+       than the kit for every candidate, so a light-load screen of the bare
+       schematic flags them all.
+     - Medium
+     - The screen takes the bare schematic at the heaviest load and the
+       corrected extraction at the lightest load, and a cell is screened in
+       when the median of its eight end errors is within the 10 % of the
+       gate.
+     - ``reports/kit_consistency.md`` section 2 screens inv_4, inv_6,
+       inv_8, nand2_2, nand2_4 and buf_4 in. Section 3 sets the screen
+       beside the full kit median of every characterised cell. The screen
+       put no cell in that misses, and put four cells out that pass, so it
+       is a screen and the gate decides.
 
 3 Second review
 ===============
@@ -337,23 +414,22 @@ row names the run or test that shows it.
      - Case
      - Status
    * - F1
-     - The kit's a221oi_1 tables hold, for each pin, a side state other
-       than the slowest. Tables from the slowest state, which section 5 and
-       signoff's arcs check require, lie 20.59 % from the kit at the median
-       (``reports/extraction.md``, run ``make extraction-study``), against
-       a bound of 10 %. At the four grid corners one state of each pin
-       agrees with the kit within 1.8 to 7.7 %, while the written rise
-       tables lie 22.3 to 31.4 % above the kit
+     - The a221oi_1 tables from the slowest side state, which section 5 and
+       signoff's arcs check require, lay 20.59 % from the kit at the median
+       against a bound of 10 %, while one state of each pin agreed with the
+       kit within 1.8 to 7.7 % at the grid corners. The offset was read as
+       the kit's tables following faster states.
+     - Decided, and the reading withdrawn. The slowest state is kept,
+       because a default arc faster than some state of the cell is
+       optimistic in STA, and no state is picked by its agreement with the
+       kit. The offset came from finding E1: every internal net of a221oi_1
+       is renamed whole by ``extresist``, so its couplings lay on substrate
+       and its pull-up stack was slow. With the repairs a221oi_1 is at
+       6.93 % (``reports/cell_medians.md``, run ``make cell-medians``) and
+       joins tt and every aged corner. Its written rise tables lie 8.6 to
+       12.3 % above the kit, each held by one state at every point
        (``reports/side_states_a221oi_1.md``, run ``jeage side-states
        a221oi_1``).
-     - Decided. The slowest state is kept, because a default arc faster
-       than some state of the cell is optimistic in STA, and no state is
-       picked by its agreement with the kit. a221oi_1 stays out of tt and
-       every aged corner while its median is over 10 %, and is listed in
-       ``signoff/pending`` with its measured error. The offset is stated in
-       the datasheet as a finding about the kit's tables. The written rise
-       tables of A1, A2 and C1 mix two states, and the report gives each
-       table's states and its own error.
    * - F2
      - Capacitance-only extraction brings a221oi_1 and both cells together
        within the bound, with every arc class of both cells under 10 %
@@ -362,7 +438,11 @@ row names the run or test that shows it.
        cancels the side-state offset of F1, while nor3_4, which has one
        state per arc, moves further from the kit.
      - Handled. The treatment stays as chosen on physical grounds, and the
-       datasheet says why.
+       datasheet says why. The reading of a cancellation is withdrawn with
+       F1: the capacitance-only netlist was the one netlist without the
+       double count of E1. After the repairs the chosen treatment gives
+       a221oi_1 6.93 % against 6.34 % for capacitance only
+       (``reports/extraction.md``, run ``make extraction-study``).
    * - F3
      - The tests found three faults in the flow. Liberty's XOR bound looser
        than AND, a result of nan or -INF passed as a number, and a

@@ -6,21 +6,21 @@ The table gives the median error of every delay and transition entry against the
 
 | treatment | overall % | sky130_fd_sc_hd__a221oi_1 % | sky130_fd_sc_hd__nor3_4 % |
 |---|---|---|---|
-| resistance on signal nets, supplies lumped (chosen) | 11.76 | 20.59 | 5.87 |
-| resistance on every net | 16.96 | 24.95 | 10.81 |
+| resistance on signal nets, supplies lumped (chosen) | 6.52 | 6.93 | 6.24 |
+| resistance on every net | 6.66 | 7.49 | 5.94 |
 | capacitance only | 7.21 | 6.34 | 8.32 |
 
 The medians of the absolute error per arc class, over both cells, are given below for each treatment.
 
 | treatment | cell_rise % | cell_fall % | rise_transition % | fall_transition % |
 |---|---|---|---|---|
-| resistance on signal nets, supplies lumped | 19.23 | 9.20 | 23.32 | 8.47 |
-| resistance on every net | 18.34 | 15.23 | 26.61 | 14.48 |
+| resistance on signal nets, supplies lumped | 9.60 | 3.60 | 9.66 | 3.77 |
+| resistance on every net | 9.70 | 4.08 | 9.66 | 3.93 |
 | capacitance only | 9.65 | 3.84 | 9.83 | 3.95 |
 
 ## 2 Light-load excess of nor3_4
 
-The A to Y rise of sky130_fd_sc_hd__nor3_4 (B=0 C=0) is slower than the kit's tt tables by a roughly fixed amount at light load. Two terms can give a fixed excess. The first is the DC start, since each table edge runs its own transient from the DC state before it. The second is the capacitance of Y that the extraction adds to the devices. Both are measured here at every point of the kit's grid and reduced to the median over the 7 slews at each load.
+The A to Y rise of sky130_fd_sc_hd__nor3_4 (B=0 C=0) lies 4.9 % below the kit's tt tables at the first load and 10.1 % at the last in cell_rise and 5.8 % below the kit's tt tables at the first load and 10.9 % at the last in rise_transition. Two terms can give a fixed excess at light load. The first is the DC start, since each table edge runs its own transient from the DC state before it. The second is the capacitance of Y that the extraction adds to the devices. Both are measured here at every point of the kit's grid and reduced to the median over the 7 slews at each load.
 
 ### 2.1 Terms beside the excess
 
@@ -30,39 +30,41 @@ The first table holds these figures for cell_rise, in ps, percent and fF.
 
 | load fF | excess ps | excess % | DC start ps | DC start % | less schematic ps | less schematic % | less schematic and wire ps | less schematic and wire % | equivalent fF |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.50 | 16.9 | 9.7 | 11.6 | 6.2 | 66.2 | 34.8 | 41.9 | 22.2 | 10.10 |
-| 1.30 | 16.6 | 9.2 | 11.6 | 6.0 | 66.5 | 34.1 | 42.6 | 21.9 | 10.32 |
-| 3.38 | 16.6 | 8.6 | 11.6 | 5.6 | 67.7 | 32.5 | 44.4 | 21.3 | 10.85 |
-| 8.77 | 16.0 | 7.0 | 11.7 | 4.7 | 71.9 | 29.4 | 48.9 | 19.9 | 11.80 |
-| 22.79 | 14.7 | 4.5 | 11.7 | 3.3 | 83.1 | 24.5 | 60.2 | 17.8 | 13.79 |
-| 59.20 | 12.8 | 2.1 | 11.7 | 1.9 | 109.4 | 19.3 | 86.7 | 15.3 | 18.73 |
-| 153.82 | 9.0 | 0.8 | 11.7 | 1.0 | 183.5 | 15.4 | 160.8 | 13.5 | 31.62 |
+| 0.50 | -8.4 | -4.9 | 9.5 | 6.1 | 40.7 | 24.8 | 27.3 | 16.7 | 6.23 |
+| 1.30 | -9.3 | -5.2 | 9.5 | 5.8 | 40.6 | 24.1 | 27.4 | 16.2 | 6.29 |
+| 3.38 | -10.6 | -5.5 | 9.5 | 5.3 | 40.6 | 22.4 | 27.7 | 15.2 | 6.42 |
+| 8.77 | -14.8 | -6.5 | 9.5 | 4.4 | 41.1 | 19.2 | 28.3 | 13.2 | 6.96 |
+| 22.79 | -25.9 | -8.0 | 9.5 | 3.1 | 42.6 | 14.3 | 29.9 | 10.0 | 7.28 |
+| 59.20 | -52.1 | -9.3 | 9.5 | 1.7 | 46.4 | 9.0 | 33.8 | 6.3 | 7.99 |
+| 153.82 | -120.3 | -10.1 | 9.5 | 0.9 | 56.3 | 5.1 | 43.7 | 3.9 | 9.69 |
 
 The second table holds them for rise_transition, whose equivalent load follows the slope of the transition against load.
 
 | load fF | excess ps | excess % | DC start ps | DC start % | less schematic ps | less schematic % | less schematic and wire ps | less schematic and wire % | equivalent fF |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.50 | 24.2 | 27.4 | -0.2 | -0.2 | 59.5 | 52.9 | 29.8 | 26.5 | 7.78 |
-| 1.30 | 24.2 | 25.4 | -0.2 | -0.1 | 60.8 | 50.8 | 30.9 | 25.8 | 7.90 |
-| 3.38 | 24.3 | 21.2 | -0.1 | -0.1 | 63.9 | 46.1 | 33.7 | 24.3 | 8.23 |
-| 8.77 | 24.4 | 14.9 | 0.0 | 0.0 | 71.3 | 38.0 | 40.8 | 21.7 | 9.13 |
-| 22.79 | 24.8 | 8.6 | 0.0 | 0.0 | 89.4 | 28.3 | 58.8 | 18.7 | 11.45 |
-| 59.20 | 26.4 | 4.3 | 0.0 | 0.0 | 135.7 | 21.0 | 105.2 | 16.3 | 17.41 |
-| 153.82 | 32.9 | 2.2 | 0.0 | 0.0 | 255.7 | 17.0 | 225.2 | 15.0 | 32.81 |
+| 0.50 | -5.2 | -5.8 | -0.3 | -0.4 | 30.2 | 36.3 | 13.9 | 16.7 | 4.01 |
+| 1.30 | -5.9 | -6.1 | -0.2 | -0.3 | 30.6 | 34.2 | 14.1 | 15.8 | 4.03 |
+| 3.38 | -8.1 | -7.1 | -0.2 | -0.2 | 31.4 | 29.6 | 14.8 | 13.9 | 4.07 |
+| 8.77 | -13.5 | -8.1 | -0.1 | 0.0 | 33.0 | 22.0 | 16.1 | 10.8 | 4.22 |
+| 22.79 | -28.0 | -9.7 | 0.0 | 0.0 | 35.9 | 13.7 | 19.0 | 7.3 | 4.60 |
+| 59.20 | -65.3 | -10.5 | 0.0 | 0.0 | 43.2 | 7.8 | 26.3 | 4.8 | 5.54 |
+| 153.82 | -160.7 | -10.9 | 0.0 | 0.0 | 61.8 | 4.7 | 44.9 | 3.4 | 7.93 |
 
 The flow's run from DC repeats the written tables to within 0.000 ps.
 
 ### 2.2 Capacitance of Y
 
-The extraction splits Y into 31 pieces joined by resistors. The capacitors on all of them sum to 3.911 fF, of which 3.124 fF go to the supplies and 0.786 fF couple to signal nets. The supplies count as ground, and the table below gives the share of each neighbouring net.
+The extraction splits Y into 14 pieces joined by resistors. The capacitors on all of them sum to 2.167 fF, of which 1.084 fF go to the supplies and 1.083 fF couple to signal nets. The supplies count as ground, and the table below gives the share of each neighbouring net.
 
 | net | kind | fF |
 |---|---|---|
-| VNB | ground | 2.167 |
 | VGND | ground | 0.870 |
 | B | coupling | 0.444 |
 | C | coupling | 0.176 |
+| a_449_297 | coupling | 0.172 |
 | A | coupling | 0.166 |
+| VNB | ground | 0.126 |
+| a_27_297 | coupling | 0.125 |
 | VPWR | ground | 0.056 |
 | VPB | ground | 0.032 |
 

@@ -10,33 +10,41 @@ The table gives, for each arc, the slews (ps) and loads (fF) added to the kit's 
 
 | cell | arc | sense | added slews ps | added loads fF | worst miss before | worst miss after |
 |---|---|---|---|---|---|---|
-| nor3_4 | A to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 6.07, 106.51 | 1.09 of the bound (cell_fall at 1075.4 ps and 0.50 fF, -5.21 ps) | 0.40 of the bound (cell_fall at 1500.0 ps and 40.99 fF, -5.21 ps) |
-| nor3_4 | B to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 106.51 | 1.33 of the bound (cell_fall at 1075.4 ps and 0.50 fF, -4.61 ps) | 0.49 of the bound (cell_fall at 1500.0 ps and 40.99 fF, -5.89 ps) |
-| nor3_4 | C to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 15.78, 40.99, 106.51 | 2.08 of the bound (cell_fall at 1075.4 ps and 2.34 fF, -4.16 ps) | 0.48 of the bound (cell_fall at 1500.0 ps and 6.07 fF, -0.98 ps) |
-| a221oi_1 | A1 to Y | negative_unate | 202.4, 466.5, 1075.4 | 0.80, 1.74 | 0.75 of the bound (cell_fall at 1075.4 ps and 18.29 fF, -16.71 ps) | 0.43 of the bound (fall_transition at 87.8 ps and 0.50 fF, +1.34 ps) |
-| a221oi_1 | A2 to Y | negative_unate | 466.5, 1075.4 | none | 0.71 of the bound (cell_fall at 1075.4 ps and 0.50 fF, -7.35 ps) | 0.38 of the bound (rise_transition at 1075.4 ps and 18.29 fF, +16.24 ps) |
-| a221oi_1 | B1 to Y | negative_unate | 202.4, 466.5, 1075.4 | none | 0.80 of the bound (cell_fall at 1075.4 ps and 18.29 fF, -16.69 ps) | 0.44 of the bound (fall_transition at 87.8 ps and 0.80 fF, +1.38 ps) |
-| a221oi_1 | B2 to Y | negative_unate | 466.5, 1075.4 | none | 0.76 of the bound (cell_fall at 1075.4 ps and 0.50 fF, -6.48 ps) | 0.37 of the bound (cell_fall at 202.4 ps and 0.50 fF, -1.89 ps) |
-| a221oi_1 | C1 to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 1.74 | 1.12 of the bound (cell_fall at 1075.4 ps and 0.50 fF, -4.70 ps) | 0.46 of the bound (rise_transition at 1075.4 ps and 18.29 fF, +20.09 ps) |
-| mux2i_2 | A0 to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | none | 0.91 of the bound (cell_fall at 1075.4 ps and 31.05 fF, -18.75 ps) | 0.46 of the bound (cell_fall at 1500.0 ps and 76.07 fF, -17.01 ps) |
-| mux2i_2 | A1 to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | none | 0.92 of the bound (cell_fall at 1075.4 ps and 31.05 fF, -18.50 ps) | 0.46 of the bound (cell_fall at 1500.0 ps and 76.07 fF, -16.78 ps) |
-| mux2i_2 | S to Y | negative_unate | 466.5, 1075.4 | none | 0.87 of the bound (cell_fall at 1075.4 ps and 0.50 fF, -5.80 ps) | 0.39 of the bound (cell_fall at 202.4 ps and 0.50 fF, -1.72 ps) |
-| mux2i_2 | S to Y | positive_unate | none | none | 0.42 of the bound (cell_rise at 1075.4 ps and 0.50 fF, -5.65 ps) | 0.42 of the bound (cell_rise at 1075.4 ps and 0.50 fF, -5.65 ps) |
-| fa_1 | A to COUT | positive_unate | 1075.4 | none | 0.56 of the bound (cell_rise at 1075.4 ps and 0.90 fF, -8.89 ps) | 0.37 of the bound (cell_rise at 466.5 ps and 2.35 fF, -4.83 ps) |
-| fa_1 | B to COUT | positive_unate | 87.8, 202.4, 1075.4 | 2.35 | 0.69 of the bound (rise_transition at 87.8 ps and 0.90 fF, -1.46 ps) | 0.44 of the bound (cell_rise at 466.5 ps and 0.90 fF, -5.80 ps) |
-| fa_1 | CIN to COUT | positive_unate | 1075.4 | none | 0.59 of the bound (cell_rise at 1075.4 ps and 2.35 fF, -10.40 ps) | 0.44 of the bound (cell_rise at 466.5 ps and 0.90 fF, -5.76 ps) |
+| nor3_4 | A to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 106.51 | 1.16 of the bound (cell_fall at 1075.4 ps and 0.50 fF, -4.92 ps) | 0.43 of the bound (cell_fall at 1500.0 ps and 40.99 fF, -5.47 ps) |
+| nor3_4 | B to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 40.99, 106.51 | 1.51 of the bound (cell_fall at 1075.4 ps and 0.50 fF, -4.34 ps) | 0.40 of the bound (fall_transition at 38.1 ps and 8.77 fF, +0.80 ps) |
+| nor3_4 | C to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 6.07, 15.78, 40.99, 106.51 | 2.06 of the bound (cell_fall at 1075.4 ps and 6.07 fF, -5.11 ps) | 0.36 of the bound (fall_transition at 38.1 ps and 15.78 fF, +0.71 ps) |
+| a221oi_1 | A1 to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | none | 0.78 of the bound (cell_fall at 1075.4 ps and 18.29 fF, -16.67 ps) | 0.32 of the bound (cell_fall at 1500.0 ps and 40.02 fF, -11.08 ps) |
+| a221oi_1 | A2 to Y | negative_unate | 466.5, 1075.4 | none | 0.74 of the bound (cell_fall at 1075.4 ps and 0.50 fF, -6.92 ps) | 0.38 of the bound (cell_fall at 202.4 ps and 0.50 fF, -1.90 ps) |
+| a221oi_1 | B1 to Y | negative_unate | 202.4, 466.5, 1075.4 | none | 0.83 of the bound (cell_fall at 1075.4 ps and 18.29 fF, -16.73 ps) | 0.47 of the bound (fall_transition at 87.8 ps and 0.50 fF, +1.24 ps) |
+| a221oi_1 | B2 to Y | negative_unate | 466.5, 1075.4 | none | 0.81 of the bound (cell_fall at 1075.4 ps and 0.50 fF, -6.07 ps) | 0.41 of the bound (cell_fall at 202.4 ps and 0.50 fF, -1.93 ps) |
+| a221oi_1 | C1 to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 0.80, 1.74, 3.82, 8.36 | 1.34 of the bound (cell_fall at 1075.4 ps and 0.50 fF, -4.16 ps) | 0.42 of the bound (cell_fall at 1500.0 ps and 40.02 fF, -10.95 ps) |
+| mux2i_2 | A0 to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | none | 0.95 of the bound (cell_fall at 1075.4 ps and 31.05 fF, -17.50 ps) | 0.48 of the bound (cell_fall at 1500.0 ps and 76.07 fF, -16.06 ps) |
+| mux2i_2 | A1 to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | none | 0.95 of the bound (cell_fall at 1075.4 ps and 31.05 fF, -17.20 ps) | 0.48 of the bound (cell_fall at 1500.0 ps and 76.07 fF, -15.72 ps) |
+| mux2i_2 | S to Y | negative_unate | 466.5, 1075.4 | none | 0.92 of the bound (cell_fall at 1075.4 ps and 0.50 fF, -5.53 ps) | 0.46 of the bound (cell_fall at 202.4 ps and 0.50 fF, -1.92 ps) |
+| mux2i_2 | S to Y | positive_unate | none | none | 0.47 of the bound (cell_rise at 1075.4 ps and 0.50 fF, -5.82 ps) | 0.47 of the bound (cell_rise at 1075.4 ps and 0.50 fF, -5.82 ps) |
+| fa_1 | A to COUT | positive_unate | 1075.4 | none | 0.54 of the bound (cell_rise at 1075.4 ps and 0.90 fF, -8.87 ps) | 0.33 of the bound (cell_rise at 466.5 ps and 2.35 fF, -4.53 ps) |
+| fa_1 | B to COUT | positive_unate | 1075.4 | none | 0.57 of the bound (cell_rise at 1075.4 ps and 2.35 fF, -10.38 ps) | 0.46 of the bound (rise_transition at 23.1 ps and 0.90 fF, +0.93 ps) |
+| fa_1 | CIN to COUT | positive_unate | 38.1, 202.4, 1075.4 | 0.90, 2.35 | 1.00 of the bound (rise_transition at 1500.0 ps and 2.35 fF, +3.93 ps) | 0.44 of the bound (cell_rise at 466.5 ps and 0.50 fF, -5.55 ps) |
 | fa_1 | A to SUM | negative_unate | none | none | 0.33 of the bound (cell_fall at 1075.4 ps and 15.89 fF, -10.81 ps) | 0.33 of the bound (cell_fall at 1075.4 ps and 15.89 fF, -10.81 ps) |
-| fa_1 | A to SUM | positive_unate | 1075.4 | none | 0.53 of the bound (cell_rise at 1075.4 ps and 0.90 fF, -7.76 ps) | 0.29 of the bound (cell_rise at 466.5 ps and 2.35 fF, -3.57 ps) |
-| fa_1 | B to SUM | negative_unate | 1075.4 | 15.89, 41.38 | 0.98 of the bound (fall_transition at 1500.0 ps and 15.89 fF, -6.35 ps) | 0.26 of the bound (fall_transition at 466.5 ps and 6.11 fF, -0.99 ps) |
-| fa_1 | B to SUM | positive_unate | 1075.4 | none | 0.56 of the bound (cell_rise at 1075.4 ps and 0.90 fF, -8.91 ps) | 0.37 of the bound (cell_rise at 466.5 ps and 0.90 fF, -4.67 ps) |
-| fa_1 | CIN to SUM | negative_unate | none | none | 0.28 of the bound (fall_transition at 1075.4 ps and 1.30 fF, +0.69 ps) | 0.28 of the bound (fall_transition at 1075.4 ps and 1.30 fF, +0.69 ps) |
-| fa_1 | CIN to SUM | positive_unate | 1075.4 | none | 0.56 of the bound (cell_rise at 1075.4 ps and 0.90 fF, -9.17 ps) | 0.41 of the bound (cell_rise at 466.5 ps and 0.90 fF, -5.33 ps) |
-| inv_1 | A to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 0.92, 2.45, 6.54, 17.47, 46.66, 124.59 | 1.90 of the bound (cell_fall at 1075.4 ps and 0.92 fF, -3.80 ps) | 0.42 of the bound (rise_transition at 38.1 ps and 0.92 fF, +0.85 ps) |
-| nand2_1 | A to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 6.30, 16.58, 43.66 | 1.25 of the bound (cell_fall at 1075.4 ps and 0.50 fF, -3.67 ps) | 0.46 of the bound (cell_fall at 1500.0 ps and 114.96 fF, -26.99 ps) |
-| nand2_1 | B to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 6.30, 16.58, 43.66 | 1.15 of the bound (cell_fall at 1075.4 ps and 0.50 fF, -4.17 ps) | 0.39 of the bound (rise_transition at 1500.0 ps and 114.96 fF, +24.78 ps) |
-| ebufn_4 | A to Z | positive_unate | 1075.4 | none | 0.53 of the bound (cell_rise at 1075.4 ps and 5.70 fF, -7.53 ps) | 0.39 of the bound (cell_rise at 466.5 ps and 5.70 fF, -4.43 ps) |
-| ebufn_4 | TE_B to Z | negative_unate | 1075.4 | 24.90 | 0.51 of the bound (cell_rise at 1075.4 ps and 24.90 fF, -12.90 ps) | 0.34 of the bound (cell_fall at 466.5 ps and 5.70 fF, -4.65 ps) |
+| fa_1 | A to SUM | positive_unate | 1075.4 | none | 0.53 of the bound (cell_rise at 1075.4 ps and 0.90 fF, -7.77 ps) | 0.28 of the bound (cell_rise at 466.5 ps and 2.35 fF, -3.49 ps) |
+| fa_1 | B to SUM | negative_unate | 1075.4 | 15.89 | 0.73 of the bound (fall_transition at 1075.4 ps and 22.97 fF, +5.33 ps) | 0.29 of the bound (fall_transition at 466.5 ps and 2.35 fF, -0.86 ps) |
+| fa_1 | B to SUM | positive_unate | 1075.4 | none | 0.56 of the bound (cell_rise at 1075.4 ps and 0.90 fF, -8.96 ps) | 0.37 of the bound (cell_rise at 466.5 ps and 2.35 fF, -4.94 ps) |
+| fa_1 | CIN to SUM | negative_unate | none | none | 0.26 of the bound (fall_transition at 1075.4 ps and 0.50 fF, +0.61 ps) | 0.26 of the bound (fall_transition at 1075.4 ps and 0.50 fF, +0.61 ps) |
+| fa_1 | CIN to SUM | positive_unate | 1075.4 | none | 0.59 of the bound (fall_transition at 1075.4 ps and 3.39 fF, +2.75 ps) | 0.41 of the bound (cell_rise at 466.5 ps and 0.90 fF, -5.33 ps) |
+| inv_1 | A to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 0.92, 2.45, 6.54, 17.47, 46.66, 124.59 | 2.01 of the bound (cell_fall at 1075.4 ps and 2.45 fF, -6.07 ps) | 0.38 of the bound (rise_transition at 38.1 ps and 1.34 fF, +0.76 ps) |
+| nand2_1 | A to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 2.39, 6.30, 16.58, 43.66 | 1.60 of the bound (cell_fall at 1075.4 ps and 0.50 fF, -3.29 ps) | 0.48 of the bound (cell_fall at 1500.0 ps and 114.96 fF, -27.80 ps) |
+| nand2_1 | B to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 6.30, 16.58, 43.66 | 1.33 of the bound (cell_fall at 1075.4 ps and 0.50 fF, -3.80 ps) | 0.43 of the bound (cell_fall at 1500.0 ps and 2.39 fF, -2.18 ps) |
+| ebufn_4 | A to Z | positive_unate | 1075.4 | none | 0.55 of the bound (cell_rise at 1075.4 ps and 5.70 fF, -7.82 ps) | 0.40 of the bound (cell_rise at 466.5 ps and 5.70 fF, -4.56 ps) |
+| ebufn_4 | TE_B to Z | negative_unate | 1075.4 | 12.35, 24.90, 59.50 | 0.56 of the bound (cell_rise at 1075.4 ps and 24.90 fF, -13.60 ps) | 0.36 of the bound (cell_rise at 466.5 ps and 5.70 fF, -3.98 ps) |
 | ebufn_4 | TE_B to Z | positive_unate | none | none | not judged, one value per slew at every load | not judged |
+| inv_4 | A to Y | negative_unate | 202.4, 466.5, 1075.4 | 3.41, 10.99, 35.45, 114.34, 368.81 | 2.62 of the bound (cell_fall at 1075.4 ps and 10.99 fF, -7.62 ps) | 0.49 of the bound (cell_fall at 87.8 ps and 10.99 fF, -1.05 ps) |
+| inv_6 | A to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 12.79, 43.60, 148.57, 506.25 | 3.13 of the bound (cell_fall at 1075.4 ps and 12.79 fF, -6.73 ps) | 0.42 of the bound (cell_fall at 1500.0 ps and 3.75 fF, -0.83 ps) |
+| inv_8 | A to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 14.56, 51.99, 185.63, 662.75 | 3.10 of the bound (cell_fall at 1075.4 ps and 14.56 fF, -6.20 ps) | 0.36 of the bound (cell_rise at 38.1 ps and 0.50 fF, -0.72 ps) |
+| nand2_2 | A to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 2.82, 8.18, 23.70, 68.65, 198.90 | 1.67 of the bound (cell_fall at 1075.4 ps and 0.97 fF, -3.34 ps) | 0.43 of the bound (rise_transition at 38.1 ps and 1.45 fF, +0.85 ps) |
+| nand2_2 | B to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 8.18, 23.70, 68.65 | 1.63 of the bound (cell_fall at 1075.4 ps and 0.50 fF, -3.80 ps) | 0.50 of the bound (rise_transition at 1500.0 ps and 198.90 fF, +27.87 ps) |
+| nand2_4 | A to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 3.35, 10.69, 34.13, 109.00, 348.05 | 1.77 of the bound (cell_fall at 1075.4 ps and 3.35 fF, -4.10 ps) | 0.42 of the bound (rise_transition at 38.1 ps and 3.35 fF, +0.83 ps) |
+| nand2_4 | B to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 10.69, 34.13, 109.00, 348.05 | 1.80 of the bound (cell_fall at 1075.4 ps and 0.50 fF, -3.59 ps) | 0.38 of the bound (cell_fall at 1500.0 ps and 3.35 fF, -0.84 ps) |
+| buf_4 | A to X | positive_unate | 466.5, 1075.4 | none | 0.71 of the bound (cell_rise at 1075.4 ps and 10.97 fF, -9.51 ps) | 0.42 of the bound (cell_rise at 202.4 ps and 3.40 fF, -3.05 ps) |
 
 ## 3 Run
 

@@ -201,32 +201,136 @@ The table below gives, for each group of PMOS devices of sky130_fd_sc_hd__ebufn_
 | devices | gate | W/L um | workload | DF | DF source | floating | shift mV | shift by source mV |
 |---|---|---|---|---|---|---|---|---|
 | X0 | TE_B | 1/0.15 | uniform | 0.500 | 0.500 | 0.000 | 27.64 | 27.64 |
-| X1 X14 | a_27_47 | 1/0.15 | uniform | 0.500 | 0.250 | 0.250 | 27.64 | 20.96 to 27.64 |
+| X1 X14 X15 X17 | a_27_47 | 1/0.15 | uniform | 0.500 | 0.250 | 0.250 | 27.64 | 20.96 to 27.64 |
 | X3 X5 X6 X9 | TE_B | 0.94/0.15 | uniform | 0.500 | 0.500 | 0.000 | 27.72 | 27.72 |
-| X15 X17 | a_27_47 | 1/0.15 | uniform | 0.500 | 0.250 | 0.250 | 27.64 | 20.96 to 27.64 |
 | X18 | A | 1/0.15 | uniform | 0.500 | 0.500 | 0.000 | 27.64 | 27.64 |
 | X0 | TE_B | 1/0.15 | skewed | 0.500 | 0.500 | 0.000 | 27.64 | 27.64 |
-| X1 X14 | a_27_47 | 1/0.15 | skewed | 0.500 | 0.250 | 0.250 | 27.64 | 20.96 to 27.64 |
+| X1 X14 X15 X17 | a_27_47 | 1/0.15 | skewed | 0.500 | 0.250 | 0.250 | 27.64 | 20.96 to 27.64 |
 | X3 X5 X6 X9 | TE_B | 0.94/0.15 | skewed | 0.500 | 0.500 | 0.000 | 27.72 | 27.72 |
-| X15 X17 | a_27_47 | 1/0.15 | skewed | 0.500 | 0.250 | 0.250 | 27.64 | 20.96 to 27.64 |
 | X18 | A | 1/0.15 | skewed | 0.500 | 0.500 | 0.000 | 27.64 | 27.64 |
 | X0 | TE_B | 1/0.15 | idle | 0.900 | 0.900 | 0.000 | 41.65 | 41.65 |
-| X1 X14 | a_27_47 | 1/0.15 | idle | 0.100 | 0.090 | 0.010 | 16.42 | 16.04 to 16.42 |
+| X1 X14 X15 X17 | a_27_47 | 1/0.15 | idle | 0.100 | 0.090 | 0.010 | 16.42 | 16.04 to 16.42 |
 | X3 X5 X6 X9 | TE_B | 0.94/0.15 | idle | 0.900 | 0.900 | 0.000 | 41.78 | 41.78 |
-| X15 X17 | a_27_47 | 1/0.15 | idle | 0.100 | 0.090 | 0.010 | 16.42 | 16.04 to 16.42 |
 | X18 | A | 1/0.15 | idle | 0.900 | 0.900 | 0.000 | 41.65 | 41.65 |
 
-No rail drives Z, a_320_309 in some input states; the source-gated shift is then given as a range, the lower end counting those states as unstressed and the upper end as stressed.
+No rail drives a_320_309 in some input states; the source-gated shift is then given as a range, the lower end counting those states as unstressed and the upper end as stressed.
 
 The shift over age under the uniform workload is given below, per group.
 
 | devices | gate | age_1s mV | age_1e4s mV | age_1e8s mV | eol_uniform mV |
 |---|---|---|---|---|---|
 | X0 | TE_B | 5.17 | 6.70 | 21.99 | 27.64 |
-| X1 X14 | a_27_47 | 5.17 | 6.70 | 21.99 | 27.64 |
+| X1 X14 X15 X17 | a_27_47 | 5.17 | 6.70 | 21.99 | 27.64 |
 | X3 X5 X6 X9 | TE_B | 5.17 | 6.70 | 22.05 | 27.72 |
-| X15 X17 | a_27_47 | 5.17 | 6.70 | 21.99 | 27.64 |
 | X18 | A | 5.17 | 6.70 | 21.99 | 27.64 |
+
+### 1.8 inv_4
+
+The table below gives, for each group of PMOS devices of sky130_fd_sc_hd__inv_4 that share a gate, a geometry and their fractions, the share of time the gate sits low (DF), the share with the source also within 0.1 V of VDD (DF source), the share in which that source is not driven by any rail (floating), and the end-of-life shift of each fraction.
+
+| devices | gate | W/L um | workload | DF | DF source | floating | shift mV | shift by source mV |
+|---|---|---|---|---|---|---|---|---|
+| X0 X1 X3 X5 | A | 1/0.15 | uniform | 0.500 | 0.500 | 0.000 | 27.64 | 27.64 |
+| X0 X1 X3 X5 | A | 1/0.15 | skewed | 0.500 | 0.500 | 0.000 | 27.64 | 27.64 |
+| X0 X1 X3 X5 | A | 1/0.15 | idle | 0.900 | 0.900 | 0.000 | 41.65 | 41.65 |
+
+The shift over age under the uniform workload is given below, per group.
+
+| devices | gate | age_1s mV | age_1e4s mV | age_1e8s mV | eol_uniform mV |
+|---|---|---|---|---|---|
+| X0 X1 X3 X5 | A | 5.17 | 6.70 | 21.99 | 27.64 |
+
+### 1.9 inv_6
+
+The table below gives, for each group of PMOS devices of sky130_fd_sc_hd__inv_6 that share a gate, a geometry and their fractions, the share of time the gate sits low (DF), the share with the source also within 0.1 V of VDD (DF source), the share in which that source is not driven by any rail (floating), and the end-of-life shift of each fraction.
+
+| devices | gate | W/L um | workload | DF | DF source | floating | shift mV | shift by source mV |
+|---|---|---|---|---|---|---|---|---|
+| X0 X1 X3 X4 X5 X8 | A | 1/0.15 | uniform | 0.500 | 0.500 | 0.000 | 27.64 | 27.64 |
+| X0 X1 X3 X4 X5 X8 | A | 1/0.15 | skewed | 0.500 | 0.500 | 0.000 | 27.64 | 27.64 |
+| X0 X1 X3 X4 X5 X8 | A | 1/0.15 | idle | 0.900 | 0.900 | 0.000 | 41.65 | 41.65 |
+
+The shift over age under the uniform workload is given below, per group.
+
+| devices | gate | age_1s mV | age_1e4s mV | age_1e8s mV | eol_uniform mV |
+|---|---|---|---|---|---|
+| X0 X1 X3 X4 X5 X8 | A | 5.17 | 6.70 | 21.99 | 27.64 |
+
+### 1.10 inv_8
+
+The table below gives, for each group of PMOS devices of sky130_fd_sc_hd__inv_8 that share a gate, a geometry and their fractions, the share of time the gate sits low (DF), the share with the source also within 0.1 V of VDD (DF source), the share in which that source is not driven by any rail (floating), and the end-of-life shift of each fraction.
+
+| devices | gate | W/L um | workload | DF | DF source | floating | shift mV | shift by source mV |
+|---|---|---|---|---|---|---|---|---|
+| X0 X1 X4 X5 X7 X9 X10 X14 | A | 1/0.15 | uniform | 0.500 | 0.500 | 0.000 | 27.64 | 27.64 |
+| X0 X1 X4 X5 X7 X9 X10 X14 | A | 1/0.15 | skewed | 0.500 | 0.500 | 0.000 | 27.64 | 27.64 |
+| X0 X1 X4 X5 X7 X9 X10 X14 | A | 1/0.15 | idle | 0.900 | 0.900 | 0.000 | 41.65 | 41.65 |
+
+The shift over age under the uniform workload is given below, per group.
+
+| devices | gate | age_1s mV | age_1e4s mV | age_1e8s mV | eol_uniform mV |
+|---|---|---|---|---|---|
+| X0 X1 X4 X5 X7 X9 X10 X14 | A | 5.17 | 6.70 | 21.99 | 27.64 |
+
+### 1.11 nand2_2
+
+The table below gives, for each group of PMOS devices of sky130_fd_sc_hd__nand2_2 that share a gate, a geometry and their fractions, the share of time the gate sits low (DF), the share with the source also within 0.1 V of VDD (DF source), the share in which that source is not driven by any rail (floating), and the end-of-life shift of each fraction.
+
+| devices | gate | W/L um | workload | DF | DF source | floating | shift mV | shift by source mV |
+|---|---|---|---|---|---|---|---|---|
+| X0 X1 | A | 1/0.15 | uniform | 0.500 | 0.500 | 0.000 | 27.64 | 27.64 |
+| X2 X6 | B | 1/0.15 | uniform | 0.500 | 0.500 | 0.000 | 27.64 | 27.64 |
+| X0 X1 | A | 1/0.15 | skewed | 0.500 | 0.500 | 0.000 | 27.64 | 27.64 |
+| X2 X6 | B | 1/0.15 | skewed | 0.500 | 0.500 | 0.000 | 27.64 | 27.64 |
+| X0 X1 | A | 1/0.15 | idle | 0.900 | 0.900 | 0.000 | 41.65 | 41.65 |
+| X2 X6 | B | 1/0.15 | idle | 0.900 | 0.900 | 0.000 | 41.65 | 41.65 |
+
+The shift over age under the uniform workload is given below, per group.
+
+| devices | gate | age_1s mV | age_1e4s mV | age_1e8s mV | eol_uniform mV |
+|---|---|---|---|---|---|
+| X0 X1 | A | 5.17 | 6.70 | 21.99 | 27.64 |
+| X2 X6 | B | 5.17 | 6.70 | 21.99 | 27.64 |
+
+### 1.12 nand2_4
+
+The table below gives, for each group of PMOS devices of sky130_fd_sc_hd__nand2_4 that share a gate, a geometry and their fractions, the share of time the gate sits low (DF), the share with the source also within 0.1 V of VDD (DF source), the share in which that source is not driven by any rail (floating), and the end-of-life shift of each fraction.
+
+| devices | gate | W/L um | workload | DF | DF source | floating | shift mV | shift by source mV |
+|---|---|---|---|---|---|---|---|---|
+| X2 X8 X11 X13 | A | 1/0.15 | uniform | 0.500 | 0.500 | 0.000 | 27.64 | 27.64 |
+| X3 X4 X5 X14 | B | 1/0.15 | uniform | 0.500 | 0.500 | 0.000 | 27.64 | 27.64 |
+| X2 X8 X11 X13 | A | 1/0.15 | skewed | 0.500 | 0.500 | 0.000 | 27.64 | 27.64 |
+| X3 X4 X5 X14 | B | 1/0.15 | skewed | 0.500 | 0.500 | 0.000 | 27.64 | 27.64 |
+| X2 X8 X11 X13 | A | 1/0.15 | idle | 0.900 | 0.900 | 0.000 | 41.65 | 41.65 |
+| X3 X4 X5 X14 | B | 1/0.15 | idle | 0.900 | 0.900 | 0.000 | 41.65 | 41.65 |
+
+The shift over age under the uniform workload is given below, per group.
+
+| devices | gate | age_1s mV | age_1e4s mV | age_1e8s mV | eol_uniform mV |
+|---|---|---|---|---|---|
+| X2 X8 X11 X13 | A | 5.17 | 6.70 | 21.99 | 27.64 |
+| X3 X4 X5 X14 | B | 5.17 | 6.70 | 21.99 | 27.64 |
+
+### 1.13 buf_4
+
+The table below gives, for each group of PMOS devices of sky130_fd_sc_hd__buf_4 that share a gate, a geometry and their fractions, the share of time the gate sits low (DF), the share with the source also within 0.1 V of VDD (DF source), the share in which that source is not driven by any rail (floating), and the end-of-life shift of each fraction.
+
+| devices | gate | W/L um | workload | DF | DF source | floating | shift mV | shift by source mV |
+|---|---|---|---|---|---|---|---|---|
+| X0 X1 X2 X3 | a_27_47 | 1/0.15 | uniform | 0.500 | 0.500 | 0.000 | 27.64 | 27.64 |
+| X8 | A | 1/0.15 | uniform | 0.500 | 0.500 | 0.000 | 27.64 | 27.64 |
+| X0 X1 X2 X3 | a_27_47 | 1/0.15 | skewed | 0.500 | 0.500 | 0.000 | 27.64 | 27.64 |
+| X8 | A | 1/0.15 | skewed | 0.500 | 0.500 | 0.000 | 27.64 | 27.64 |
+| X0 X1 X2 X3 | a_27_47 | 1/0.15 | idle | 0.100 | 0.100 | 0.000 | 16.42 | 16.42 |
+| X8 | A | 1/0.15 | idle | 0.900 | 0.900 | 0.000 | 41.65 | 41.65 |
+
+The shift over age under the uniform workload is given below, per group.
+
+| devices | gate | age_1s mV | age_1e4s mV | age_1e8s mV | eol_uniform mV |
+|---|---|---|---|---|---|
+| X0 X1 X2 X3 | a_27_47 | 5.17 | 6.70 | 21.99 | 27.64 |
+| X8 | A | 5.17 | 6.70 | 21.99 | 27.64 |
 
 ## 2 Run
 

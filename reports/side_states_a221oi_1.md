@@ -6,27 +6,27 @@ Each row gives one side state of one arc, simulated at the four corners of the k
 
 | arc | letter | side state | sense | median abs % | median signed % |
 |---|---|---|---|---|---|
-| A1 to Y | a | A2=1 B1=0 B2=0 C1=0 | negative_unate | 7.3 | 7.3 |
-| A1 to Y | b | A2=1 B1=0 B2=1 C1=0 | negative_unate | 17.5 | 17.5 |
-| A1 to Y | c | A2=1 B1=1 B2=0 C1=0 | negative_unate | 18.0 | 18.0 |
-| A2 to Y | a | A1=1 B1=0 B2=0 C1=0 | negative_unate | 7.7 | 7.7 |
-| A2 to Y | b | A1=1 B1=0 B2=1 C1=0 | negative_unate | 18.9 | 18.9 |
-| A2 to Y | c | A1=1 B1=1 B2=0 C1=0 | negative_unate | 20.5 | 20.5 |
-| B1 to Y | a | A1=0 A2=0 B2=1 C1=0 | negative_unate | 5.4 | 5.4 |
-| B1 to Y | b | A1=0 A2=1 B2=1 C1=0 | negative_unate | 16.8 | 16.8 |
-| B1 to Y | c | A1=1 A2=0 B2=1 C1=0 | negative_unate | 23.0 | 23.0 |
-| B2 to Y | a | A1=0 A2=0 B1=1 C1=0 | negative_unate | 3.4 | 3.4 |
-| B2 to Y | b | A1=0 A2=1 B1=1 C1=0 | negative_unate | 13.2 | 13.2 |
-| B2 to Y | c | A1=1 A2=0 B1=1 C1=0 | negative_unate | 20.4 | 20.4 |
-| C1 to Y | a | A1=0 A2=0 B1=0 B2=0 | negative_unate | 16.0 | -9.5 |
-| C1 to Y | b | A1=0 A2=0 B1=0 B2=1 | negative_unate | 5.3 | 0.8 |
-| C1 to Y | c | A1=0 A2=0 B1=1 B2=0 | negative_unate | 1.8 | 1.1 |
-| C1 to Y | d | A1=0 A2=1 B1=0 B2=0 | negative_unate | 3.3 | -1.0 |
-| C1 to Y | e | A1=0 A2=1 B1=0 B2=1 | negative_unate | 15.8 | 10.3 |
-| C1 to Y | f | A1=0 A2=1 B1=1 B2=0 | negative_unate | 15.1 | 15.1 |
-| C1 to Y | g | A1=1 A2=0 B1=0 B2=0 | negative_unate | 3.0 | 1.9 |
-| C1 to Y | h | A1=1 A2=0 B1=0 B2=1 | negative_unate | 18.5 | 18.5 |
-| C1 to Y | i | A1=1 A2=0 B1=1 B2=0 | negative_unate | 20.3 | 20.3 |
+| A1 to Y | a | A2=1 B1=0 B2=0 C1=0 | negative_unate | 4.3 | -1.0 |
+| A1 to Y | b | A2=1 B1=0 B2=1 C1=0 | negative_unate | 5.2 | 1.3 |
+| A1 to Y | c | A2=1 B1=1 B2=0 C1=0 | negative_unate | 8.1 | 7.9 |
+| A2 to Y | a | A1=1 B1=0 B2=0 C1=0 | negative_unate | 4.8 | -1.4 |
+| A2 to Y | b | A1=1 B1=0 B2=1 C1=0 | negative_unate | 2.9 | 0.2 |
+| A2 to Y | c | A1=1 B1=1 B2=0 C1=0 | negative_unate | 10.6 | 10.4 |
+| B1 to Y | a | A1=0 A2=0 B2=1 C1=0 | negative_unate | 8.4 | -8.4 |
+| B1 to Y | b | A1=0 A2=1 B2=1 C1=0 | negative_unate | 5.7 | 3.7 |
+| B1 to Y | c | A1=1 A2=0 B2=1 C1=0 | negative_unate | 7.2 | 7.2 |
+| B2 to Y | a | A1=0 A2=0 B1=1 C1=0 | negative_unate | 8.6 | -8.6 |
+| B2 to Y | b | A1=0 A2=1 B1=1 C1=0 | negative_unate | 5.4 | 3.5 |
+| B2 to Y | c | A1=1 A2=0 B1=1 C1=0 | negative_unate | 7.9 | 7.9 |
+| C1 to Y | a | A1=0 A2=0 B1=0 B2=0 | negative_unate | 19.2 | -19.2 |
+| C1 to Y | b | A1=0 A2=0 B1=0 B2=1 | negative_unate | 10.4 | -10.4 |
+| C1 to Y | c | A1=0 A2=0 B1=1 B2=0 | negative_unate | 7.1 | -7.1 |
+| C1 to Y | d | A1=0 A2=1 B1=0 B2=0 | negative_unate | 10.7 | -10.7 |
+| C1 to Y | e | A1=0 A2=1 B1=0 B2=1 | negative_unate | 6.8 | -4.7 |
+| C1 to Y | f | A1=0 A2=1 B1=1 B2=0 | negative_unate | 5.6 | -0.9 |
+| C1 to Y | g | A1=1 A2=0 B1=0 B2=0 | negative_unate | 7.0 | -7.0 |
+| C1 to Y | h | A1=1 A2=0 B1=0 B2=1 | negative_unate | 4.9 | -0.4 |
+| C1 to Y | i | A1=1 A2=0 B1=1 B2=0 | negative_unate | 7.5 | 7.5 |
 
 ## 2 Written tables
 
@@ -34,40 +34,40 @@ At each grid point the written delay is that of the slowest state, and the trans
 
 | arc | sense | table | states held (points) | median abs % | median signed % | median abs % at corners |
 |---|---|---|---|---|---|---|
-| A1 to Y | negative_unate | cell_rise | b (13), c (36) | 24.3 | 24.3 | 25.5 |
-| A1 to Y | negative_unate | rise_transition | b (13), c (36) | 25.7 | 25.7 | 22.7 |
-| A1 to Y | negative_unate | cell_fall | a (49) | 10.2 | 10.2 | 9.7 |
-| A1 to Y | negative_unate | fall_transition | a (49) | 14.3 | 14.3 | 11.9 |
-| A2 to Y | negative_unate | cell_rise | b (13), c (36) | 25.6 | 25.6 | 25.7 |
-| A2 to Y | negative_unate | rise_transition | b (13), c (36) | 28.5 | 28.5 | 25.7 |
-| A2 to Y | negative_unate | cell_fall | a (49) | 7.5 | 7.5 | 7.7 |
-| A2 to Y | negative_unate | fall_transition | a (49) | 12.4 | 12.4 | 10.4 |
-| B1 to Y | negative_unate | cell_rise | c (49) | 28.0 | 28.0 | 26.7 |
-| B1 to Y | negative_unate | rise_transition | c (49) | 31.4 | 31.4 | 23.7 |
-| B1 to Y | negative_unate | cell_fall | c (49) | 13.3 | 13.3 | 15.8 |
-| B1 to Y | negative_unate | fall_transition | c (49) | 14.2 | 14.2 | 12.7 |
-| B2 to Y | negative_unate | cell_rise | c (49) | 22.3 | 22.3 | 19.6 |
-| B2 to Y | negative_unate | rise_transition | c (49) | 28.1 | 28.1 | 21.0 |
-| B2 to Y | negative_unate | cell_fall | c (49) | 12.7 | 12.7 | 15.7 |
-| B2 to Y | negative_unate | fall_transition | c (49) | 14.2 | 14.2 | 10.9 |
-| C1 to Y | negative_unate | cell_rise | h (14), i (35) | 25.1 | 25.1 | 25.0 |
-| C1 to Y | negative_unate | rise_transition | h (14), i (35) | 28.4 | 28.4 | 25.9 |
-| C1 to Y | negative_unate | cell_fall | i (49) | 8.8 | 8.8 | 10.1 |
-| C1 to Y | negative_unate | fall_transition | i (49) | 7.1 | 7.1 | 4.7 |
+| A1 to Y | negative_unate | cell_rise | c (49) | 9.5 | 9.5 | 9.7 |
+| A1 to Y | negative_unate | rise_transition | c (49) | 8.9 | 8.9 | 7.9 |
+| A1 to Y | negative_unate | cell_fall | a (49) | 2.6 | 2.5 | 3.2 |
+| A1 to Y | negative_unate | fall_transition | a (49) | 3.5 | 3.5 | 3.2 |
+| A2 to Y | negative_unate | cell_rise | c (49) | 11.3 | 11.3 | 11.3 |
+| A2 to Y | negative_unate | rise_transition | c (49) | 11.6 | 11.6 | 10.5 |
+| A2 to Y | negative_unate | cell_fall | a (49) | 2.1 | 1.0 | 3.1 |
+| A2 to Y | negative_unate | fall_transition | a (49) | 3.6 | 3.6 | 2.5 |
+| B1 to Y | negative_unate | cell_rise | c (49) | 10.0 | 10.0 | 10.1 |
+| B1 to Y | negative_unate | rise_transition | c (49) | 8.6 | 8.6 | 7.6 |
+| B1 to Y | negative_unate | cell_fall | c (49) | 5.2 | 5.2 | 4.9 |
+| B1 to Y | negative_unate | fall_transition | c (49) | 6.8 | 6.8 | 6.1 |
+| B2 to Y | negative_unate | cell_rise | c (49) | 10.5 | 10.5 | 9.5 |
+| B2 to Y | negative_unate | rise_transition | c (49) | 11.5 | 11.5 | 10.7 |
+| B2 to Y | negative_unate | cell_fall | c (49) | 4.9 | 4.9 | 6.0 |
+| B2 to Y | negative_unate | fall_transition | c (49) | 6.8 | 6.8 | 4.9 |
+| C1 to Y | negative_unate | cell_rise | i (49) | 12.3 | 12.3 | 13.1 |
+| C1 to Y | negative_unate | rise_transition | i (49) | 11.3 | 11.3 | 10.6 |
+| C1 to Y | negative_unate | cell_fall | i (49) | 1.3 | 0.4 | 2.4 |
+| C1 to Y | negative_unate | fall_transition | i (49) | 2.1 | 2.1 | 2.8 |
 
 The map below gives the state of each kit grid point of the delay tables, one group of letters per input slew from the fastest, loads from the lightest. A transition table holds the states of its delay table.
 
 | arc | sense | table | states by slew row |
 |---|---|---|---|
-| A1 to Y | negative_unate | cell_rise | `cccccbb/cccccbb/cccccbb/cccccbb/cccccbb/cccccbb/ccccccb` |
+| A1 to Y | negative_unate | cell_rise | `ccccccc/ccccccc/ccccccc/ccccccc/ccccccc/ccccccc/ccccccc` |
 | A1 to Y | negative_unate | cell_fall | `aaaaaaa/aaaaaaa/aaaaaaa/aaaaaaa/aaaaaaa/aaaaaaa/aaaaaaa` |
-| A2 to Y | negative_unate | cell_rise | `cccccbb/cccccbb/cccccbb/cccccbb/cccccbb/cccccbb/ccccccb` |
+| A2 to Y | negative_unate | cell_rise | `ccccccc/ccccccc/ccccccc/ccccccc/ccccccc/ccccccc/ccccccc` |
 | A2 to Y | negative_unate | cell_fall | `aaaaaaa/aaaaaaa/aaaaaaa/aaaaaaa/aaaaaaa/aaaaaaa/aaaaaaa` |
 | B1 to Y | negative_unate | cell_rise | `ccccccc/ccccccc/ccccccc/ccccccc/ccccccc/ccccccc/ccccccc` |
 | B1 to Y | negative_unate | cell_fall | `ccccccc/ccccccc/ccccccc/ccccccc/ccccccc/ccccccc/ccccccc` |
 | B2 to Y | negative_unate | cell_rise | `ccccccc/ccccccc/ccccccc/ccccccc/ccccccc/ccccccc/ccccccc` |
 | B2 to Y | negative_unate | cell_fall | `ccccccc/ccccccc/ccccccc/ccccccc/ccccccc/ccccccc/ccccccc` |
-| C1 to Y | negative_unate | cell_rise | `iiiiihh/iiiiihh/iiiiihh/iiiiihh/iiiiihh/iiiiihh/iiiiihh` |
+| C1 to Y | negative_unate | cell_rise | `iiiiiii/iiiiiii/iiiiiii/iiiiiii/iiiiiii/iiiiiii/iiiiiii` |
 | C1 to Y | negative_unate | cell_fall | `iiiiiii/iiiiiii/iiiiiii/iiiiiii/iiiiiii/iiiiiii/iiiiiii` |
 
 ## 3 Run
