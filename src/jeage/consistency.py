@@ -231,12 +231,12 @@ def cell_groups(kit, corner, plan, results):
                 point = end_point(arc, end)
                 picked, chosen = slowest_state([found[(arc.name, label, end)] for label in labels],
                                                labels)
-                kit = {table: kit_value(tables, cell, arc.related_pin, arc.pin, sense, table, point)
-                       for table in TABLES}
+                kit_ns = {table: kit_value(tables, cell, arc.related_pin, arc.pin, sense, table,
+                                           point) for table in TABLES}
                 entry["ends"][end] = {
                     "slew_ns": arc.index_1[point[0]], "load_pf": arc.index_2[point[1]],
-                    "simulated_ns": picked, "kit_ns": kit, "state": chosen,
-                    "ratio": {table: picked[table] / kit[table] for table in TABLES}}
+                    "simulated_ns": picked, "kit_ns": kit_ns, "state": chosen,
+                    "ratio": {table: picked[table] / kit_ns[table] for table in TABLES}}
             groups.append(entry)
     return groups
 
