@@ -175,3 +175,52 @@ def test_ngspice_exit_status_names_the_deck(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "exit 3")
     with pytest.raises(SimulationError, match="deck failing/deck: ngspice exited 3"):
         run_job(Job("failing/deck", "* nothing\n.end\n", ["x"]), tmp_path / "build")
+
+
+# ---------------------------------------------------------------------------
+# Process limit and shared jobs
+# ---------------------------------------------------------------------------
+
+COUNTING_BODY = ('echo start >> "$JEAGE_TEST_LOG"; sleep 0.3; echo end >> "$JEAGE_TEST_LOG"; '
+                 'echo "RESULT x 1"')
+
+
+def most_at_once(log):
+    running, most = 0, 0
+    for word in log.read_text().split():
+        running += 1 if word == "start" else -1
+        most = max(most, running)
+    return most
+
+
+def test_a_limit_of_no_process_fails():
+    from jeage.spice import limit_processes
+
+    with pytest.raises(SimulationError, match="a limit of 0 ngspice processes"):
+        limit_processes(0)
+
+
+@pytest.mark.parametrize("limit, most", [(1, 1), (2, 2)])
+def test_the_limit_holds_pools_that_ask_for_more(tmp_path, monkeypatch, limit, most):
+    from jeage import spice
+
+    fake_ngspice(tmp_path, monkeypatch, COUNTING_BODY)
+    log = tmp_path / "starts.log"
+    monkeypatch.setenv("JEAGE_TEST_LOG", str(log))
+    monkeypatch.setattr(spice, "_process_limit", None)
+    spice.limit_processes(limit)
+    jobs = [Job(f"limited/{n}", f"* deck {n}\n.end\n", ["x"]) for n in range(4)]
+    assert spice.run_jobs(jobs, 4, tmp_path / "build") == [{"x": 1.0}] * 4
+    assert most_at_once(log) == most
+    monkeypatch.setattr(spice, "_process_limit", None)
+
+
+def test_one_job_reached_by_two_pools_runs_once(tmp_path, monkeypatch):
+    from jeage import spice
+
+    fake_ngspice(tmp_path, monkeypatch, COUNTING_BODY)
+    log = tmp_path / "starts.log"
+    monkeypatch.setenv("JEAGE_TEST_LOG", str(log))
+    job = Job("shared/deck", "* one deck\n.end\n", ["x"])
+    assert spice.run_jobs([job, job], 2, tmp_path / "build") == [{"x": 1.0}] * 2
+    assert log.read_text().split() == ["start", "end"]

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import concurrent.futures
 import os
 import sys
 from pathlib import Path
@@ -30,6 +31,7 @@ from .netlist import read_subckt
 from .pending import left_out, read_pending
 from .repairs import run_repairs
 from .shiftreport import idvg_report, shift_report
+from .spice import limit_processes
 from .study import (build_study, extraction_report, histogram_report, index_point_report,
                     cell_median_report, load_index_errors, side_state_report, side_state_study,
                     written_tables)
@@ -199,6 +201,22 @@ def stage_step_check(kit, arcs, corner_name, workers):
         check_step(arc["worst_ps"])
 
 
+def side_by_side(task, items, at_once=None):
+    """TASK on every item, AT_ONCE of them together; any failure is raised after
+    all have ended."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=at_once or len(items)) as pool:
+        futures = [pool.submit(task, item) for item in items]
+        concurrent.futures.wait(futures)
+    return [future.result() for future in futures]
+
+
+def build_cell(kit, cell, corner, mode, workers):
+    if corner != "tt":
+        stage_age(kit, cell, corner, workers)
+    stage_characterise(kit, cell, corner, mode, workers)
+    stage_liberty(kit, cell, corner, mode)
+
+
 def build(kit, config, mode, workers, only_cells=None, only_corners=None):
     cells, corners = sample(config)
     cells = [full_name(cell) for cell in only_cells] if only_cells else cells
@@ -206,17 +224,16 @@ def build(kit, config, mode, workers, only_cells=None, only_corners=None):
     for cell in cells:
         counts = plan(cell_arcs(kit, cell))
         print(f"plan {full_name(cell)}: " + ", ".join(f"{k} {v}" for k, v in counts.items()))
-    for cell in cells:
-        stage_extract(kit, cell, mode)
+    side_by_side(lambda cell: stage_extract(kit, cell, mode), cells, workers)
+
+    # The cells of a corner run side by side, so that one cell's last long job
+    # leaves no core idle, while one limit holds the ngspice processes
+    limit_processes(workers)
     for corner in corners:
         if "combines" in load_corner(kit, corner):
             print(f"corner {corner} is combined from others by jeage worst, not characterised")
             continue
-        for cell in cells:
-            if corner != "tt":
-                stage_age(kit, cell, corner, workers)
-            stage_characterise(kit, cell, corner, mode, workers)
-            stage_liberty(kit, cell, corner, mode)
+        side_by_side(lambda cell: build_cell(kit, cell, corner, mode, workers), cells)
         stage_merge(kit, corner, mode)
 
 
@@ -232,12 +249,12 @@ def age_all(kit, config, workers):
     """Aged netlists of every cell of CONFIG at each of its aged corners; a cell
     is extracted first where its tt netlist is missing."""
     cells, _ = sample(config)
-    for cell in cells:
-        if not netlist_path("tt", cell).is_file():
-            stage_extract(kit, cell, DEFAULT_MODE)
+    missing = [cell for cell in cells if not netlist_path("tt", cell).is_file()]
+    if missing:
+        side_by_side(lambda cell: stage_extract(kit, cell, DEFAULT_MODE), missing, workers)
+    limit_processes(workers)
     for corner in aged_corners(config):
-        for cell in cells:
-            stage_age(kit, cell, corner, workers)
+        side_by_side(lambda cell: stage_age(kit, cell, corner, workers), cells)
 
 
 def run_idvg(kit, config, workers):

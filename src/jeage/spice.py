@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import concurrent.futures
+import contextlib
 import functools
 import hashlib
 import json
@@ -11,6 +12,8 @@ import os
 import re
 import shutil
 import subprocess
+import threading
+from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
@@ -142,9 +145,39 @@ def parse_results(job, log_text):
     return results
 
 
+# ---------------------------------------------------------------------------
+# Running
+# ---------------------------------------------------------------------------
+
+# Cells characterised side by side each run a pool of their own, so the count of
+# ngspice processes is held by one limit, and two pools that reach the same job
+# (a threshold deck of a shared geometry) take turns on its run folder.
+_process_limit = None
+_key_locks     = defaultdict(threading.Lock)
+_key_guard     = threading.Lock()
+
+
+def limit_processes(count):
+    """At most COUNT ngspice processes at once in this process, from now on."""
+    global _process_limit
+    if count < 1:
+        raise SimulationError(f"a limit of {count} ngspice processes runs nothing")
+    _process_limit = threading.BoundedSemaphore(count)
+
+
+def key_lock(key):
+    with _key_guard:
+        return _key_locks[key]
+
+
 def run_job(job, build=None):
     build = Path(build or project_path("build"))
     key = job_key(job)
+    with key_lock(key):
+        return cached_or_run(job, key, build)
+
+
+def cached_or_run(job, key, build):
     cached = build / "cache" / f"{key}.json"
     if cached.is_file():
         return json.loads(cached.read_text())["results"]
@@ -155,8 +188,10 @@ def run_job(job, build=None):
     (folder / "deck.sp").write_text(job.deck)
     (folder / "job.txt").write_text(job.name + "\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True, stdin=subprocess.DEVNULL, env=environment)
+    limit = _process_limit or contextlib.nullcontext()
+    with limit:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                text=True, stdin=subprocess.DEVNULL, env=environment)
     log_text = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log_text)
     if result.returncode < 0:
