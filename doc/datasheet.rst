@@ -204,6 +204,9 @@ Every deck is rendered from a template in ``decks/spice/`` and run as
 default gmin of 1e-12 S adds some 2 pA per junction, more than the cells
 leak. A job covers one cell, corner, arc and side state and steps through its
 grid points inside ``.control``, so the model library is parsed once per job.
+The cells of a corner are characterised side by side, while one limit, the
+``-j`` count, holds the number of ngspice processes, and a job that two cells
+reach, such as the threshold deck of a shared device geometry, runs once.
 Each grid point runs two transients, one for each input edge, and each starts
 from the DC state before its edge, so that no edge inherits the charge that a
 previous one left on the internal nodes of a stack. signoff's runs start each

@@ -86,3 +86,17 @@ def test_report_says_whether_the_runs_shared_the_machine(tmp_path):
     assert "at the same time" in (tmp_path / "together.md").read_text()
     assert "upper figures" not in (tmp_path / "together.md").read_text()
     assert "upper figures" in (tmp_path / "shared.md").read_text()
+
+
+def test_report_says_whether_the_study_shared_the_machine(tmp_path):
+    wide, narrow = tmp_path / "wide.log", tmp_path / "narrow.log"
+    wide.write_text("=== stage venv\n=== stage venv done: wall 10 s, cpu 9.0 s\n")
+    narrow.write_text("=== stage venv\n=== stage venv done: wall 12 s, cpu 9.5 s\n")
+    study = write(tmp_path, "study", STUDY)
+    budget_report(wide, narrow, study, 6, tmp_path / "alone.md", together=True)
+    budget_report(wide, narrow, study, 6, tmp_path / "shared.md", together=True,
+                  study_shared=True)
+    alone, shared = (tmp_path / "alone.md").read_text(), (tmp_path / "shared.md").read_text()
+    assert "its wall time is an upper figure" not in alone
+    assert "its wall time is an upper figure" in shared and "--study-shared" in shared
+    assert "the wall times are upper figures" not in shared

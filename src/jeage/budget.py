@@ -56,9 +56,10 @@ def read_study(path):
 
 
 def budget_report(all_cores_log, two_cores_log, study_log, cores, output, together=False,
-                  shared=False):
+                  shared=False, study_shared=False):
     """The budget table; TOGETHER says the two runs shared the machine on cores of their own,
-    and SHARED that other simulations ran on the machine meanwhile."""
+    SHARED that other simulations ran on the machine meanwhile, and STUDY_SHARED the same of
+    the fault-impact run."""
     wide = read_stages(all_cores_log)
     narrow = read_stages(two_cores_log)
     study_wall, study_cpu, study_workers = read_study(study_log)
@@ -89,13 +90,16 @@ def budget_report(all_cores_log, two_cores_log, study_log, cores, output, togeth
               "measured time of the step `jeage fault-impact` by itself, after `make "
               "fault-impact` has built "
               "the clean corners that it compares with, so that only the faulty netlists and "
-              "the second workload case are simulated.", "",
+              "the second workload case are simulated."
+              + (" Other simulations of the project ran on the machine at the same time, so "
+                 "its wall time is an upper figure." if study_shared else ""), "",
               "| study | wall s | CPU s | ngspice processes |", "|---|---|---|---|",
               f"| fault-impact | {study_wall} | {study_cpu} | {study_workers} |", "",
               "## 3 Run", "",
               f"The figures come from `jeage budget {Path(all_cores_log).name} "
               f"{Path(two_cores_log).name} {Path(study_log).name} --cores {cores}"
               + (" --together" if together else "") + (" --shared" if shared else "")
+              + (" --study-shared" if study_shared else "")
               + "` over the logs of the two runs of `.ci/run` and of one run of `make "
               "fault-impact`.", ""]
     Path(output).write_text("\n".join(lines))

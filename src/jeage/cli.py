@@ -450,6 +450,8 @@ def main(argv=None):
                          help="the two runs shared the machine on cores of their own")
     command.add_argument("--shared", action="store_true",
                          help="other simulations ran on the machine meanwhile")
+    command.add_argument("--study-shared", action="store_true",
+                         help="other simulations ran on the machine during the fault-impact run")
     commands.add_parser("gates").add_argument("--config", default="signoff/jeage-ci.toml")
     commands.add_parser("index-points").add_argument("--config", default="signoff/jeage.toml")
     command = commands.add_parser("stepcheck")
@@ -531,7 +533,8 @@ def main(argv=None):
             output = project_path("reports", "budget.md")
             totals = budget_report(arguments.all_cores_log, arguments.two_cores_log,
                                    arguments.fault_impact_log, arguments.cores, output,
-                                   arguments.together, arguments.shared)
+                                   arguments.together, arguments.shared,
+                                   arguments.study_shared)
             print(f"wall {totals[0]} s on {arguments.cores} cores, {totals[1]} s on two; "
                   f"wrote {output}")
         elif arguments.command == "build":
