@@ -113,9 +113,10 @@ A product check holds the repair. For every net, the total capacitance of the
 resistance netlist must equal that of the capacitance-only netlist within
 1 %, since splitting a net into pieces moves its capacitance and cannot add
 any, and a net missing from either netlist is an error. The check runs in
-every extraction and prints the cell's worst net. Over the cells of this
-release no net differs by more than 0.003 %, while Magic's own resistance
-netlist of inv_1 puts 681.68 aF on Y against 388.89 aF.
+every extraction and prints the cell's worst net, as ``make`` and ``make
+library CONFIG=signoff/jeage.toml`` show. Over the cells of this release no
+net differs by more than 0.003 %, while Magic's own resistance netlist of
+inv_1 puts 681.68 aF on Y against 388.89 aF (``tests/test_extract.py``).
 
 Source and drain resistance is counted once, by the model cards. The cards of
 sky130_fd_pr__pfet_01v8_hvt and sky130_fd_pr__nfet_01v8 give every device
