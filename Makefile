@@ -14,7 +14,7 @@ JOBS     ?= $(shell nproc)
 
 .PHONY: all library test merge map signoff gates three-state-arcs release clean extraction-study \
         histograms aged-netlists idvg shifts nbti-tables eol-worst stress-check \
-        age-check fault-impact cell-medians step-control kit-consistency
+        age-check fault-impact cell-medians step-control kit-consistency three-state-load
 
 # Everything the tests read: the CI sample and eol_worst, one after the other
 all:
@@ -98,6 +98,18 @@ map: $(VENV)/ready
 # Arcs of ebufn_4 alone, wherever its library stands
 three-state-arcs: $(VENV)/ready
 	signoff run signoff/ebufn_4.toml --only liberty,arcs -v
+
+# ebufn_4 at tt, and OpenSTA's delay and slew of its Z tables at three loads
+# against direct ngspice runs; it exits 1 where a point misses 5 % or 2 ps
+three-state-load: $(VENV)/ready
+	$(JEAGE) -j $(JOBS) build --config $(RELEASE) --cells ebufn_4 --corners tt
+	$(JEAGE) -j $(JOBS) z-check --corner tt
+
+# Parts of the disabled Z capacitance of ebufn_4 on the built tt netlist, with its
+# Z-side junctions by hand (reports/z_capacitance.md); two ngspice processes at most
+.PHONY: z-capacitance
+z-capacitance: $(VENV)/ready
+	$(JEAGE) -j $(JOBS) z-capacitance
 
 # Per-cell kit median and pending accuracy rows, after signoff
 gates: $(VENV)/ready

@@ -264,8 +264,8 @@ Each side state runs two transients at every point, one per input edge. The
 counts of every cell are given below. ``jeage count CELL`` prints the first
 two, and ``make library CONFIG=signoff/jeage.toml`` prints all of them at tt as
 it runs. The three-state arcs of ebufn_4 are not screened and run one edge a
-point, as section 8 describes, so its four enable and disable states add 352
-transients to the 338 of A to Z.
+point, as section 8 describes, so its four enable and disable states add 248
+transients to the 234 of A to Z, on the load grid of section 8.
 
 .. list-table::
    :header-rows: 1
@@ -309,7 +309,7 @@ transients to the 338 of A to Z.
      - 5
      - 8
      - 1
-     - 690
+     - 482
    * - inv_4
      - 1
      - 8
@@ -461,11 +461,11 @@ the tt library and on those left out with their own tables.
      - 1.04
      - 4.82
    * - ebufn_4, left out
-     - 12.26
-     - 8.73
-     - 15.21
-     - 13.27
-     - 11.70
+     - 16.36
+     - 17.42
+     - 3.32
+     - 26.68
+     - 14.98
 
 The medians per arc class gate nothing, since the specification bounds the
 median of a cell's tables taken together. The median signed error at each of
@@ -580,14 +580,14 @@ kit-consistency report and joined when their full median passed.
    * - ebufn_4
      - A to Z positive unate, TE_B to Z three_state_enable and three_state_disable
      - 5
-     - 12.26
+     - 16.36
      - none, left out (tt tables under build/lib/left_out/)
 
 Each cell's Liberty carries area from the LEF size, the kit's pg_pin groups,
 pin capacitance, function, one internal_power group per related pin of each
 combinational arc and leakage per input state, the disabled states of ebufn_4
 included. Z of ebufn_4 carries ``three_state : "(TE_B)"`` and its capacitance
-with the driver off.
+with the driver off, and its tables are indexed as section 8 describes.
 
 8 Three-state output
 ====================
@@ -623,23 +623,68 @@ measures of its own, gives 39.15 ps against 39.82 ps
 (``pytest -s tests/test_three_state_arcs.py``).
 
 The capacitance of Z with the driver off is the charge drawn over a full
-swing driven onto Z with TE_B high. It is 9.41 fF with A high and 8.56 fF
-with A low, and the larger is written. A constant current of 5 uA gives 9.94
-fF rising and 8.91 fF falling with A high, against 9.88 fF and 8.94 fF from
-the swing (``pytest -s tests/test_threestate.py``). The kit writes 5.20 fF.
+swing driven onto Z with TE_B high. It is 9.41 fF with A high, 9.88 fF rising
+and 8.94 fF falling, and 8.56 fF with A low. The larger mean is written as
+Z's ``capacitance`` alone, as the kit writes it. OpenSTA adds an output's
+``rise_capacitance`` to rising lookups and its ``fall_capacitance`` to falling
+ones, and with one figure the convention below holds on both edges. A
+constant current of 5 uA gives 9.94 fF rising and 8.91 fF falling with A high,
+against 9.88 fF and 8.94 fF from the swing (``pytest -s
+tests/test_threestate.py``). The kit writes 5.20 fF.
 
-signoff's decks load Z with the index value of a table. OpenSTA looks the
-table up at the load set on the net plus the capacitance of Z. ``report_dcalc``
-on a one-instance netlist with a load of 0.0005 pF looks Z up at 0.0036 pF,
-on a test library whose Z capacitance is 0.0031 pF (the same test). The kit's first load index, 0.0005 pF
-plus its Z capacitance, shows that its decks load the index less the pin
-capacitance. The project loads its decks as signoff does, so that the arcs
-check holds, and Z's own capacitance then counts twice at every point. The row
-``flow:load:ebufn_4_z`` of ``signoff/pending`` records this as a fault of the
-tool. ``make cell-medians`` gives ebufn_4 a kit median of 12.26 %
-(``reports/cell_medians.md``), so it is left out of the tt library and listed
-with that figure. ``make three-state-arcs`` runs signoff's arcs check on
-ebufn_4 alone.
+The figure is taken apart in ``reports/z_capacitance.md`` (``make
+z-capacitance``), which removes one group of the netlist at a time and
+measures the rest with the same swing. With A high the gates of the output
+PMOS sit at 0 V, so those devices conduct once Z rises past their threshold,
+and Z then charges their channels and the node behind them. That part is
+6.74 fF of the 9.41 fF. The extracted wire on Z gives 0.89 fF, the Z-side
+area and sidewall junctions 0.39 fF for the PMOS and 0.38 fF for the NMOS,
+and the rest of the NMOS 1.01 fF, and the parts add to the total. The NMOS
+junction part by hand, from the netlist's areas and perimeters and the
+card's cj and cjsw, is 0.385 fF against 0.378 fF simulated.
+
+OpenSTA looks a Z table up at the load set on the net plus the capacitance of
+Z. ``report_dcalc`` on a one-instance netlist with a load of 0.0005 pF looks Z
+up at 0.0036 pF, on a test library whose Z capacitance is 0.0031 pF (the same
+test). The load index of every Z table is therefore the total capacitance of
+the net, Z's own included, and each deck loads Z with the index value less
+the Z capacitance of its corner, which the flow measures before the arcs. The
+grid keeps the kit's load points that lie at least 0.5 fF above that
+capacitance and leads them with the point 0.5 fF above it, so that no deck
+puts less than 0.5 fF on Z. Points are then added by the rule of section 5.
+At tt the grid is 9.91, 15.69, 34.11, 84.90 and 224.94 fF, and
+``max_capacitance`` is the largest index less Z, 215.53 fF. The enable arc
+takes the same grid, and so does the disable arc, whose values do not depend
+on the load.
+
+The project's own check stands in for signoff's arcs check on these tables.
+OpenSTA reads them on a one-instance netlist with ``set_load`` on Z and an
+input transition of 0.01 ns, at the lightest external load (0.50 fF), at the
+midpoint of the middle interval (50.09 fF) and at the heaviest (215.53 fF).
+ngspice simulates the extracted cell with the same external load and input
+ramp, each edge from DC. Each delay and slew of A to Z and of the enable arc,
+both edges, must agree within 5 % or 2 ps. The worst of the 24 points is A to
+Z fall delay at 50.09 fF, 222.46 ps in OpenSTA against 224.04 ps in ngspice,
+0.14 of the bound (``reports/three_state_load.md``). ``make
+three-state-load`` builds ebufn_4 at tt and runs the check, and CI runs it.
+
+signoff 1.6c loads Z in its decks with the full index value, 9.41 fF more
+than the tables assume at every point it draws. In its arcs check on the
+ebufn_4-only library (``make three-state-arcs``) 14 of the 16 delay and slew
+items fail. A to Z rise at 0.01 ns and 34.11 fF is 192.4 ps in the table
+against 231.4 ps in signoff's run, and the flow's own deck with the full index
+on Z gives 231.09 ps. At the first point, 0.01 ns and 9.91 fF, the table gives
+87.04 ps and the flow's deck with the full index on Z 129.87 ps. Loaded as
+signoff loads, the cell's kit median was 12.26 %. In OpenSTA's convention
+``make cell-medians`` gives 16.36 % (cell_rise 17.42 %, cell_fall 3.32 %,
+rise_transition 26.68 % and fall_transition 14.98 %), because the kit's rise
+tables at the same total capacitance lie slower than the flow's, as the bare
+schematic does too (0.82 of the kit at the heaviest load,
+``reports/kit_consistency.md``). ebufn_4 is therefore out of the signed-off
+library under either convention. Its tables are written under
+``build/lib/left_out/``, and its row of ``signoff/pending`` starts with
+'tool:'. Requirement 3's ebufn_4 arcs and Z capacitance are not delivered in
+the signed-off library.
 
 9 Ageing model
 ==============

@@ -7,8 +7,8 @@ jeage design review
 
 The table in section 2 is the project's own record of findings R1 to R13
 of the design review of the architecture, given in its section 1, Findings,
-and of findings E1, E2, E3, E5, V3, V4 and V5, given in its section 3, Review
-after the ageing runs. Each finding keeps its number, and its row gives the failing case, the
+and of findings E1 to E5 and V1, V3, V4 and V5, given in its section 3,
+Review after the ageing runs. Each finding keeps its number, and its row gives the failing case, the
 severity, the fix in the flow and the test or run that covers it. Where
 nothing in the repository covers a finding yet, the row says open and names
 the part of the flow that will cover it. Finding R13 comes from a probe run
@@ -22,8 +22,8 @@ fault-impact study. Section numbers in the rows refer to the architecture.
 2 Findings
 ==========
 
-The table below lists findings R1 to R13 and E1, E2, E3, E5, V3, V4 and V5
-of the design review of the architecture with their fixes and their present
+The table below lists findings R1 to R13, E1 to E5 and V1, V3, V4 and V5 of
+the design review of the architecture with their fixes and their present
 coverage.
 
 .. list-table::
@@ -100,9 +100,7 @@ coverage.
        signoff's convention is read from its report.
      - signoff's decks load Z with the index value, and OpenSTA's
        report_dcalc adds the Z capacitance (``tests/test_threestate.py``).
-       The project loads as signoff does so that its arcs check holds, and
-       the double count stands in ``signoff/pending`` as a row that starts
-       with 'tool:'.
+       The tables follow OpenSTA, as row E4 gives.
    * - R6
      - nor3_4 C to Y fall at 1.5 ns spans -51 to +23 ps in the kit, and the
        ebufn_4 disable moves from -4.9 ps to about -41 ps with ageing. The
@@ -331,6 +329,41 @@ coverage.
        beside the full kit median of every characterised cell. The screen
        put no cell in that misses, and put four cells out that pass, so it
        is a screen and the gate decides.
+   * - E4
+     - The ebufn_4 decks loaded Z with the full index value so that
+       signoff's arcs check held, and Z's own capacitance then counted
+       twice in every OpenSTA lookup, which adds it to the set load.
+     - High
+     - The index is the total capacitance of the net, and each deck loads
+       Z with the index less the Z capacitance measured at its corner
+       before the arcs. The grid keeps the kit's points at least 0.5 fF
+       above that capacitance and gains the point 0.5 fF above it, and
+       ``max_capacitance`` is the largest index less Z. Liberty carries one
+       Z capacitance, since OpenSTA adds a rise or fall capacitance to the
+       lookups of that edge (section 5).
+     - ``make three-state-load``, in CI, compares OpenSTA's delay and slew
+       of A to Z and of the enable arc at 0.50, 50.09 and 215.53 fF with
+       direct ngspice runs, worst 0.14 of the 5 % or 2 ps bound
+       (``reports/three_state_load.md``). ``tests/test_zcheck.py`` holds a
+       point just past the bound, a line that does not parse and a missing
+       report, and ``tests/test_grid.py`` and
+       ``tests/test_three_state_arcs.py`` the grid and the deck loads.
+   * - V1
+     - Under signoff 1.6c ebufn_4 cannot enter the signed-off library in
+       either convention. signoff's decks put the full index on Z, 9.41 fF
+       more than OpenSTA's convention assumes, and in signoff's convention
+       the kit median was 12.26 %.
+     - High
+     - ebufn_4 is written under ``build/lib/left_out/`` and stands on a
+       row of ``signoff/pending`` that starts with 'tool:', with the
+       project's stand-in check of row E4.
+     - ``make three-state-arcs``: 14 of 16 delay and slew items fail, A to
+       Z rise at 0.01 ns and 34.11 fF at 192.4 ps in the table against
+       231.4 ps in signoff's run and 231.09 ps in the flow's deck with the
+       full index on Z. ``make cell-medians`` gives 16.36 % in OpenSTA's
+       convention, so the cell misses the median as well. The row gives
+       these figures, and requirement 3's ebufn_4 is stated as undelivered
+       in the signed-off library (``doc/datasheet.rst`` section 8).
 
 3 Second review
 ===============

@@ -145,3 +145,55 @@ def test_bound_share_against_five_percent_or_the_two_picosecond_floor():
     assert bound_share(-0.00499, 0.100) == pytest.approx(0.998)
     assert bound_share(0.00201, 0.010) == pytest.approx(1.005)
     assert bound_share(-0.00199, -0.010) == pytest.approx(0.995)
+
+
+# ---------------------------------------------------------------------------
+# Load index of an output with a capacitance of its own
+# ---------------------------------------------------------------------------
+
+KIT_LOADS = [0.0057039, 0.00658256, 0.00900533, 0.0156857, 0.0341057, 0.0848957, 0.22494]
+
+
+def test_total_load_index_of_the_specified_example():
+    from jeage.grid import total_load_index
+
+    assert total_load_index(KIT_LOADS, 0.01021) == pytest.approx(
+        [0.01071, 0.0156857, 0.0341057, 0.0848957, 0.22494], abs=1e-12)
+
+
+def test_kit_point_just_under_the_least_external_load_is_dropped():
+    from jeage.grid import total_load_index
+
+    # 0.00900533 leaves 0.4999 fF and 0.5001 fF of external load
+    assert total_load_index(KIT_LOADS, 0.00850543)[:2] == pytest.approx([0.0090055, 0.0156857])
+    assert total_load_index(KIT_LOADS, 0.00850523)[:3] == pytest.approx(
+        [0.0090053, 0.00900533, 0.0156857])
+
+
+def test_kit_point_equal_to_the_first_point_is_kept_once():
+    from jeage.grid import total_load_index
+
+    assert total_load_index(KIT_LOADS, 0.00850533)[:2] == pytest.approx([0.00900533, 0.0156857])
+
+
+def test_first_point_is_rounded_up_so_no_deck_loads_less():
+    from jeage.grid import LEAST_EXTERNAL_PF, total_load_index
+
+    index = total_load_index(KIT_LOADS, 0.009409277777777777)
+    assert index[0] == pytest.approx(0.0099093)
+    assert index[0] - 0.009409277777777777 >= LEAST_EXTERNAL_PF
+
+
+@pytest.mark.parametrize("capacitance", [0.0, -0.001, float("nan")])
+def test_output_capacitance_that_is_not_positive_is_an_error(capacitance):
+    from jeage.grid import total_load_index
+
+    with pytest.raises(FlowError, match="cannot set a load index"):
+        total_load_index(KIT_LOADS, capacitance)
+
+
+def test_output_capacitance_above_every_kit_point_is_an_error():
+    from jeage.grid import total_load_index
+
+    with pytest.raises(FlowError, match="no point of the kit's index"):
+        total_load_index(KIT_LOADS, 0.2245)

@@ -2,10 +2,12 @@
 # test_three_state_arcs.py  Enable and disable arcs of ebufn_4
 # ---------------------------------------------------------------------------
 
+import re
+
 import pytest
 
-from jeage.characterise import (Arc, cell_arcs, cell_ports, disable_job, enable_job, plan,
-                                slew_limits, three_state_entry)
+from jeage.characterise import (Arc, arc_job, cell_arcs, cell_ports, characterise, disable_job,
+                                enable_job, plan, point_values, slew_limits, three_state_entry)
 from jeage.errors import FlowError, SimulationError
 from jeage.kit import Kit, full_name
 from jeage.logic import Function, three_state_states
@@ -49,6 +51,64 @@ def test_ebufn_4_arcs_and_counts_by_hand():
     counts = plan(arcs)
     assert counts["screening_transients"] == 1 * 4 * 2
     assert counts["full_transients_at_most"] == 1 * 169 * 2 + 2 * 169 + 2 * 7
+
+
+# ---------------------------------------------------------------------------
+# Load convention of Z
+# ---------------------------------------------------------------------------
+
+Z_PF = 0.0094
+
+
+def test_every_z_arc_is_indexed_by_the_total_capacitance():
+    arcs = cell_arcs(Kit.load(), "ebufn_4", {"Z": Z_PF})
+    for arc in arcs:
+        assert arc.pin_capacitance == Z_PF
+        assert arc.index_2 == pytest.approx([0.0099, 0.0156857, 0.0341057, 0.0848957, 0.22494])
+        assert arc.halved().pin_capacitance == Z_PF
+
+
+def test_decks_load_z_with_the_index_less_its_capacitance(tmp_path):
+    kit = Kit.load()
+    arcs = {a.kind: a for a in cell_arcs(kit, "ebufn_4", {"Z": Z_PF})}
+    ports = ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]
+    corner = {"name": "tt", "vdd": VDD, "temp": 25, "section": "tt", "models": "models.lib"}
+    limits = slew_limits(kit)
+
+    # First and last load of the data arc, and the first of the enable arc
+    data = arcs["combinational"]
+    job = arc_job("ebufn_4", data, *data.states[0], [(0, 0), (0, 4)], tmp_path / "cell.sp", ports,
+                  corner, limits, "grid")
+    assert deck_loads(job) == pytest.approx([0.0005, 0.22494 - Z_PF])
+    enable = arcs["three_state_enable"]
+    job = enable_job("ebufn_4", enable, 0, [(0, 0)], tmp_path / "cell.sp", ports, corner, limits,
+                     "grid")
+    assert deck_loads(job) == pytest.approx([0.0005])
+
+
+def deck_loads(job):
+    return [float(value) for value in re.findall(r"alter Cload = (\S+)p", job.deck)]
+
+
+def test_energy_leaves_out_the_deck_capacitor_alone():
+    found = {"d1_0": 1e-10, "s1_0": 2e-10, "q1_0": -1e-14, "e1_0": -1e-13,
+             "d2_0": 3e-10, "s2_0": 4e-10, "q2_0": 1e-14, "e2_0": -2e-13}
+    values = point_values(found, 0, "positive_unate", VDD, 0.01, 0.0099, external=0.0005)
+    assert values["rise_power"] == pytest.approx(VDD * 0.1 - 0.5 * 0.0005 * VDD * VDD)
+
+
+def test_index_below_the_output_capacitance_is_an_error():
+    arc = cell_arcs(Kit.load(), "ebufn_4", {"Z": Z_PF})[0]
+    with pytest.raises(FlowError, match="index value 0.009 pF lies below"):
+        arc.deck_load(0.009)
+
+
+def test_characterise_needs_the_capacitance_of_z(tmp_path):
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text(".subckt sky130_fd_sc_hd__ebufn_4 A TE_B VGND VNB VPB VPWR Z\n.ends\n")
+    corner = {"name": "tt", "vdd": VDD, "temp": 25, "section": "tt", "models": "models.lib"}
+    with pytest.raises(FlowError, match="no capacitance of the three-state output Z"):
+        characterise(Kit.load(), "ebufn_4", corner, netlist, 1, tmp_path)
 
 
 # ---------------------------------------------------------------------------

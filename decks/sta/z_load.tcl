@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# z_load.tcl  OpenSTA's delay calculation of A to Z
+# z_load.tcl  OpenSTA's delay calculation of the arcs to Z
 # ---------------------------------------------------------------------------
 
 read_liberty ${liberty}
@@ -11,4 +11,6 @@ set_cmd_units -capacitance pF -time ns
 set_load ${load} [get_ports z]
 set_input_transition ${transition} [get_ports {a te_b}]
 
-report_dcalc -digits ${digits} -from [get_pins u/A] -to [get_pins u/Z]
+foreach pin {${from_pins}} {
+    report_dcalc -digits ${digits} -from [get_pins u/$$pin] -to [get_pins u/Z]
+}

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .errors import FlowError, SimulationError
 from .files import write_json
-from .grid import add_index_points, halved, subgrid
+from .grid import add_index_points, halved, subgrid, total_load_index
 from .kit import full_name, short_name
 from .kitlib import POWER_TABLES, TABLES, describe_cell, read_header, thresholds
 from .logic import Function, describe_state, enabled_states, side_states, three_state_states
@@ -48,6 +48,10 @@ class Arc:
     kind: str = "combinational"
     levels: list = field(default_factory=list)
 
+    # An output with a capacitance of its own (a three-state Z) is indexed by
+    # the total capacitance of its net, so its decks load it with the index less this
+    pin_capacitance: float = 0.0
+
     @property
     def name(self):
         if self.kind == "combinational":
@@ -64,21 +68,40 @@ class Arc:
     def halved(self):
         """The same arc on the grid with every interval's midpoint added."""
         return Arc(self.related_pin, self.pin, halved(self.index_1), halved(self.index_2),
-                   self.states, self.kind, self.levels)
+                   self.states, self.kind, self.levels, self.pin_capacitance)
+
+    def deck_load(self, load):
+        """The capacitor in pF that a deck puts on the output at index value LOAD."""
+        external = load - self.pin_capacitance
+        if external < 0:
+            raise FlowError(f"{self.name}: index value {load} pF lies below the output's own "
+                            f"{self.pin_capacitance} pF")
+        return external
 
 
 # ---------------------------------------------------------------------------
 # Arcs and counts
 # ---------------------------------------------------------------------------
 
-def cell_arcs(kit, cell):
-    """Arcs from the function, on the kit's index vectors of each related pin."""
+def cell_arcs(kit, cell, output_capacitance=None):
+    """Arcs from the function, on the kit's index vectors of each related pin.
+
+    A three-state output named in OUTPUT_CAPACITANCE (pF) takes the load index
+    of total_load_index for every arc that drives it, and its decks load it with
+    the index less that capacitance, as OpenSTA looks its tables up.
+    """
     description = describe_cell(kit, cell)
+    output_capacitance = output_capacitance or {}
     arcs = []
     for output, text in description.outputs.items():
         function = Function(text)
         enable = description.three_state.get(output)
         disabled = Function(enable) if enable else None
+        own = output_capacitance.get(output, 0.0) if enable else 0.0
+
+        def loads(kit_arc):
+            return total_load_index(kit_arc.index_2, own) if own else kit_arc.index_2
+
         used = set(function.inputs) | set(disabled.inputs if disabled else [])
         inputs = [p for p in description.inputs if p in used]
         for pin in inputs:
@@ -87,14 +110,15 @@ def cell_arcs(kit, cell):
                           else side_states(function, pin, inputs))
                 if states:
                     kit_arc = kit_index(description, pin, output)
-                    arcs.append(Arc(pin, output, kit_arc.index_1, kit_arc.index_2, states))
+                    arcs.append(Arc(pin, output, kit_arc.index_1, loads(kit_arc), states,
+                                    pin_capacitance=own))
             if disabled and pin in disabled.inputs:
                 for kind in THREE_STATE:
                     found = three_state_states(function, disabled, pin, inputs, kind)
                     kit_arc = kit_index(description, pin, output, kind)
-                    arcs.append(Arc(pin, output, kit_arc.index_1, kit_arc.index_2,
+                    arcs.append(Arc(pin, output, kit_arc.index_1, loads(kit_arc),
                                     [(state, sense) for state, sense, _ in found], kind,
-                                    [level for _, _, level in found]))
+                                    [level for _, _, level in found], own))
     return arcs
 
 
@@ -148,8 +172,9 @@ def point_block(n, arc, state_sense, slew, load, vdd, limits, max_step_ps=MAX_ST
     output_rises_first = state_sense == "positive_unate"
     low, high = limits["slew_lower"] * vdd, limits["slew_upper"] * vdd
     first_from, first_to = (low, high) if output_rises_first else (high, low)
+    external = arc.deck_load(load)
     return render(
-        "arc_point.sp", n=n, slew_ns=slew, load_pf=load, load=f"{load}p",
+        "arc_point.sp", n=n, slew_ns=slew, load_pf=external, load=f"{external}p",
         pwl_rise=f"0 0 {t1}n 0 {t1 + ramp}n {vdd}", pwl_fall=f"0 {vdd} {t1}n {vdd} {t1 + ramp}n 0",
         tmax=f"{max_step_ps}p", tstop=f"{tstop}n", pin=arc.related_pin, output=arc.pin,
         half=0.5 * vdd, t1=f"{t1}n",
@@ -214,10 +239,11 @@ def enable_job(cell, arc, k, points, netlist, ports, corner, limits, label):
     blocks = []
     for n, (i, j) in enumerate(points):
         slew, load = arc.index_1[i], arc.index_2[j]
+        external = arc.deck_load(load)
         pwl, t1, _ = input_edge(rising, slew, vdd)
         _, _, tstop = point_timing(slew, load)
         blocks.append(render(
-            "enable_point.sp", n=n, slew_ns=slew, load_pf=load, load=f"{load}p", pwl=pwl,
+            "enable_point.sp", n=n, slew_ns=slew, load_pf=external, load=f"{external}p", pwl=pwl,
             tmax=f"{MAX_STEP_PS}p", tstop=f"{tstop}n", pin=arc.related_pin, output=arc.pin,
             half=0.5 * vdd, in_edge=edge_words(rising), out=edge_words(level), t1=f"{t1}n",
             start=low if level else high, end=high if level else low))
@@ -293,12 +319,13 @@ def condition(state):
     return "&".join(pin if state[pin] else f"!{pin}" for pin in sorted(state))
 
 
-def point_values(results, n, sense, vdd, slew, load, leakage_after=(0.0, 0.0)):
+def point_values(results, n, sense, vdd, slew, load, leakage_after=(0.0, 0.0), external=None):
     """Delays and transitions in ns, input charges in pC and internal energies in pJ.
 
     An edge's internal energy is the supply energy over its window, less the
     leakage of the state it settles in (LEAKAGE_AFTER, nW, after the rising and
-    after the falling input) and half the load's C V2, as the header's
+    after the falling input) and half the C V2 of the deck's load capacitor
+    (EXTERNAL pF, by default the index value LOAD), as the header's
     switching_power_split_model asks.
     """
     rise_first = sense == "positive_unate"
@@ -308,7 +335,7 @@ def point_values(results, n, sense, vdd, slew, load, leakage_after=(0.0, 0.0)):
         ("cell_rise", "rise_transition", "rise_power")
     t1, _, tstop = point_timing(slew, load)
     window = (tstop - t1) * 1e-9
-    load_energy = 0.5 * load * 1e-12 * vdd * vdd
+    load_energy = 0.5 * (load if external is None else external) * 1e-12 * vdd * vdd
     values = {}
     for edge, names, leakage in (("1", first, leakage_after[0]), ("2", second, leakage_after[1])):
         transition = results[f"s{edge}_{n}"] * 1e9
@@ -329,7 +356,8 @@ def job_values(arc, results, points, state, sense, vdd, leakage=None):
     if leakage is not None:
         after = (leakage[condition({**state, arc.related_pin: 1})],
                  leakage[condition({**state, arc.related_pin: 0})])
-    return [point_values(results, n, sense, vdd, arc.index_1[i], arc.index_2[j], after)
+    return [point_values(results, n, sense, vdd, arc.index_1[i], arc.index_2[j], after,
+                         arc.deck_load(arc.index_2[j]))
             for n, (i, j) in enumerate(points)]
 
 
@@ -405,15 +433,26 @@ def cell_ports(netlist, cell):
     return read_subckt(netlist.read_text(), full_name(cell), str(netlist)).ports
 
 
-def characterise(kit, cell, corner, netlist, workers=None, build=None, log=print):
+def characterise(kit, cell, corner, netlist, workers=None, build=None, log=print,
+                 output_capacitance=None):
+    """Tables, pin capacitance and leakage of CELL at CORNER.
+
+    Each three-state output needs its own capacitance with the driver off, in
+    OUTPUT_CAPACITANCE (pF by pin), because its load index is built on it.
+    """
     name = full_name(cell)
     ports = cell_ports(netlist, cell)
     limits = slew_limits(kit)
     vdd = corner["vdd"]
-    every_arc = cell_arcs(kit, cell)
+    description = describe_cell(kit, cell)
+    output_capacitance = output_capacitance or {}
+    missing = sorted(set(description.three_state) - set(output_capacitance))
+    if missing:
+        raise FlowError(f"{name}: no capacitance of the three-state output "
+                        f"{', '.join(missing)}, on which its load index is built")
+    every_arc = cell_arcs(kit, cell, output_capacitance)
     arcs = [arc for arc in every_arc if arc.kind == "combinational"]
     three_state = [arc for arc in every_arc if arc.kind != "combinational"]
-    description = describe_cell(kit, cell)
     counts = plan(every_arc)
     log(f"{name} {corner['name']}: {counts['side_states']} side states; screening "
         f"{counts['screening_jobs']} jobs, {counts['screening_transients']} transients; halved grid "
@@ -483,6 +522,7 @@ def characterise(kit, cell, corner, netlist, workers=None, build=None, log=print
                 "index_1": found["index_1"], "index_2": found["index_2"],
                 **{name: found["tables"][name] for name in TABLES},
                 "kit_index_1": arc.index_1, "kit_index_2": arc.index_2,
+                "pin_capacitance": arc.pin_capacitance,
                 "added_index_1": found["added_index_1"], "added_index_2": found["added_index_2"],
                 "miss_before": found["miss_before"], "miss_after": found["miss_after"],
                 "states": [describe_state(arc.states[k][0]) for k in kept_here],
@@ -512,7 +552,7 @@ def characterise(kit, cell, corner, netlist, workers=None, build=None, log=print
     for arc in every_arc:
         measured["pins"].setdefault(arc.pin, {
             "direction": "output", "function": description.outputs[arc.pin],
-            "max_capacitance": arc.index_2[-1]})
+            "max_capacitance": arc.deck_load(arc.index_2[-1])})
         if arc.pin in description.three_state:
             measured["pins"][arc.pin]["three_state"] = description.three_state[arc.pin]
     return measured
@@ -586,6 +626,7 @@ def three_state_entry(arc, values):
 
     entry = {"related_pin": arc.related_pin, "pin": arc.pin, "timing_sense": arc.states[0][1],
              "timing_type": arc.kind, "kit_index_1": arc.index_1, "kit_index_2": arc.index_2,
+             "pin_capacitance": arc.pin_capacitance,
              "states": [describe_state(state) for state, _ in arc.states]}
     if enable:
         found = add_index_points(tables, arc.index_1, arc.index_2)

@@ -37,6 +37,9 @@ from .study import (build_study, extraction_report, histogram_report, index_poin
                     written_tables)
 from .threestate import CELL as THREE_STATE_CELL
 from .threestate import z_capacitance
+from .zcheck import passed, z_check, z_check_report
+from .zsplit import HAND_AGREEMENT, run_z_split
+from .zsplit import WORKERS as Z_SPLIT_WORKERS
 from .worst import reference_corner, worst_measurement
 
 BUILD = project_path("build")
@@ -119,15 +122,19 @@ def stage_worst(kit, cell, corner_name):
 def stage_characterise(kit, cell, corner_name, mode, workers):
     corner = load_corner(kit, corner_name)
     netlist = netlist_path(corner_name, cell, mode)
-    measured = characterise(kit, cell, corner, netlist, workers, BUILD)
 
-    # A three-state output has a capacitance of its own while its driver is off
+    # A three-state output has a capacitance of its own while its driver is
+    # off, and its load index is built on it, so it is measured first
+    found = {}
     for output in describe_cell(kit, cell).three_state:
         if full_name(cell) != full_name(THREE_STATE_CELL):
             raise FlowError(f"{full_name(cell)}: the disabled output capacitance is measured "
                             f"for {THREE_STATE_CELL} only")
-        found = z_capacitance(kit, corner, netlist, workers, BUILD)
-        measured["pins"][output].update({key: found[key] for key in (
+        found[output] = z_capacitance(kit, corner, netlist, workers, BUILD)
+    measured = characterise(kit, cell, corner, netlist, workers, BUILD, output_capacitance={
+        output: values["capacitance"] for output, values in found.items()})
+    for output, values in found.items():
+        measured["pins"][output].update({key: values[key] for key in (
             "rise_capacitance", "fall_capacitance", "capacitance")})
     path = write_measurement(measured, measure_path(corner_name, cell, mode))
     print(f"measured {path}")
@@ -199,6 +206,47 @@ def stage_step_check(kit, arcs, corner_name, workers):
     print(f"wrote {path}")
     for arc in found:
         check_step(arc["worst_ps"])
+
+
+def stage_z_check(kit, corner_name, workers):
+    """OpenSTA's Z tables against direct ngspice runs, wherever the Liberty stands."""
+    corner = load_corner(kit, corner_name)
+    places = [path for path in (liberty_path(corner_name, THREE_STATE_CELL, written=flag)
+                                for flag in (True, False)) if path.is_file()]
+    if len(places) != 1:
+        raise FlowError(f"{full_name(THREE_STATE_CELL)} has {len(places)} {corner_name} Liberty "
+                        "files where one is needed; build it first")
+    found = z_check(kit, corner, netlist_path(corner_name, THREE_STATE_CELL), places[0],
+                    measure_path(corner_name, THREE_STATE_CELL), BUILD / "zcheck" / corner_name,
+                    workers, BUILD)
+    output = project_path("reports", "three_state_load.md")
+    z_check_report(found, output, "make three-state-load")
+    worst = found["worst"]
+    print(f"{found['cell']} {corner_name}: worst point {worst['arc']} {worst['figure']} at "
+          f"{worst['load'] * 1e3:.2f} fF, OpenSTA {worst['opensta'] * 1e3:.2f} ps, ngspice "
+          f"{worst['ngspice'] * 1e3:.2f} ps, {worst['share']:.2f} of the bound")
+    print(f"wrote {output}")
+    if not passed(found):
+        raise FlowError(f"{found['cell']} Z tables miss direct ngspice by {worst['share']:.2f} "
+                        "of the 5 % or 2 ps bound")
+
+
+def stage_z_capacitance(workers):
+    """Parts of the disabled Z capacitance of ebufn_4 at tt, simulated and by hand."""
+    data, output = run_z_split(workers=min(workers, Z_SPLIT_WORKERS))
+    level = str(data["level"])
+    for part, value in data["parts"][level].items():
+        print(f"{part:16s} {value:7.3f} fF")
+    print(f"{'sum':16s} {data['sum_ff'][level]:7.3f} fF, total "
+          f"{data['variants']['full'][level]['mean_ff']:.3f} fF, kit {data['kit_ff']:.3f} fF")
+    for kind in ("nmos", "pmos"):
+        print(f"{kind} junction by hand {data['hand'][kind]['zeroed_ff']:.4f} fF, simulated "
+              f"{data['parts'][level][kind + '_junction']:.4f} fF")
+    print(f"wrote {output}")
+    missed = [kind for kind in ("nmos", "pmos") if not data["hand"][kind]["agreement"]["within"]]
+    if missed:
+        raise FlowError(f"the {' and '.join(missed)} junction by hand misses the simulated part "
+                        f"by more than {100 * HAND_AGREEMENT:.0f} %")
 
 
 def side_by_side(task, items, at_once=None):
@@ -462,6 +510,8 @@ def main(argv=None):
     command.add_argument("--cells", nargs="+", help="these cells in place of the configuration's")
     command.add_argument("--corners", nargs="+", help="these corners in place of the configuration's")
     commands.add_parser("nbti-tables")
+    commands.add_parser("z-check").add_argument("--corner", default="tt")
+    commands.add_parser("z-capacitance")
     commands.add_parser("cell-medians").add_argument("--config",
                                                      default="signoff/cell_medians.toml")
     commands.add_parser("ageing-report").add_argument("--config", default="signoff/jeage.toml")
@@ -593,6 +643,10 @@ def main(argv=None):
                 print(f"first point {key:18s} " + ", ".join(
                     f"{table} {value:.2f} ps" for table, value in values.items()))
             print(f"wrote {output}")
+        elif arguments.command == "z-check":
+            stage_z_check(kit, arguments.corner, arguments.jobs)
+        elif arguments.command == "z-capacitance":
+            stage_z_capacitance(arguments.jobs)
         elif arguments.command == "gates":
             problems, medians = check_accuracy(arguments.config, BUILD)
             print("\n".join(summary(problems, medians)))

@@ -14,6 +14,11 @@ BOUND_NS       = 0.002
 INSERT_SHARE   = 0.5
 TIMING_TABLES  = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
+# Least external load of an output indexed by its net's total capacitance, and
+# the decimals of pF to which its added first point is rounded up, as the kit's
+LEAST_EXTERNAL_PF = 0.0005
+INDEX_DECIMALS    = 7
+
 
 # ---------------------------------------------------------------------------
 # Interpolation
@@ -36,6 +41,32 @@ def interpolate(index_1, index_2, values, x, y):
     v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
     return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+# ---------------------------------------------------------------------------
+# Load index of an output with a capacitance of its own
+# ---------------------------------------------------------------------------
+
+def total_load_index(kit_index, capacitance, least=LEAST_EXTERNAL_PF):
+    """Load index in total net capacitance for an output whose own pin carries CAPACITANCE.
+
+    OpenSTA looks such a table up at the external load plus the pin's
+    capacitance. The kit's points that leave an external load of at least LEAST
+    are kept, and the point CAPACITANCE plus LEAST leads them, so that no deck
+    asks for less than LEAST on the output.
+    """
+    if not capacitance > 0:
+        raise FlowError(f"an output capacitance of {capacitance} pF cannot set a load index")
+    scale = 10 ** INDEX_DECIMALS
+    first = math.ceil((capacitance + least) * scale - 1e-6) / scale
+    kept = [value for value in kit_index if value - capacitance >= least - 1e-12]
+
+    # A kit point between the exact and the rounded first point serves as the first
+    index = kept if kept and kept[0] <= first else [first] + kept
+    if len(index) < 2:
+        raise FlowError(f"no point of the kit's index {kit_index} lies {least} pF above the "
+                        f"output's {capacitance} pF")
+    return index
 
 
 # ---------------------------------------------------------------------------

@@ -157,10 +157,11 @@ def pin_lines(name, pin, arcs, powers, indent):
                   f'{indent}    max_capacitance : {number(pin["max_capacitance"])};']
         if "three_state" in pin:
             lines.append(f'{indent}    three_state : "{pin["three_state"]}";')
+        # OpenSTA adds an output's rise_capacitance to rising lookups and its
+        # fall_capacitance to falling ones. Its tables are built on one figure,
+        # so that figure alone is written, as the kit does.
         if "capacitance" in pin:
-            lines += [f'{indent}    capacitance : {number(pin["capacitance"])};',
-                      f'{indent}    rise_capacitance : {number(pin["rise_capacitance"])};',
-                      f'{indent}    fall_capacitance : {number(pin["fall_capacitance"])};']
+            lines.append(f'{indent}    capacitance : {number(pin["capacitance"])};')
     lines += [f'{indent}    related_ground_pin : "VGND";',
               f'{indent}    related_power_pin : "VPWR";']
     for entry in powers:

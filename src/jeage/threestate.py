@@ -165,7 +165,7 @@ def load_unit(liberty):
 def sta_script(liberty, load, transition=STA_TRANSITION_NS):
     template = Template(project_path("decks", "sta", "z_load.tcl").read_text())
     return template.substitute(liberty=Path(liberty).resolve(), verilog="z_load.v", load=load,
-                               transition=transition, digits=STA_DIGITS)
+                               transition=transition, digits=STA_DIGITS, from_pins=DATA_PIN)
 
 
 def lookup_load(report, unit, source):

@@ -392,9 +392,12 @@ def library_figures(path):
 
             # Capacitance of inputs and of three-state outputs
             direction = text_attribute(pin, "direction", at_pin)
-            if direction == "input" or any(item.name == "three_state" for item in pin.attributes):
+            if direction == "input":
                 for key in CAPACITANCES:
                     add((name, "pin", pin_name, key), number_attribute(pin, key, at_pin))
+            elif any(item.name == "three_state" for item in pin.attributes):
+                add((name, "pin", pin_name, "capacitance"),
+                    number_attribute(pin, "capacitance", at_pin))
 
             # Internal power per related pin
             for power in pin.get_groups("internal_power"):

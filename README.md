@@ -39,8 +39,10 @@ aged netlists, `make shifts` writes `reports/shifts.md`, `make nbti-tables` writ
 `make fault-impact` characterises every timing table of one cell per planted fault, with the
 fault and without (`reports/fault_impact.md`). `make release` builds every cell and corner of
 `signoff/jeage.toml` and signs it off with `--release`. `make three-state-arcs` runs signoff's
-liberty and arcs checks on ebufn_4 alone, and `make extraction-study` repeats the supply
-treatment and light-load studies of the datasheet.
+liberty and arcs checks on ebufn_4 alone, `make three-state-load` builds ebufn_4 at tt and
+compares OpenSTA's reading of its Z tables with direct ngspice runs (`reports/three_state_load.md`,
+run by CI), and `make extraction-study` repeats the supply treatment and light-load studies of
+the datasheet.
 
 The extraction targets are the following. `make extraction-repairs` compares the on-resistance
 of the extracted inv_1 devices with the devices alone and simulates inv_1 at the first grid

@@ -34,8 +34,8 @@ The table gives, for each arc, the slews (ps) and loads (fF) added to the kit's 
 | inv_1 | A to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 0.92, 2.45, 6.54, 17.47, 46.66, 124.59 | 2.01 of the bound (cell_fall at 1075.4 ps and 2.45 fF, -6.07 ps) | 0.38 of the bound (rise_transition at 38.1 ps and 1.34 fF, +0.76 ps) |
 | nand2_1 | A to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 2.39, 6.30, 16.58, 43.66 | 1.60 of the bound (cell_fall at 1075.4 ps and 0.50 fF, -3.29 ps) | 0.48 of the bound (cell_fall at 1500.0 ps and 114.96 fF, -27.80 ps) |
 | nand2_1 | B to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 6.30, 16.58, 43.66 | 1.33 of the bound (cell_fall at 1075.4 ps and 0.50 fF, -3.80 ps) | 0.43 of the bound (cell_fall at 1500.0 ps and 2.39 fF, -2.18 ps) |
-| ebufn_4 | A to Z | positive_unate | 1075.4 | none | 0.55 of the bound (cell_rise at 1075.4 ps and 5.70 fF, -7.82 ps) | 0.40 of the bound (cell_rise at 466.5 ps and 5.70 fF, -4.56 ps) |
-| ebufn_4 | TE_B to Z | negative_unate | 1075.4 | 12.35, 24.90, 59.50 | 0.56 of the bound (cell_rise at 1075.4 ps and 24.90 fF, -13.60 ps) | 0.36 of the bound (cell_rise at 466.5 ps and 5.70 fF, -3.98 ps) |
+| ebufn_4 | A to Z | positive_unate | 1075.4 | none | 0.69 of the bound (cell_rise at 1075.4 ps and 12.80 fF, -9.39 ps) | 0.50 of the bound (cell_rise at 466.5 ps and 12.80 fF, -5.43 ps) |
+| ebufn_4 | TE_B to Z | negative_unate | 466.5, 1075.4 | 12.80, 24.90 | 0.85 of the bound (cell_rise at 1075.4 ps and 24.90 fF, -17.81 ps) | 0.45 of the bound (cell_rise at 1500.0 ps and 59.50 fF, -16.97 ps) |
 | ebufn_4 | TE_B to Z | positive_unate | none | none | not judged, one value per slew at every load | not judged |
 | inv_4 | A to Y | negative_unate | 202.4, 466.5, 1075.4 | 3.41, 10.99, 35.45, 114.34, 368.81 | 2.62 of the bound (cell_fall at 1075.4 ps and 10.99 fF, -7.62 ps) | 0.49 of the bound (cell_fall at 87.8 ps and 10.99 fF, -1.05 ps) |
 | inv_6 | A to Y | negative_unate | 87.8, 202.4, 466.5, 1075.4 | 12.79, 43.60, 148.57, 506.25 | 3.13 of the bound (cell_fall at 1075.4 ps and 12.79 fF, -6.73 ps) | 0.42 of the bound (cell_fall at 1500.0 ps and 3.75 fF, -0.83 ps) |
