@@ -8,18 +8,28 @@ VENV     := .venv
 # (a planted fault) runs its own code and writes its own build
 JEAGE    := PYTHONPATH=src $(VENV)/bin/python -m jeage
 CONFIG   ?= signoff/jeage-ci.toml
+AGED_CI  := signoff/jeage-ci-aged.toml
+MAP_CI   := signoff/jeage-ci-map.toml
+FLOP     := signoff/sdfxtp_1.toml
+CONSTRAINTS ?= ci
 RELEASE  := signoff/jeage.toml
 CORNER   ?= tt
 JOBS     ?= $(shell nproc)
 
 .PHONY: all library test merge map signoff gates three-state-arcs release clean extraction-study \
         histograms aged-netlists idvg shifts nbti-tables eol-worst stress-check \
-        age-check fault-impact cell-medians step-control kit-consistency three-state-load
+        age-check fault-impact cell-medians step-control kit-consistency three-state-load flop \
+        flop-report
 
-# Everything the tests read: the CI sample and eol_worst, one after the other
+# Everything the tests read: the CI sample at tt, its aged corners, the cells
+# mapped at eol_idle, eol_worst, and sdfxtp_1 at tt with the CI subset of its
+# constraints
 all:
 	$(MAKE) library
-	$(MAKE) eol-worst
+	$(MAKE) library CONFIG=$(AGED_CI)
+	$(MAKE) library CONFIG=$(MAP_CI)
+	$(MAKE) eol-worst CONFIG=$(AGED_CI)
+	$(MAKE) flop
 
 # CI sample: extract, characterise, write and merge
 library: $(VENV)/ready
@@ -27,6 +37,18 @@ library: $(VENV)/ready
 
 test: $(VENV)/ready
 	PYTHONPATH=src $(VENV)/bin/python -m pytest -q
+
+# sdfxtp_1 at tt: CLK to Q, pins, power, leakage and the constraint searches of
+# CONSTRAINTS, the CI subset (ci) or every search (all)
+flop: $(VENV)/ready
+	$(JEAGE) -j $(JOBS) build --config $(FLOP) --constraints $(CONSTRAINTS)
+
+# reports/sdfxtp_1.md from every constraint search and signoff's reference table
+flop-report: $(VENV)/ready
+	$(MAKE) flop CONSTRAINTS=all
+	rm -rf build/signoff/sdfxtp_1
+	signoff run $(FLOP) --only reference
+	$(JEAGE) flop-report
 
 # Stress tables, shift tables and aged netlists of every release cell and aged corner
 aged-netlists: $(VENV)/ready
@@ -119,6 +141,8 @@ release: CONFIG = $(RELEASE)
 release: library
 	$(JEAGE) worst --config $(RELEASE)
 	signoff run $(RELEASE) --release
+	$(MAKE) flop CONSTRAINTS=all
+	signoff run $(FLOP) --release
 
 $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)

@@ -54,10 +54,15 @@ be rerun alone. The stages of this release are listed below.
 2 Normal operation
 ==================
 
-``make`` builds the CI sample named in ``signoff/jeage-ci.toml`` (nor3_4,
-mux2i_2, inv_1 and nand2_1 at tt and the three eol corners, combined into
-eol_worst), and ``make test`` runs the tests, which read what ``make``
-wrote.
+``make`` builds the CI sample, and ``make test`` runs the tests, which read
+what ``make`` wrote. The sample is nor3_4, mux2i_2, inv_1 and nand2_1 at tt
+(``signoff/jeage-ci.toml``), inv_1 at the three eol corners combined into
+eol_worst (``signoff/jeage-ci-aged.toml``), nand2_1 and buf_4 at eol_idle
+(``signoff/jeage-ci-map.toml``), and sdfxtp_1 at tt with a fixed subset of
+its constraints (``signoff/sdfxtp_1.toml``, section 14). signoff judges every
+cell of a configuration at every corner in it, so the aged corners carry the
+smallest sample that the eol_worst test and the mapping test need, and buf_4
+gives Yosys the third cell class that its mapper needs at eol_idle.
 ``make release`` builds every cell and corner of ``signoff/jeage.toml``,
 combines eol_worst and runs ``signoff run --release`` on it. Before any simulation the
 flow prints, for each cell, the count of side states and of the screening and
@@ -369,7 +374,8 @@ alone (the same test).
 ==========
 
 CI runs every check of ``signoff run`` on the CI sample
-(``signoff/jeage-ci.toml``, nor3_4, mux2i_2, inv_1 and nand2_1), on the
+(``signoff/jeage-ci.toml``, ``signoff/jeage-ci-aged.toml``,
+``signoff/jeage-ci-map.toml`` and ``signoff/sdfxtp_1.toml``), on the
 written library and the same extracted netlists, and the release runs it on
 ``signoff/jeage.toml``, every cell built. The reference check interpolates
 the kit's tables at every point of the written tables. signoff pools its

@@ -23,21 +23,34 @@ def test_signoff_simulates_with_the_deck_options(path):
     assert load(path)["spice"]["options"] == OPTIONS
 
 
-def test_ci_sample_is_part_of_the_release():
-    ci = load(project_path("signoff", "jeage-ci.toml"))["library"]["cells"]
+CI_CONFIGS = ["jeage-ci.toml", "jeage-ci-aged.toml", "jeage-ci-map.toml"]
+
+
+@pytest.mark.parametrize("name", CI_CONFIGS)
+def test_ci_sample_is_part_of_the_release(name):
+    ci = load(project_path("signoff", name))["library"]["cells"]
     release = load(project_path("signoff", "jeage.toml"))["library"]["cells"]
     assert set(ci) <= set(release)
 
 
-def test_ci_sample_holds_no_cell_left_out():
-    settings = load(project_path("signoff", "jeage-ci.toml"))
+@pytest.mark.parametrize("name", CI_CONFIGS)
+def test_ci_sample_holds_no_cell_left_out(name):
+    settings = load(project_path("signoff", name))
     rows = read_pending()
     for cell in settings["library"]["cells"]:
         for corner in settings["corner"]:
             assert left_out(cell, corner["name"], rows) is None, cell
 
 
-@pytest.mark.parametrize("name", ["jeage.toml", "jeage-ci.toml"])
+def test_the_ci_sample_reaches_tt_and_the_aged_corners():
+    tt = [corner["name"] for corner in load(project_path("signoff", "jeage-ci.toml"))["corner"]]
+    assert tt == ["tt"]
+    for name in ("jeage-ci-aged.toml", "jeage-ci-map.toml"):
+        aged = load(project_path("signoff", name))
+        assert "tt" not in [corner["name"] for corner in aged["corner"]]
+
+
+@pytest.mark.parametrize("name", ["jeage.toml", "jeage-ci-aged.toml"])
 def test_every_aged_corner_is_unlike_the_kit_and_eol_worst_is_signed_off(name):
     corners = load(project_path("corners.toml"))
     names = []

@@ -7,7 +7,8 @@ import json
 import pytest
 
 from jeage.errors import FlowError
-from jeage.study import cell_medians, class_medians, read_figure, read_reference
+from jeage.study import (cell_medians, class_medians, constraint_medians, read_figure,
+                         read_reference)
 
 HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
 
@@ -44,6 +45,15 @@ def test_cell_medians_in_both_orders(tmp_path):
     for order in (rows, list(reversed(rows))):
         medians = cell_medians(read_reference(reference(tmp_path / str(id(order)), order)))
         assert medians == pytest.approx({"a": 5.0, "b": 30.0})
+
+
+def test_constraint_entries_stay_out_of_the_kit_median(tmp_path):
+    rows = [row("flop", "cell_rise", 104, 100), row("flop", "cell_fall", 106, 100),
+            row("flop", "rise_constraint", 150, 100), row("flop", "fall_constraint", 70, 100),
+            row("flop", "rise_constraint", 90, 100)]
+    table = read_reference(reference(tmp_path, rows))
+    assert cell_medians(table) == pytest.approx({"flop": 5.0})
+    assert constraint_medians(table) == pytest.approx({"flop": 30.0})
 
 
 def test_missing_class_is_an_error(tmp_path):

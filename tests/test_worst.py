@@ -18,7 +18,7 @@ from jeage.worst import (RELATIVE_TOLERANCE, figure_problems, library_figures, l
 
 CORNERS  = ["eol_uniform", "eol_skewed", "eol_idle"]
 BUILD    = project_path("build")
-CI       = project_path("signoff", "jeage-ci.toml")
+CI       = project_path("signoff", "jeage-ci-aged.toml")
 TINY     = project_path("tests", "cases", "tiny_gates.lib")
 
 

@@ -15,10 +15,15 @@ from .characterise import (MAX_STEP_PS, REFERENCE_STEP_PS, STEP_LIMIT_PS, cell_a
                            check_step, plan, step_comparison, write_measurement)
 from .consistency import (consistency_report, full_medians,
                           measure_consistency, write_consistency)
+from .constraints import CELL as FLOP_CELL
+from .constraints import (CI_SUBSET, cell_searches, check_problems, count, measure_constraints,
+                          read_constraints, select, write_constraints, written_constraints)
 from .errors import FlowError
 from .extract import DEFAULT_MODE, MODES, extract_cell
 from .faultimpact import (CASES, crosscheck, impact_report, largest_move, largest_share,
                           pending_problems, run_case, table_moves, usage)
+from .flop import characterise_flop, describe_flop, flop_plan
+from .flopreport import flop_report
 from .gates import check_accuracy, read_configuration, summary
 from .kit import Kit, full_name, load_corner, project_path, short_name
 from .kitlib import describe_cell
@@ -39,8 +44,8 @@ from .threestate import CELL as THREE_STATE_CELL
 from .threestate import z_capacitance
 from .zcheck import passed, z_check, z_check_report
 from .zsplit import HAND_AGREEMENT, run_z_split
-from .zsplit import WORKERS as Z_SPLIT_WORKERS
 from .worst import reference_corner, worst_measurement
+from .zsplit import WORKERS as Z_SPLIT_WORKERS
 
 BUILD = project_path("build")
 
@@ -119,9 +124,12 @@ def stage_worst(kit, cell, corner_name):
     print(f"combined {path}")
 
 
-def stage_characterise(kit, cell, corner_name, mode, workers):
+def stage_characterise(kit, cell, corner_name, mode, workers, subset=None):
     corner = load_corner(kit, corner_name)
     netlist = netlist_path(corner_name, cell, mode)
+    if describe_cell(kit, cell).ff:
+        stage_flop(kit, cell, corner, netlist, mode, workers, subset)
+        return
 
     # A three-state output has a capacitance of its own while its driver is
     # off, and its load index is built on it, so it is measured first
@@ -137,6 +145,31 @@ def stage_characterise(kit, cell, corner_name, mode, workers):
         measured["pins"][output].update({key: values[key] for key in (
             "rise_capacitance", "fall_capacitance", "capacitance")})
     path = write_measurement(measured, measure_path(corner_name, cell, mode))
+    print(f"measured {path}")
+
+
+def stage_flop(kit, cell, corner, netlist, mode, workers, subset=None):
+    """A flip-flop's tables, and the constraint tables that pass their off-grid check."""
+    if corner["name"] != "tt":
+        raise FlowError(f"{full_name(cell)} is characterised at tt alone; its aged corners "
+                        "wait for the stress fractions of a sequential cell")
+    measured = characterise_flop(kit, cell, corner, netlist, workers, BUILD)
+    data = measure_constraints(kit, corner, netlist, BUILD / "constraints" / corner["name"],
+                               workers, subset, refine=True)
+    suffix = ".ci.json" if subset else ".json"
+    path = write_constraints(data, BUILD / "constraints" / corner["name"]
+                             / f"{full_name(cell)}{suffix}")
+    print(f"constraints {path}")
+    for row in data["off_grid"]["rows"]:
+        print(f"off-grid {row['timing_type']} {row['pin']} {row['table']} at "
+              f"{', '.join(f'{value:g}' for value in row['point'])} ns: "
+              f"{row['error_ns'] * 1e3:+.2f} ps, {'miss' if row['misses'] else 'pass'}")
+    problems = check_problems(data, misses=False)
+    if problems:
+        raise FlowError(f"{full_name(cell)} off-grid check: {'; '.join(problems)}")
+    measured["constraints"] = written_constraints(data, read_pending())
+    measured["off_grid"] = data["off_grid"]["rows"]
+    path = write_measurement(measured, measure_path(corner["name"], cell, mode))
     print(f"measured {path}")
 
 
@@ -258,19 +291,30 @@ def side_by_side(task, items, at_once=None):
     return [future.result() for future in futures]
 
 
-def build_cell(kit, cell, corner, mode, workers):
+def build_cell(kit, cell, corner, mode, workers, subset=None):
     if corner != "tt":
         stage_age(kit, cell, corner, workers)
-    stage_characterise(kit, cell, corner, mode, workers)
+    stage_characterise(kit, cell, corner, mode, workers, subset)
     stage_liberty(kit, cell, corner, mode)
 
 
-def build(kit, config, mode, workers, only_cells=None, only_corners=None):
+def cell_plan(kit, cell, subset=None):
+    """Counts of a cell's run, from its function and the kit's grids."""
+    if not describe_cell(kit, cell).ff:
+        return plan(cell_arcs(kit, cell))
+    counts = flop_plan(describe_flop(kit, cell))
+    _, searches, _ = cell_searches(kit, cell)
+    found = count(select(searches, subset))
+    return {**counts, "constraint_searches": found["searches"],
+            "constraint_transients_at_most": found["trials"]}
+
+
+def build(kit, config, mode, workers, only_cells=None, only_corners=None, subset=None):
     cells, corners = sample(config)
     cells = [full_name(cell) for cell in only_cells] if only_cells else cells
     corners = only_corners or corners
     for cell in cells:
-        counts = plan(cell_arcs(kit, cell))
+        counts = cell_plan(kit, cell, subset)
         print(f"plan {full_name(cell)}: " + ", ".join(f"{k} {v}" for k, v in counts.items()))
     side_by_side(lambda cell: stage_extract(kit, cell, mode), cells, workers)
 
@@ -281,7 +325,7 @@ def build(kit, config, mode, workers, only_cells=None, only_corners=None):
         if "combines" in load_corner(kit, corner):
             print(f"corner {corner} is combined from others by jeage worst, not characterised")
             continue
-        side_by_side(lambda cell: build_cell(kit, cell, corner, mode, workers), cells)
+        side_by_side(lambda cell: build_cell(kit, cell, corner, mode, workers, subset), cells)
         stage_merge(kit, corner, mode)
 
 
@@ -509,9 +553,12 @@ def main(argv=None):
     command.add_argument("--config", default="signoff/jeage-ci.toml")
     command.add_argument("--cells", nargs="+", help="these cells in place of the configuration's")
     command.add_argument("--corners", nargs="+", help="these corners in place of the configuration's")
+    command.add_argument("--constraints", choices=("all", "ci"), default="all",
+                         help="every constraint search of a flip-flop, or the CI subset")
     commands.add_parser("nbti-tables")
     commands.add_parser("z-check").add_argument("--corner", default="tt")
     commands.add_parser("z-capacitance")
+    commands.add_parser("flop-report")
     commands.add_parser("cell-medians").add_argument("--config",
                                                      default="signoff/cell_medians.toml")
     commands.add_parser("ageing-report").add_argument("--config", default="signoff/jeage.toml")
@@ -589,7 +636,7 @@ def main(argv=None):
                   f"wrote {output}")
         elif arguments.command == "build":
             build(kit, arguments.config, arguments.mode, arguments.jobs, arguments.cells,
-                  arguments.corners)
+                  arguments.corners, CI_SUBSET if arguments.constraints == "ci" else None)
         elif arguments.command == "ageing-report":
             run_ageing_report(kit, arguments.config)
         elif arguments.command == "fault-impact":
@@ -645,6 +692,11 @@ def main(argv=None):
             print(f"wrote {output}")
         elif arguments.command == "z-check":
             stage_z_check(kit, arguments.corner, arguments.jobs)
+        elif arguments.command == "flop-report":
+            data = read_constraints(BUILD / "constraints" / "tt" / f"{full_name(FLOP_CELL)}.json")
+            output = flop_report(kit, data, BUILD / "signoff" / short_name(FLOP_CELL),
+                                 project_path("reports", "sdfxtp_1.md"), "make flop-report")
+            print(f"wrote {output}")
         elif arguments.command == "z-capacitance":
             stage_z_capacitance(arguments.jobs)
         elif arguments.command == "gates":

@@ -103,6 +103,13 @@ class KitCell:
     arcs: list = field(default_factory=list)
     three_state: dict = field(default_factory=dict)
 
+    # Storage cells alone: the ff group, the test cell, clock and nextstate_type
+    # of each input that has them, and the index of each input's internal power
+    ff: dict = field(default_factory=dict)
+    test_cell: dict = field(default_factory=dict)
+    pin_attributes: dict = field(default_factory=dict)
+    input_power_index: dict = field(default_factory=dict)
+
 
 def describe_cell(kit, cell):
     """Pins, functions and timing groups of a kit cell; each cell is parsed once."""
@@ -113,11 +120,18 @@ def describe_cell(kit, cell):
 def _described(path, name):
     group = read_cell_at(path, name)
     inputs, outputs, arcs, three_state = [], {}, [], {}
+    pin_attributes, input_power_index = {}, {}
     for pin in group.get_groups("pin"):
         pin_name = str(pin.args[0]).strip('"')
         direction = attribute(pin, "direction")
         if direction == "input":
             inputs.append(pin_name)
+            found = storage_attributes(pin)
+            if found:
+                pin_attributes[pin_name] = found
+            index = power_index(pin)
+            if index:
+                input_power_index[pin_name] = index
             continue
         outputs[pin_name] = attribute(pin, "function", "")
         enable = attribute(pin, "three_state", "")
@@ -132,7 +146,58 @@ def _described(path, name):
                 timing_sense=attribute(timing, "timing_sense", "non_unate"),
                 timing_type=attribute(timing, "timing_type", "combinational"),
                 index_1=vector(table, "index_1"), index_2=vector(table, "index_2")))
-    return KitCell(name, float(attribute(group, "area")), inputs, outputs, arcs, three_state)
+    return KitCell(name, float(attribute(group, "area")), inputs, outputs, arcs, three_state,
+                   ff_group(group), describe_test_cell(group), pin_attributes, input_power_index)
+
+
+# ---------------------------------------------------------------------------
+# Storage cells
+# ---------------------------------------------------------------------------
+
+def storage_attributes(pin):
+    """A clock input's clock : "true", and the nextstate_type of a data input."""
+    found = {}
+    if str(attribute(pin, "clock", "false")).strip('"') == "true":
+        found["clock"] = "true"
+    kind = str(attribute(pin, "nextstate_type", "")).strip('"')
+    if kind:
+        found["nextstate_type"] = kind
+    return found
+
+
+def power_index(pin):
+    """Index of the first table of an input's internal power, or None."""
+    for power in pin.get_groups("internal_power"):
+        for table in power.groups:
+            if table.group_name in POWER_TABLES:
+                return vector(table, "index_1")
+    return None
+
+
+def ff_group(group):
+    """Variables, clock and next state of a cell's ff group; empty for a cell without one."""
+    found = group.get_groups("ff")
+    if not found:
+        return {}
+    if len(found) > 1:
+        raise KitError(f"{group.args} holds {len(found)} ff groups")
+    ff = found[0]
+    return {"variables": [str(name).strip('"') for name in ff.args],
+            "clocked_on": str(attribute(ff, "clocked_on")).strip('"'),
+            "next_state": str(attribute(ff, "next_state")).strip('"')}
+
+
+def describe_test_cell(group):
+    """The ff and the pins of a cell's test_cell group; empty for a cell without one."""
+    found = group.get_groups("test_cell")
+    if not found:
+        return {}
+    pins = {}
+    for pin in found[0].get_groups("pin"):
+        pins[str(pin.args[0]).strip('"')] = {
+            item.name: str(item.value.value if hasattr(item.value, "value") else item.value)
+            .strip('"') for item in pin.attributes}
+    return {"ff": ff_group(found[0]), "pins": pins}
 
 
 def thresholds(header):

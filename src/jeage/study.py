@@ -19,6 +19,9 @@ from .lightload import CELL, light_load_section, read_light_load
 from .logic import describe_state
 
 STUDY_CELLS = ("nor3_4", "a221oi_1")
+
+# Constraint tables of a reference run, which the kit median leaves out
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 MODE_WORDS  = {"every":  "resistance on every net",
                "signal": "resistance on signal nets, supplies lumped",
                "c":      "capacitance only"}
@@ -102,7 +105,19 @@ def judged_run(folder, cells):
 
 
 def cell_medians(table):
-    return table.groupby("cell")["error_pct"].apply(lambda e: e.abs().median()).to_dict()
+    """Median absolute error of each cell over its delay and transition entries.
+
+    Constraint entries are left out: the specification bounds them against
+    direct runs, and their median against the kit is a figure beside this one.
+    """
+    timing = table[table["table"].isin(TABLES)]
+    return timing.groupby("cell")["error_pct"].apply(lambda e: e.abs().median()).to_dict()
+
+
+def constraint_medians(table):
+    """Median absolute error of each cell over its constraint entries, where it has some."""
+    found = table[table["table"].isin(CONSTRAINT_TABLES)]
+    return found.groupby("cell")["error_pct"].apply(lambda e: e.abs().median()).to_dict()
 
 
 def class_medians(table):

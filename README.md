@@ -13,8 +13,11 @@ eol_worst. What is not built or not met yet is listed in `signoff/pending`.
 ## 1 Commands
 
 Two commands do all the set-up on a fresh machine and run the tests. The first builds, by
-default, the CI sample named in `signoff/jeage-ci.toml` (nor3_4, mux2i_2, inv_1 and nand2_1)
-into `build/lib/`, and then the combined corner eol_worst. Every extraction checks, net by net,
+default, the CI sample into `build/lib/`: nor3_4, mux2i_2, inv_1 and nand2_1 at tt
+(`signoff/jeage-ci.toml`), inv_1 at the three eol corners and the combined corner eol_worst
+(`signoff/jeage-ci-aged.toml`), nand2_1 and buf_4 at eol_idle (`signoff/jeage-ci-map.toml`),
+and the scan flip-flop sdfxtp_1 at tt with a fixed subset of its constraints
+(`signoff/sdfxtp_1.toml`). Every extraction checks, net by net,
 that the resistance netlist carries the capacitance of the capacitance-only one within 1 %.
 The second runs the tests, which read what the first wrote.
 
