@@ -19,7 +19,7 @@ JOBS     ?= $(shell nproc)
 .PHONY: all library test merge map signoff gates three-state-arcs release clean extraction-study \
         histograms aged-netlists idvg shifts nbti-tables eol-worst stress-check \
         age-check fault-impact cell-medians step-control kit-consistency three-state-load flop \
-        flop-report
+        flop-report trial-time
 
 # Everything the tests read: the CI sample at tt, its aged corners, the cells
 # mapped at eol_idle, eol_worst, and sdfxtp_1 at tt with the CI subset of its
@@ -42,6 +42,10 @@ test: $(VENV)/ready
 # CONSTRAINTS, the CI subset (ci) or every search (all)
 flop: $(VENV)/ready
 	$(JEAGE) -j $(JOBS) build --config $(FLOP) --constraints $(CONSTRAINTS)
+
+# Wall time of one setup trial of sdfxtp_1, and of the model parse without it
+trial-time: $(VENV)/ready
+	$(JEAGE) trial-time
 
 # reports/sdfxtp_1.md from every constraint search and signoff's reference table
 flop-report: $(VENV)/ready

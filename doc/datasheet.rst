@@ -955,3 +955,101 @@ skewed by 1.070 of it. The largest shares of the NMOS and hours faults lie on C 
 cell_fall at the slowest input slew, where the delay is near zero and the
 tolerance is the 2 ps floor. The release runs the study and CI does not, and
 ``reports/budget.md`` gives its measured time.
+
+14 Scan flip-flop
+=================
+
+sdfxtp_1 is built at tt alone, from the same repaired Magic extraction, with
+its devices checked against the kit's schematic and on the kit's grids. Its
+aged corners wait for the stress fractions of a sequential cell, which stand
+in ``signoff/pending``. It has its own signoff configuration,
+``signoff/sdfxtp_1.toml``, since signoff judges every cell of a
+configuration at every corner in it. ``make flop`` builds it with the CI
+subset of its constraints, and ``make flop CONSTRAINTS=all`` with every
+search.
+
+CLK to Q is written as a rising_edge group, non_unate, with both edges of Q.
+Each point sets Q to the old value with an earlier CLK edge, moves the data,
+and times the measured CLK edge at the point's slew and load, and one
+transient gives both Q edges. The four routes by which data reaches the
+flip-flop (SCE low with SCD at either level and D moving, SCE high with D at
+either level and SCD moving) are screened at the four grid corners. The
+slowest route of each edge then runs the halved grid, D with SCD high for the
+rise and SCD with D low for the fall, in 12 jobs and 414 transients. No
+midpoint missed half the bound, so the tables keep the kit's points.
+
+The pins carry their capacitance from the charge over a full swing, each in
+a stated state, and clock or nextstate_type as the kit gives them. Leakage is
+written for the 32 states of CLK, D, SCD, SCE and Q with ``when``. Q is a
+stored value, so each state is reached by a transient that captures it, and
+the supply current is read after the state has settled. The input pins carry
+internal power by their own transition with Q unchanged, D, SCD and SCE with
+CLK high where the master latch holds, and Q carries the power of the clock
+edge that moves it. The Liberty holds the ff group with the kit's next state
+and the test_cell with the signal_type of SCD, SCE and Q.
+
+The constraints follow section 10 of the plan. Setup and hold of D, SCD and
+SCE to the rising CLK are searched on the kit's 3 by 3 grid, rising and
+falling, with SCE at both stored levels where D and SCD differ and the larger
+of the two written. A setup trial passes when Q takes the new value and the
+CLK to Q delay stays within 10 % of its value with a long setup. A hold trial
+passes when Q keeps the captured value within the same 10 %. Both ends of the
+bracket, -1 to +2 ns, are simulated first, and a search fails unless exactly
+one end passes. Fourteen bisection steps follow, and the passing end is
+written. The CLK pulse widths are searched from slew/0.6, the shortest
+full-swing pulse, to 1 ns more, and the floor is written where it passes. Q
+carries the kit's first load. Each search runs in one ngspice process with
+the bisection inside ``.control``, and Python judges every trial again from
+its measures. The full set is 156 searches of at most 2652 transients.
+One setup trial takes 1.28 to 1.92 s in ngspice's own count of the
+transient, 1780 timepoints over 8.73 ns, while parsing the models takes 8.5
+to 10.5 s (``make trial-time``, three runs), so a search of 17 trials parses
+the models once.
+
+Each table is then set against a direct search at one point off its grid,
+the centre of its first cell for a rise table and of its last cell for a
+fall table, within the specification's 2 ps. A table that misses gains the
+midpoints of that cell, its group is searched at the new points, and it is
+checked again at the centre of its new cell, for at most three rounds. A
+table that still misses is left out of the written library and listed in
+``signoff/pending`` by name with its error, and the build stops when such a
+table has no row or a passing one keeps one. On the kit's grid 11 of the 14
+tables missed, the worst the high pulse width at 0.255 ns by 72.2 ps. Three
+rounds added 454 searches, and every table now passes, the worst SCE
+hold_rising rise_constraint at 0.040625 ns by -1.60 ps
+(``reports/sdfxtp_1.md``, ``make flop-report``, which runs all 678 searches
+and signoff's reference check).
+
+The table below gives the kit medians of sdfxtp_1 from ``make flop-report``.
+The delay and transition median is the per-cell check, and the constraint
+median is reported beside it and not gated, since the specification bounds
+the constraints against direct runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Median abs error %
+   * - CLK to Q, every delay and transition entry
+     - 5.22
+   * - cell_rise
+     - 3.36
+   * - cell_fall
+     - 4.05
+   * - rise_transition
+     - 14.47
+   * - fall_transition
+     - 3.86
+   * - setup, hold and pulse width entries
+     - 12.88
+
+On the release Liberty, with every constraint table, ``signoff run
+signoff/sdfxtp_1.toml`` ends SIGNOFF PASS, with liberty 7 of 7, the
+reference check, logic 1 of 1 and arcs 35 of 35, which hold the setup, hold
+and pulse width items of every pin. CI builds the fixed subset of
+``CI_SUBSET`` in ``src/jeage/constraints.py``, D hold_rising and SCE
+setup_rising rise tables on the first cell of their grid and the CLK low
+pulse on the last interval of its index, 16 searches and 5 checks. Their
+check cells are those of the release, which the rounds leave as they are, so
+CI repeats the release's check of those tables, and it signs off that
+Liberty with the same configuration.

@@ -7,8 +7,8 @@ jeage design review
 
 The table in section 2 is the project's own record of findings R1 to R13
 of the design review of the architecture, given in its section 1, Findings,
-and of findings E1 to E5 and V1, V3, V4 and V5, given in its section 3,
-Review after the ageing runs. Each finding keeps its number, and its row gives the failing case, the
+and of findings E1 to E5 and V1 to V5, given in its section 3, Review
+after the ageing runs. Each finding keeps its number, and its row gives the failing case, the
 severity, the fix in the flow and the test or run that covers it. Where
 nothing in the repository covers a finding yet, the row says open and names
 the part of the flow that will cover it. Finding R13 comes from a probe run
@@ -17,13 +17,13 @@ made after the review.
 The coverage column states what the repository holds now, which is the
 age-zero flow and the aged corners of the combinational and three-state
 cells, with the NBTI model, the workloads, the planted faults and the
-fault-impact study. Section numbers in the rows refer to the architecture.
+fault-impact study, and the scan flip-flop sdfxtp_1 at tt. Section numbers in the rows refer to the architecture.
 
 2 Findings
 ==========
 
-The table below lists findings R1 to R13, E1 to E5 and V1, V3, V4 and V5 of
-the design review of the architecture with their fixes and their present
+The table below lists findings R1 to R13, E1 to E5 and V1 to V5 of the
+design review of the architecture with their fixes and their present
 coverage.
 
 .. list-table::
@@ -75,7 +75,15 @@ coverage.
      - Both ends of the bracket are simulated first and exactly one must
        pass. A hold trial passes when Q keeps its old value. Pulse width is
        searched from slew/0.6, with 14 steps.
-     - Open. The constraint searches of sdfxtp_1 (section 10).
+     - ``src/jeage/constraints.py`` runs each search in one ngspice process
+       with the bisection inside ``.control``, and Python judges every
+       trial again. ``tests/test_constraints.py`` holds a bracket whose
+       both ends pass and one whose both ends fail, a trial just inside and
+       just outside the 10 % push-out, a garbled measure and one real search
+       against plain decks at the found value and one step below it. The
+       off-grid check of each table against a direct search, within 2 ps,
+       runs in CI on the CI subset and in the release on every table
+       (``reports/sdfxtp_1.md``, ``make flop-report``).
    * - R4
      - A 10 kOhm pull to ground holds an enabled high Z of ebufn_4 at
        1.42 V, so the 10 % disable point and the 80 % slew point of the
@@ -329,6 +337,22 @@ coverage.
        beside the full kit median of every characterised cell. The screen
        put no cell in that misses, and put four cells out that pass, so it
        is a screen and the gate decides.
+   * - V2
+     - signoff judges every cell at every corner of its configuration, so
+       sdfxtp_1's constraints at tt and three eol corners would cost 4 times
+       1,700 to 2,300 transients, 45 minutes to 4.5 hours on two cores.
+     - High
+     - sdfxtp_1 has its own configuration at tt alone, one setup trial is
+       timed before the list is sized, each search runs in one ngspice
+       process, and the aged corners of other cells leave CI first
+       (section 17).
+     - ``signoff/sdfxtp_1.toml`` runs whole in CI with a fixed subset of
+       the constraints that reaches setup, hold and pulse width. The aged
+       corners of CI now hold inv_1 alone (``signoff/jeage-ci-aged.toml``),
+       and nand2_1 and buf_4 at eol_idle for the mapping test
+       (``signoff/jeage-ci-map.toml``). ``make trial-time`` times one setup
+       trial, and ``reports/budget.md`` gives the measured times of
+       ``.ci/run`` on two cores and on eight.
    * - E4
      - The ebufn_4 decks loaded Z with the full index value so that
        signoff's arcs check held, and Z's own capacitance then counted

@@ -88,6 +88,18 @@ def test_report_says_whether_the_runs_shared_the_machine(tmp_path):
     assert "upper figures" in (tmp_path / "shared.md").read_text()
 
 
+def test_report_names_the_cores_of_the_two_core_run(tmp_path):
+    wide, narrow = tmp_path / "wide.log", tmp_path / "narrow.log"
+    wide.write_text("=== stage venv\n=== stage venv done: wall 10 s, cpu 9.0 s\n")
+    narrow.write_text("=== stage venv\n=== stage venv done: wall 12 s, cpu 9.5 s\n")
+    study = write(tmp_path, "study", STUDY)
+    budget_report(wide, narrow, study, 8, tmp_path / "low.md")
+    budget_report(wide, narrow, study, 8, tmp_path / "high.md", two_cores="6,7")
+    assert "`taskset -c 0,1`" in (tmp_path / "low.md").read_text()
+    high = (tmp_path / "high.md").read_text()
+    assert "`taskset -c 6,7`" in high and "--two-cores 6,7" in high
+
+
 def test_report_says_whether_the_study_shared_the_machine(tmp_path):
     wide, narrow = tmp_path / "wide.log", tmp_path / "narrow.log"
     wide.write_text("=== stage venv\n=== stage venv done: wall 10 s, cpu 9.0 s\n")

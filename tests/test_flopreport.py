@@ -76,7 +76,7 @@ def test_report_gives_the_medians_and_every_check(tmp_path):
                  if (g["pin"], g["timing_type"]) == ("D", "setup_rising"))
     entry = {key: group[key] for key in ("pin", "timing_type", "index_1", "index_2",
                                          "rise_constraint")}
-    check = {"bound_ns": 0.002, "misses": 1,
+    check = {"bound_ns": 0.002, "misses": 1, "searches": [{}, {}],
              "rows": [{"pin": "D", "timing_type": "setup_rising", "table": "rise_constraint",
                        "point": [0.255, 0.255], "table_ns": 0.2, "direct_ns": 0.19,
                        "error_ns": 0.01, "misses": True}],
@@ -91,6 +91,7 @@ def test_report_gives_the_medians_and_every_check(tmp_path):
     assert "| D | setup_rising | rise_constraint | 0.255, 0.255 | 0.2000 | 0.1900 | +10.00 | miss |" \
         in text
     assert "1 of 1 tables miss" in text and "`make x`" in text
+    assert "add 0 searches at new grid points, and the off-grid checks take 2 more" in text
 
 
 def test_report_without_clock_to_output_entries_is_an_error(tmp_path):

@@ -56,7 +56,7 @@ def read_study(path):
 
 
 def budget_report(all_cores_log, two_cores_log, study_log, cores, output, together=False,
-                  shared=False, study_shared=False):
+                  shared=False, study_shared=False, two_cores="0,1"):
     """The budget table; TOGETHER says the two runs shared the machine on cores of their own,
     SHARED that other simulations ran on the machine meanwhile, and STUDY_SHARED the same of
     the fault-impact run."""
@@ -68,7 +68,7 @@ def budget_report(all_cores_log, two_cores_log, study_log, cores, output, togeth
     lines = ["# CI budget", "", "## 1 Result", "",
              f"The table gives the wall and CPU time of each stage of `.ci/run`, from a fresh "
              f"clone with an empty HOME, once on {cores} cores and once limited to two cores "
-             "with `taskset -c 0,1`. " + ("The two runs went on at the same time, each on cores "
+             f"with `taskset -c {two_cores}`. " + ("The two runs went on at the same time, each on cores "
                                           "of its own." if together else
                                           "The two runs went one after the other, each alone on "
                                           "the machine.")
@@ -99,6 +99,7 @@ def budget_report(all_cores_log, two_cores_log, study_log, cores, output, togeth
               f"The figures come from `jeage budget {Path(all_cores_log).name} "
               f"{Path(two_cores_log).name} {Path(study_log).name} --cores {cores}"
               + (" --together" if together else "") + (" --shared" if shared else "")
+              + (f" --two-cores {two_cores}" if two_cores != "0,1" else "")
               + (" --study-shared" if study_shared else "")
               + "` over the logs of the two runs of `.ci/run` and of one run of `make "
               "fault-impact`.", ""]

@@ -17,7 +17,8 @@ from .consistency import (consistency_report, full_medians,
                           measure_consistency, write_consistency)
 from .constraints import CELL as FLOP_CELL
 from .constraints import (CI_SUBSET, cell_searches, check_problems, count, measure_constraints,
-                          read_constraints, select, write_constraints, written_constraints)
+                          read_constraints, select, time_setup_trial, write_constraints,
+                          written_constraints)
 from .errors import FlowError
 from .extract import DEFAULT_MODE, MODES, extract_cell
 from .faultimpact import (CASES, crosscheck, impact_report, largest_move, largest_share,
@@ -544,6 +545,8 @@ def main(argv=None):
                          help="other simulations ran on the machine meanwhile")
     command.add_argument("--study-shared", action="store_true",
                          help="other simulations ran on the machine during the fault-impact run")
+    command.add_argument("--two-cores", default="0,1",
+                         help="the cores given to taskset for the two-core run")
     commands.add_parser("gates").add_argument("--config", default="signoff/jeage-ci.toml")
     commands.add_parser("index-points").add_argument("--config", default="signoff/jeage.toml")
     command = commands.add_parser("stepcheck")
@@ -559,6 +562,7 @@ def main(argv=None):
     commands.add_parser("z-check").add_argument("--corner", default="tt")
     commands.add_parser("z-capacitance")
     commands.add_parser("flop-report")
+    commands.add_parser("trial-time")
     commands.add_parser("cell-medians").add_argument("--config",
                                                      default="signoff/cell_medians.toml")
     commands.add_parser("ageing-report").add_argument("--config", default="signoff/jeage.toml")
@@ -631,7 +635,7 @@ def main(argv=None):
             totals = budget_report(arguments.all_cores_log, arguments.two_cores_log,
                                    arguments.fault_impact_log, arguments.cores, output,
                                    arguments.together, arguments.shared,
-                                   arguments.study_shared)
+                                   arguments.study_shared, arguments.two_cores)
             print(f"wall {totals[0]} s on {arguments.cores} cores, {totals[1]} s on two; "
                   f"wrote {output}")
         elif arguments.command == "build":
@@ -692,6 +696,18 @@ def main(argv=None):
             print(f"wrote {output}")
         elif arguments.command == "z-check":
             stage_z_check(kit, arguments.corner, arguments.jobs)
+        elif arguments.command == "trial-time":
+            netlist = netlist_path("tt", FLOP_CELL)
+            if not netlist.is_file():
+                stage_extract(kit, FLOP_CELL, DEFAULT_MODE)
+            found = time_setup_trial(kit, load_corner(kit, "tt"), netlist,
+                                     BUILD / "constraints" / "trial_time")
+            # The two decks run apart, so their difference is noisier than
+            # ngspice's own count of the transient
+            print(f"one setup trial of {found['search']}: the deck takes {found['wall_s']:.2f} s "
+                  f"of wall time and the same deck without the trial {found['parse_s']:.2f} s; "
+                  f"ngspice counts {found['transient_s']:.2f} s for the transient, "
+                  f"{found['timepoints']:.0f} timepoints over {found['stop_ns']:.2f} ns")
         elif arguments.command == "flop-report":
             data = read_constraints(BUILD / "constraints" / "tt" / f"{full_name(FLOP_CELL)}.json")
             output = flop_report(kit, data, BUILD / "signoff" / short_name(FLOP_CELL),

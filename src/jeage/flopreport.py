@@ -82,11 +82,13 @@ def flop_report(kit, data, reference_folder, output, command):
         lines += [f"The constraint entries that signoff compared lie {beside:.2f} % from the "
                   "kit's at the median. That figure is reported and not gated, since the "
                   "specification bounds the constraints against direct runs.", ""]
+    added = sum(found["searches"] for found in rounds)
     lines += ["## 2 Constraints", "",
-              f"The run holds {counts['searches']} searches of at most {counts['trials']} "
-              "transients on the kit's grid. Each table is compared below with the kit's at "
-              "the kit's grid points, as the median and the largest error of the table less "
-              "the kit's.", "",
+              f"The run starts from {counts['searches']} searches of at most {counts['trials']} "
+              f"transients on the kit's grid. The rounds of section 3 add {added} searches at "
+              f"new grid points, and the off-grid checks take {len(check['searches'])} more. "
+              "Each table is compared below with the kit's at the kit's grid points, as the "
+              "median and the largest error of the table less the kit's.", "",
               "| pin | timing type | table | points | median ps | largest ps |",
               "|---|---|---|---|---|---|"]
     for row in rows:

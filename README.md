@@ -47,6 +47,13 @@ compares OpenSTA's reading of its Z tables with direct ngspice runs (`reports/th
 run by CI), and `make extraction-study` repeats the supply treatment and light-load studies of
 the datasheet.
 
+The flip-flop targets are the following. `make flop` builds sdfxtp_1 at tt with the CI subset
+of its constraints, and `make flop CONSTRAINTS=all` with every search. `make flop-report` runs
+every search, signoff's reference check and writes `reports/sdfxtp_1.md`, and `make trial-time`
+times one setup trial and the model parse. `make z-capacitance` takes the disabled Z
+capacitance of ebufn_4 apart (`reports/z_capacitance.md`). `make release` ends with sdfxtp_1
+and `signoff run signoff/sdfxtp_1.toml --release`.
+
 The extraction targets are the following. `make extraction-repairs` compares the on-resistance
 of the extracted inv_1 devices with the devices alone and simulates inv_1 at the first grid
 point on every netlist from the extraction before the repairs to the bare kit schematic
