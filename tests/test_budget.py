@@ -74,11 +74,16 @@ def test_logs_of_different_stages_fail(tmp_path):
         budget_report(wide, narrow, write(tmp_path, "study", STUDY), 8, tmp_path / "budget.md")
 
 
-def test_report_says_whether_the_runs_shared_the_machine(tmp_path):
+def one_stage_logs(tmp_path):
+    """Logs of two CI runs of one stage each, and of one fault-impact run."""
     wide, narrow = tmp_path / "wide.log", tmp_path / "narrow.log"
     wide.write_text("=== stage venv\n=== stage venv done: wall 10 s, cpu 9.0 s\n")
     narrow.write_text("=== stage venv\n=== stage venv done: wall 12 s, cpu 9.5 s\n")
-    study = write(tmp_path, "study", STUDY)
+    return wide, narrow, write(tmp_path, "study", STUDY)
+
+
+def test_report_says_whether_the_runs_shared_the_machine(tmp_path):
+    wide, narrow, study = one_stage_logs(tmp_path)
     budget_report(wide, narrow, study, 8, tmp_path / "apart.md")
     budget_report(wide, narrow, study, 6, tmp_path / "together.md", together=True)
     budget_report(wide, narrow, study, 6, tmp_path / "shared.md", together=True, shared=True)
@@ -89,10 +94,7 @@ def test_report_says_whether_the_runs_shared_the_machine(tmp_path):
 
 
 def test_report_names_the_cores_of_the_two_core_run(tmp_path):
-    wide, narrow = tmp_path / "wide.log", tmp_path / "narrow.log"
-    wide.write_text("=== stage venv\n=== stage venv done: wall 10 s, cpu 9.0 s\n")
-    narrow.write_text("=== stage venv\n=== stage venv done: wall 12 s, cpu 9.5 s\n")
-    study = write(tmp_path, "study", STUDY)
+    wide, narrow, study = one_stage_logs(tmp_path)
     budget_report(wide, narrow, study, 8, tmp_path / "low.md")
     budget_report(wide, narrow, study, 8, tmp_path / "high.md", two_cores="6,7")
     assert "`taskset -c 0,1`" in (tmp_path / "low.md").read_text()
@@ -101,10 +103,7 @@ def test_report_names_the_cores_of_the_two_core_run(tmp_path):
 
 
 def test_report_says_whether_the_study_shared_the_machine(tmp_path):
-    wide, narrow = tmp_path / "wide.log", tmp_path / "narrow.log"
-    wide.write_text("=== stage venv\n=== stage venv done: wall 10 s, cpu 9.0 s\n")
-    narrow.write_text("=== stage venv\n=== stage venv done: wall 12 s, cpu 9.5 s\n")
-    study = write(tmp_path, "study", STUDY)
+    wide, narrow, study = one_stage_logs(tmp_path)
     budget_report(wide, narrow, study, 6, tmp_path / "alone.md", together=True)
     budget_report(wide, narrow, study, 6, tmp_path / "shared.md", together=True,
                   study_shared=True)
