@@ -1053,3 +1053,9 @@ pulse on the last interval of its index, 16 searches and 5 checks. Their
 check cells are those of the release, which the rounds leave as they are, so
 CI repeats the release's check of those tables, and it signs off that
 Liberty with the same configuration.
+
+``.ci/run`` takes 2649 s on two cores and 1802 s on eight
+(``reports/budget.md``, ``jeage budget``), against the plan's 2700 s on two
+cores. On eight cores the build is bound by the two grid jobs of sdfxtp_1's
+CLK to Q, one for each kept route, each of which runs its 169 points in
+turn.

@@ -145,13 +145,15 @@ coverage.
        screens side states at four grid points, and is timed on two cores
        with ``taskset -c 0,1``.
      - ``reports/budget.md`` gives the measured time of every stage of
-       ``.ci/run`` on six cores and on two (run ``jeage budget`` over the
-       logs of the two runs). The CI sample is nor3_4, mux2i_2, inv_1 and
-       nand2_1 at tt and the three eol corners, and the two-core run takes
-       2592 s against the 2700 s of the plan. The cells of a corner are
-       characterised side by side under one limit on ngspice processes, so
-       that no core waits on one cell's last job. The release cells and the
-       other aged corners run in ``make release``, not in CI.
+       ``.ci/run`` on eight cores and on two (run ``jeage budget`` over the
+       logs of the two runs): 1802 s and 2649 s against the 2700 s of the
+       plan. The CI sample is nor3_4, mux2i_2, inv_1 and nand2_1 at tt,
+       inv_1 at the three eol corners and eol_worst, nand2_1 and buf_4 at
+       eol_idle, and sdfxtp_1 at tt with a fixed subset of its constraints.
+       The cells of a corner are characterised side by side under one limit
+       on ngspice processes, so that no core waits on one cell's last job.
+       The release cells and the other aged corners run in ``make
+       release``, not in CI.
    * - R9
      - The budget held no Monte Carlo or SSTA. The 900 Monte Carlo decks cost
        2 hours of model parsing alone on 2 cores and 3.5 to 8.4 CPU hours

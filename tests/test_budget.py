@@ -100,6 +100,16 @@ def test_report_names_the_cores_of_the_two_core_run(tmp_path):
     assert "`taskset -c 0,1`" in (tmp_path / "low.md").read_text()
     high = (tmp_path / "high.md").read_text()
     assert "`taskset -c 6,7`" in high and "--two-cores 6,7" in high
+    assert "during the two-core run" not in high
+
+
+def test_report_says_whether_the_two_core_run_shared_the_machine(tmp_path):
+    wide, narrow, study = one_stage_logs(tmp_path)
+    budget_report(wide, narrow, study, 8, tmp_path / "quiet.md")
+    budget_report(wide, narrow, study, 8, tmp_path / "busy.md", two_core_shared=True)
+    assert "during the two-core run" not in (tmp_path / "quiet.md").read_text()
+    busy = (tmp_path / "busy.md").read_text()
+    assert "during the two-core run" in busy and "--two-core-shared" in busy
 
 
 def test_report_says_whether_the_study_shared_the_machine(tmp_path):

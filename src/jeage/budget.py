@@ -56,7 +56,7 @@ def read_study(path):
 
 
 def budget_report(all_cores_log, two_cores_log, study_log, cores, output, together=False,
-                  shared=False, study_shared=False, two_cores="0,1"):
+                  shared=False, study_shared=False, two_cores="0,1", two_core_shared=False):
     """The budget table; TOGETHER says the two runs shared the machine on cores of their own,
     SHARED that other simulations ran on the machine meanwhile, and STUDY_SHARED the same of
     the fault-impact run."""
@@ -70,10 +70,14 @@ def budget_report(all_cores_log, two_cores_log, study_log, cores, output, togeth
              f"clone with an empty HOME, once on {cores} cores and once limited to two cores "
              f"with `taskset -c {two_cores}`. " + ("The two runs went on at the same time, each on cores "
                                           "of its own." if together else
-                                          "The two runs went one after the other, each alone on "
-                                          "the machine.")
+                                          "The two runs went one after the other"
+                                          + ("." if two_core_shared else
+                                             ", each alone on the machine."))
              + (" Other simulations of the project ran on the machine at the same time, unpinned, "
-                "so the wall times are upper figures." if shared else ""), "",
+                "so the wall times are upper figures." if shared else "")
+             + (" Other simulations of the project ran on the other cores during the two-core "
+                "run, unpinned, so its wall times are upper figures." if two_core_shared else ""),
+             "",
              f"| stage | wall s, {cores} cores | CPU s, {cores} cores | wall s, 2 cores | CPU s, 2 cores |",
              "|---|---|---|---|---|"]
     for name in wide:
@@ -101,6 +105,7 @@ def budget_report(all_cores_log, two_cores_log, study_log, cores, output, togeth
               + (" --together" if together else "") + (" --shared" if shared else "")
               + (f" --two-cores {two_cores}" if two_cores != "0,1" else "")
               + (" --study-shared" if study_shared else "")
+              + (" --two-core-shared" if two_core_shared else "")
               + "` over the logs of the two runs of `.ci/run` and of one run of `make "
               "fault-impact`.", ""]
     Path(output).write_text("\n".join(lines))

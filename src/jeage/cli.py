@@ -547,6 +547,8 @@ def main(argv=None):
                          help="other simulations ran on the machine during the fault-impact run")
     command.add_argument("--two-cores", default="0,1",
                          help="the cores given to taskset for the two-core run")
+    command.add_argument("--two-core-shared", action="store_true",
+                         help="other simulations ran on the other cores during the two-core run")
     commands.add_parser("gates").add_argument("--config", default="signoff/jeage-ci.toml")
     commands.add_parser("index-points").add_argument("--config", default="signoff/jeage.toml")
     command = commands.add_parser("stepcheck")
@@ -635,7 +637,8 @@ def main(argv=None):
             totals = budget_report(arguments.all_cores_log, arguments.two_cores_log,
                                    arguments.fault_impact_log, arguments.cores, output,
                                    arguments.together, arguments.shared,
-                                   arguments.study_shared, arguments.two_cores)
+                                   arguments.study_shared, arguments.two_cores,
+                                   arguments.two_core_shared)
             print(f"wall {totals[0]} s on {arguments.cores} cores, {totals[1]} s on two; "
                   f"wrote {output}")
         elif arguments.command == "build":
