@@ -28,7 +28,7 @@ SUPPLIES = ["VPWR", "VPB", "VGND", "VNB"]
 CORNER   = {"name": "tt", "vdd": 1.8, "temp": 25, "section": "tt", "models": "models.lib"}
 PORTS    = ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]
 
-# Worked by hand for X0 of zsplit_junction.sp (ad 1 um2, pd 3 um, w 1 um) on bin 1
+# Closed-form figures for X0 of zsplit_junction.sp (ad 1 um2, pd 3 um, w 1 um) on bin 1
 # over 15 V, where pb = 1 makes 16 ** 0.5 = 4 and 16 ** 0.25 = 2:
 #   area      C0 = 1e-3 F/m2 x 1 um2       = 1.0 fF, Q = 1.0 x 1 / 0.5  x (4 - 1) = 6.0 fC
 #   sidewall  C0 = 1e-10 F/m x (3 - 1) um  = 0.2 fF, Q = 0.2 x 1 / 0.5  x (4 - 1) = 1.2 fC
