@@ -86,18 +86,24 @@ class Arc:
 def cell_arcs(kit, cell, output_capacitance=None):
     """Arcs from the function, on the kit's index vectors of each related pin.
 
-    A three-state output named in OUTPUT_CAPACITANCE (pF) takes the load index
-    of total_load_index for every arc that drives it, and its decks load it with
-    the index less that capacitance, as OpenSTA looks its tables up.
+    With OUTPUT_CAPACITANCE (pF by pin) every three-state output takes the load
+    index of total_load_index for the arcs that drive it, and its decks load it
+    with the index less that capacitance, as OpenSTA looks its tables up; one
+    missing from it is an error. Without it the kit's index is taken as it
+    stands, for counts before a run and for the kit-consistency report.
     """
     description = describe_cell(kit, cell)
-    output_capacitance = output_capacitance or {}
     arcs = []
     for output, text in description.outputs.items():
         function = Function(text)
         enable = description.three_state.get(output)
         disabled = Function(enable) if enable else None
-        own = output_capacitance.get(output, 0.0) if enable else 0.0
+        own = 0.0
+        if enable and output_capacitance is not None:
+            if output not in output_capacitance:
+                raise FlowError(f"{description.name}: no capacitance of the three-state "
+                                f"output {output}, on which its load index is built")
+            own = output_capacitance[output]
 
         def loads(kit_arc):
             return total_load_index(kit_arc.index_2, own) if own else kit_arc.index_2

@@ -210,8 +210,8 @@ def point_schedule(flop, route, slew, load, fast):
     (output falls). Every clock fall and data move runs at the fastest slew.
     Levels are in units of the supply until scaled.
     """
-    start = route.levels(0)
-    waves = {pin: Waveform(start.get(pin, 0), 1.0) for pin in flop.inputs}
+    start = {**route.levels(0), flop.clock: 0}
+    waves = {pin: Waveform(start[pin], 1.0) for pin in flop.inputs}
     clock = waves[flop.clock]
     quick, ramp, settle = ramp_ns(fast), ramp_ns(slew), settle_ns(load)
     time = FIRST_EDGE_NS
@@ -372,7 +372,8 @@ def leakage_schedule(flop, state, fast):
     if function(start) != bool(stored):
         raise FlowError(f"next_state '{flop.next_state}' does not store {stored} with every "
                         "input at that level")
-    waves = {pin: Waveform(start.get(pin, 0), 1.0) for pin in flop.inputs}
+    start[flop.clock] = 0
+    waves = {pin: Waveform(start[pin], 1.0) for pin in flop.inputs}
     quick = ramp_ns(fast)
     time = FIRST_EDGE_NS
     waves[flop.clock].move(time, quick, 1)
@@ -450,12 +451,17 @@ def input_schedule(flop, pin, slew, fast):
     PIN up and down at SLEW; the clock deck lowers the clock before its own edges."""
     state = input_state(flop, pin)
     function = Function(flop.next_state)
-    start = {name: state.get(name, 0) for name in flop.inputs if name != flop.clock}
+    missing = [name for name in flop.inputs if name not in (pin, flop.clock) and name not in state]
+    if missing:
+        raise FlowError(f"{flop.name}: the stated state of input {pin} gives "
+                        f"{', '.join(missing)} no level")
+    start = {name: state[name] for name in flop.inputs if name not in (pin, flop.clock)}
     if pin != flop.clock:
         start[pin] = 0
     if function(start) != bool(INPUT_STORED):
         raise FlowError(f"{flop.name}: {describe_state(start)} does not store {INPUT_STORED}")
-    waves = {name: Waveform(start.get(name, 0), 1.0) for name in flop.inputs}
+    start[flop.clock] = 0
+    waves = {name: Waveform(start[name], 1.0) for name in flop.inputs}
     quick, ramp = ramp_ns(fast), ramp_ns(slew)
     time = FIRST_EDGE_NS
     waves[flop.clock].move(time, quick, 1)
