@@ -19,7 +19,7 @@ JOBS     ?= $(shell nproc)
 .PHONY: all library test merge map signoff gates three-state-arcs release clean extraction-study \
         histograms aged-netlists idvg shifts nbti-tables eol-worst stress-check \
         age-check fault-impact cell-medians step-control kit-consistency three-state-load flop \
-        flop-report trial-time
+        flop-report trial-time ageing-report
 
 # Everything the tests read: the CI sample at tt, its aged corners, the cells
 # mapped at eol_idle, eol_worst, and sdfxtp_1 at tt with the CI subset of its
@@ -65,6 +65,12 @@ idvg: aged-netlists
 # reports/shifts.md, from the tables that make aged-netlists writes
 shifts: $(VENV)/ready
 	$(JEAGE) shifts --config $(RELEASE)
+
+# reports/ageing.md from the built release: aged against fresh tables per arc
+# class and cell, eol_worst against each eol netlist, and the flip-flop's
+# CLK to Q, setup, hold and pulse width per corner
+ageing-report: $(VENV)/ready
+	$(JEAGE) ageing-report --config $(RELEASE)
 
 # Tables of doc/nbti_model.rst
 nbti-tables: $(VENV)/ready

@@ -754,6 +754,32 @@ a221oi_1, and a_1163_413 of fa_1). The corners use the specification's fraction,
 conservative for rising arcs. For the nor3_4 PMOS next to Y under uniform it
 is 0.5, where the source-gated fraction is 0.125.
 
+A flip-flop holds a stored value that no operating point sets, so sdfxtp_1
+takes its states from short transients instead, one for each of the 32
+levels of CLK, D, SCD, SCE and the stored value IQ, all in one ngspice job.
+Each transient raises the clock with the inputs of ``next_state`` set to
+store the state's value (the fewest inputs moved from the state's own
+levels), lowers it again for a state with the clock low, then moves the
+inputs to the state's levels and reads every device node 2.5 ns later. A
+state whose Q or CLK ends more than 10 % of the supply from its level stops
+the stage. The clock is high with the probability of the workload's duty,
+each input with its own probability, and the stored value is 1 with the
+probability that ``next_state`` is 1 under the workload, every factor taken
+as independent. The weights are summed as exact fractions, so that a gate
+low in every weighted state has a fraction of exactly 1 and takes the
+static shift. Under idle the scan enable is never set, so the two PMOS on
+SCE are stressed all the time and shift by 52.5 mV at end of life, the most
+of any device of the cell, while the PMOS on the inverted SCE carries
+none.
+
+``tests/test_flop_stress.py`` sets the flow against a hand calculation under
+``tests/cases/workload_flop_hand.toml`` (clock duty 0.3, D 0.2, SCD 0.7, SCE
+0.4, so that IQ is 1 with probability 0.4 x 0.7 + 0.6 x 0.2 = 0.40). In the
+clock path the PMOS on CLK is stressed 0.7 of the time and those on the
+inverted clock 0.3. In the scan mux the PMOS on SCD is stressed 0.3 of the
+time, on SCE 0.6 and on the inverted SCE 0.4. The PMOS whose gate falls when
+1 is stored is stressed 0.40 of the time.
+
 11 Aged netlists and the Id-Vg bench
 ====================================
 
@@ -775,6 +801,9 @@ show its applied shift within 5 %, and an NMOS must move by less than 5 % of
 the largest series source applied to any benched device. A PMOS of an aged
 netlist that its shift table lacks fails the bench too. ``reports/idvg.md``
 gives each device. The worst PMOS error is 0.002 % and no NMOS moves.
+sdfxtp_1 brings two PMOS geometries that no other cell has, W/L 0.64/0.15
+and 0.75/0.15, and the bench takes the first on its SCE device X6 at
+eol_idle, whose 52.46 mV is the largest shift of the library.
 
 12 Aged corners
 ===============
@@ -812,16 +841,17 @@ A characterised aged corner runs the flow of section 5 on the aged netlist
 and is signed off by signoff with ``unlike_kit``, since its tables differ from
 the kit's fresh ones by design. A cell left out of tt is left out of every
 aged corner, and its aged tables are written under ``build/lib/left_out/``.
-In the release run (``signoff run signoff/jeage.toml --release``, the last
-step of ``make release``) signoff's arcs check passed all 2679 items of the
-twelve cells of the library over tt, the six characterised aged corners and
-eol_worst, and its faults check caught all three planted faults. The run
-ends SIGNOFF OPEN, on the eight liberty items of ebufn_4, which is left out
-of every corner and stands in ``signoff/pending``.
+In the release run (``signoff run signoff/jeage.toml --release``, a step
+of ``make release``) signoff's arcs check passed all 2956 items of the
+thirteen cells of the library over tt, the six characterised aged corners
+and eol_worst, sdfxtp_1 among them, and its faults check caught all three
+planted faults. The run ends SIGNOFF OPEN, on the eight liberty items of
+ebufn_4, which is left out of every corner and stands in
+``signoff/pending``.
 
 The ageing of the tt library over its cells is given below as the ratio k of
 aged to fresh values, fitted by least squares on the values themselves at the
-kit's grid points (``reports/ageing.md``, run ``jeage ageing-report``).
+kit's grid points (``reports/ageing.md``, run ``make ageing-report``).
 
 .. list-table::
    :header-rows: 1
@@ -833,34 +863,34 @@ kit's grid points (``reports/ageing.md``, run ``jeage ageing-report``).
      - fall_transition k
    * - age_1s
      - 1.0072
-     - 1.0037
+     - 1.0036
      - 1.0066
-     - 1.0002
+     - 1.0001
    * - age_1e4s
-     - 1.0094
-     - 1.0048
+     - 1.0093
+     - 1.0047
      - 1.0086
      - 1.0002
    * - age_1e8s
-     - 1.0315
-     - 1.0163
-     - 1.0289
+     - 1.0313
+     - 1.0160
+     - 1.0288
      - 1.0007
    * - eol_uniform
-     - 1.0399
-     - 1.0206
+     - 1.0396
+     - 1.0203
      - 1.0366
-     - 1.0009
+     - 1.0008
    * - eol_skewed
-     - 1.0411
-     - 1.0206
-     - 1.0380
-     - 1.0009
+     - 1.0407
+     - 1.0203
+     - 1.0379
+     - 1.0008
    * - eol_idle
-     - 1.0531
-     - 1.0296
-     - 1.0462
-     - 1.0013
+     - 1.0518
+     - 1.0291
+     - 1.0453
+     - 1.0012
 
 Only a221oi_1 has inputs that the skewed workload sets, so eol_skewed equals
 eol_uniform for every other cell. The falling delays of the single-stage
@@ -881,7 +911,7 @@ with OpenSTA and Yosys, failing on any warning.
 Rising outputs are slowest with the most aged PMOS and falling outputs with
 the least aged, so no eol netlist gives every eol_worst value exactly. The
 gap of every eol_worst table to each eol netlist, as a share of the tolerance
-of 5 % or 2 ps, is given in ``reports/ageing.md`` section 2 (``jeage
+of 5 % or 2 ps, is given in ``reports/ageing.md`` section 2 (``make
 ageing-report``). The most aged netlist, eol_idle, misses a falling table of
 nor3_4 and of every inverter and NAND2 cell (nor3_4 C to Y
 cell_fall by 1.28 of the tolerance, inv_1 A to Y cell_fall by 1.74, nand2_4 A
@@ -959,14 +989,15 @@ tolerance is the 2 ps floor. The release runs the study and CI does not, and
 14 Scan flip-flop
 =================
 
-sdfxtp_1 is built at tt alone, from the same repaired Magic extraction, with
-its devices checked against the kit's schematic and on the kit's grids. Its
-aged corners wait for the stress fractions of a sequential cell, which stand
-in ``signoff/pending``. It has its own signoff configuration,
+sdfxtp_1 is built from the same repaired Magic extraction, with its devices
+checked against the kit's schematic and on the kit's grids, at tt and at
+every aged corner. At tt it has its own signoff configuration,
 ``signoff/sdfxtp_1.toml``, since signoff judges every cell of a
-configuration at every corner in it. ``make flop`` builds it with the CI
-subset of its constraints, and ``make flop CONSTRAINTS=all`` with every
-search.
+configuration at every corner in it, and the release configuration
+``signoff/jeage.toml`` holds it at every corner. ``make flop`` builds it at
+tt with the CI subset of its constraints, and ``make flop CONSTRAINTS=all``
+with every search. Its aged corners are built by the release alone
+(section 15).
 
 CLK to Q is written as a rising_edge group, non_unate, with both edges of Q.
 Each point sets Q to the old value with an earlier CLK edge, moves the data,
@@ -1059,3 +1090,145 @@ Liberty with the same configuration.
 cores. On eight cores the build is bound by the two grid jobs of sdfxtp_1's
 CLK to Q, one for each kept route, each of which runs its 169 points in
 turn.
+
+15 Aged scan flip-flop
+======================
+
+Each aged corner of sdfxtp_1 is built on its aged netlist, with the stress
+fractions of section 10, by the same flow as at tt, and the release builds
+all six. CLK to Q screens the four routes again at each corner and runs the
+halved grid for those kept, two routes at age_1s, age_1e4s and age_1e8s
+(338 transients) and three at the eol corners (507 transients).
+
+The constraints of an aged corner are searched on the grids of the tt
+constraints, the points that the tt rounds added included, so that every
+aged table has the tt index. Each of the 610 searches starts from the tt
+value of its own point, side state and data edge, with the bracket at that
+value plus or minus 200 ps, and a pulse width bracket never starts below
+its floor. Both ends are simulated first, and a search fails unless exactly
+one passes, or the floor passes for a pulse width. Eleven bisection steps
+follow, which leave 0.195 ps, below the plan's 0.2 ps. At an aged corner the
+searches of one side state and data edge share an ngspice process, eight
+at most, so that the models are parsed once a group, in 86 groups and at
+most 8540 transients a corner. An ngspice test runs two searches alone and
+grouped and finds the same values. The grouped decks leave the corner out
+of their title, so eol_skewed, whose netlist equals that of eol_uniform
+since the skewed workload sets no pin of sdfxtp_1, reads eol_uniform's
+results.
+
+The off-grid check runs at eol_idle in the release, the corner whose scan
+enable is never set, with each direct search warm-started from the tt direct
+search at the same point. The table below gives its result. Thirteen of the
+14 tables lie within 2 ps, and SCE setup_rising fall_constraint misses by
++2.04 ps at the centre of its last cell. Inside that cell the larger of the
+two SCE states changes from point to point, so the interpolated maximum lies
+above the direct one. The table is left out of eol_idle and of eol_worst and
+stands in ``signoff/pending`` with its figures, and the SCE setup group keeps
+its rise table. The other aged corners are not checked off the grid, and
+their constraint data say so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Point ns
+     - Table less direct ps
+   * - D setup_rising rise, fall
+     - 0.040625, 0.040625 and 1.25, 1.25
+     - -0.09, -0.92
+   * - D hold_rising rise, fall
+     - 0.255, 0.255 and 1.25, 1.25
+     - +1.46, +0.88
+   * - SCD setup_rising rise, fall
+     - 0.040625, 0.040625 and 1.25, 1.25
+     - -0.27, -0.59
+   * - SCD hold_rising rise, fall
+     - 0.040625, 0.040625 and 1.25, 1.25
+     - -1.15, +0.70
+   * - SCE setup_rising rise, fall
+     - 0.255, 0.255 and 1.25, 1.25
+     - -1.15, +2.04 (miss)
+   * - SCE hold_rising rise, fall
+     - 0.040625, 0.040625 and 1.25, 1.25
+     - -1.55, +0.23
+   * - CLK min_pulse_width rise, fall
+     - 0.040625 and 1
+     - +1.25, -0.00
+
+eol_worst takes CLK to Q by the rule of section 12, and for each constraint
+point the largest setup, the largest hold and the longest pulse width of the
+three eol corners, a larger value being the more pessimistic for each.
+Input power takes the largest at each point, and the ff and test_cell
+groups must agree at the three corners. A table that one corner left out
+has no maximum, so eol_worst leaves it out too, and the build stops unless
+``signoff/pending`` lists it. ``jeage worst`` then holds every written value
+of every cell's eol_worst file equal to the largest of the three corners
+(delays with their transitions, leakage, internal power, pin capacitance,
+setup, hold and pulse width tables) and stops on any other. For sdfxtp_1 all
+three eol netlists lie within the tolerance of every CLK to Q table, and
+eol_uniform is closest, at 0.24 of the tolerance, so it is written as the
+eol_worst netlist.
+
+In the release run signoff passes every item of sdfxtp_1 at every corner:
+liberty 3 of 3, logic 1 of 1 and arcs 35 of 35 at tt, eol_uniform,
+eol_skewed, age_1s and age_1e8s, and arcs 34 of 34 at eol_idle and
+eol_worst, which lack the left-out table, and at age_1e4s, where signoff
+draws one leakage state fewer. ``signoff run signoff/sdfxtp_1.toml
+--release`` ends SIGNOFF PASS on the tt Liberty.
+
+The ageing of sdfxtp_1 is given below as the ratio k of aged to fresh values
+by least squares, with the mean change of each constraint kind over every
+point of its tables (``reports/ageing.md`` section 3, ``make
+ageing-report``). Setup grows with age and hold falls further below zero, so
+an aged flip-flop needs its data earlier and may release it sooner. Hold
+moves most at eol_idle, where the two PMOS on SCE are stressed all the time,
+and CLK to Q rises less there than at eol_uniform (k of 1.0201 against
+1.0311). Under idle the PMOS whose gate falls when 1 is stored are stressed
+0.1 of the time, against 0.5 under uniform, and no run here sets the rise
+apart device by device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK to Q cell_rise k
+     - CLK to Q cell_fall k
+     - Setup mean change ps
+     - Hold mean change ps
+     - Pulse width mean change ps
+   * - age_1s
+     - 1.0056
+     - 1.0023
+     - +2.18
+     - -1.39
+     - +0.58
+   * - age_1e4s
+     - 1.0073
+     - 1.0030
+     - +2.84
+     - -1.82
+     - +0.77
+   * - age_1e8s
+     - 1.0245
+     - 1.0101
+     - +9.58
+     - -6.12
+     - +2.56
+   * - eol_uniform, eol_skewed
+     - 1.0311
+     - 1.0129
+     - +12.12
+     - -7.73
+     - +3.28
+   * - eol_idle
+     - 1.0201
+     - 1.0161
+     - +13.02
+     - -11.86
+     - +3.88
+   * - eol_worst
+     - 1.0311
+     - 1.0161
+     - +14.59
+     - -6.59
+     - +4.01

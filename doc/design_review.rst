@@ -17,7 +17,8 @@ made after the review.
 The coverage column states what the repository holds now, which is the
 age-zero flow and the aged corners of the combinational and three-state
 cells, with the NBTI model, the workloads, the planted faults and the
-fault-impact study, and the scan flip-flop sdfxtp_1 at tt. Section numbers in the rows refer to the architecture.
+fault-impact study, and the scan flip-flop sdfxtp_1 at tt and at every aged
+corner. Section numbers in the rows refer to the architecture.
 
 2 Findings
 ==========
@@ -626,3 +627,59 @@ its failing case, severity, fix and the test or run that covers it.
      - ``tests/test_nbti.py::test_changing_eta_changes_the_shift``, the
        other model tests of that file, and Table 3 of
        ``doc/nbti_model.rst``.
+
+6 Findings of the aged flip-flop runs
+=====================================
+
+The runs that age sdfxtp_1 gave the findings below. Each row names the run
+or test that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 45 48
+
+   * - Finding
+     - Case
+     - Status
+   * - G1
+     - A hold trial stopped 3 ns after the later of the clock edge and the
+       bracket's top. At tt the top is 2 ns, so the stop lay after the
+       reference trial's data move 4 ns after the edge. A warm-started
+       bracket near zero put the stop before that move, and the frame check
+       refused every aged hold search before any deck ran.
+     - Fixed. A hold trial now stops at least 0.5 ns after the reference
+       trial's last data move. At tt the top still sets the stop, so the tt
+       decks and their cached results are unchanged.
+       ``tests/test_constraints.py`` frames every warm search of the trial
+       grid and checks the tt stop.
+   * - G2
+     - Summed in floating point, the stress fraction of the two PMOS on SCE
+       under idle came to 0.9999999999999998 in place of 1, so their shift
+       fell short of the static form that the plan requires at DF = 1.
+     - Fixed. State weights and fractions are summed as exact fractions of
+       the workload's probabilities, so that a gate low in every weighted
+       state gives exactly 1. ``tests/test_flop_stress.py`` checks the idle
+       fraction and that the shift equals the static shift.
+   * - G3
+     - The plan runs a fixed count of 14 bisection steps, which leaves 0.18
+       ps on the 3 ns tt bracket. On the 0.4 ns bracket of an aged corner
+       the same count leaves 0.024 ps and costs three trials a search more
+       than the plan's 0.2 ps needs.
+     - Decided. An aged corner runs a fixed count of 11 steps, which leaves
+       0.195 ps. ``tests/test_constraints.py`` checks that 11 is the least
+       count below 0.2 ps on that bracket.
+   * - G4
+     - With one search to a process, the 8.5 to 10.5 s model parse is some
+       30 % of an aged search of 14 trials of 1.3 to 1.9 s each.
+     - Handled. At an aged corner, the searches of one side state and data
+       edge run up to eight to a process, each printing under its own
+       prefix, as section 17 of the plan allows. An ngspice test in
+       ``tests/test_constraints.py`` runs three warm searches alone and
+       grouped and finds the same values and reference delays.
+   * - G5
+     - The skewed workload sets no pin of sdfxtp_1, so eol_skewed and
+       eol_uniform give the cell the same netlist, yet a deck title that
+       named the corner would search it twice.
+     - Handled. Grouped decks leave the corner out of their title, and the
+       aged corners share one cache, so eol_skewed reads the results of
+       eol_uniform.

@@ -4,8 +4,8 @@
 
 import pytest
 
-from jeage.ageingreport import (Gap, corner_gaps, gap_section, least_squares_ratio, median_ratio,
-                                netlist_gaps)
+from jeage.ageingreport import (Gap, constraint_pairs, corner_gaps, flop_section, gap_section,
+                                least_squares_ratio, median_ratio, netlist_gaps)
 from jeage.errors import FlowError
 
 CORNERS = ["eol_uniform", "eol_skewed", "eol_idle"]
@@ -131,3 +131,96 @@ def test_a_missing_corner_measurement_group_or_point_is_an_error():
     fewer["arcs"][0]["index_1"] = [0.01, 1.0]
     with pytest.raises(FlowError, match="no cell_rise value at \\(1.5, 0.001\\)"):
         corner_gaps(worst, fewer)
+
+
+# ---------------------------------------------------------------------------
+# Flip-flop table
+# ---------------------------------------------------------------------------
+
+# The trial flip-flop's setup and hold values, rise table then fall table
+SETUP_VALUES = [0.1, 0.2, 0.05, 0.15, 0.2, 0.3, 0.15, 0.25]
+HOLD_VALUES  = [-0.05, -0.2, 0.0, -0.1, -0.1, -0.3, 0.02, -0.2]
+
+
+def flop(corner, shift_ns):
+    """A trial flip-flop whose CLK to Q, setup and hold grow by SHIFT_NS at every point."""
+    arc = {"related_pin": "CLK", "pin": "Q", "timing_sense": "non_unate",
+           "timing_type": "rising_edge", "index_1": [0.01, 1.5], "index_2": [0.001],
+           "cell_rise": [[0.30 + shift_ns], [0.40 + shift_ns]],
+           "cell_fall": [[0.32 + shift_ns], [0.42 + shift_ns]]}
+
+    def group(pin, timing_type, rise, fall):
+        return {"related_pin": "CLK", "pin": pin, "timing_type": timing_type,
+                "index_1": [0.01, 0.5], "index_2": [0.01, 0.5],
+                "rise_constraint": [[v + shift_ns for v in row] for row in rise],
+                "fall_constraint": [[v + shift_ns for v in row] for row in fall]}
+
+    pulse = {"related_pin": "CLK", "pin": "CLK", "timing_type": "min_pulse_width",
+             "index_1": [0.01, 0.5], "rise_constraint": [0.16, 0.83 + shift_ns],
+             "fall_constraint": [0.26 + shift_ns, 0.83 + shift_ns]}
+    return {"cell": "sky130_fd_sc_hd__trial_1", "corner": corner, "arcs": [arc],
+            "constraints": [group("D", "setup_rising", [[0.1, 0.2], [0.05, 0.15]],
+                                  [[0.2, 0.3], [0.15, 0.25]]),
+                            group("D", "hold_rising", [[-0.05, -0.2], [0.0, -0.1]],
+                                  [[-0.1, -0.3], [0.02, -0.2]]), pulse]}
+
+
+def test_constraint_pairs_take_every_point_of_both_tables():
+    pairs = constraint_pairs(flop("tt", 0.0), flop("eol_idle", 0.004), "setup_rising")
+    assert len(pairs) == 8
+    assert pairs[0] == (0.1, pytest.approx(0.104)) and pairs[4] == (0.2, pytest.approx(0.204))
+    assert len(constraint_pairs(flop("tt", 0.0), flop("eol_idle", 0.0), "min_pulse_width")) == 4
+
+
+def test_the_flop_table_against_a_hand_calculation():
+    # Every hold value grows by 4 ps: mean change +4.00 ps, and k by least squares
+    # on the eight values
+    lines = flop_section([flop("tt", 0.0)], {"eol_idle": [flop("eol_idle", 0.004)]}, 3)
+    row = next(line for line in lines if line.startswith("| trial_1 | eol_idle"))
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    for values, place in ((SETUP_VALUES, 4), (HOLD_VALUES, 6)):
+        k = sum(v * (v + 0.004) for v in values) / sum(v * v for v in values)
+        assert cells[place:place + 2] == [f"{k:.4f}", "+4.00"]
+    assert float(cells[2]) == pytest.approx((0.3 * 0.304 + 0.4 * 0.404) / 0.25, abs=1e-4)
+
+
+def test_a_falling_setup_gives_a_negative_change_and_k_below_one():
+    lines = flop_section([flop("tt", 0.0)], {"age_1s": [flop("age_1s", -0.002)]}, 3)
+    row = next(line for line in lines if line.startswith("| trial_1 | age_1s"))
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    assert cells[5] == "-2.00" and float(cells[4]) < 1
+
+
+def test_a_table_left_out_at_the_aged_corner_is_named_and_not_paired():
+    aged = flop("eol_idle", 0.004)
+    del aged["constraints"][0]["fall_constraint"]
+    left_out = []
+    assert len(constraint_pairs(flop("tt", 0.0), aged, "setup_rising", left_out)) == 4
+    assert left_out == ["setup_rising of D fall_constraint"]
+    lines = flop_section([flop("tt", 0.0)], {"eol_idle": [aged]}, 3)
+    assert "At eol_idle, trial_1 leaves out setup_rising of D fall_constraint" in lines[-2]
+
+
+def test_an_aged_table_that_tt_lacks_is_an_error():
+    fresh = flop("tt", 0.0)
+    del fresh["constraints"][0]["fall_constraint"]
+    with pytest.raises(FlowError, match="stands at eol_idle and not at tt"):
+        constraint_pairs(fresh, flop("eol_idle", 0.004), "setup_rising")
+
+
+def test_a_combinational_library_has_no_flop_table():
+    assert flop_section([measured("tt", (0.1, 0.2))], {"eol_idle": [measured("eol_idle",
+                                                                              (0.1, 0.2))]}, 3) == []
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda m: m["constraints"][0].update(index_1=[0.01, 0.6]), "another index_1"),
+    (lambda m: m["constraints"].pop(1), "no hold_rising group"),
+    (lambda m: m["constraints"][1].update(pin="SCD"), "other hold_rising groups"),
+])
+def test_aged_constraints_off_the_tt_grid_or_missing_fail(edit, message):
+    aged = flop("eol_idle", 0.004)
+    edit(aged)
+    with pytest.raises(FlowError, match=message):
+        for timing_type in ("setup_rising", "hold_rising"):
+            constraint_pairs(flop("tt", 0.0), aged, timing_type)

@@ -3,12 +3,18 @@
 # ---------------------------------------------------------------------------
 
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from jeage.constraints import (CHECK_BOUND_NS, CI_SUBSET, ENDS_EXPECTED, HOLD, PULSE, SETUP,
-                               STEPS, TRIALS_PER_SEARCH, check_point, check_problems,
+from jeage.constraints import (CHECK_BOUND_NS, CHECKED_AGED, CI_SUBSET, ENDS_EXPECTED, HOLD,
+                               PULSE, SETUP, STEPS, TRIALS_PER_SEARCH, WARM_SPAN_NS, WARM_STEPS,
+                               aged_searches, cell_searches, combined_left_out_problems,
+                               fresh_values, group_job,
+                               group_results, key_of, measure_aged_constraints, record_key,
+                               search_groups, variant, warm_bracket, warmed, check_point,
+                               check_problems,
                                check_searches, constrained_states, constraint_entries, count,
                                deadline, frame, interpolate_1d, larger, last_interval_checked,
                                level_at, levels, merged, misses, off_grid_check, offset_at,
@@ -18,7 +24,7 @@ from jeage.constraints import (CHECK_BOUND_NS, CI_SUBSET, ENDS_EXPECTED, HOLD, P
 from jeage.errors import FlowError, SimulationError
 from jeage.grid import interpolate
 from jeage.kit import Kit
-from jeage.logic import Function
+from jeage.logic import Function, describe_state
 from jeage.spice import Job, parse_results, run_jobs
 
 CASES    = Path(__file__).parent / "cases"
@@ -64,8 +70,8 @@ def fake_deck(search, passes, reference=0.25):
     bisect = (high_passes and not low_passes) if search.timing_type == PULSE \
         else low_passes != high_passes
     if bisect:
-        passing, failing = (0, 2 ** STEPS) if low_passes else (2 ** STEPS, 0)
-        for step in range(1, STEPS + 1):
+        passing, failing = (0, 2 ** search.steps) if low_passes else (2 ** search.steps, 0)
+        for step in range(1, search.steps + 1):
             mid = (passing + failing) // 2
             results[f"mid_{step}"] = float(mid)
             if trial(str(step), offset_at(search, mid)):
@@ -701,3 +707,251 @@ def test_without_rounds_the_added_points_are_listed(monkeypatch, tmp_path):
     assert check["misses"] == 1 and not check["refinement"]["run"]
     assert check["refinement"]["searches"] == 5
     assert "were not searched" in check_problems(data)[0]
+
+
+# ---------------------------------------------------------------------------
+# Aged corners: warm-started searches on the tt grids
+# ---------------------------------------------------------------------------
+
+def trial_value(search):
+    """A made-up tt value: a plane in the slews, and 50 ps above the floor for a pulse."""
+    if search.timing_type == PULSE:
+        return search.clock_slew / 0.6 + 0.05
+    return 0.1 * search.clock_slew - 0.05 * search.pin_slew + 0.02
+
+
+def fresh_data(searches, value=trial_value):
+    """tt constraint data whose every search found VALUE(search)."""
+    records = [{"search": s.name, "timing_type": s.timing_type, "pin": s.pin, "table": s.table,
+                "state": describe_state(s.side_state), "data_rises": s.data_rises,
+                "clock_slew": s.clock_slew, "pin_slew": s.pin_slew, "value_ns": value(s)}
+               for s in searches]
+    return {"cell": "sky130_fd_sc_hd__sdfxtp_1", "corner": "tt", "subset": None,
+            "constraints": constraint_entries(searches, [{"value_ns": r["value_ns"]}
+                                                         for r in records]),
+            "searches": records, "off_grid": {"searches": []}}
+
+
+def test_a_warm_bracket_is_the_tt_value_plus_or_minus_200_ps(searches):
+    setup = pick(searches, SETUP, "D", "rise_constraint")
+    assert warm_bracket(setup, 0.1) == pytest.approx((-0.1, 0.3))
+    assert warm_bracket(setup, -0.35) == pytest.approx((-0.55, -0.15))
+    assert WARM_SPAN_NS == 0.2
+
+
+def test_a_warm_pulse_bracket_never_starts_below_its_floor(searches):
+    pulse = pick(searches, PULSE, "CLK", "rise_constraint", (1, 0), rises=True)
+    floor = 0.5 / 0.6
+    assert warm_bracket(pulse, floor)[0] == pytest.approx(floor)
+    assert warm_bracket(pulse, floor + 0.19)[0] == pytest.approx(floor)
+    assert warm_bracket(pulse, floor + 0.21)[0] == pytest.approx(floor + 0.01)
+
+
+@pytest.mark.parametrize("value", [None, math.nan, math.inf])
+def test_a_warm_bracket_without_a_tt_number_fails(searches, value):
+    with pytest.raises(FlowError, match="is not a number"):
+        warm_bracket(pick(searches, SETUP, "D", "rise_constraint"), value)
+
+
+def test_a_tt_pulse_width_below_its_floor_fails(searches):
+    pulse = pick(searches, PULSE, "CLK", "rise_constraint", (1, 0), rises=True)
+    with pytest.raises(FlowError, match="lies below the floor"):
+        warm_bracket(pulse, 0.5 / 0.6 - 0.001)
+
+
+def test_eleven_steps_keep_the_warm_bracket_below_0_2_ps():
+    assert 2 * WARM_SPAN_NS / 2 ** WARM_STEPS < 0.0002 < 2 * WARM_SPAN_NS / 2 ** (WARM_STEPS - 1)
+
+
+def test_aged_searches_cover_every_tt_point_added_ones_too(searches):
+    fresh = fresh_data(searches)
+    entry = next(e for e in fresh["constraints"] if (e["pin"], e["timing_type"]) == ("D", SETUP))
+    added = refinement(searches, entry, [(0.255, 0.255)])
+    grown = fresh_data(searches + added["searches"])
+    found = aged_searches(searches, grown)
+    assert len(found) == len(searches) + len(added["searches"])
+    assert all(s.steps == WARM_STEPS for s in found)
+    for s in found:
+        tt = trial_value(s)
+        low, high = s.bracket
+        assert high == pytest.approx(tt + WARM_SPAN_NS)
+        assert low == pytest.approx(s.clock_slew / 0.6 if s.timing_type == PULSE
+                                    else tt - WARM_SPAN_NS)
+    assert count(found)["trials"] == len(found) * (3 + WARM_STEPS)
+
+
+def test_an_aged_search_without_a_tt_value_fails(searches):
+    fresh = fresh_data(searches)
+    fresh["searches"] = fresh["searches"][1:]
+    with pytest.raises(FlowError, match="no tt value to start the search from"):
+        aged_searches(searches, fresh)
+
+
+def test_tt_data_with_a_search_twice_fails(searches):
+    fresh = fresh_data(searches)
+    fresh["searches"].append(dict(fresh["searches"][0]))
+    with pytest.raises(FlowError, match="hold two searches"):
+        fresh_values(fresh)
+
+
+def test_a_check_search_never_replaces_a_grid_value(searches):
+    fresh = fresh_data(searches)
+    repeated = dict(fresh["searches"][0], value_ns=9.0)
+    fresh["off_grid"]["searches"] = [repeated]
+    assert fresh_values(fresh)[record_key(repeated)] == fresh["searches"][0]["value_ns"]
+
+
+def test_a_warm_search_lands_in_its_bracket_at_its_final_width(searches):
+    search = warmed(pick(searches, SETUP, "D", "rise_constraint"),
+                    fresh_values(fresh_data(searches)))
+    low, high = search.bracket
+    edge = low + 0.3 * (high - low)
+    record = search_result(FUNCTION, search, fake_deck(search, lambda t: t >= edge), VDD)
+    assert len(record["steps"]) == WARM_STEPS
+    assert edge <= record["value_ns"] < edge + (high - low) / 2 ** WARM_STEPS
+
+
+def test_a_warm_pulse_whose_low_end_above_the_floor_passes_fails(searches):
+    pulse = pick(searches, PULSE, "CLK", "fall_constraint", (1, 0), rises=False)
+    above = replace(pulse, bracket=warm_bracket(pulse, 0.5 / 0.6 + 0.3), steps=WARM_STEPS)
+    with pytest.raises(FlowError, match="low end lies above the floor"):
+        search_result(FUNCTION, above, fake_deck(above, lambda w: True), VDD)
+    at_floor = replace(pulse, bracket=warm_bracket(pulse, 0.5 / 0.6), steps=WARM_STEPS)
+    record = search_result(FUNCTION, at_floor, fake_deck(at_floor, lambda w: True), VDD)
+    assert record["value_ns"] == pytest.approx(0.5 / 0.6)
+
+
+def test_an_aged_corner_cannot_start_from_itself():
+    with pytest.raises(FlowError, match="cannot start from its own constraint data"):
+        measure_aged_constraints(None, {"name": "tt"}, None, None, {"corner": "tt"})
+
+
+# ---------------------------------------------------------------------------
+# Groups of searches in one ngspice process
+# ---------------------------------------------------------------------------
+
+def test_groups_hold_one_variant_each_and_keep_the_order(searches):
+    groups = search_groups(searches, 4)
+    assert sum(len(group) for group in groups) == len(searches)
+    assert all(len(group) <= 4 for group in groups)
+    assert all(len({variant(s) for s in group}) == 1 for group in groups)
+    flat = [s for group in groups for s in group]
+    for members in groups:
+        assert [flat.index(s) for s in members] == sorted(flat.index(s) for s in members)
+    with pytest.raises(FlowError, match="holds none"):
+        search_groups(searches, 0)
+
+
+def test_a_group_deck_prints_every_result_under_its_search(searches):
+    members = search_groups(searches, 3)[0]
+    job = group_job(FUNCTION, members, CASES / "repairs_pieces.sp", PORTS, CORNER, 0.0017)
+    assert "echo RESULT reference " not in job.deck
+    for k in range(len(members)):
+        assert f"echo RESULT g{k}_reference " in job.deck
+        assert f"echo RESULT g{k}_mid_$&step" in job.deck
+    assert "tt" not in job.deck.splitlines()[3]
+    assert len(job.expected) == len(members) * len(ENDS_EXPECTED)
+
+
+def test_a_group_of_two_variants_is_an_error(searches):
+    mixed = [pick(searches, SETUP, "D", "rise_constraint"),
+             pick(searches, HOLD, "D", "rise_constraint")]
+    with pytest.raises(FlowError, match="another variant"):
+        group_job(FUNCTION, mixed, CASES / "repairs_pieces.sp", PORTS, CORNER, 0.0017)
+
+
+def test_group_results_split_by_prefix_and_refuse_a_stray_name():
+    found = group_results({"g0_reference": 0.2, "g1_reference": 0.3, "g10_mid_1": 4.0}, 11)
+    assert found[0] == {"reference": 0.2} and found[1] == {"reference": 0.3}
+    assert found[10] == {"mid_1": 4.0}
+    for name in ("reference", "g2_reference"):
+        with pytest.raises(SimulationError, match="belongs to no search"):
+            group_results({name: 1.0}, 2)
+
+
+# ---------------------------------------------------------------------------
+# An aged corner whose tables are not checked off the grid
+# ---------------------------------------------------------------------------
+
+def unchecked(corner):
+    data = checked_data()
+    data["corner"] = corner
+    data["off_grid"] = {"bound_ns": CHECK_BOUND_NS, "checked": False, "rows": [], "misses": 0,
+                        "last_interval_checked": False, "refinement": {"run": False}}
+    return data
+
+
+def test_an_unchecked_aged_corner_writes_every_table():
+    data = unchecked("eol_uniform")
+    assert written_constraints(data, []) == data["constraints"]
+    assert check_problems(data) == []
+
+
+@pytest.mark.parametrize("corner", ["tt", CHECKED_AGED])
+def test_tt_and_the_checked_aged_corner_need_their_check(corner):
+    with pytest.raises(FlowError, match="hold no off-grid check, which that corner needs"):
+        written_constraints(unchecked(corner), [])
+    with pytest.raises(FlowError, match="hold no off-grid check, which that corner needs"):
+        check_problems(unchecked(corner))
+
+
+@pytest.mark.ngspice
+def test_a_group_finds_what_single_searches_find(extracted, tmp_path):
+    # Two warm searches of one variant, each in its own process and both in one,
+    # so that the second search of the group runs after the first in its process
+    kit, netlist, corner, _ = extracted("sdfxtp_1")
+    function, every, load = cell_searches(kit, "sdfxtp_1")
+    chosen = [s for s in every if (s.timing_type, s.pin) == (HOLD, "D")
+              and s.table == "rise_constraint"][:2]
+    values = {key_of(s): v for s, v in zip(chosen, (-0.08, -0.2))}
+    warm = [warmed(s, values) for s in chosen]
+    single = run_searches(function, warm, netlist, corner, load, 2, tmp_path)
+    grouped = run_searches(function, warm, netlist, corner, load, 2, tmp_path, group=8)
+    assert len(search_groups(warm)) == 1
+    for one, many in zip(single, grouped):
+        assert many["value_ns"] == one["value_ns"]
+        assert many["reference_ns"] == one["reference_ns"]
+
+
+def test_every_warm_trial_frame_holds_its_reference_trial(searches):
+    # A hold trial's stop once followed the bracket's top alone, which a warm
+    # bracket near zero puts before the reference trial's late data move
+    for search in aged_searches(searches, fresh_data(searches)):
+        found = frame(search)
+        for points in (found.clock, found.data):
+            assert points_at(points, found.reference)[-1][0] < found.stop
+
+
+def test_the_tt_hold_stop_still_follows_the_bracket_top(searches):
+    search = pick(searches, HOLD, "D", "rise_constraint", (2, 2))
+    found = frame(search)
+    data_ramp = search.pin_slew / 0.6
+    assert found.stop == pytest.approx(found.edge + 2.0 + 0.5 * data_ramp + 3.0)
+
+
+# ---------------------------------------------------------------------------
+# Tables that a combined corner leaves out
+# ---------------------------------------------------------------------------
+
+WORST_KEY = "flow:left_out:sky130_fd_sc_hd__sdfxtp_1/eol_worst/SCE/setup_rising/fall_constraint"
+DROPPED   = [{"pin": "SCE", "timing_type": SETUP, "table": "fall_constraint",
+              "lacking": ["eol_idle"]}]
+KEPT      = [{"pin": "SCE", "timing_type": SETUP, "rise_constraint": [[0.1]]}]
+
+
+def test_a_listed_table_without_a_maximum_passes():
+    assert combined_left_out_problems("sky130_fd_sc_hd__sdfxtp_1", "eol_worst", DROPPED, KEPT,
+                                      [(WORST_KEY, "left out at eol_idle")]) == []
+
+
+def test_a_table_without_a_maximum_that_is_not_listed_fails():
+    problem, = combined_left_out_problems("sky130_fd_sc_hd__sdfxtp_1", "eol_worst", DROPPED,
+                                          KEPT, [])
+    assert "has no maximum, since eol_idle left it out" in problem
+
+
+def test_a_row_of_a_written_combined_table_must_go():
+    written = [{**KEPT[0], "fall_constraint": [[0.2]]}]
+    problem, = combined_left_out_problems("sky130_fd_sc_hd__sdfxtp_1", "eol_worst", [], written,
+                                          [(WORST_KEY, "left out")])
+    assert "is written, so its row must go" in problem

@@ -12,9 +12,10 @@ from jeage.errors import FlowError
 from jeage.gates import read_configuration
 from jeage.kit import load_corner, project_path, Kit
 from jeage.liberty import read_measurement
-from jeage.worst import (RELATIVE_TOLERANCE, figure_problems, library_figures, library_tables,
-                         measurement_reader, tool_read_problems, worst_measurement,
-                         worst_problems)
+from jeage.worst import (RELATIVE_TOLERANCE, constraint_problems, constraint_tables,
+                         figure_problems, library_figures, library_tables, measurement_reader,
+                         tool_read_problems, worst_measurement, worst_problems,
+                         written_worst_problems)
 
 CORNERS  = ["eol_uniform", "eol_skewed", "eol_idle"]
 BUILD    = project_path("build")
@@ -369,3 +370,248 @@ def test_reference_takes_the_first_of_equals_and_needs_every_corner():
     del found["eol_skewed"]
     with pytest.raises(FlowError, match="no eol_skewed measurement"):
         reference_corner(worst, found)
+
+
+# ---------------------------------------------------------------------------
+# Flip-flops: constraints, input power and storage groups
+# ---------------------------------------------------------------------------
+
+def flop_measurement(corner, setup, pulse, input_energy=0.01):
+    """A trial flip-flop whose setup rise table holds SETUP at (0.5, 0.5) and whose
+    pulse width rise table holds PULSE at 0.5."""
+    found = measurement(corner, 0.3, 0.1)
+    found["ff"] = {"variables": ["IQ", "IQ_N"], "clocked_on": "CLK", "next_state": "A"}
+    found["test_cell"] = {"ff": found["ff"], "pins": {}}
+    found["input_power"] = [{"pin": "A", "index_1": [0.01, 0.5], "state": "CLK=1",
+                             "rise_power": [0.005, input_energy], "fall_power": [0.004, 0.006]}]
+    found["constraints"] = [
+        {"related_pin": "CLK", "pin": "A", "timing_type": "setup_rising",
+         "index_1": [0.01, 0.5], "index_2": [0.01, 0.5], "violation_delay_degrade_pct": 10.0,
+         "states": ["none"], "by_state": {}, "chosen": {},
+         "rise_constraint": [[0.1, 0.12], [0.14, setup]],
+         "fall_constraint": [[0.2, 0.22], [0.24, 0.26]]},
+        {"related_pin": "CLK", "pin": "CLK", "timing_type": "min_pulse_width",
+         "index_1": [0.01, 0.5], "violation_delay_degrade_pct": 10.0, "states": ["none"],
+         "by_state": {}, "chosen": {}, "rise_constraint": [0.16, pulse],
+         "fall_constraint": [0.26, 0.9]}]
+    return found
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations([0.0, 0.004, 0.009])))
+def test_larger_setup_and_pulse_width_win_in_every_order(order):
+    setups = [0.15 + shift for shift in order]
+    pulses = [0.83 - shift for shift in order]
+    found = worst_measurement([flop_measurement(c, s, p) for c, s, p in
+                               zip(CORNERS, setups, pulses)], CORNERS, "eol_worst")
+    setup, pulse = found["constraints"]
+    assert setup["rise_constraint"][1][1] == max(setups)
+    assert setup["source"]["rise_constraint"][1][1] == CORNERS[setups.index(max(setups))]
+    assert pulse["rise_constraint"][1] == max(pulses)
+    assert pulse["source"]["rise_constraint"][1] == CORNERS[pulses.index(max(pulses))]
+    assert setup["fall_constraint"] == [[0.2, 0.22], [0.24, 0.26]]
+    assert "by_state" not in setup and found["ff"]["clocked_on"] == "CLK"
+
+
+def test_a_larger_hold_wins_although_it_is_nearer_zero():
+    holds = [-0.2, -0.05, -0.1]
+    corners = []
+    for corner, hold in zip(CORNERS, holds):
+        found = flop_measurement(corner, 0.15, 0.83)
+        found["constraints"][0].update(timing_type="hold_rising")
+        found["constraints"][0]["rise_constraint"][1][1] = hold
+        corners.append(found)
+    worst = worst_measurement(corners, CORNERS, "eol_worst")
+    assert worst["constraints"][0]["rise_constraint"][1][1] == -0.05
+
+
+def test_input_power_takes_the_largest_at_each_point():
+    found = worst_measurement([flop_measurement(c, 0.15, 0.83, energy) for c, energy in
+                               zip(CORNERS, (0.011, 0.013, 0.012))], CORNERS, "eol_worst")
+    assert found["input_power"][0]["rise_power"] == [0.005, 0.013]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda m: m["constraints"][0].update(index_2=[0.01, 0.6]), "index_2 differ"),
+    (lambda m: m["constraints"].pop(1), "other constraint groups"),
+    (lambda m: m["ff"].update(next_state="!A"), "another ff group"),
+    (lambda m: m["input_power"].clear(), "0 input power entries of A"),
+    (lambda m: m["constraints"][0]["rise_constraint"][0].append(0.3), "differ in shape"),
+    (lambda m: m["constraints"][0]["rise_constraint"][0].__setitem__(0, "0.1"),
+     "is not a finite number"),
+])
+def test_a_flop_corner_off_the_others_is_an_error(edit, message):
+    corners = [flop_measurement(c, 0.15, 0.83) for c in CORNERS]
+    edit(corners[2])
+    with pytest.raises(FlowError, match=message):
+        worst_measurement(corners, CORNERS, "eol_worst")
+
+
+def test_a_table_that_one_corner_left_out_is_left_out_and_named():
+    corners = [flop_measurement(c, 0.15, 0.83) for c in CORNERS]
+    del corners[2]["constraints"][0]["fall_constraint"]
+    found = worst_measurement(corners, CORNERS, "eol_worst")
+    setup = found["constraints"][0]
+    assert "fall_constraint" not in setup and setup["rise_constraint"][1][1] == 0.15
+    assert found["left_out_constraints"] == [{"pin": "A", "timing_type": "setup_rising",
+                                              "table": "fall_constraint",
+                                              "lacking": ["eol_idle"]}]
+
+
+def test_a_group_that_every_corner_emptied_is_dropped():
+    corners = [flop_measurement(c, 0.15, 0.83) for c in CORNERS]
+    for position, found in enumerate(corners):
+        if position:
+            del found["constraints"][0]["fall_constraint"]
+        else:
+            del found["constraints"][0]["rise_constraint"]
+    found = worst_measurement(corners, CORNERS, "eol_worst")
+    assert [entry["timing_type"] for entry in found["constraints"]] == ["min_pulse_width"]
+    assert [row["table"] for row in found["left_out_constraints"]] == ["rise_constraint",
+                                                                       "fall_constraint"]
+
+
+# One flip-flop whose setup rise value at (0.5, 0.5) and pulse width at 0.5 are
+# set by each test
+FLOP_LIBRARY = Template("""\
+library ("trial") {
+    cell ("trial_ff") {
+        pin ("CLK") {
+            direction : "input";
+            timing () {
+                rise_constraint ("constraint_2") {
+                    index_1("0.01, 0.5");
+                    values("0.16, $pulse");
+                }
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+            }
+        }
+        pin ("D") {
+            direction : "input";
+            timing () {
+                rise_constraint ("constraint_2_2") {
+                    index_1("0.01, 0.5");
+                    index_2("0.01, 0.5");
+                    values("0.1, 0.12", "0.14, $setup");
+                }
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+            }
+        }
+    }
+}
+""")
+
+
+def flop_tables(folder, name, setup, pulse, edit=None):
+    text = FLOP_LIBRARY.substitute(setup=repr(setup), pulse=repr(pulse))
+    if edit:
+        assert edit[0] in text
+        text = text.replace(*edit, 1)
+    path = folder / f"{name}.lib"
+    path.write_text(text)
+    return constraint_tables(path)
+
+
+def test_constraint_tables_read_one_and_two_axis_tables(tmp_path):
+    tables = flop_tables(tmp_path, "one", 0.15, 0.83)
+    assert tables[("trial_ff", "CLK", "D", "setup_rising", "rise_constraint")] == \
+        ([0.01, 0.5], [0.01, 0.5], [[0.1, 0.12], [0.14, 0.15]])
+    assert tables[("trial_ff", "CLK", "CLK", "min_pulse_width", "rise_constraint")] == \
+        ([0.01, 0.5], [None], [[0.16], [0.83]])
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations([1.0, 1.1, 1.2])))
+def test_constraint_check_passes_the_largest_and_fails_any_other_in_every_order(order, tmp_path):
+    corners = {name: flop_tables(tmp_path, name, 0.15 * factor, 0.83 * factor)
+               for name, factor in zip(CORNERS, order)}
+    largest = flop_tables(tmp_path, "worst", 0.15 * 1.2, 0.83 * 1.2)
+    assert constraint_problems(largest, corners) == []
+    for name, factor in zip(CORNERS, order):
+        if factor != 1.2:
+            problems = constraint_problems(corners[name], corners)
+            assert len(problems) == 2 and "against the largest" in problems[0]
+
+
+def test_a_constraint_just_past_the_tolerance_fails(tmp_path):
+    corners = {name: flop_tables(tmp_path, name, 0.15, 0.83) for name in CORNERS}
+    near = flop_tables(tmp_path, "near", 0.15 * (1 - 0.5 * RELATIVE_TOLERANCE), 0.83)
+    past = flop_tables(tmp_path, "past", 0.15 * (1 - 2 * RELATIVE_TOLERANCE), 0.83)
+    assert constraint_problems(near, corners) == []
+    problem, = constraint_problems(past, corners)
+    assert "setup_rising" in problem and "at (0.5, 0.5)" in problem
+
+
+def test_a_table_left_out_by_a_corner_may_be_left_out_and_one_every_corner_holds_may_not(
+        tmp_path):
+    corners = {name: flop_tables(tmp_path, name, 0.15, 0.83) for name in CORNERS}
+    worst = dict(corners["eol_uniform"])
+    key = ("trial_ff", "CLK", "D", "setup_rising", "rise_constraint")
+    del worst[key]
+    problem, = constraint_problems(worst, corners)
+    assert "every corner holds the table, and eol_worst lacks it" in problem
+    corners["eol_idle"] = {k: v for k, v in corners["eol_idle"].items() if k != key}
+    assert constraint_problems(worst, corners) == []
+
+
+def test_a_missing_or_garbled_constraint_table_fails(tmp_path):
+    corners = {name: flop_tables(tmp_path, name, 0.15, 0.83) for name in CORNERS}
+    lacking = flop_tables(tmp_path, "lacking", 0.15, 0.83,
+                          ('timing_type : "min_pulse_width";', 'timing_type : "hold_rising";'))
+    with pytest.raises(FlowError, match="eol_uniform lacks the constraint table"):
+        constraint_problems(lacking, corners)
+    with pytest.raises(FlowError, match="is not a number"):
+        flop_tables(tmp_path, "garbled", "x", 0.83)
+    with pytest.raises(FlowError, match="holds no constraint table"):
+        constraint_problems({}, corners)
+    axis = ('index_2("0.01, 0.5");', 'index_2("0.01, 0.6");')
+    moved = flop_tables(tmp_path, "moved", 0.15, 0.83, axis)
+    with pytest.raises(FlowError, match="other index vectors"):
+        constraint_problems(moved, corners)
+
+
+# ---------------------------------------------------------------------------
+# The whole check of a written eol_worst library of a flip-flop
+# ---------------------------------------------------------------------------
+
+SAMPLE = project_path("liberty", "eol_idle", "sky130_fd_sc_hd__sdfxtp_1.lib")
+
+
+def raised(folder, name, after, by=0.001):
+    """The committed sdfxtp_1 sample with the first value after the line holding
+    AFTER raised by BY."""
+    lines = SAMPLE.read_text().splitlines()
+    start = next(k for k, line in enumerate(lines) if after in line)
+    k = next(k for k in range(start, len(lines)) if "values(" in lines[k])
+    head, rest = lines[k].split('values("', 1)
+    first, tail = rest.split(",", 1)
+    lines[k] = f'{head}values("{float(first) + by:.10f},{tail}'
+    path = folder / f"{name}.lib"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def flop_check(worst, corners):
+    return written_worst_problems(worst, dict(zip(CORNERS, corners)),
+                                  {name: {"cell": "sky130_fd_sc_hd__sdfxtp_1", "arcs": []}
+                                   for name in CORNERS})
+
+
+def test_the_written_flop_check_passes_equal_libraries():
+    assert flop_check(SAMPLE, [SAMPLE] * 3) == []
+
+
+@pytest.mark.parametrize("after", ["rise_constraint (", "cell_rise ("])
+@pytest.mark.parametrize("position", [0, 2])
+def test_the_written_flop_check_finds_a_corner_above_eol_worst(after, position, tmp_path):
+    corners = [SAMPLE] * 3
+    corners[position] = raised(tmp_path, "above", after)
+    problems = flop_check(SAMPLE, corners)
+    assert len(problems) == 1 and "against the largest" in problems[0]
+    assert flop_check(corners[position], corners) == []
+
+
+def test_the_written_flop_check_needs_a_measurement_of_each_corner():
+    with pytest.raises(FlowError, match="set against measurements"):
+        written_worst_problems(SAMPLE, dict(zip(CORNERS, [SAMPLE] * 3)),
+                               {"eol_idle": {"cell": "sky130_fd_sc_hd__sdfxtp_1", "arcs": []}})

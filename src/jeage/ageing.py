@@ -3,14 +3,18 @@
 # ---------------------------------------------------------------------------
 
 import csv
+import itertools
+import math
 from dataclasses import dataclass
+from fractions import Fraction
 from pathlib import Path
 
 from .characterise import input_vectors
 from .errors import FlowError, SimulationError
+from .flop import Waveform, alter_lines, describe_flop, flop_deck, nanoseconds, scaled
 from .kit import full_name, short_name
 from .kitlib import describe_cell
-from .logic import describe_state
+from .logic import Function, describe_state
 from .netlist import joined_groups, parse_subckts, piece_net, read_subckt, resistor_pairs
 from .nbti import read_coefficients, shift, stress_rate
 from .spice import Job, render, run_jobs
@@ -98,6 +102,12 @@ class StressRow:
     floating_share: float
     floating_nodes: str
 
+    # Fractions are summed as exact rationals, so that a gate low in every
+    # weighted state comes out as exactly 1 and takes the static shift
+    def __post_init__(self):
+        for name in ("width_um", "length_um", "fraction", "source_fraction", "floating_share"):
+            setattr(self, name, float(getattr(self, name)))
+
 
 def stress_levels(kit, cell, netlist, corner, workers=None, build=None):
     """Node levels of every input vector, with the vectors and the subcircuit."""
@@ -115,20 +125,38 @@ def stress_levels(kit, cell, netlist, corner, workers=None, build=None):
     return subckt, inputs, vectors, levels
 
 
-def stress_table(cell, workload, subckt, inputs, vectors, levels, vdd, clocks=()):
-    """Stress fraction of every ageing device under WORKLOAD, from the vector levels."""
+def vector_weights(cell, workload, inputs, vectors, clocks=()):
+    """Probability of each input vector, the pins taken as independent."""
     weights = []
     for vector in vectors:
-        weight = 1.0
+        weight = Fraction(1)
         for pin, level in zip(inputs, vector):
-            p = workload.probability(cell, pin, clocks)
-            weight *= p if level else 1.0 - p
+            p = Fraction(workload.probability(cell, pin, clocks))
+            weight *= p if level else 1 - p
         weights.append(weight)
+    return weights
+
+
+def stress_table(cell, workload, subckt, inputs, vectors, levels, vdd, clocks=(), weights=None,
+                 ports=None):
+    """Stress fraction of every ageing device under WORKLOAD, from the vector levels.
+
+    A flip-flop's states name more than its pins (the stored value), so it
+    passes their WEIGHTS and the PORTS that drive the cell.
+    """
+    if weights is None:
+        weights = vector_weights(cell, workload, inputs, vectors, clocks)
+    if len(weights) != len(vectors) or len(levels) != len(vectors):
+        raise FlowError(f"{full_name(cell)}: {len(vectors)} states with {len(weights)} weights "
+                        f"and {len(levels)} level sets")
+    if not math.isclose(sum(weights), 1.0, rel_tol=1e-9):
+        raise FlowError(f"{full_name(cell)}: the state weights sum to {sum(weights)!r}, not 1")
+    ports = inputs if ports is None else ports
 
     rows = []
     for device in aged_devices(subckt):
         drain, gate, source, _ = device.nodes
-        fraction = source_fraction = floating = 0.0
+        fraction = source_fraction = floating = Fraction(0)
         floating_nodes = set()
         for weight, vector, level in zip(weights, vectors, levels):
             gate_level = level[gate]
@@ -140,7 +168,7 @@ def stress_table(cell, workload, subckt, inputs, vectors, levels, vdd, clocks=()
                 continue
             fraction += weight
             top = drain if level[drain] >= level[source] else source
-            if top not in driven_nodes(subckt, level, inputs, vdd):
+            if top not in driven_nodes(subckt, level, ports, vdd):
                 floating += weight
                 floating_nodes.add(piece_net(top))
             elif level[top] >= vdd - SOURCE_MARGIN_V:
@@ -149,6 +177,164 @@ def stress_table(cell, workload, subckt, inputs, vectors, levels, vdd, clocks=()
                               fraction, source_fraction, floating,
                               " ".join(sorted(floating_nodes))))
     return rows
+
+
+# ---------------------------------------------------------------------------
+# Stress states of a flip-flop
+# ---------------------------------------------------------------------------
+
+# Times of a state's transient in ns. The clock rises with the inputs of
+# next_state set to store the state's value, falls again for a state with the
+# clock low, and the inputs then move to the state's own levels, so that the
+# stored value and the inputs are set apart.
+STATE_RAMP_NS   = 0.1
+STATE_CLOCK_NS  = 1.0
+STATE_FALL_NS   = 2.0
+STATE_DATA_NS   = 2.5
+STATE_STOP_NS   = 5.0
+STATE_STEP_PS   = 5
+
+# A stored value or clock read further than this share of the supply from
+# its rail means that the state was not reached
+STATE_RAIL_SHARE = 0.1
+
+
+@dataclass
+class FlopStates:
+    subckt: object
+    ports: list
+    names: list
+    vectors: list
+    levels: list
+    function: object
+    clock: str
+    output: str
+    variable: str
+
+
+def loading_levels(function, state, stored):
+    """Inputs of next_state that store STORED, the fewest moved from STATE; the
+    first in counting order wins a tie."""
+    best = None
+    for values in itertools.product((0, 1), repeat=len(function.inputs)):
+        levels = dict(zip(function.inputs, values))
+        if int(function(levels)) != stored:
+            continue
+        moved = sum(levels[pin] != state[pin] for pin in function.inputs)
+        if best is None or moved < best[0]:
+            best = (moved, levels)
+    if best is None:
+        raise FlowError(f"next_state '{function.text}' never takes the value {stored}")
+    return best[1]
+
+
+def state_waves(flop, function, state, stored):
+    """Waveforms of one state, in units of the supply."""
+    loading = loading_levels(function, state, stored)
+    waves = {pin: Waveform(loading.get(pin, state[pin]) if pin != flop.clock else 0, 1.0)
+             for pin in flop.inputs}
+    waves[flop.clock].move(STATE_CLOCK_NS, STATE_RAMP_NS, 1)
+    if not state[flop.clock]:
+        waves[flop.clock].move(STATE_FALL_NS, STATE_RAMP_NS, 0)
+    for pin in function.inputs:
+        waves[pin].move(STATE_DATA_NS, STATE_RAMP_NS, state[pin])
+    return waves
+
+
+def flop_stress_job(kit, cell, netlist, ports, nodes, corner):
+    """One short transient per state, reading every device node at its end."""
+    flop = describe_flop(kit, cell)
+    function = Function(flop.next_state)
+    variable = flop.description.ff["variables"][0]
+    names = list(flop.inputs) + [variable]
+    vectors = list(itertools.product((0, 1), repeat=len(names)))
+    blocks = []
+    for k, vector in enumerate(vectors):
+        state = dict(zip(names, vector))
+        waves = scaled(state_waves(flop, function, state, state[variable]), corner["vdd"])
+        reads = "\n".join(f"let s{k}_{n} = v({top_node(node, ports)})[last]\n"
+                           f"echo RESULT s{k}_{n} $&s{k}_{n}" for n, node in enumerate(nodes))
+        blocks.append(render("stress_state.sp", k=k, state=describe_state(state),
+                             alters=alter_lines(waves), tstep=f"{STATE_STEP_PS}p",
+                             tstop=nanoseconds(STATE_STOP_NS), tmax=f"{STATE_STEP_PS}p",
+                             reads=reads))
+    # The title leaves the corner out, as that of the combinational stress job
+    deck = flop_deck(flop, corner, netlist, ports, f"{full_name(cell)} stress levels", blocks,
+                     flop.arc.index_2[0])
+    expected = [f"s{k}_{n}" for k in range(len(vectors)) for n in range(len(nodes))]
+    job = Job(f"{short_name(cell)}/{corner['name']}/stress", deck, expected)
+    return job, flop, function, names, vectors
+
+
+def reached(names, vectors, levels, node_of, vdd):
+    """Why some state's stored value or clock was not reached; empty when all were."""
+    problems = []
+    for vector, level in zip(vectors, levels):
+        state = dict(zip(names, vector))
+        for name, node in node_of.items():
+            volts = level[node]
+            if abs(volts - state[name] * vdd) > STATE_RAIL_SHARE * vdd:
+                problems.append(f"state {describe_state(state)}: {node} ends at {volts:.3f} V, "
+                                f"not at {state[name]}")
+    return problems
+
+
+def flop_stress_levels(kit, cell, netlist, corner, workers=None, build=None):
+    """Node levels of every state of a flip-flop, each reached by its own transient."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise FlowError(f"netlist {netlist} not found")
+    subckt = read_subckt(netlist.read_text(), full_name(cell), str(netlist))
+    nodes = sorted({node for device in subckt.devices() for node in device.nodes[:3]})
+    job, flop, function, names, vectors = flop_stress_job(kit, cell, netlist, subckt.ports,
+                                                          nodes, corner)
+    results = run_jobs([job], workers, build)[0]
+    levels = [{node: results[f"s{k}_{n}"] for n, node in enumerate(nodes)}
+              for k in range(len(vectors))]
+
+    # The output stands for the stored value
+    pieces = {name: sorted(node for node in nodes if piece_net(node) == pin)
+              for name, pin in ((names[-1], flop.output), (flop.clock, flop.clock))}
+    missing = [name for name, found in pieces.items() if not found]
+    if missing:
+        raise FlowError(f"{full_name(cell)}: no device node on {', '.join(missing)}")
+    problems = reached(names, vectors, levels, {name: found[0] for name, found in pieces.items()},
+                       corner["vdd"])
+    if problems:
+        raise SimulationError(f"{full_name(cell)}: {len(problems)} stress states not reached, "
+                              f"the first {problems[0]}")
+    return FlopStates(subckt, list(flop.inputs), names, vectors, levels, function, flop.clock,
+                      flop.output, names[-1])
+
+
+def state_weights(cell, workload, states, clocks):
+    """Probability of each flip-flop state: the clock at its duty, every input at
+    its probability, and the stored value at that of next_state, all independent."""
+    probability = {pin: Fraction(workload.probability(cell, pin, clocks))
+                   for pin in states.ports}
+    stored = Fraction(0)
+    for values in itertools.product((0, 1), repeat=len(states.function.inputs)):
+        levels = dict(zip(states.function.inputs, values))
+        if int(states.function(levels)):
+            weight = Fraction(1)
+            for pin, level in levels.items():
+                weight *= probability[pin] if level else 1 - probability[pin]
+            stored += weight
+    probability[states.variable] = stored
+    weights = []
+    for vector in states.vectors:
+        weight = Fraction(1)
+        for name, level in zip(states.names, vector):
+            weight *= probability[name] if level else 1 - probability[name]
+        weights.append(weight)
+    return weights, float(stored)
+
+
+def flop_stress_table(cell, workload, states, vdd, clocks):
+    """Stress fraction of every PMOS of a flip-flop under WORKLOAD."""
+    weights, _ = state_weights(cell, workload, states, clocks)
+    return stress_table(cell, workload, states.subckt, states.names, states.vectors,
+                        states.levels, vdd, clocks, weights=weights, ports=states.ports)
 
 
 # ---------------------------------------------------------------------------
@@ -351,9 +537,13 @@ def age_cell(kit, cell, corner, fresh, build, workers=None):
     build = Path(build)
     name = full_name(cell)
     workload = read_workload(corner["workload"], kit_inputs(kit))
-    subckt, inputs, vectors, levels = stress_levels(kit, cell, fresh, corner, workers, build)
-    stress = stress_table(cell, workload, subckt, inputs, vectors, levels, corner["vdd"],
-                          clock_pins(kit, cell))
+    if describe_cell(kit, cell).ff:
+        states = flop_stress_levels(kit, cell, fresh, corner, workers, build)
+        stress = flop_stress_table(cell, workload, states, corner["vdd"], clock_pins(kit, cell))
+    else:
+        subckt, inputs, vectors, levels = stress_levels(kit, cell, fresh, corner, workers, build)
+        stress = stress_table(cell, workload, subckt, inputs, vectors, levels, corner["vdd"],
+                              clock_pins(kit, cell))
     write_rows(stress, build / "stress" / workload.name / f"{name}.csv", STRESS_FIELDS)
 
     keys = {(row.model, row.width_um, row.length_um) for row in stress}

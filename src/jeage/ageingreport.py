@@ -122,6 +122,98 @@ def gap_section(worst, eol):
     return lines + matched + [""]
 
 
+# ---------------------------------------------------------------------------
+# Flip-flops
+# ---------------------------------------------------------------------------
+
+CONSTRAINT_KINDS = (("setup", "setup_rising"), ("hold", "hold_rising"),
+                    ("pulse width", "min_pulse_width"))
+
+
+def flat(rows):
+    """The values of a one or two axis table, row by row."""
+    return [v for row in rows for v in row] if rows and isinstance(rows[0], list) else list(rows)
+
+
+def constraint_pairs(fresh, aged, timing_type, left_out=None):
+    """(fresh, aged) values of every constraint table of TIMING_TYPE at every point.
+
+    Each aged corner searches the tt grid, so the two must share their groups
+    and index vectors. A table that the aged corner left out after its
+    off-grid check is named in LEFT_OUT and not paired.
+    """
+    left_out = [] if left_out is None else left_out
+    def groups(measured):
+        found = {(e["pin"], e["timing_type"]): e for e in measured.get("constraints", [])
+                 if e["timing_type"] == timing_type}
+        if not found:
+            raise FlowError(f"{measured['cell']} at {measured['corner']} has no "
+                            f"{timing_type} group")
+        return found
+
+    before, after = groups(fresh), groups(aged)
+    if sorted(before) != sorted(after):
+        raise FlowError(f"{aged['cell']}: {aged['corner']} and {fresh['corner']} hold other "
+                        f"{timing_type} groups")
+    pairs = []
+    for key, entry in before.items():
+        other = after[key]
+        for axis in ("index_1", "index_2"):
+            if entry.get(axis) != other.get(axis):
+                raise FlowError(f"{aged['cell']} {timing_type} of {key[0]}: {aged['corner']} "
+                                f"has another {axis} than {fresh['corner']}")
+        for table in ("rise_constraint", "fall_constraint"):
+            if table in other and table not in entry:
+                raise FlowError(f"{aged['cell']} {timing_type} of {key[0]}: {table} stands "
+                                f"at {aged['corner']} and not at {fresh['corner']}")
+            if table not in entry:
+                continue
+            if table not in other:
+                left_out.append(f"{timing_type} of {key[0]} {table}")
+                continue
+            pairs += list(zip(flat(entry[table]), flat(other[table])))
+    return pairs
+
+
+def mean_difference_ps(pairs):
+    if not pairs:
+        raise FlowError("no pair of values to take a difference of")
+    return 1e3 * sum(aged - fresh for fresh, aged in pairs) / len(pairs)
+
+
+def flop_section(fresh, aged, number):
+    """Aged against fresh CLK to Q, setup, hold and pulse width of each flip-flop."""
+    flops = [(k, before) for k, before in enumerate(fresh) if before.get("constraints")]
+    if not flops:
+        return []
+    lines = [f"## {number} Flip-flops", "",
+             "Each aged corner of a flip-flop searches its constraints on the tt grid, added "
+             "points included, with each bracket started at the tt value. The table gives per "
+             "corner the ratio k of aged to fresh values by least squares on the values "
+             "themselves, over the kit's grid points for CLK to Q and over every point of "
+             "every constraint table. Setup and hold lie near zero and change sign across the "
+             "grid, so the mean change in ps is given beside each k.", "",
+             "| cell | corner | CLK to Q cell_rise k | CLK to Q cell_fall k | "
+             + " | ".join(f"{name} k | {name} mean change ps" for name, _ in CONSTRAINT_KINDS)
+             + " |", "|---|---|---|---|" + "---|---|" * len(CONSTRAINT_KINDS)]
+    notes = []
+    for position, before in flops:
+        for corner, measurements in aged.items():
+            after = measurements[position]
+            cells = [f"{least_squares_ratio(paired_values(before, after, t)):.4f}"
+                     for t in ("cell_rise", "cell_fall")]
+            left_out = []
+            for _, timing_type in CONSTRAINT_KINDS:
+                pairs = constraint_pairs(before, after, timing_type, left_out)
+                cells += [f"{least_squares_ratio(pairs):.4f}", f"{mean_difference_ps(pairs):+.2f}"]
+            lines.append(f"| {short_name(before['cell'])} | {corner} | " + " | ".join(cells) + " |")
+            if left_out:
+                notes.append(f"At {corner}, {short_name(before['cell'])} leaves out "
+                             f"{' and '.join(left_out)}, so its figures there hold the "
+                             "other tables.")
+    return lines + [""] + (notes + [""] if notes else [])
+
+
 def ageing_report(fresh, aged, worst, eol, output, command):
     """FRESH: tt measurements; AGED: corner to measurements; WORST: eol_worst
     measurements; EOL: per cell, the eol corners' measurements by corner."""
@@ -155,7 +247,9 @@ def ageing_report(fresh, aged, worst, eol, output, command):
     lines.append("")
 
     lines += gap_section(worst, eol)
-    lines += ["## 3 Run", "",
+    flops = flop_section(fresh, dict(aged, eol_worst=worst), 3)
+    lines += flops
+    lines += [f"## {4 if flops else 3} Run", "",
               f"The figures come from `{command}`, after `make release` and `jeage worst`.", ""]
     Path(output).write_text("\n".join(lines))
     return output

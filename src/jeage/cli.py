@@ -4,6 +4,7 @@
 
 import argparse
 import concurrent.futures
+import json
 import os
 import sys
 from pathlib import Path
@@ -16,7 +17,9 @@ from .characterise import (MAX_STEP_PS, REFERENCE_STEP_PS, STEP_LIMIT_PS, cell_a
 from .consistency import (consistency_report, full_medians,
                           measure_consistency, write_consistency)
 from .constraints import CELL as FLOP_CELL
-from .constraints import (CI_SUBSET, cell_searches, check_problems, count, measure_constraints,
+from .constraints import (CHECKED_AGED, CI_SUBSET, cell_searches, check_problems,
+                          combined_left_out_problems, count,
+                          measure_aged_constraints, measure_constraints,
                           read_constraints, select, time_setup_trial, write_constraints,
                           written_constraints)
 from .errors import FlowError
@@ -45,7 +48,7 @@ from .threestate import CELL as THREE_STATE_CELL
 from .threestate import z_capacitance
 from .zcheck import passed, z_check, z_check_report
 from .zsplit import HAND_AGREEMENT, run_z_split
-from .worst import reference_corner, worst_measurement
+from .worst import reference_corner, worst_measurement, written_worst_problems
 from .zsplit import WORKERS as Z_SPLIT_WORKERS
 
 BUILD = project_path("build")
@@ -121,6 +124,14 @@ def stage_worst(kit, cell, corner_name):
     measured = worst_measurement([read_measurement(measure_path(name, cell))
                                   for name in corner["combines"]],
                                  corner["combines"], corner_name)
+    dropped = measured.get("left_out_constraints", [])
+    for row in dropped:
+        print(f"{full_name(cell)} {corner_name}: {row['timing_type']} of {row['pin']} "
+              f"{row['table']} is left out, as {', '.join(row['lacking'])} left it out")
+    problems = combined_left_out_problems(full_name(cell), corner_name, dropped,
+                                          measured.get("constraints", []), read_pending())
+    if problems:
+        raise FlowError("; ".join(problems))
     path = write_measurement(measured, measure_path(corner_name, cell))
     print(f"combined {path}")
 
@@ -149,17 +160,32 @@ def stage_characterise(kit, cell, corner_name, mode, workers, subset=None):
     print(f"measured {path}")
 
 
-def stage_flop(kit, cell, corner, netlist, mode, workers, subset=None):
-    """A flip-flop's tables, and the constraint tables that pass their off-grid check."""
-    if corner["name"] != "tt":
-        raise FlowError(f"{full_name(cell)} is characterised at tt alone; its aged corners "
-                        "wait for the stress fractions of a sequential cell")
-    measured = characterise_flop(kit, cell, corner, netlist, workers, BUILD)
-    data = measure_constraints(kit, corner, netlist, BUILD / "constraints" / corner["name"],
-                               workers, subset, refine=True)
+def constraint_path(corner_name, cell, subset=None):
     suffix = ".ci.json" if subset else ".json"
-    path = write_constraints(data, BUILD / "constraints" / corner["name"]
-                             / f"{full_name(cell)}{suffix}")
+    return BUILD / "constraints" / corner_name / f"{full_name(cell)}{suffix}"
+
+
+def stage_flop(kit, cell, corner, netlist, mode, workers, subset=None):
+    """A flip-flop's tables, and the constraint tables that pass their off-grid check.
+
+    An aged corner searches the tt grids, each search warm-started at its tt
+    value, so the tt constraints of the same subset must be built first.
+    """
+    measured = characterise_flop(kit, cell, corner, netlist, workers, BUILD)
+    if corner["name"] == "tt":
+        data = measure_constraints(kit, corner, netlist, BUILD / "constraints" / corner["name"],
+                                   workers, subset, refine=True)
+    else:
+        fresh_path = constraint_path("tt", cell, subset)
+        if not fresh_path.is_file():
+            raise FlowError(f"{fresh_path} not found; the tt constraints of the same subset "
+                            "start every aged search, so build tt first")
+        fresh = read_constraints(fresh_path)
+        if json.loads(json.dumps(subset)) != fresh.get("subset"):
+            raise FlowError(f"{fresh_path} holds the subset {fresh.get('subset')}, not {subset}")
+        data = measure_aged_constraints(kit, corner, netlist, BUILD / "constraints" / "aged",
+                                        fresh, workers, check=corner["name"] == CHECKED_AGED)
+    path = write_constraints(data, constraint_path(corner["name"], cell, subset))
     print(f"constraints {path}")
     for row in data["off_grid"]["rows"]:
         print(f"off-grid {row['timing_type']} {row['pin']} {row['table']} at "
@@ -441,6 +467,12 @@ def kit_consistency(kit, workers):
     reference = BUILD / "signoff" / name
     medians = full_medians(reference, judged)
 
+    # The screen runs combinational arcs; the flip-flop's own comparison with the
+    # kit is reports/sdfxtp_1.md
+    for cell in [cell for cell in cells if describe_cell(kit, cell).ff]:
+        print(f"{cell} is a flip-flop and is not screened (make flop-report compares it)")
+        del cells[cell]
+
     folder = BUILD / "consistency"
     data = measure_consistency(kit, load_corner(kit, "tt"), cells, folder, workers, BUILD)
     data_path = write_consistency(data, folder / "kit_consistency.json")
@@ -507,8 +539,33 @@ def build_worst(kit, config, corner_name, only_cells=None):
     for cell in cells:
         stage_worst(kit, cell, corner_name)
         stage_liberty(kit, cell, corner_name, DEFAULT_MODE)
+        stage_worst_check(kit, cell, corner_name)
         stage_reference_netlist(kit, cell, corner_name)
     stage_merge(kit, corner_name, DEFAULT_MODE)
+
+
+def written_liberty(corner_name, cell):
+    """The one Liberty file of CELL at a corner, in the library or written aside."""
+    places = [path for path in (liberty_path(corner_name, cell, written=flag)
+                                for flag in (True, False)) if path.is_file()]
+    if len(places) != 1:
+        raise FlowError(f"{full_name(cell)} has {len(places)} {corner_name} Liberty files, "
+                        "where one is needed")
+    return places[0]
+
+
+def stage_worst_check(kit, cell, corner_name):
+    """The written combined corner against the largest of its corners, figure by figure."""
+    combines = load_corner(kit, corner_name)["combines"]
+    problems = written_worst_problems(
+        written_liberty(corner_name, cell),
+        {name: written_liberty(name, cell) for name in combines},
+        {name: read_measurement(measure_path(name, cell)) for name in combines})
+    if problems:
+        raise FlowError(f"{full_name(cell)} {corner_name}: {len(problems)} figures are not the "
+                        f"largest of {', '.join(combines)}, the first {problems[0]}")
+    print(f"{full_name(cell)} {corner_name}: every figure is the largest of "
+          f"{', '.join(combines)}")
 
 
 # ---------------------------------------------------------------------------

@@ -39,6 +39,15 @@ SETUP_HOLD_BRACKET  = (-1.0, 2.0)
 PULSE_SPAN_NS       = 1.0
 TRIALS_PER_SEARCH   = 1 + 2 + STEPS
 
+# An aged corner searches the tt value plus or minus WARM_SPAN_NS. Its fixed
+# count of steps keeps the final bracket below 0.2 ps, as at tt.
+WARM_SPAN_NS        = 0.2
+WARM_STEPS          = 11
+
+# Searches of one side state and data edge share an ngspice process at an aged
+# corner, this many at most, so that the model library is parsed once a group
+GROUP_SIZE          = 8
+
 # Trial frame in ns. Every clock phase but the measured one lasts at least a
 # ramp and GUARD_NS, the constrained pin moves no earlier than SETTLE_NS after
 # the first clock edge ends, and a reference trial keeps LONG_NS of margin.
@@ -48,6 +57,10 @@ GUARD_NS      = 2.0
 LONG_NS       = 4.0
 AFTER_NS      = 3.0
 FINAL_NS      = 0.01
+
+# A hold trial stops at least this long after the reference trial's late data
+# move, which a warm-started bracket's top no longer reaches
+REFERENCE_AFTER_NS = 0.5
 MARK_HALF_NS  = 0.0005
 
 # Two PWL points closer than this in ns are one point
@@ -69,6 +82,10 @@ CI_SUBSET = (
     (CLOCK, "min_pulse_width", "fall_constraint", (1, 2),  (0,)),
 )
 
+# The aged corner whose constraint tables are checked off the grid in the
+# release; the scan enable of idle stresses the scan mux PMOS all the time
+CHECKED_AGED  = "eol_idle"
+
 # Rows of signoff/pending that list a constraint table left out of the library
 LEFT_OUT_KEY = "flow:left_out:{cell}/{corner}/{pin}/{timing_type}/{table}"
 
@@ -89,6 +106,7 @@ class Search:
     data_rises: bool
     bracket: tuple
     point: tuple = None
+    steps: int = STEPS
 
     @property
     def side_state(self):
@@ -171,7 +189,7 @@ def plan_searches(function, grids, pulse_index, pulse_data=PULSE_DATA,
 
 def count(searches):
     """Searches and transients at most; a search that does not bisect stops after three."""
-    return {"searches": len(searches), "trials": len(searches) * TRIALS_PER_SEARCH}
+    return {"searches": len(searches), "trials": sum(3 + s.steps for s in searches)}
 
 
 def select(searches, subset=None):
@@ -300,7 +318,8 @@ def frame(search):
             data = [(0.0, 0, new), (before - 0.5 * data_ramp, 0, new),
                     (before + 0.5 * data_ramp, 0, old), (edge - 0.5 * data_ramp, 1, old),
                     (edge + 0.5 * data_ramp, 1, new)]
-            stop = edge + max(0.5 * clock_ramp, high + 0.5 * data_ramp) + AFTER_NS
+            stop = edge + max(0.5 * clock_ramp, high + 0.5 * data_ramp,
+                              LONG_NS - AFTER_NS + 0.5 * data_ramp + REFERENCE_AFTER_NS) + AFTER_NS
         reference = LONG_NS
     else:
         reference = low + LONG_NS
@@ -386,7 +405,7 @@ def pwl_lines(name, points, vdd):
 
 def step_width(search):
     low, high = search.bracket
-    return (high - low) / 2 ** STEPS
+    return (high - low) / 2 ** search.steps
 
 
 def offset_at(search, step):
@@ -394,7 +413,7 @@ def offset_at(search, step):
     low, high = search.bracket
     if step == 0:
         return low
-    if step == 2 ** STEPS:
+    if step == 2 ** search.steps:
         return high
     return low + step * step_width(search)
 
@@ -442,7 +461,8 @@ def search_trials(search, found, start, target, vdd):
     # A pulse width search stops at a passing floor; the others need exactly one passing end
     bisect = ("($high_pass - $low_pass) eq 1" if search.timing_type == PULSE
               else "($low_pass + $high_pass) eq 1")
-    bisection = render("constraint_bisection.sp", last=2 ** STEPS, steps=STEPS, bisect=bisect,
+    bisection = render("constraint_bisection.sp", last=2 ** search.steps, steps=search.steps,
+                       bisect=bisect,
                        trial="\n".join("    " + line if line else line
                                        for line in loop_trial.splitlines()))
     return "\n".join([reference, *ends, bisection])
@@ -534,6 +554,12 @@ def judged(results, tag, search, found, reference, target, vdd):
             "final_v": results[f"final_{tag}"], "passes": ours}
 
 
+def at_floor(search):
+    """Whether a pulse width search starts at the shortest full-swing pulse."""
+    return math.isclose(search.bracket[0], search.clock_slew / 0.6, rel_tol=1e-12,
+                        abs_tol=1e-12)
+
+
 def search_result(function, search, results, vdd):
     """Value and record of one search, from its RESULT lines; a broken search raises."""
     what = f"search {search.name}"
@@ -558,6 +584,9 @@ def search_result(function, search, results, vdd):
               "point": list(search.point) if search.point else None,
               "bracket": list(search.bracket), "reference_ns": reference,
               "edge_ns": found.edge, "low": trials["low"], "high": trials["high"]}
+    if search.timing_type == PULSE and trials["low"]["passes"] and not at_floor(search):
+        raise FlowError(f"{what}: both ends of the bracket {low} to {high} ns pass, and the "
+                        f"low end lies above the floor {search.clock_slew / 0.6} ns")
     if search.timing_type == PULSE and trials["low"]["passes"]:
         if "mid_1" in results:
             raise SimulationError(f"{what}: the deck bisected although the floor passes")
@@ -570,10 +599,10 @@ def search_result(function, search, results, vdd):
         raise FlowError(f"{what}: both ends of the bracket {low} to {high} ns {both}")
 
     # Replay of the bisection from the deck's decisions
-    last = 2 ** STEPS
+    last = 2 ** search.steps
     passing, failing = (0, last) if trials["low"]["passes"] else (last, 0)
     steps = []
-    for step in range(1, STEPS + 1):
+    for step in range(1, search.steps + 1):
         mid = (passing + failing) // 2
         printed = whole(results, f"mid_{step}", what)
         if printed != mid:
@@ -826,11 +855,86 @@ def refinement(searches, entry, points):
 # Runs
 # ---------------------------------------------------------------------------
 
-def run_searches(function, searches, netlist, corner, load_pf, workers, build, cell=CELL):
-    """Records of SEARCHES; every search that cannot give a value is listed in one error."""
+def variant(search):
+    """Searches of one variant share their side sources and data pin."""
+    return (search.timing_type, search.pin, search.table, search.data_pin, search.state,
+            search.data_rises)
+
+
+def search_groups(searches, size=GROUP_SIZE):
+    """SEARCHES in groups of one variant, SIZE at most, in their order."""
+    if size < 1:
+        raise FlowError(f"a group of {size} searches holds none")
+    by_variant = defaultdict(list)
+    for search in searches:
+        by_variant[variant(search)].append(search)
+    groups = []
+    for members in by_variant.values():
+        groups += [members[k:k + size] for k in range(0, len(members), size)]
+    return groups
+
+
+def prefix(k):
+    return f"g{k}_"
+
+
+def group_job(function, members, netlist, ports, corner, load_pf, cell=CELL):
+    """Searches of one variant as one ngspice job, each printing under its own prefix.
+
+    The title leaves the corner out, so that two aged corners with equal
+    netlists share their cached results.
+    """
+    vdd = corner["vdd"]
+    first = members[0]
+    if any(variant(s) != variant(first) for s in members):
+        raise FlowError(f"group of {first.name} holds searches of another variant")
+    trials = []
+    for k, search in enumerate(members):
+        start, target = levels(function, search)
+        text = search_trials(search, frame(search), start, target, vdd)
+        trials.append(f"* search {k}: {search.name}\n"
+                      + text.replace("echo RESULT ", f"echo RESULT {prefix(k)}"))
+    words = "/".join(first.name.split("/")[:4])
+    deck = render(
+        "constraint_search.sp", title=f"{full_name(cell)} {words}, {len(members)} searches",
+        models=corner["models"], section=corner["section"], netlist=Path(netlist).resolve(),
+        temp=corner["temp"], vdd=vdd, side_sources=side_sources(first.side_state, vdd),
+        clock=CLOCK, data=first.data_pin, output=OUTPUT, load=f"{load_pf!r}p",
+        ports=" ".join(ports), cell=full_name(cell), trials="\n".join(trials))
+    expected = [prefix(k) + name for k in range(len(members)) for name in ENDS_EXPECTED]
+    return Job(f"{short_name(cell)}/{corner['name']}/{first.name}/group{len(members)}", deck,
+               expected)
+
+
+def group_results(results, count):
+    """Results of each search of a group, without its prefix."""
+    found = [{} for _ in range(count)]
+    for name, value in results.items():
+        match = re.match(r"g(\d+)_(.+)$", name)
+        if match is None or int(match.group(1)) >= count:
+            raise SimulationError(f"group result {name} belongs to no search of {count}")
+        found[int(match.group(1))][match.group(2)] = value
+    return found
+
+
+def run_searches(function, searches, netlist, corner, load_pf, workers, build, cell=CELL,
+                 group=1):
+    """Records of SEARCHES; every search that cannot give a value is listed in one error.
+
+    With GROUP above 1, searches of one variant share an ngspice process.
+    """
     ports = cell_ports(netlist, cell)
-    jobs = [search_job(function, s, netlist, ports, corner, load_pf, cell) for s in searches]
-    results = run_jobs(jobs, workers, build)
+    if group == 1:
+        jobs = [search_job(function, s, netlist, ports, corner, load_pf, cell) for s in searches]
+        results = run_jobs(jobs, workers, build)
+    else:
+        groups = search_groups(searches, group)
+        jobs = [group_job(function, members, netlist, ports, corner, load_pf, cell)
+                for members in groups]
+        by_search = {}
+        for members, found in zip(groups, run_jobs(jobs, workers, build)):
+            by_search.update(zip(members, group_results(found, len(members))))
+        results = [by_search[s] for s in searches]
     records, failures = [], []
     for search, found in zip(searches, results):
         try:
@@ -914,6 +1018,125 @@ def measure_constraints(kit, corner, netlist, build, workers=WORKERS, subset=Non
                                         "rounds": rounds, "run": bool(rounds)}}}
 
 
+# ---------------------------------------------------------------------------
+# Aged corners
+# ---------------------------------------------------------------------------
+
+def search_key(timing_type, pin, table, state, data_rises, clock_slew, pin_slew):
+    return (timing_type, pin, table, state, bool(data_rises), round(clock_slew, 9),
+            round(pin_slew, 9))
+
+
+def key_of(search):
+    return search_key(search.timing_type, search.pin, search.table,
+                      describe_state(search.side_state), search.data_rises, search.clock_slew,
+                      search.pin_slew)
+
+
+def record_key(record):
+    return search_key(record["timing_type"], record["pin"], record["table"], record["state"],
+                      record["data_rises"], record["clock_slew"], record["pin_slew"])
+
+
+def fresh_values(fresh):
+    """The tt value of every search of FRESH, grid searches before check searches.
+
+    A check point of one round of added points is a grid point of the next, so
+    a check search may repeat a grid search; the grid search's value stands.
+    """
+    values = {}
+    for record in fresh["searches"]:
+        key = record_key(record)
+        if key in values:
+            raise FlowError(f"tt constraint data hold two searches {record['search']}")
+        values[key] = record["value_ns"]
+    for record in fresh.get("off_grid", {}).get("searches", []):
+        values.setdefault(record_key(record), record["value_ns"])
+    return values
+
+
+def warm_bracket(search, value, span=WARM_SPAN_NS):
+    """The tt VALUE plus or minus SPAN; a pulse width never starts below its floor."""
+    if value is None or not math.isfinite(value):
+        raise FlowError(f"{search.name}: tt value {value} is not a number")
+    low, high = value - span, value + span
+    if search.timing_type == PULSE:
+        floor = search.clock_slew / 0.6
+        if value < floor and not math.isclose(value, floor, rel_tol=1e-9, abs_tol=1e-12):
+            raise FlowError(f"{search.name}: tt value {value} ns lies below the floor {floor} ns")
+        low = max(low, floor)
+    return (low, high)
+
+
+def warmed(search, values):
+    key = key_of(search)
+    if key not in values:
+        raise FlowError(f"{search.name}: no tt value to start the search from")
+    return replace(search, bracket=warm_bracket(search, values[key]), steps=WARM_STEPS)
+
+
+def aged_searches(every, fresh):
+    """Searches at every index point of the tt tables of FRESH, added points too,
+    each warm-started at its tt value. EVERY holds the searches of the kit's grids,
+    which give each variant."""
+    values = fresh_values(fresh)
+    variants = defaultdict(dict)
+    for s in every:
+        variants[(s.pin, s.timing_type)][(s.table, s.state, s.data_rises)] = s
+    found = []
+    for entry in fresh["constraints"]:
+        members = variants.get((entry["pin"], entry["timing_type"]))
+        if not members:
+            raise FlowError(f"tt constraint data hold {entry['timing_type']} of {entry['pin']}, "
+                            "which the kit's grids lack")
+        for s in members.values():
+            if s.table not in entry:
+                continue
+            for i, x in enumerate(entry["index_1"]):
+                if s.timing_type == PULSE:
+                    found.append(warmed(replace(s, clock_slew=x, point=(i, 0)), values))
+                    continue
+                for j, y in enumerate(entry["index_2"]):
+                    found.append(warmed(replace(s, clock_slew=x, pin_slew=y, point=(i, j)),
+                                        values))
+    return found
+
+
+def measure_aged_constraints(kit, corner, netlist, build, fresh, workers=WORKERS, check=False,
+                             cell=CELL, log=print):
+    """Constraint groups of CELL at an aged CORNER on the tt grids of FRESH, each search
+    warm-started at its tt value, and the off-grid check where CHECK is set."""
+    if corner["name"] == fresh["corner"]:
+        raise FlowError(f"corner {corner['name']} cannot start from its own constraint data")
+    function, every, load = cell_searches(kit, cell)
+    searches = aged_searches(every, fresh)
+    counts = count(searches)
+    log(f"{full_name(cell)} {corner['name']}: {counts['searches']} searches from the "
+        f"{fresh['corner']} values, at most {counts['trials']} transients")
+    records = run_searches(function, searches, netlist, corner, load, workers, build, cell,
+                           GROUP_SIZE)
+    entries = constraint_entries(searches, records)
+    off_grid = {"bound_ns": CHECK_BOUND_NS, "checked": False, "rows": [], "misses": 0,
+                "searches": [], "last_interval_checked": False,
+                "refinement": {"groups": [], "searches": 0, "rounds": [], "run": False}}
+    if check:
+        checked = [e for e in entries if len(e["index_1"]) > 1]
+        values = fresh_values(fresh)
+        checks = [warmed(s, values) for s in check_searches(searches, checked)]
+        log(f"{full_name(cell)} {corner['name']}: off-grid check, {len(checks)} searches")
+        check_records = run_searches(function, checks, netlist, corner, load, workers, build,
+                                     cell, GROUP_SIZE)
+        rows = off_grid_check(checked, checks, check_records)
+        off_grid.update(checked=True, rows=rows, misses=sum(row["misses"] for row in rows),
+                        searches=check_records,
+                        last_interval_checked=last_interval_checked(rows, checked))
+    return {"cell": full_name(cell), "corner": corner["name"], "netlist": str(netlist),
+            "load_pf": load, "steps": WARM_STEPS, "degrade_pct": DEGRADE_PCT,
+            "subset": fresh.get("subset"), "counts": counts, "fresh_corner": fresh["corner"],
+            "warm_span_ns": WARM_SPAN_NS, "constraints": entries, "searches": records,
+            "off_grid": off_grid}
+
+
 def check_problems(data, misses=True):
     """Why the off-grid check of DATA does not hold the 2 ps bound; empty when it does.
 
@@ -924,6 +1147,8 @@ def check_problems(data, misses=True):
     needed = ("rows", "misses", "last_interval_checked", "refinement")
     if not isinstance(check, dict) or any(key not in check for key in needed):
         raise FlowError("constraint data hold no complete off-grid check")
+    if not checked_here(data):
+        return []
     problems = []
     if not check["rows"]:
         problems.append("no table has two points in an axis, so none was checked off the grid")
@@ -945,6 +1170,16 @@ def check_problems(data, misses=True):
     return problems
 
 
+def checked_here(data):
+    """Whether DATA carry an off-grid check; tt and CHECKED_AGED must."""
+    if data["off_grid"].get("checked", True):
+        return True
+    if data["corner"] in ("tt", CHECKED_AGED):
+        raise FlowError(f"the constraint data of {data['corner']} hold no off-grid check, "
+                        "which that corner needs")
+    return False
+
+
 def left_out_key(cell, corner, row):
     return LEFT_OUT_KEY.format(cell=full_name(cell), corner=corner, pin=row["pin"],
                                timing_type=row["timing_type"], table=row["table"])
@@ -960,6 +1195,8 @@ def written_constraints(data, rows):
     check = data.get("off_grid")
     if not isinstance(check, dict) or "rows" not in check:
         raise FlowError("constraint data hold no off-grid check")
+    if not checked_here(data):
+        return [dict(entry) for entry in data["constraints"]]
     keys = {key for key, _ in rows}
     found, problems = [], []
     for entry in data["constraints"]:
@@ -983,6 +1220,28 @@ def written_constraints(data, rows):
     if problems:
         raise FlowError("; ".join(problems))
     return found
+
+
+def combined_left_out_problems(cell, corner, dropped, entries, rows):
+    """Why the constraint tables of a combined CORNER disagree with signoff/pending.
+
+    A table that some combined corner left out (DROPPED, each with the pin,
+    timing type, table and the corners lacking it) must stand in ROWS under
+    its left_out key, and a table written in ENTRIES must not.
+    """
+    keys = {key for key, _ in rows}
+    problems = []
+    for row in dropped:
+        key = left_out_key(cell, corner, row)
+        if key not in keys:
+            problems.append(f"{key} has no maximum, since {', '.join(row['lacking'])} left it "
+                            "out, and is not listed in signoff/pending")
+    for entry in entries:
+        for table in entry_tables(entry):
+            key = left_out_key(cell, corner, {**entry, "table": table})
+            if key in keys:
+                problems.append(f"{key} is written, so its row must go")
+    return problems
 
 
 def write_constraints(data, path):

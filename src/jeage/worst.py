@@ -29,11 +29,18 @@ def arc_key(arc):
     return (arc["related_pin"], arc["pin"], arc.get("timing_sense"), arc["timing_type"])
 
 
+def same_index(a, b):
+    """Equal index values; None stands for the one column of a one-axis table."""
+    if a is None or b is None:
+        return a is b
+    return math.isclose(a, b, rel_tol=1e-9)
+
+
 def grid_value(index_1, index_2, values, x, y):
     """The value at index values X and Y, or None where the table lacks that point."""
     for i, slew in enumerate(index_1):
         for j, load in enumerate(index_2):
-            if math.isclose(slew, x, rel_tol=1e-9) and math.isclose(load, y, rel_tol=1e-9):
+            if same_index(slew, x) and same_index(load, y):
                 return values[i][j]
     return None
 
@@ -130,8 +137,142 @@ def worst_measurement(measurements, corners, name):
             if key in values:
                 values[key] = largest(f"{key} of pin {pin}",
                                       lambda m, p=pin, k=key: m["pins"][p][k])
-    return {"cell": first["cell"], "corner": name, "netlist": None, "combines": list(corners),
-            "pins": pins, "arcs": arcs, "power": power, "leakage": leakage}
+    combined = {"cell": first["cell"], "corner": name, "netlist": None,
+                "combines": list(corners), "pins": pins, "arcs": arcs, "power": power,
+                "leakage": leakage}
+    if "ff" in first:
+        combined.update(storage_entries(measurements, corners, name))
+    return combined
+
+
+# ---------------------------------------------------------------------------
+# Flip-flops: input power, storage groups and constraints
+# ---------------------------------------------------------------------------
+
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+STORAGE_GROUPS    = ("ff", "test_cell")
+
+
+def largest_table(tables, where):
+    """The per-point largest of equally shaped TABLES (lists or lists of lists), and
+    the position of the table it came from at each point."""
+    def shape(table):
+        return [len(row) for row in table] if table and isinstance(table[0], list) else len(table)
+
+    if not tables:
+        raise FlowError(f"{where}: no table to take the largest of")
+    if any(shape(table) != shape(tables[0]) for table in tables):
+        raise FlowError(f"{where}: the corners' tables differ in shape")
+    if isinstance(tables[0][0], list):
+        picked = [[largest_value([table[i][j] for table in tables], where)
+                   for j in range(len(tables[0][i]))] for i in range(len(tables[0]))]
+        return ([[value for value, _ in row] for row in picked],
+                [[k for _, k in row] for row in picked])
+    picked = [largest_value([table[i] for table in tables], where)
+              for i in range(len(tables[0]))]
+    return [value for value, _ in picked], [k for _, k in picked]
+
+
+def largest_value(values, where):
+    """The largest of VALUES and its position; the first wins a tie."""
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise FlowError(f"{where}: {value!r} is not a finite number")
+    best = max(range(len(values)), key=lambda k: (values[k], -k))
+    return values[best], best
+
+
+def same_axes(entries, keys, where):
+    for key in keys:
+        found = [entry.get(key) for entry in entries]
+        if any(value != found[0] for value in found):
+            raise FlowError(f"{where}: the corners' {key} differ")
+
+
+def worst_constraints(groups, corners, name):
+    """Constraint groups holding, at each point, the largest value of the corners.
+
+    A larger setup and a larger hold are both the more pessimistic, as is a
+    longer minimum pulse width. Every corner must hold the same groups and
+    index vectors, since a table is searched on the tt grid at every aged
+    corner. A table that some corner left out after its off-grid check has no
+    maximum, so it is left out too, and returned with the corners that lack
+    it as (pin, timing type, table, corners).
+    """
+    def key_of(entry):
+        return (entry["related_pin"], entry["pin"], entry["timing_type"])
+
+    keys = [key_of(entry) for entry in groups[0]]
+    for corner, entries in zip(corners, groups):
+        if sorted(key_of(entry) for entry in entries) != sorted(keys):
+            raise FlowError(f"{name}: corner {corner} has other constraint groups than "
+                            f"{corners[0]}")
+    found, dropped = [], []
+    for key in keys:
+        members = [next(entry for entry in entries if key_of(entry) == key) for entries in groups]
+        where = f"{name}: {key[2]} of {key[1]}"
+        same_axes(members, ("index_1", "index_2", "violation_delay_degrade_pct"), where)
+        held = [table for table in CONSTRAINT_TABLES if any(table in entry for entry in members)]
+        if not held:
+            raise FlowError(f"{where}: no constraint table")
+        tables = []
+        for table in held:
+            lacking = [corner for corner, entry in zip(corners, members) if table not in entry]
+            if lacking:
+                dropped.append((key[1], key[2], table, lacking))
+            else:
+                tables.append(table)
+        if not tables:
+            continue
+        worst = {item: copy.deepcopy(value) for item, value in members[0].items()
+                 if item not in ("by_state", "chosen", "states") + CONSTRAINT_TABLES}
+        worst["source"] = {}
+        for table in tables:
+            values, positions = largest_table([entry[table] for entry in members],
+                                              f"{where} {table}")
+            worst[table] = values
+            worst["source"][table] = ([[corners[k] for k in row] for row in positions]
+                                      if isinstance(positions[0], list)
+                                      else [corners[k] for k in positions])
+        found.append(worst)
+    return found, dropped
+
+
+def storage_entries(measurements, corners, name):
+    """ff, test_cell, input power and constraints of a combined flip-flop."""
+    first = measurements[0]
+    found = {}
+    for key in STORAGE_GROUPS:
+        for corner, measured in zip(corners, measurements):
+            if measured.get(key) != first.get(key):
+                raise FlowError(f"{name}: corner {corner} has another {key} group than "
+                                f"{corners[0]}")
+        found[key] = copy.deepcopy(first[key])
+
+    # Input power, pin by pin
+    powers = []
+    for entry in first.get("input_power", []):
+        members = []
+        for corner, measured in zip(corners, measurements):
+            match = [p for p in measured.get("input_power", []) if p["pin"] == entry["pin"]]
+            if len(match) != 1:
+                raise FlowError(f"{name}: corner {corner} has {len(match)} input power "
+                                f"entries of {entry['pin']}")
+            members.append(match[0])
+        where = f"{name}: input power of {entry['pin']}"
+        same_axes(members, ("index_1",), where)
+        merged = copy.deepcopy(entry)
+        for table in ("rise_power", "fall_power"):
+            merged[table], _ = largest_table([m[table] for m in members], f"{where} {table}")
+        powers.append(merged)
+    found["input_power"] = powers
+    found["constraints"], dropped = worst_constraints(
+        [m.get("constraints", []) for m in measurements], corners, name)
+    found["left_out_constraints"] = [{"pin": pin, "timing_type": timing_type, "table": table,
+                                      "lacking": lacking}
+                                     for pin, timing_type, table, lacking in dropped]
+    return found
 
 
 # ---------------------------------------------------------------------------
@@ -256,15 +397,25 @@ def numbers(text, where):
     return [number(value, where) for value in str(text).strip('"').split(",")]
 
 
-def table_values(table, where):
-    """(index_1, index_2, values) of a table group, every value a number."""
+def table_values(table, where, one_axis=False):
+    """(index_1, index_2, values) of a table group, every value a number.
+
+    With ONE_AXIS, a table without index_2 is read as one column whose index_2
+    is [None], as a flip-flop's input power and pulse width tables are.
+    """
     found = {item.name: item.value for item in table.attributes}
-    for name in ("index_1", "index_2", "values"):
+    needed = ("index_1", "values") if one_axis else ("index_1", "index_2", "values")
+    for name in needed:
         if name not in found:
             raise FlowError(f"{where} has no {name}")
     index_1 = numbers(found["index_1"][0], f"{where} index_1")
-    index_2 = numbers(found["index_2"][0], f"{where} index_2")
     values = [numbers(row, f"{where} values") for row in found["values"]]
+    if "index_2" in found:
+        index_2 = numbers(found["index_2"][0], f"{where} index_2")
+    elif len(values) == 1:
+        index_2, values = [None], [[value] for value in values[0]]
+    else:
+        raise FlowError(f"{where}: {len(values)} rows of values on one index")
     if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
         raise FlowError(f"{where}: values do not fill its {len(index_1)} by {len(index_2)} index")
     return index_1, index_2, values
@@ -350,6 +501,58 @@ def measurement_reader(measured):
     return read
 
 
+def constraint_tables(path):
+    """Constraint tables of every cell of a Liberty file, keyed by (cell, related
+    pin, pin, timing type, table), each as (index_1, index_2, values); a pulse
+    width table has no index_2 and one row of values."""
+    library = parse_library_file(path)
+    tables = {}
+    for cell in library.get_groups("cell"):
+        name = group_name(cell)
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                timing_type = attribute(timing, "timing_type", "combinational")
+                for table in timing.groups:
+                    if table.group_name not in CONSTRAINT_TABLES:
+                        continue
+                    where = f"{path}: {name} {timing_type} of {group_name(pin)} {table.group_name}"
+                    key = (name, attribute(timing, "related_pin"), group_name(pin), timing_type,
+                           table.group_name)
+                    if key in tables:
+                        raise FlowError(f"{where} appears twice")
+                    tables[key] = table_values(table, where, one_axis=True)
+    return tables
+
+
+def constraint_problems(worst, corners):
+    """Points where a constraint table of WORST is not the largest of CORNERS, each
+    a dict of constraint_tables keyed by corner name; a table or point that one
+    side lacks is an error."""
+    if not corners:
+        raise FlowError("no corner to compare eol_worst with")
+    if not worst:
+        raise FlowError("the eol_worst library holds no constraint table")
+    for name, tables in corners.items():
+        missing = sorted(set(worst) - set(tables))
+        if missing:
+            raise FlowError(f"{name} lacks the constraint table {missing[0]}, which eol_worst "
+                            "holds")
+    problems = [f"{key}: every corner holds the table, and eol_worst lacks it"
+                for key in sorted(set.intersection(*(set(t) for t in corners.values()))
+                                  - set(worst))]
+    for key, (index_1, index_2, values) in worst.items():
+        for name, tables in corners.items():
+            if (tables[key][0], tables[key][1]) != (index_1, index_2):
+                raise FlowError(f"{key}: {name} has other index vectors than eol_worst")
+        for i, x in enumerate(index_1):
+            for j, y in enumerate(index_2):
+                largest = max(tables[key][2][i][j] for tables in corners.values())
+                if not matches(values[i][j], largest):
+                    problems.append(f"{key}: {values[i][j]:g} at {point_words(x, y)} against "
+                                    f"the largest {largest:g}")
+    return problems
+
+
 # ---------------------------------------------------------------------------
 # Leakage, internal power and pin capacitance of a written eol_worst library
 # ---------------------------------------------------------------------------
@@ -399,16 +602,17 @@ def library_figures(path):
                 add((name, "pin", pin_name, "capacitance"),
                     number_attribute(pin, "capacitance", at_pin))
 
-            # Internal power per related pin
+            # Internal power per related pin; an input's own has none
             for power in pin.get_groups("internal_power"):
-                related = text_attribute(power, "related_pin", f"{at_pin} internal_power")
+                related = (text_attribute(power, "related_pin", f"{at_pin} internal_power")
+                           if direction != "input" else pin_name)
                 tables = {table.group_name: table for table in power.groups}
                 for kind in POWER_TABLES:
                     at_table = f"{at_pin} internal_power of {related} {kind}"
                     if kind not in tables:
                         raise FlowError(f"{at_table} is missing")
                     add((name, "internal_power", related, pin_name, kind),
-                        table_values(tables[kind], at_table))
+                        table_values(tables[kind], at_table, one_axis=direction == "input"))
 
     for kind, what in (("internal_power", "internal power table"), ("pin", "pin capacitance")):
         if not any(key[1] == kind for key in figures):
@@ -423,6 +627,10 @@ def figure_label(key):
     if kind == "internal_power":
         return f"{cell} internal_power of {key[2]} to {key[3]} {key[4]}"
     return f"{cell} pin {key[2]} {key[3]}"
+
+
+def point_words(x, y):
+    return f"({x:g})" if y is None else f"({x:g}, {y:g})"
 
 
 def figure_problems(worst, corners):
@@ -456,20 +664,41 @@ def figure_problems(worst, corners):
             lost = [(x, y) for x in figures[key][0] for y in figures[key][1]
                     if grid_value(index_1, index_2, values, x, y) is None]
             if lost:
-                problems.append(f"{label}: eol_worst lacks the point ({lost[0][0]:g}, "
-                                f"{lost[0][1]:g}) of {name}")
+                problems.append(f"{label}: eol_worst lacks the point "
+                                f"{point_words(*lost[0])} of {name}")
         for i, x in enumerate(index_1):
             for j, y in enumerate(index_2):
                 candidates = []
                 for name, figures in corners.items():
                     value = grid_value(*figures[key], x, y)
                     if value is None:
-                        raise FlowError(f"{label}: {name} has no value at ({x:g}, {y:g})")
+                        raise FlowError(f"{label}: {name} has no value at {point_words(x, y)}")
                     candidates.append(value)
                 largest = max(candidates)
                 if not matches(values[i][j], largest):
-                    problems.append(f"{label}: {values[i][j]:g} at ({x:g}, {y:g}) against the "
-                                    f"largest {largest:g}")
+                    problems.append(f"{label}: {values[i][j]:g} at {point_words(x, y)} "
+                                    f"against the largest {largest:g}")
+    return problems
+
+
+def written_worst_problems(worst_path, corner_paths, measurements):
+    """Every figure of a written eol_worst library of one cell that is not the
+    largest of its corners: delays with their transitions, leakage, power, pin
+    capacitance and constraint tables. CORNER_PATHS and MEASUREMENTS are keyed
+    by corner name, in combine order."""
+    names = list(corner_paths)
+    if sorted(names) != sorted(measurements):
+        raise FlowError(f"libraries of {names} set against measurements of "
+                        f"{sorted(measurements)}")
+    problems = worst_problems(library_tables(worst_path),
+                              [library_tables(corner_paths[name]) for name in names],
+                              [measurement_reader(measurements[name]) for name in names])
+    problems += figure_problems(library_figures(worst_path),
+                                {name: library_figures(corner_paths[name]) for name in names})
+    corners = {name: constraint_tables(corner_paths[name]) for name in names}
+    found = constraint_tables(worst_path)
+    if found or any(corners.values()):
+        problems += constraint_problems(found, corners)
     return problems
 
 

@@ -41,14 +41,18 @@ aged netlists, `make shifts` writes `reports/shifts.md`, `make nbti-tables` writ
 `doc/nbti_model.rst`, `make eol-worst` combines the end-of-life corners of the CI sample, and
 `make fault-impact` characterises every timing table of one cell per planted fault, with the
 fault and without (`reports/fault_impact.md`). `make release` builds every cell and corner of
-`signoff/jeage.toml` and signs it off with `--release`. `make three-state-arcs` runs signoff's
+`signoff/jeage.toml`, sdfxtp_1 included, and signs it off with `--release`, and `make
+ageing-report` then writes `reports/ageing.md`, with the flip-flop's aged CLK to Q, setup, hold
+and pulse width per corner. `make three-state-arcs` runs signoff's
 liberty and arcs checks on ebufn_4 alone, `make three-state-load` builds ebufn_4 at tt and
 compares OpenSTA's reading of its Z tables with direct ngspice runs (`reports/three_state_load.md`,
 run by CI), and `make extraction-study` repeats the supply treatment and light-load studies of
 the datasheet.
 
 The flip-flop targets are the following. `make flop` builds sdfxtp_1 at tt with the CI subset
-of its constraints, and `make flop CONSTRAINTS=all` with every search. `make flop-report` runs
+of its constraints, and `make flop CONSTRAINTS=all` with every search. An aged corner of
+sdfxtp_1 searches the grids of the tt constraints of the same subset, which must be built
+first. `make flop-report` runs
 every search, signoff's reference check and writes `reports/sdfxtp_1.md`, and `make trial-time`
 times one setup trial and the model parse. `make z-capacitance` takes the disabled Z
 capacitance of ebufn_4 apart (`reports/z_capacitance.md`). `make release` ends with sdfxtp_1

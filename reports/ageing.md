@@ -8,12 +8,12 @@ The first table gives, per arc class and corner, the ratio k of aged to fresh va
 
 | corner | cell_rise k | cell_rise median | cell_fall k | cell_fall median | rise_transition k | rise_transition median | fall_transition k | fall_transition median |
 |---|---|---|---|---|---|---|---|---|
-| age_1s | 1.0072 | 1.0068 | 1.0037 | 0.9999 | 1.0066 | 1.0060 | 1.0002 | 1.0000 |
-| age_1e4s | 1.0094 | 1.0089 | 1.0048 | 0.9999 | 1.0086 | 1.0078 | 1.0002 | 1.0000 |
-| age_1e8s | 1.0315 | 1.0299 | 1.0163 | 0.9997 | 1.0289 | 1.0270 | 1.0007 | 1.0000 |
-| eol_uniform | 1.0399 | 1.0379 | 1.0206 | 0.9996 | 1.0366 | 1.0343 | 1.0009 | 1.0000 |
-| eol_skewed | 1.0411 | 1.0378 | 1.0206 | 0.9996 | 1.0380 | 1.0344 | 1.0009 | 1.0000 |
-| eol_idle | 1.0531 | 1.0568 | 1.0296 | 0.9994 | 1.0462 | 1.0340 | 1.0013 | 1.0001 |
+| age_1s | 1.0072 | 1.0068 | 1.0036 | 0.9999 | 1.0066 | 1.0061 | 1.0001 | 1.0000 |
+| age_1e4s | 1.0093 | 1.0089 | 1.0047 | 0.9999 | 1.0086 | 1.0079 | 1.0002 | 1.0000 |
+| age_1e8s | 1.0313 | 1.0297 | 1.0160 | 0.9997 | 1.0288 | 1.0270 | 1.0007 | 1.0001 |
+| eol_uniform | 1.0396 | 1.0376 | 1.0203 | 0.9997 | 1.0366 | 1.0344 | 1.0008 | 1.0001 |
+| eol_skewed | 1.0407 | 1.0376 | 1.0203 | 0.9997 | 1.0379 | 1.0344 | 1.0008 | 1.0001 |
+| eol_idle | 1.0518 | 1.0562 | 1.0291 | 0.9995 | 1.0453 | 1.0303 | 1.0012 | 1.0001 |
 
 The second table gives k of the delays per cell and corner.
 
@@ -91,6 +91,12 @@ The second table gives k of the delays per cell and corner.
 | buf_4 | eol_uniform | 1.0316 | 1.0288 |
 | buf_4 | eol_skewed | 1.0316 | 1.0288 |
 | buf_4 | eol_idle | 1.0178 | 1.0453 |
+| sdfxtp_1 | age_1s | 1.0056 | 1.0023 |
+| sdfxtp_1 | age_1e4s | 1.0073 | 1.0030 |
+| sdfxtp_1 | age_1e8s | 1.0245 | 1.0101 |
+| sdfxtp_1 | eol_uniform | 1.0311 | 1.0129 |
+| sdfxtp_1 | eol_skewed | 1.0311 | 1.0129 |
+| sdfxtp_1 | eol_idle | 1.0201 | 1.0161 |
 
 ## 2 eol_worst against each eol netlist
 
@@ -226,6 +232,10 @@ eol_worst holds at each point the largest delay of eol_uniform, eol_skewed and e
 | buf_4 | A to X positive_unate | cell_fall | 0.58 | +18.53 | 1.5, 0.0005 | 0.58 | +18.53 | 1.5, 0.0005 | 0.00 | +0.00 | 0.01, 0.0005 |
 | buf_4 | A to X positive_unate | rise_transition | 0.00 | +0.00 | 0.01, 0.0005 | 0.00 | +0.00 | 0.01, 0.0005 | 0.29 | +22.02 | 0.01, 0.561228 |
 | buf_4 | A to X positive_unate | fall_transition | 0.27 | +0.54 | 0.0531329, 0.00161188 | 0.27 | +0.54 | 0.0531329, 0.00161188 | 0.00 | +0.00 | 0.01, 0.0005 |
+| sdfxtp_1 | CLK to Q non_unate | cell_rise | 0.00 | +0.00 | 0.01, 0.0005 | 0.00 | +0.00 | 0.01, 0.0005 | 0.27 | +20.48 | 0.01, 0.162974 |
+| sdfxtp_1 | CLK to Q non_unate | cell_fall | 0.11 | +1.71 | 0.01, 0.00344101 | 0.11 | +1.71 | 0.01, 0.00344101 | 0.00 | +0.00 | 0.01, 0.0005 |
+| sdfxtp_1 | CLK to Q non_unate | rise_transition | 0.00 | +0.00 | 0.01, 0.0005 | 0.00 | +0.00 | 0.01, 0.0005 | 0.29 | +25.61 | 0.01, 0.162974 |
+| sdfxtp_1 | CLK to Q non_unate | fall_transition | 0.24 | +0.48 | 0.650743, 0.0005 | 0.24 | +0.48 | 0.650743, 0.0005 | 0.00 | +0.00 | 0.01, 0.0005 |
 
 The second table states for each cell and eol netlist whether the netlist reproduces every table of eol_worst within the tolerance, with its worst table.
 
@@ -267,6 +277,9 @@ The second table states for each cell and eol netlist whether the netlist reprod
 | buf_4 | eol_uniform | 0 of 4 | A to X positive_unate cell_fall | 0.58 | yes |
 | buf_4 | eol_skewed | 0 of 4 | A to X positive_unate cell_fall | 0.58 | yes |
 | buf_4 | eol_idle | 0 of 4 | A to X positive_unate cell_rise | 0.30 | yes |
+| sdfxtp_1 | eol_uniform | 0 of 4 | CLK to Q non_unate fall_transition | 0.24 | yes |
+| sdfxtp_1 | eol_skewed | 0 of 4 | CLK to Q non_unate fall_transition | 0.24 | yes |
+| sdfxtp_1 | eol_idle | 0 of 4 | CLK to Q non_unate rise_transition | 0.29 | yes |
 
 Every cell has an eol netlist that reproduces all its eol_worst tables within the tolerance, so eol_worst can stand on signoff's arcs check.
 Within the tolerance, nor3_4 is reproduced by its eol_uniform and eol_skewed netlists.
@@ -281,7 +294,25 @@ Within the tolerance, inv_8 is reproduced by its eol_uniform and eol_skewed netl
 Within the tolerance, nand2_2 is reproduced by its eol_uniform and eol_skewed netlists.
 Within the tolerance, nand2_4 is reproduced by its eol_uniform and eol_skewed netlists.
 Within the tolerance, buf_4 is reproduced by its eol_uniform, eol_skewed and eol_idle netlists.
+Within the tolerance, sdfxtp_1 is reproduced by its eol_uniform, eol_skewed and eol_idle netlists.
 
-## 3 Run
+## 3 Flip-flops
+
+Each aged corner of a flip-flop searches its constraints on the tt grid, added points included, with each bracket started at the tt value. The table gives per corner the ratio k of aged to fresh values by least squares on the values themselves, over the kit's grid points for CLK to Q and over every point of every constraint table. Setup and hold lie near zero and change sign across the grid, so the mean change in ps is given beside each k.
+
+| cell | corner | CLK to Q cell_rise k | CLK to Q cell_fall k | setup k | setup mean change ps | hold k | hold mean change ps | pulse width k | pulse width mean change ps |
+|---|---|---|---|---|---|---|---|---|---|
+| sdfxtp_1 | age_1s | 1.0056 | 1.0023 | 1.0086 | +2.18 | 1.0083 | -1.39 | 1.0001 | +0.58 |
+| sdfxtp_1 | age_1e4s | 1.0073 | 1.0030 | 1.0112 | +2.84 | 1.0108 | -1.82 | 1.0002 | +0.77 |
+| sdfxtp_1 | age_1e8s | 1.0245 | 1.0101 | 1.0376 | +9.58 | 1.0363 | -6.12 | 1.0005 | +2.56 |
+| sdfxtp_1 | eol_uniform | 1.0311 | 1.0129 | 1.0475 | +12.12 | 1.0457 | -7.73 | 1.0007 | +3.28 |
+| sdfxtp_1 | eol_skewed | 1.0311 | 1.0129 | 1.0475 | +12.12 | 1.0457 | -7.73 | 1.0007 | +3.28 |
+| sdfxtp_1 | eol_idle | 1.0201 | 1.0161 | 1.0571 | +13.02 | 1.0766 | -11.86 | 1.0008 | +3.88 |
+| sdfxtp_1 | eol_worst | 1.0311 | 1.0161 | 1.0609 | +14.59 | 1.0423 | -6.59 | 1.0008 | +4.01 |
+
+At eol_idle, sdfxtp_1 leaves out setup_rising of SCE fall_constraint, so its figures there hold the other tables.
+At eol_worst, sdfxtp_1 leaves out setup_rising of SCE fall_constraint, so its figures there hold the other tables.
+
+## 4 Run
 
 The figures come from `jeage ageing-report --config signoff/jeage.toml`, after `make release` and `jeage worst`.
