@@ -15,10 +15,10 @@ The table below gives each benched device.
 | sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 | sdfxtp_1 | eol_idle | X6 | 52.46 | 52.458 | 0.002 % |
 | sky130_fd_pr__pfet_01v8_hvt w=0.75 l=0.15 | sdfxtp_1 | eol_uniform | X24 | 28.02 | 28.021 | 0.001 % |
 | sky130_fd_pr__pfet_01v8_hvt w=0.94 l=0.15 | ebufn_4 | eol_idle | X3 | 41.78 | 41.779 | 0.000 % |
-| sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 | a221oi_1 | eol_idle | X1 | 41.65 | 41.646 | 0.002 % |
+| sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 | nor3_4 | eol_idle | X0 | 41.65 | 41.646 | 0.002 % |
 | sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15 | sdfxtp_1 | eol_uniform | X3 | 0.00 | 0.000 | 0.000 mV |
 
-The worst PMOS error is 0.002 % (sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15, a221oi_1 at eol_idle) against 5 %.
+The worst PMOS error is 0.002 % (sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15, nor3_4 at eol_idle) against 5 %.
 The largest NMOS move is 0.000 mV.
 
 ## 2 Run
