@@ -19,7 +19,7 @@ JOBS     ?= $(shell nproc)
 .PHONY: all library test merge map signoff gates three-state-arcs release clean extraction-study \
         histograms aged-netlists idvg shifts nbti-tables eol-worst stress-check \
         age-check fault-impact cell-medians step-control kit-consistency three-state-load flop \
-        flop-report trial-time ageing-report
+        flop-report trial-time ageing-report constraint-grid
 
 # Everything the tests read: the CI sample at tt, its aged corners, the cells
 # mapped at eol_idle, eol_worst, and sdfxtp_1 at tt with the CI subset of its
@@ -39,20 +39,25 @@ test: $(VENV)/ready
 	PYTHONPATH=src $(VENV)/bin/python -m pytest -q
 
 # sdfxtp_1 at tt: CLK to Q, pins, power, leakage and the constraint searches of
-# CONSTRAINTS, the CI subset (ci) or every search (all)
+# CONSTRAINTS on the committed grid, the CI subset (ci) or every search (all)
 flop: $(VENV)/ready
 	$(JEAGE) -j $(JOBS) build --config $(FLOP) --constraints $(CONSTRAINTS)
 
-# Wall time of one setup trial of sdfxtp_1, and of the model parse without it
+# The committed constraint grid of sdfxtp_1 (tech/constraint_grid.toml), from the
+# rounds of added points at tt and eol_idle
+constraint-grid: aged-netlists
+	$(JEAGE) -j $(JOBS) constraint-grid
+
+# Wall time of one setup and one hold trial of sdfxtp_1, and of the model parse
 trial-time: $(VENV)/ready
 	$(JEAGE) trial-time
 
-# reports/sdfxtp_1.md from every constraint search and signoff's reference table
+# reports/sdfxtp_1.md from the release's constraint data at every corner,
+# signoff's reference table at tt and direct searches at the points of finding P2
 flop-report: $(VENV)/ready
-	$(MAKE) flop CONSTRAINTS=all
 	rm -rf build/signoff/sdfxtp_1
 	signoff run $(FLOP) --only reference
-	$(JEAGE) flop-report
+	$(JEAGE) -j $(JOBS) flop-report
 
 # Stress tables, shift tables and aged netlists of every release cell and aged corner
 aged-netlists: $(VENV)/ready

@@ -224,3 +224,42 @@ def test_aged_constraints_off_the_tt_grid_or_missing_fail(edit, message):
     with pytest.raises(FlowError, match=message):
         for timing_type in ("setup_rising", "hold_rising"):
             constraint_pairs(flop("tt", 0.0), aged, timing_type)
+
+
+# ---------------------------------------------------------------------------
+# Constraint gaps of a combined flip-flop
+# ---------------------------------------------------------------------------
+
+def gap_flop(corner, values):
+    return {"cell": "sky130_fd_sc_hd__sdfxtp_1", "corner": corner,
+            "constraints": [{"pin": "D", "timing_type": "setup_rising", "index_1": [0.01, 0.5],
+                             "index_2": [0.01, 0.5, 1.5], "rise_constraint": values}]}
+
+
+@pytest.mark.parametrize("first, last", [(0.004, -0.001), (-0.001, 0.004)])
+def test_the_largest_constraint_gap_is_picked_in_either_order(first, last):
+    from jeage.ageingreport import constraint_gaps
+
+    base = [[0.10, 0.20, 0.30], [0.40, 0.50, 0.60]]
+    worst = [[0.10 + first, 0.20, 0.30], [0.40, 0.50, 0.60 + last]]
+    row, = constraint_gaps(gap_flop("eol_worst", worst), {"eol_uniform": gap_flop("eol_uniform", base)})
+    assert row["gap_ps"] == pytest.approx(4.0)
+    assert row["point"] == ([0.01, 0.01] if first > last else [0.5, 1.5])
+
+
+def test_a_constraint_gap_keeps_its_sign():
+    from jeage.ageingreport import constraint_gaps
+
+    base = [[0.10, 0.20, 0.30], [0.40, 0.50, 0.60]]
+    worst = [[0.10, 0.20, 0.30], [0.40, 0.497, 0.60]]
+    row, = constraint_gaps(gap_flop("eol_worst", worst), {"eol_idle": gap_flop("eol_idle", base)})
+    assert row["gap_ps"] == pytest.approx(-3.0) and row["point"] == [0.5, 0.5]
+
+
+def test_a_corner_on_another_grid_is_an_error():
+    from jeage.ageingreport import constraint_gaps
+
+    other = gap_flop("eol_idle", [[0.1, 0.2], [0.3, 0.4]])
+    other["constraints"][0]["index_2"] = [0.01, 0.5]
+    with pytest.raises(FlowError, match="holds no table on the grid of eol_worst"):
+        constraint_gaps(gap_flop("eol_worst", [[0.1] * 3, [0.2] * 3]), {"eol_idle": other})

@@ -8,18 +8,23 @@ from pathlib import Path
 
 import pytest
 
-from jeage.constraints import (CHECK_BOUND_NS, CHECKED_AGED, CI_SUBSET, ENDS_EXPECTED, HOLD,
-                               PULSE, SETUP, STEPS, TRIALS_PER_SEARCH, WARM_SPAN_NS, WARM_STEPS,
-                               aged_searches, cell_searches, combined_left_out_problems,
-                               fresh_values, group_job,
-                               group_results, key_of, measure_aged_constraints, record_key,
-                               search_groups, variant, warm_bracket, warmed, check_point,
-                               check_problems,
-                               check_searches, constrained_states, constraint_entries, count,
-                               deadline, frame, interpolate_1d, larger, last_interval_checked,
-                               level_at, levels, merged, misses, off_grid_check, offset_at,
-                               plan_searches, points_at, refined_index, refinement, run_searches,
-                               search_job, search_result, select, step_width, trial_passes,
+import jeage.constraints as constraints
+from jeage.constraintgrid import (KINK_RESOLUTION_NS, SWAP_RESOLUTION_NS, kink_interval,
+                                  kink_search, pulse_variants, read_grid, swap_intervals,
+                                  swap_search, write_grid)
+from jeage.constraints import (AFTER_NS, CHECK_BOUND_NS, CHECK_SPAN_NS, CHECK_STEPS, CI_SUBSET,
+                               ENDS_EXPECTED, EVERY_POINT, HOLD, KINK, LONG_NS, PULSE,
+                               REFERENCE_AFTER_NS, SETUP, STEPS, TRIALS_PER_SEARCH, WARM_SPAN_NS,
+                               WARM_STEPS, BracketError, added_points, check_points,
+                               check_problems, check_searches, combined_check,
+                               combined_left_out_problems, constrained_states,
+                               constraint_entries, count, deadline, frame, fresh_values,
+                               full_bracket, group_job, group_results, interpolate_1d, key_of,
+                               kit_grid, larger, last_interval_checked, level_at, levels, merged,
+                               misses, off_grid_check, offset_at, plan_searches, planned,
+                               points_at, record_key, run_searches, search_groups, search_job,
+                               search_result, select, step_width, table_at, table_checks,
+                               trial_passes, variant, warm_bracket, warmed, widened, worst_row,
                                written_constraints)
 from jeage.errors import FlowError, SimulationError
 from jeage.grid import interpolate
@@ -27,18 +32,26 @@ from jeage.kit import Kit
 from jeage.logic import Function, describe_state
 from jeage.spice import Job, parse_results, run_jobs
 
-CASES    = Path(__file__).parent / "cases"
-VDD      = 1.8
-FUNCTION = Function("(D&!SCE) | (SCD&SCE)")
-SLEWS    = [0.01, 0.5, 1.5]
-GRIDS    = {(pin, kind): (SLEWS, SLEWS) for pin in ("D", "SCD", "SCE") for kind in (SETUP, HOLD)}
-PORTS    = ["CLK", "D", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q"]
-CORNER   = {"name": "tt", "vdd": VDD, "temp": 25, "section": "tt", "models": "models.lib"}
+CASES       = Path(__file__).parent / "cases"
+VDD         = 1.8
+FUNCTION    = Function("(D&!SCE) | (SCD&SCE)")
+SLEWS       = [0.01, 0.5, 1.5]
+GRIDS       = {(pin, kind): (SLEWS, SLEWS) for pin in ("D", "SCD", "SCE")
+               for kind in (SETUP, HOLD)}
+PORTS       = ["CLK", "D", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q"]
+CORNER      = {"name": "tt", "vdd": VDD, "temp": 25, "section": "tt", "models": "models.lib"}
+CELL        = "sky130_fd_sc_hd__sdfxtp_1"
+FIRST_STATE = {"D": 0, "SCD": 1}
 
 
 @pytest.fixture(scope="module")
 def searches():
     return plan_searches(FUNCTION, GRIDS, SLEWS)
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit.load()
 
 
 def pick(searches, timing_type, pin, table, point=(0, 0), rises=None, state=None):
@@ -82,6 +95,43 @@ def fake_deck(search, passes, reference=0.25):
     return results
 
 
+def record_of(search, value):
+    """A search record in the form run_searches gives, with VALUE found."""
+    return {"search": search.name, "timing_type": search.timing_type, "pin": search.pin,
+            "table": search.table, "state": describe_state(search.side_state),
+            "data_rises": search.data_rises, "clock_slew": search.clock_slew,
+            "pin_slew": search.pin_slew, "bracket": list(search.bracket), "value_ns": value}
+
+
+def trial_value(search):
+    """A made-up value: a plane in the slews, and 50 ps above the floor for a pulse."""
+    if search.timing_type == PULSE:
+        return search.clock_slew / 0.6 + 0.05
+    return 0.1 * search.clock_slew - 0.05 * search.pin_slew + 0.02
+
+
+def planes(search):
+    """SCE states that cross along the pin slew, each a plane in the slews."""
+    x, y = search.clock_slew, search.pin_slew
+    if search.side_state == FIRST_STATE:
+        return 0.1 + 0.02 * x + 0.2 * y
+    return 0.16 + 0.03 * x - 0.2 * y
+
+
+def measured(searches, value=trial_value):
+    """Constraint groups whose every search found VALUE(search)."""
+    return constraint_entries(searches, [record_of(s, value(s)) for s in searches])
+
+
+def group_of(entries, pin, timing_type):
+    return next(e for e in entries if (e["pin"], e["timing_type"]) == (pin, timing_type))
+
+
+def point_of(search):
+    return (search.clock_slew,) if search.timing_type == PULSE else (search.clock_slew,
+                                                                     search.pin_slew)
+
+
 # ---------------------------------------------------------------------------
 # States and counts
 # ---------------------------------------------------------------------------
@@ -116,26 +166,82 @@ def test_count_follows_the_grid():
     assert count(smaller)["searches"] == 4 * 2 * 2 * 2 + 2 * 2 * 2
 
 
-def test_ci_subset_reaches_every_kind_on_one_cell_of_each_grid(searches):
-    chosen = select(searches, CI_SUBSET)
+def test_planned_checks_against_a_hand_count():
+    grids = {key: ([0.01, 0.5], [0.02, 0.4]) for key in GRIDS}
+    small = plan_searches(FUNCTION, grids, [0.01, 0.5])
+
+    # Sixteen variant tables of setup and hold, one cell each, and four pulse
+    # variants of one interval
+    grid = 16 * 4 + 4 * 2
+    every = 16 * (1 + 4) + 4 * 1
+    centres = 16 * 1 + 4 * 1
+    assert planned(small, every=True) == {"searches": grid, "check_searches": every,
+                                          "trials": grid * 17 + every * (3 + CHECK_STEPS)}
+    assert planned(small, every=False)["check_searches"] == centres
+
+
+def test_ci_subset_reaches_every_kind_and_bisects_up_to_the_kink(searches):
+    chosen = select(searches, CI_SUBSET, {"rise_constraint": 0.5})
 
     # D hold rise on 2 by 2 points, SCE setup rise in its two stored states, and
-    # the low pulse at two clock slews with D rising and falling
+    # the high pulse at the first slew and the kink with D rising and falling
     hand = 4 + 2 * 4 + 2 * 2
     assert count(chosen) == {"searches": hand, "trials": hand * 17}
     assert {s.timing_type for s in chosen} == {SETUP, HOLD, PULSE}
     assert {s.point for s in chosen if s.timing_type != PULSE} == {(0, 0), (0, 1), (1, 0), (1, 1)}
-    assert {s.point for s in chosen if s.timing_type == PULSE} == {(1, 0), (2, 0)}
+    assert {s.point for s in chosen if s.timing_type == PULSE} == {(0, 0), (1, 0)}
+
+    # Each table has one cell: D hold 5 points, SCE setup 5 in each state, and
+    # the pulse one interval a data edge
+    assert planned(chosen, every=True)["check_searches"] == 5 + 2 * 5 + 2 * 1
+
+
+def test_a_subset_range_holds_both_ends(searches):
+    # A clock end a rounding below 0.5 still holds it
+    chosen = select(searches, (("D", SETUP, "rise_constraint", (0.7 - 0.2, 1.5), (0.01, 0.01)),))
+    assert sorted(s.point for s in chosen) == [(1, 0), (2, 0)]
+
+
+def test_a_subset_kink_is_read_from_the_kinks(searches):
+    entry = (("CLK", PULSE, "fall_constraint", (0.01, KINK), None),)
+    chosen = select(searches, entry, {"fall_constraint": 0.5})
+    assert sorted({s.clock_slew for s in chosen}) == [0.01, 0.5]
+    assert {s.data_rises for s in chosen} == {True, False}
+
+
+@pytest.mark.parametrize("kinks", [None, {}, {"rise_constraint": 0.5}])
+def test_a_subset_kink_without_a_kink_is_an_error(searches, kinks):
+    entry = (("CLK", PULSE, "fall_constraint", (0.01, KINK), None),)
+    with pytest.raises(FlowError, match="fall_constraint ends at a kink, which the grid does not"):
+        select(searches, entry, kinks)
 
 
 def test_subset_entry_without_a_search_is_an_error(searches):
     with pytest.raises(FlowError, match="subset entry hold_rising of CLK"):
-        select(searches, (("CLK", HOLD, "rise_constraint", (0,), (0,)),))
+        select(searches, (("CLK", HOLD, "rise_constraint", (0.01, 1.5), (0.01, 1.5)),))
+    with pytest.raises(FlowError, match="subset entry setup_rising of D rise_constraint holds"):
+        select(searches, (("D", SETUP, "rise_constraint", (0.6, 1.4), None),))
 
 
 def test_missing_grid_is_an_error():
     with pytest.raises(FlowError, match="no constraint grid for setup_rising of D"):
         plan_searches(FUNCTION, {}, SLEWS)
+
+
+def test_the_kit_grid_plans_the_kit_searches(kit):
+    grid = kit_grid(kit)
+    assert grid[("CLK", PULSE)] == (SLEWS, None)
+    assert grid[("SCE", HOLD)] == (SLEWS, SLEWS)
+    _, found, load = constraints.cell_searches(kit)
+    assert count(found)["searches"] == 4 * 2 * 2 * 9 + 2 * 2 * 3
+    assert load > 0
+
+    # A pulse grid of its own sets the pulse widths alone
+    _, pulses, _ = constraints.cell_searches(kit, grid={**grid, ("CLK", PULSE): ([0.01, 0.3],
+                                                                               None)})
+    assert sorted({s.clock_slew for s in pulses if s.timing_type == PULSE}) == [0.01, 0.3]
+    with pytest.raises(FlowError, match="no min_pulse_width grid on CLK"):
+        constraints.cell_searches(kit, grid={k: v for k, v in grid.items() if k[1] != PULSE})
 
 
 # ---------------------------------------------------------------------------
@@ -204,8 +310,8 @@ def test_hold_passes_at_the_top_and_bisects_down(searches):
 def test_bracket_whose_ends_agree_is_an_error(searches, outcome, words):
     search = pick(searches, SETUP, "SCD", "fall_constraint")
     results = fake_deck(search, lambda s: outcome)
-    with pytest.raises(FlowError, match=f"setup_rising/SCD/fall_constraint.*both ends of the "
-                                        f"bracket -1.0 to 2.0 ns {words}"):
+    with pytest.raises(BracketError, match=f"setup_rising/SCD/fall_constraint.*both ends of the "
+                                           f"bracket -1.0 to 2.0 ns {words}"):
         search_result(FUNCTION, search, results, VDD)
 
 
@@ -276,8 +382,20 @@ def test_failing_floor_bisects_below_a_passing_top(searches):
 
 def test_pulse_whose_floor_and_top_fail_is_an_error(searches):
     search = pick(searches, PULSE, "CLK", "rise_constraint", (1, 0), rises=False)
-    with pytest.raises(FlowError, match="neither the floor 0.8333.* nor the top 1.8333.* passes"):
+    with pytest.raises(BracketError,
+                       match="neither the pulse of 0.8333.* nor the top 1.8333.* passes"):
         search_result(FUNCTION, search, fake_deck(search, lambda w: False), VDD)
+
+
+def test_a_passing_floor_under_a_failing_top_is_an_error(searches):
+    # Finding P3: a longer pulse must not fail where a shorter one passes, and
+    # no wider bracket mends that, so the error is no BracketError
+    search = pick(searches, PULSE, "CLK", "rise_constraint", (1, 0), rises=True)
+    floor = search.bracket[0]
+    with pytest.raises(FlowError, match="the pulse of 0.8333.* ns passes and the longer one of "
+                                        "1.8333.* ns fails") as error:
+        search_result(FUNCTION, search, fake_deck(search, lambda w: w == floor), VDD)
+    assert not isinstance(error.value, BracketError)
 
 
 def test_deck_that_bisects_after_a_passing_floor_is_an_error(searches):
@@ -307,7 +425,7 @@ def test_floor_pulse_drops_the_repeated_corner(searches, table):
 
 
 # ---------------------------------------------------------------------------
-# Decks
+# Decks and frames
 # ---------------------------------------------------------------------------
 
 def test_deck_runs_every_trial_in_one_process(searches, tmp_path):
@@ -340,6 +458,24 @@ def test_trial_frames_keep_their_order_over_the_bracket(searches):
                 assert all(b > a for a, b in zip(times, times[1:]))
 
 
+def test_the_reference_sits_long_ns_and_half_of_both_ramps_away(searches):
+    for search in searches:
+        if search.timing_type != PULSE:
+            ramps = (search.clock_slew + search.pin_slew) / 0.6
+            assert frame(search).reference == pytest.approx(LONG_NS + 0.5 * ramps)
+
+
+def test_a_hold_stop_follows_the_later_of_the_bracket_top_and_the_reference(searches):
+    # Slow slews put the reference trial's late data move past the bracket top
+    fast = pick(searches, HOLD, "D", "rise_constraint", (0, 0))
+    found = frame(fast)
+    assert found.stop == pytest.approx(found.edge + 2.0 + 0.5 * 0.01 / 0.6 + AFTER_NS)
+    slow = pick(searches, HOLD, "D", "rise_constraint", (2, 2))
+    found = frame(slow)
+    assert found.stop == pytest.approx(found.edge + found.reference + 0.5 * 1.5 / 0.6
+                                       + REFERENCE_AFTER_NS)
+
+
 # ---------------------------------------------------------------------------
 # Tables
 # ---------------------------------------------------------------------------
@@ -352,12 +488,12 @@ def test_larger_in_both_orders():
         larger([])
 
 
-def sce_records(searches, first, second):
-    """SCE setup searches with FIRST at D=0 SCD=1 and SECOND at D=1 SCD=0."""
-    members = [s for s in searches if s.pin == "SCE" and s.timing_type == SETUP]
+def sce_records(searches, first, second, timing_type=SETUP):
+    """SCE searches with FIRST at D=0 SCD=1 and SECOND at D=1 SCD=0."""
+    members = [s for s in searches if s.pin == "SCE" and s.timing_type == timing_type]
     records = []
     for s in members:
-        values = first if s.side_state == {"D": 0, "SCD": 1} else second
+        values = first if s.side_state == FIRST_STATE else second
         records.append({"value_ns": values[s.point[0]][s.point[1]]})
     return members, records
 
@@ -399,6 +535,73 @@ def test_unfilled_grid_is_an_error(searches):
 
 
 # ---------------------------------------------------------------------------
+# Check points
+# ---------------------------------------------------------------------------
+
+GROUP = {"pin": "D", "timing_type": SETUP, "index_1": SLEWS, "index_2": [0.02, 0.3, 0.9]}
+
+
+def test_a_3_by_3_grid_has_4_centres_and_12_edge_midpoints():
+    points = check_points(GROUP)
+    assert len({point for point, _ in points}) == len(points) == 16
+    centres = [point for point, kind in points if kind == "centre"]
+    edges = [point for point, kind in points if kind == "edge"]
+    assert sorted(centres) == [pytest.approx(point) for point in [
+        (0.255, 0.16), (0.255, 0.6), (1.0, 0.16), (1.0, 0.6)]]
+    assert len(edges) == 12
+
+    # Outer edges included, an inner edge shared by two cells once
+    assert (0.01, 0.16) in edges and (1.0, 0.9) in edges
+    assert edges.count((0.5, 0.16)) == 1
+
+
+def test_without_every_point_only_the_centres_are_checked():
+    centres = [point for point, kind in check_points(GROUP) if kind == "centre"]
+    assert check_points(GROUP, every=False) == [(point, "centre") for point in centres]
+
+
+def test_a_pulse_index_of_3_points_has_2_centres():
+    pulse = {"pin": "CLK", "timing_type": PULSE, "index_1": SLEWS}
+    for every in (True, False):
+        found = check_points(pulse, every)
+        assert [kind for _, kind in found] == ["centre", "centre"]
+        assert [point[0] for point, _ in found] == pytest.approx([0.255, 1.0])
+
+
+def test_check_searches_cover_every_point_of_every_variant(searches):
+    entries = measured(searches)
+    checks = check_searches(searches, entries)
+
+    # Sixteen variant tables of 16 points and four pulse variants of 2
+    assert len(checks) == 16 * 16 + 4 * 2 == planned(searches, every=True)["check_searches"]
+    assert len(check_searches(searches, entries, every=False)) == 16 * 4 + 4 * 2
+    assert all(s.point is None and s.steps == CHECK_STEPS for s in checks)
+    for s in checks:
+        value = trial_value(s)
+        assert s.bracket == pytest.approx((value - CHECK_SPAN_NS, value + CHECK_SPAN_NS))
+
+
+def test_a_check_search_starts_at_its_own_states_table(searches):
+    # The larger of the two states bends in the first cell; each state alone does not
+    entry = group_of(measured(searches, planes), "SCE", SETUP)
+    for s in check_searches(searches, [entry]):
+        assert sum(s.bracket) / 2 == pytest.approx(planes(s))
+
+
+def test_eight_steps_take_the_check_bracket_below_0_2_ps():
+    assert 2 * CHECK_SPAN_NS / 2 ** CHECK_STEPS < 0.0002 < 2 * CHECK_SPAN_NS / 2 ** (
+        CHECK_STEPS - 1)
+
+
+def test_a_checked_point_in_the_last_interval_is_found(searches):
+    entries = measured(searches)
+    rows = [{"pin": "D", "timing_type": SETUP, "point": [1.0, 1.0]}]
+    assert last_interval_checked(rows, entries)
+    rows = [{"pin": "D", "timing_type": SETUP, "point": [1.0, 0.255]}]
+    assert not last_interval_checked(rows, entries)
+
+
+# ---------------------------------------------------------------------------
 # Off-grid check
 # ---------------------------------------------------------------------------
 
@@ -428,109 +631,205 @@ def test_one_axis_table_of_the_wrong_length_is_an_error():
         interpolate_1d([0.01, 0.5, 1.5], [0.2, 0.8], 1.0)
 
 
-def entries_of(searches):
-    records = [{"value_ns": 0.01 * k, "state": "s"} for k in range(len(searches))]
-    return constraint_entries(searches, records)
+def checked_rows(searches, pin, timing_type, value, every=True):
+    """Check rows of one group built on VALUE, its check searches finding VALUE too."""
+    entry = group_of(measured(searches, value), pin, timing_type)
+    checks = check_searches(searches, [entry], every)
+    return off_grid_check([entry], checks, [record_of(s, value(s)) for s in checks], every)
 
 
-def test_check_points_lie_off_the_grid_and_in_the_last_interval(searches):
-    entries = entries_of(searches)
-    d_setup = next(e for e in entries if e["pin"] == "D" and e["timing_type"] == SETUP)
-    pulse = next(e for e in entries if e["timing_type"] == PULSE)
-    assert check_point(d_setup, "rise_constraint") == pytest.approx((0.255, 0.255))
-    assert check_point(d_setup, "fall_constraint") == pytest.approx((1.0, 1.0))
-    assert check_point(pulse, "fall_constraint") == pytest.approx((1.0,))
+def saddle(search):
+    """0.1 x^2 - 0.1 y^2: its bends cancel at the centre of a square cell."""
+    if search.timing_type == PULSE:
+        return search.clock_slew / 0.6 + 0.05
+    return 0.1 * (search.clock_slew ** 2 - search.pin_slew ** 2)
 
-    # Every table once, each state or data edge of it once
-    checks = check_searches(searches, entries)
-    assert len(checks) == (1 + 1 + 2) * 2 * 2 + 2 * 2
-    assert all(s.point is None for s in checks)
-    pulse_checks = [s for s in checks if s.timing_type == PULSE]
-    assert sorted({s.bracket[0] for s in pulse_checks}) == pytest.approx([0.255 / 0.6, 1.0 / 0.6])
 
-    rows = [{"pin": "D", "timing_type": SETUP, "point": [1.0, 1.0]}]
-    assert last_interval_checked(rows, entries)
-    rows = [{"pin": "D", "timing_type": SETUP, "point": [1.0, 0.255]}]
-    assert not last_interval_checked(rows, entries)
+def test_a_saddle_passes_at_the_centre_and_misses_at_the_edges():
+    grids = {key: ([0.1, 0.5], [0.2, 0.6]) for key in GRIDS}
+    small = plan_searches(FUNCTION, grids, [0.1, 0.5])
+    rows = checked_rows(small, "D", SETUP, saddle)
+    assert len(rows) == 2 * 5
+
+    centres = [row for row in rows if row["kind"] == "centre"]
+    assert all(row["error_ns"] == pytest.approx(0.0, abs=1e-12) for row in centres)
+    assert not any(row["misses"] for row in centres)
+    edges = [row for row in rows if row["kind"] == "edge"]
+    assert all(row["misses"] for row in edges)
+    by_point = {tuple(row["point"]): row["error_ns"] for row in edges}
+    assert by_point[(0.3, 0.2)] == pytest.approx(0.004)
+    assert by_point[(0.1, 0.4)] == pytest.approx(-0.004)
+
+
+def test_states_that_swap_inside_a_cell_miss_though_each_is_linear(searches):
+    entry = group_of(measured(searches, planes), "SCE", SETUP)
+    centre = (0.255, 0.255)
+    for state in entry["states"]:
+        own = {**entry, "rise_constraint": entry["by_state"]["rise_constraint"][state]}
+        chosen = next(s for s in searches if s.pin == "SCE" and describe_state(s.side_state)
+                      == state)
+        expected = planes(replace(chosen, clock_slew=centre[0], pin_slew=centre[1]))
+        assert table_at(own, "rise_constraint", centre) == pytest.approx(expected)
+
+    # The first cell holds the swap; the last lies above it, where the first state rules
+    rows = checked_rows(searches, "SCE", SETUP, planes, every=False)
+    first = next(r for r in rows if r["point"] == pytest.approx(list(centre)))
+    last = next(r for r in rows if r["point"] == pytest.approx([1.0, 1.0]))
+    assert first["misses"] and first["direct_state"] == "D=0 SCD=1"
+    assert first["error_ns"] == pytest.approx(0.185375 - 0.1561)
+    assert not last["misses"]
 
 
 def test_off_grid_check_takes_the_larger_state_and_finds_a_miss(searches):
-    entries = entries_of(searches)
-    sce = [e for e in entries if e["pin"] == "SCE" and e["timing_type"] == HOLD]
+    sce = [group_of(measured(searches), "SCE", HOLD)]
     checks = check_searches(searches, sce)
-    point = check_point(sce[0], "rise_constraint")
-    table = interpolate(SLEWS, SLEWS, sce[0]["rise_constraint"], *point)
     records = []
     for s in checks:
-        first = s.side_state == {"D": 0, "SCD": 1}
-        near = s.table == "rise_constraint"
-        value = (table - 0.001 if first else table + 0.0015) if near else table + (
-            0.0021 if first else -0.5)
-        records.append({"value_ns": value, "state": "first" if first else "second"})
-    rows = {row["table"]: row for row in off_grid_check(sce, checks, records)}
-    assert not rows["rise_constraint"]["misses"]
-    assert rows["rise_constraint"]["direct_state"] == "D=1 SCD=0"
-    assert rows["fall_constraint"]["misses"]
-    assert rows["fall_constraint"]["direct_state"] == "D=0 SCD=1"
+        table = table_at(sce[0], s.table, point_of(s))
+        first = s.side_state == FIRST_STATE
+        if s.table == "rise_constraint":
+            value = table - 0.001 if first else table + 0.0015
+        else:
+            value = table + 0.0021 if first else table - 0.5
+        records.append(record_of(s, value))
+    rows = off_grid_check(sce, checks, records)
+    rise = [row for row in rows if row["table"] == "rise_constraint"]
+    fall = [row for row in rows if row["table"] == "fall_constraint"]
+    assert len(rise) == len(fall) == 16
+    assert not any(row["misses"] for row in rise)
+    assert {row["direct_state"] for row in rise} == {"D=1 SCD=0"}
+    assert all(row["misses"] for row in fall)
+    assert {row["direct_state"] for row in fall} == {"D=0 SCD=1"}
 
 
-def test_check_without_its_direct_search_is_an_error(searches):
-    entries = entries_of(searches)
-    with pytest.raises(FlowError, match="no direct search"):
-        off_grid_check(entries[:1], [], [])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_check_rows_just_inside_and_just_past_2_ps(searches, sign):
+    entry = group_of(measured(searches), "D", SETUP)
+    checks = check_searches(searches, [entry])
+    records = []
+    for s, (_, kind) in zip(checks, check_points(entry) * 2):
+        error = 0.00199 if kind == "centre" else 0.00201
+        records.append(record_of(s, table_at(entry, s.table, point_of(s)) - sign * error))
+    for row in off_grid_check([entry], checks, records):
+        assert row["misses"] == (row["kind"] == "edge")
+        assert math.copysign(1, row["error_ns"]) == sign
 
 
-def test_refinement_adds_the_midpoint_of_the_missing_interval(searches):
-    assert refined_index(SLEWS, 1.0) == [0.01, 0.5, 1.0, 1.5]
-    assert refined_index(SLEWS, 0.3) == pytest.approx([0.01, 0.255, 0.5, 1.5])
-    assert refined_index(SLEWS, 0.5) == SLEWS
-    with pytest.raises(FlowError, match="outside the index"):
-        refined_index(SLEWS, 2.0)
-
-    entries = entries_of(searches)
-    d_hold = next(e for e in entries if e["pin"] == "D" and e["timing_type"] == HOLD)
-    found = refinement(searches, d_hold, [(1.0, 1.0)])
-    assert found["index_1"] == found["index_2"] == [0.01, 0.5, 1.0, 1.5]
-
-    # Seven new points of the 4 by 4 grid, for both tables of the one state
-    assert len(found["searches"]) == 7 * 2
-    assert {(s.clock_slew, s.pin_slew) for s in found["searches"]} == {
-        (x, y) for x in found["index_1"] for y in found["index_2"]
-        if x == 1.0 or y == 1.0}
-
-    # Misses in the first and the last cell fill the whole 5 by 5 grid
-    both = refinement(searches, d_hold, [(0.255, 0.255), (1.0, 1.0)])
-    assert both["index_1"] == pytest.approx([0.01, 0.255, 0.5, 1.0, 1.5])
-    assert len(both["searches"]) == (25 - 9) * 2
-    grown = searches + both["searches"]
-    entries = constraint_entries(grown, [{"value_ns": 0.1}] * len(grown))
-    grown_hold = next(e for e in entries if e["pin"] == "D" and e["timing_type"] == HOLD)
-    assert grown_hold["index_2"] == both["index_2"]
-    assert [len(row) for row in grown_hold["fall_constraint"]] == [5] * 5
-
-    pulse = next(e for e in entries if e["timing_type"] == PULSE)
-    found = refinement(searches, pulse, [(0.255,)])
-    assert found["index_2"] is None
-    assert sorted({s.clock_slew for s in found["searches"]}) == pytest.approx([0.255])
-    assert len(found["searches"]) == 2 * 2
+def test_check_without_its_direct_searches_is_an_error(searches):
+    entry = group_of(measured(searches), "D", SETUP)
+    with pytest.raises(FlowError, match="0 direct searches of setup_rising of D"):
+        off_grid_check([entry], [], [])
 
 
-def check_data(errors, last=True, run=False):
-    rows = [{"pin": "D", "timing_type": SETUP, "table": "rise_constraint", "point": [1.0, 1.0],
-             "error_ns": error, "misses": misses(0.4, 0.4 + error)} for error in errors]
-    return {"off_grid": {"bound_ns": CHECK_BOUND_NS, "rows": rows,
+def test_check_lacking_one_variants_search_at_a_point_is_an_error(searches):
+    entry = group_of(measured(searches), "SCE", SETUP)
+    checks = check_searches(searches, [entry])
+    records = [record_of(s, trial_value(s)) for s in checks]
+    lost = next(k for k, s in enumerate(checks) if s.side_state != FIRST_STATE)
+    del checks[lost], records[lost]
+    with pytest.raises(FlowError, match="1 direct searches .* where each of its 2 variants"):
+        off_grid_check([entry], checks, records)
+
+
+def test_check_lacking_every_search_of_one_state_is_an_error(searches):
+    entry = group_of(measured(searches), "SCE", SETUP)
+    checks = check_searches(searches, [entry])
+    records = [record_of(s, trial_value(s)) for s in checks]
+    kept = [k for k, s in enumerate(checks) if s.side_state == FIRST_STATE]
+    with pytest.raises(FlowError, match="where each of its 2 variants"):
+        off_grid_check([entry], [checks[k] for k in kept], [records[k] for k in kept])
+
+
+@pytest.mark.parametrize("garble", ["nan", "none", "missing"])
+def test_check_record_without_a_value_fails(searches, garble):
+    entry = group_of(measured(searches), "D", SETUP)
+    checks = check_searches(searches, [entry])
+    records = [record_of(s, trial_value(s)) for s in checks]
+    if garble == "missing":
+        del records[3]["value_ns"]
+    else:
+        records[3]["value_ns"] = math.nan if garble == "nan" else None
+    with pytest.raises(FlowError, match="value_ns|not a number"):
+        off_grid_check([entry], checks, records)
+
+
+def error_rows(errors):
+    return [{"pin": "D", "timing_type": SETUP, "table": "rise_constraint", "point": [k, k],
+             "error_ns": error, "misses": misses(0.4, 0.4 + error)}
+            for k, error in enumerate(errors)]
+
+
+def test_the_larger_error_is_the_worst_in_either_order():
+    for errors, worst in (([0.003, -0.0045], 1), ([-0.0045, 0.003], 0)):
+        rows = error_rows(errors)
+        assert worst_row(rows) is rows[worst]
+        summary, = table_checks(rows)
+        assert summary["worst"] is rows[worst]
+        assert (summary["points"], summary["misses"]) == (2, 2)
+
+
+def test_the_first_of_two_equal_errors_is_the_worst():
+    for errors in ([0.003, -0.003], [-0.003, 0.003]):
+        rows = error_rows(errors)
+        assert worst_row(rows) is rows[0]
+        assert table_checks(rows)[0]["worst"] is rows[0]
+    with pytest.raises(FlowError, match="no check row"):
+        worst_row([])
+
+
+def test_table_checks_keep_each_table_apart():
+    rows = error_rows([0.001, 0.0025]) + [{**row, "table": "fall_constraint"}
+                                          for row in error_rows([-0.003])]
+    rise, fall = table_checks(rows)
+    assert (rise["table"], rise["points"], rise["misses"]) == ("rise_constraint", 2, 1)
+    assert (fall["table"], fall["points"], fall["misses"]) == ("fall_constraint", 1, 1)
+    assert fall["worst"]["error_ns"] == -0.003
+
+
+def miss_at(point, kind, missed=True, pin="D"):
+    return {"pin": pin, "timing_type": SETUP, "table": "rise_constraint", "point": point,
+            "kind": kind, "misses": missed}
+
+
+def test_added_points_of_a_missed_edge_centre_and_passing_row():
+    entry = {"pin": "D", "timing_type": SETUP, "index_1": SLEWS, "index_2": [0.02, 0.3, 0.9]}
+
+    # Edge midpoint
+    assert added_points(entry, [miss_at([0.255, 0.3], "edge")]) == [[0.255], []]
+    assert added_points(entry, [miss_at([1.5, 0.6], "edge")]) == [[], [0.6]]
+
+    # Centre
+    assert added_points(entry, [miss_at([1.0, 0.16], "centre")]) == [[1.0], [0.16]]
+
+    # Passing row and another group
+    assert added_points(entry, [miss_at([1.0, 0.16], "centre", missed=False)]) == [[], []]
+    assert added_points(entry, [miss_at([1.0, 0.16], "centre", pin="SCD")]) == [[], []]
+
+
+def test_added_points_of_a_pulse_table_are_one_axis():
+    pulse = {"pin": "CLK", "timing_type": PULSE, "index_1": SLEWS}
+    row = {"pin": "CLK", "timing_type": PULSE, "table": "fall_constraint", "point": [1.0],
+           "misses": True}
+    assert added_points(pulse, [row]) == [[1.0]]
+
+
+def check_data(errors, last=True, corner="tt", every=True):
+    """Check data of D setup whose rows alternate between its two tables."""
+    rows = [{"pin": "D", "timing_type": SETUP, "table": ("rise_constraint", "fall_constraint")[
+        k % 2], "point": [1.0, 1.0], "kind": "centre", "error_ns": error,
+        "misses": misses(0.4, 0.4 + error)} for k, error in enumerate(errors)]
+    return {"cell": CELL, "corner": corner, "constraints": [],
+            "off_grid": {"bound_ns": CHECK_BOUND_NS, "every": every, "rows": rows,
+                         "tables": table_checks(rows),
                          "misses": sum(row["misses"] for row in rows),
-                         "last_interval_checked": last,
-                         "refinement": {"run": run, "rounds": [{"round": 1}] if run else []}}}
+                         "last_interval_checked": last}}
 
 
 def test_check_verdict_just_inside_and_past_the_bound():
     assert check_problems(check_data([0.0019, -0.0019])) == []
     for errors in ([0.0019, -0.0021], [-0.0021, 0.0019]):
         problem, = check_problems(check_data(errors))
-        assert "1 of 2 tables miss 2 ps" in problem and "by -2.10 ps" in problem
-    problem, = check_problems(check_data([0.0019, -0.0021], run=True))
-    assert "after 1 rounds of added points" in problem
+        assert "1 of 2 tables miss 2 ps at 1 points" in problem and "by -2.10 ps" in problem
 
 
 def test_without_misses_only_a_check_that_cannot_judge_is_a_problem():
@@ -546,10 +845,108 @@ def test_check_that_cannot_run_fails():
         check_problems({"off_grid": {"rows": []}})
     with pytest.raises(FlowError, match="no complete off-grid check"):
         check_problems([])
+
+
+def test_check_data_without_table_summaries_fails():
+    data = check_data([0.003])
+    del data["off_grid"]["tables"]
+    with pytest.raises(FlowError, match="no complete off-grid check"):
+        check_problems(data)
+
+
+def test_a_miss_count_that_disagrees_with_the_rows_fails():
     garbled = check_data([0.003])
     garbled["off_grid"]["misses"] = 0
     with pytest.raises(FlowError, match="counts 0 misses in 1 rows"):
         check_problems(garbled)
+
+    # Table summaries that count another number of misses
+    garbled = check_data([0.003, 0.001])
+    garbled["off_grid"]["tables"][1]["misses"] = 1
+    with pytest.raises(FlowError, match="counts 1 misses in 1 rows"):
+        check_problems(garbled)
+
+
+# ---------------------------------------------------------------------------
+# Wider brackets
+# ---------------------------------------------------------------------------
+
+def setup_check(searches, value=0.1):
+    search = pick(searches, SETUP, "D", "rise_constraint")
+    return replace(search, point=None, bracket=warm_bracket(search, value, CHECK_SPAN_NS),
+                   steps=CHECK_STEPS)
+
+
+def test_a_check_bracket_widens_to_200_ps_then_to_the_full_bracket(searches):
+    check = setup_check(searches)
+    assert check.bracket == pytest.approx((0.084, 0.116))
+
+    warm = widened(check)
+    assert warm.bracket == pytest.approx((-0.1, 0.3))
+    assert warm.steps == WARM_STEPS
+    full = widened(warm)
+    assert full.bracket == (-1.0, 2.0) and full.steps == STEPS
+    assert widened(full) is None
+
+
+def test_a_pulse_check_bracket_at_its_floor_widens_about_the_same_value(searches):
+    pulse = pick(searches, PULSE, "CLK", "rise_constraint", (1, 0), rises=True)
+    floor = 0.5 / 0.6
+    check = replace(pulse, bracket=warm_bracket(pulse, floor + 0.004, CHECK_SPAN_NS),
+                    steps=CHECK_STEPS)
+    assert check.bracket == pytest.approx((floor, floor + 0.02))
+    warm = widened(check)
+    assert warm.bracket == pytest.approx((floor, floor + 0.204))
+    assert widened(warm).bracket == full_bracket(pulse) == pytest.approx((floor, floor + 1.0))
+
+
+def fake_results(monkeypatch, passes):
+    """Fake deck results for every search run, each call's searches kept."""
+    calls = []
+
+    def results(function, searches, *rest):
+        calls.append(list(searches))
+        return [fake_deck(s, passes) for s in searches]
+
+    monkeypatch.setattr(constraints, "search_results", results)
+    return calls
+
+
+@pytest.mark.parametrize("edge, brackets", [(0.15, 2), (0.9, 3)])
+def test_a_bracket_whose_ends_agree_runs_again_wider(searches, monkeypatch, tmp_path, edge,
+                                                     brackets):
+    calls = fake_results(monkeypatch, lambda t: t >= edge)
+    check = setup_check(searches)
+    record, = run_searches(FUNCTION, [check], "cell.sp", CORNER, 0.0005, 1, tmp_path,
+                           widen=True)
+    assert len(calls) == brackets
+    assert [call[0].steps for call in calls] == [CHECK_STEPS, WARM_STEPS, STEPS][:brackets]
+    assert record["widened"]
+    low, high = calls[-1][0].bracket
+    assert edge <= record["value_ns"] < edge + (high - low) / 2 ** calls[-1][0].steps
+
+
+def test_a_bracket_that_holds_its_value_is_not_widened(searches, monkeypatch, tmp_path):
+    fake_results(monkeypatch, lambda t: t >= 0.105)
+    record, = run_searches(FUNCTION, [setup_check(searches)], "cell.sp", CORNER, 0.0005, 1,
+                           tmp_path, widen=True)
+    assert not record["widened"]
+
+
+def test_without_widen_a_bracket_whose_ends_agree_fails(searches, monkeypatch, tmp_path):
+    calls = fake_results(monkeypatch, lambda t: t >= 0.15)
+    with pytest.raises(FlowError, match="(?s)1 of 1 searches failed:.*both ends of the "
+                                        "bracket .* fail"):
+        run_searches(FUNCTION, [setup_check(searches)], "cell.sp", CORNER, 0.0005, 1, tmp_path)
+    assert len(calls) == 1
+
+
+def test_a_bracket_that_fails_past_the_full_one_fails(searches, monkeypatch, tmp_path):
+    calls = fake_results(monkeypatch, lambda t: t >= 2.5)
+    with pytest.raises(FlowError, match="(?s)1 of 1 searches failed:.*bracket -1.0 to 2.0 ns fail"):
+        run_searches(FUNCTION, [setup_check(searches)], "cell.sp", CORNER, 0.0005, 1, tmp_path,
+                     widen=True)
+    assert len(calls) == 3
 
 
 # ---------------------------------------------------------------------------
@@ -615,13 +1012,13 @@ def checked_data(setup_misses=True, hold_misses=False):
                 "index_2": [0.01, 0.5], "rise_constraint": [[-0.1, -0.2], [-0.3, -0.4]],
                 "fall_constraint": [[-0.5, -0.6], [-0.7, -0.8]]}]
     rows = [{"pin": "D", "timing_type": SETUP, "table": "rise_constraint",
-             "error_ns": 0.012, "misses": setup_misses},
+             "point": [0.255, 0.255], "error_ns": 0.012, "misses": setup_misses},
             {"pin": "D", "timing_type": HOLD, "table": "rise_constraint",
-             "error_ns": 0.001, "misses": hold_misses},
+             "point": [0.255, 0.255], "error_ns": 0.001, "misses": hold_misses},
             {"pin": "D", "timing_type": HOLD, "table": "fall_constraint",
-             "error_ns": -0.0015, "misses": False}]
-    return {"cell": "sky130_fd_sc_hd__sdfxtp_1", "corner": "tt", "constraints": entries,
-            "off_grid": {"rows": rows}}
+             "point": [0.255, 0.255], "error_ns": -0.0015, "misses": False}]
+    return {"cell": CELL, "corner": "tt", "constraints": entries,
+            "off_grid": {"rows": rows, "tables": table_checks(rows)}}
 
 
 SETUP_KEY = "flow:left_out:sky130_fd_sc_hd__sdfxtp_1/tt/D/setup_rising/rise_constraint"
@@ -641,7 +1038,8 @@ def test_a_miss_in_one_table_keeps_the_other_table_of_its_group():
 
 
 def test_a_miss_that_is_not_listed_is_an_error():
-    with pytest.raises(FlowError, match="misses by \\+12.00 ps and is not listed"):
+    with pytest.raises(FlowError, match="misses at 1 of 1 points, the worst by \\+12.00 ps, "
+                                        "and is not listed"):
         written_constraints(checked_data(), [])
 
 
@@ -652,83 +1050,146 @@ def test_a_row_of_a_table_that_passes_must_go():
 
 def test_a_table_without_a_check_cannot_be_written():
     data = checked_data()
-    data["off_grid"]["rows"] = data["off_grid"]["rows"][:2]
+    data["off_grid"]["tables"] = data["off_grid"]["tables"][:2]
     with pytest.raises(FlowError, match="hold_rising of D fall_constraint has no off-grid check"):
         written_constraints(data, [(SETUP_KEY, "misses")])
 
 
 def test_data_without_a_check_is_an_error():
     data = checked_data()
+    del data["off_grid"]["tables"]
+    with pytest.raises(FlowError, match="no off-grid check"):
+        written_constraints(data, [])
+
     del data["off_grid"]
     with pytest.raises(FlowError, match="no off-grid check"):
         written_constraints(data, [])
 
 
 # ---------------------------------------------------------------------------
-# Rounds of added midpoints
+# Corners checked at every point
 # ---------------------------------------------------------------------------
 
+@pytest.mark.parametrize("corner, every", [("tt", True), ("eol_idle", True),
+                                           ("eol_uniform", False)])
+def test_a_corner_checked_by_its_rule_passes(corner, every):
+    data = check_data([0.001, -0.0015], corner=corner, every=every)
+    assert check_problems(data) == []
+    assert EVERY_POINT == ("tt", "eol_idle")
+
+
+@pytest.mark.parametrize("corner, every", [("tt", False), ("eol_idle", False),
+                                           ("eol_uniform", True)])
+def test_a_corner_checked_against_its_rule_fails(corner, every):
+    with pytest.raises(FlowError, match=f"constraint data of {corner} are checked .* is the rule"):
+        check_problems(check_data([0.001], corner=corner, every=every))
+
+
+# ---------------------------------------------------------------------------
+# Measured corners on a made-up surface
+# ---------------------------------------------------------------------------
+
+D_SETUP = (("D", SETUP, "rise_constraint", (0.01, 0.5), (0.01, 0.5)),)
+
+
 def curved(search):
-    """A setup time that bends with both slews: 12 ps off a straight line at the
-    centre of the first cell of the kit's grid in each axis, a quarter of it a round later."""
-    return {"value_ns": 0.1 + 0.2 * search.clock_slew ** 2 + 0.2 * search.pin_slew ** 2}
+    """A setup time that bends with both slews, by 12 ps and 18 ps at the
+    midpoints of the first cell's edges."""
+    return 0.1 + 0.2 * search.clock_slew ** 2 + 0.3 * search.pin_slew ** 2
 
 
-def curved_run(monkeypatch, tmp_path, refine):
-    """D setup rise on the first cell of its grid, searched on the curved surface."""
-    import jeage.constraints as constraints
+def surface_run(monkeypatch, value):
+    """run_searches on VALUE(search), each call's searches and widen kept."""
+    calls = []
 
-    monkeypatch.setattr(constraints, "run_searches",
-                        lambda function, searches, *rest: [curved(s) for s in searches])
-    subset = (("D", SETUP, "rise_constraint", (0, 1), (0, 1)),)
-    corner = {"name": "tt", "vdd": 1.8}
-    return constraints.measure_constraints(Kit.load(), corner, tmp_path / "cell.sp", tmp_path,
-                                           1, subset, refine=refine, log=lambda text: None)
+    def run(function, searches, *rest, widen=False, **options):
+        calls.append({"searches": list(searches), "widen": widen})
+        return [record_of(s, value(s)) for s in searches]
+
+    monkeypatch.setattr(constraints, "run_searches", run)
+    return calls
 
 
-def test_rounds_add_midpoints_until_the_check_holds(monkeypatch, tmp_path):
-    data = curved_run(monkeypatch, tmp_path, refine=True)
+def measure(kit, monkeypatch, tmp_path, corner, value, fresh=None, every=True):
+    calls = surface_run(monkeypatch, value)
+    data = constraints.measure_constraints(kit, {"name": corner, "vdd": VDD}, tmp_path / "cell.sp",
+                                           tmp_path, kit_grid(kit), 1, D_SETUP, every=every,
+                                           fresh=fresh, log=lambda text: None)
+    return data, calls
+
+
+def test_tt_checks_the_centre_and_edges_of_its_cell(kit, monkeypatch, tmp_path):
+    data, calls = measure(kit, monkeypatch, tmp_path, "tt", curved)
     check = data["off_grid"]
-    assert [r["round"] for r in check["refinement"]["rounds"]] == [1, 2]
-    assert check["misses"] == 0
+    assert data["counts"] == {"searches": 4, "check_searches": 5, "trials": 4 * 17 + 5 * 11}
+    assert check["every"] and check["last_interval_checked"]
+    assert sorted(row["kind"] for row in check["rows"]) == ["centre"] + ["edge"] * 4
+    errors = {tuple(row["point"]): row["error_ns"] for row in check["rows"]}
+    assert errors[(0.255, 0.255)] == pytest.approx(0.5 * 0.49 ** 2 / 4)
+    assert errors[(0.255, 0.01)] == pytest.approx(0.2 * 0.49 ** 2 / 4)
+    assert errors[(0.5, 0.255)] == pytest.approx(0.3 * 0.49 ** 2 / 4)
+    summary, = check["tables"]
+    assert (summary["points"], summary["misses"], check["misses"]) == (5, 5, 5)
 
-    # A rise table alone is checked in its first cell, never in the last interval
-    assert check_problems(data) == ["no checked point lies in the last interval of every axis"]
+    # Misses leave the table out rather than stop the build
+    assert check_problems(data, misses=False) == []
+    problem, = check_problems(data)
+    assert "1 of 1 tables miss 2 ps at 5 points" in problem and "by 30.01 ps" in problem
+
+    # Grid searches on their full brackets, then checks from the table
+    grid, checks = calls
+    assert not grid["widen"] and checks["widen"]
+    assert {s.bracket for s in grid["searches"]} == {(-1.0, 2.0)}
     entry, = data["constraints"]
-    assert entry["index_1"] == pytest.approx([0.01, 0.1325, 0.255, 0.5])
-    assert entry["index_2"] == pytest.approx([0.01, 0.1325, 0.255, 0.5])
-    row, = check["rows"]
-    assert row["point"] == pytest.approx([0.07125, 0.07125])
+    for s in checks["searches"]:
+        assert s.steps == CHECK_STEPS
+        assert sum(s.bracket) / 2 == pytest.approx(table_at(entry, s.table, point_of(s)))
 
 
-def test_without_rounds_the_added_points_are_listed(monkeypatch, tmp_path):
-    data = curved_run(monkeypatch, tmp_path, refine=False)
-    check = data["off_grid"]
-    assert check["misses"] == 1 and not check["refinement"]["run"]
-    assert check["refinement"]["searches"] == 5
-    assert "were not searched" in check_problems(data)[0]
+def test_an_aged_corner_starts_each_grid_search_from_its_tt_value(kit, monkeypatch, tmp_path):
+    fresh, _ = measure(kit, monkeypatch, tmp_path, "tt", curved)
+    data, calls = measure(kit, monkeypatch, tmp_path, "eol_idle", lambda s: curved(s) + 0.01,
+                          fresh=fresh)
+    assert data["fresh_corner"] == "tt"
+    assert data["counts"]["trials"] == 4 * (3 + WARM_STEPS) + 5 * (3 + CHECK_STEPS)
+
+    grid, checks = calls
+    assert grid["widen"] and checks["widen"]
+    for s in grid["searches"]:
+        assert s.steps == WARM_STEPS
+        assert s.bracket == pytest.approx((curved(s) - WARM_SPAN_NS, curved(s) + WARM_SPAN_NS))
+
+    # The checks start from the aged table, 10 ps above the tt one
+    entry, = data["constraints"]
+    for s in checks["searches"]:
+        assert sum(s.bracket) / 2 == pytest.approx(table_at(entry, s.table, point_of(s)))
+    assert check_problems(data, misses=False) == []
+
+
+def test_an_aged_corner_at_the_centres_checks_one_point_a_cell(kit, monkeypatch, tmp_path):
+    fresh, _ = measure(kit, monkeypatch, tmp_path, "tt", curved)
+    data, _ = measure(kit, monkeypatch, tmp_path, "eol_uniform", curved, fresh=fresh,
+                      every=False)
+    row, = data["off_grid"]["rows"]
+    assert row["kind"] == "centre" and row["point"] == pytest.approx([0.255, 0.255])
+    assert check_problems(data, misses=False) == []
+
+
+def test_an_aged_corner_cannot_start_from_itself(kit):
+    with pytest.raises(FlowError, match="cannot start from its own constraint data"):
+        constraints.measure_constraints(kit, {"name": "tt"}, None, None, kit_grid(kit),
+                                        subset=D_SETUP, fresh={"corner": "tt"})
 
 
 # ---------------------------------------------------------------------------
 # Aged corners: warm-started searches on the tt grids
 # ---------------------------------------------------------------------------
 
-def trial_value(search):
-    """A made-up tt value: a plane in the slews, and 50 ps above the floor for a pulse."""
-    if search.timing_type == PULSE:
-        return search.clock_slew / 0.6 + 0.05
-    return 0.1 * search.clock_slew - 0.05 * search.pin_slew + 0.02
-
-
 def fresh_data(searches, value=trial_value):
     """tt constraint data whose every search found VALUE(search)."""
-    records = [{"search": s.name, "timing_type": s.timing_type, "pin": s.pin, "table": s.table,
-                "state": describe_state(s.side_state), "data_rises": s.data_rises,
-                "clock_slew": s.clock_slew, "pin_slew": s.pin_slew, "value_ns": value(s)}
-               for s in searches]
-    return {"cell": "sky130_fd_sc_hd__sdfxtp_1", "corner": "tt", "subset": None,
-            "constraints": constraint_entries(searches, [{"value_ns": r["value_ns"]}
-                                                         for r in records]),
+    records = [record_of(s, value(s)) for s in searches]
+    return {"cell": CELL, "corner": "tt", "subset": None,
+            "constraints": constraint_entries(searches, records),
             "searches": records, "off_grid": {"searches": []}}
 
 
@@ -763,13 +1224,9 @@ def test_eleven_steps_keep_the_warm_bracket_below_0_2_ps():
     assert 2 * WARM_SPAN_NS / 2 ** WARM_STEPS < 0.0002 < 2 * WARM_SPAN_NS / 2 ** (WARM_STEPS - 1)
 
 
-def test_aged_searches_cover_every_tt_point_added_ones_too(searches):
-    fresh = fresh_data(searches)
-    entry = next(e for e in fresh["constraints"] if (e["pin"], e["timing_type"]) == ("D", SETUP))
-    added = refinement(searches, entry, [(0.255, 0.255)])
-    grown = fresh_data(searches + added["searches"])
-    found = aged_searches(searches, grown)
-    assert len(found) == len(searches) + len(added["searches"])
+def test_warm_searches_cover_every_tt_point(searches):
+    values = fresh_values(fresh_data(searches))
+    found = [warmed(s, values) for s in searches]
     assert all(s.steps == WARM_STEPS for s in found)
     for s in found:
         tt = trial_value(s)
@@ -780,11 +1237,11 @@ def test_aged_searches_cover_every_tt_point_added_ones_too(searches):
     assert count(found)["trials"] == len(found) * (3 + WARM_STEPS)
 
 
-def test_an_aged_search_without_a_tt_value_fails(searches):
+def test_a_warm_search_without_a_tt_value_fails(searches):
     fresh = fresh_data(searches)
     fresh["searches"] = fresh["searches"][1:]
     with pytest.raises(FlowError, match="no tt value to start the search from"):
-        aged_searches(searches, fresh)
+        warmed(searches[0], fresh_values(fresh))
 
 
 def test_tt_data_with_a_search_twice_fails(searches):
@@ -814,16 +1271,22 @@ def test_a_warm_search_lands_in_its_bracket_at_its_final_width(searches):
 def test_a_warm_pulse_whose_low_end_above_the_floor_passes_fails(searches):
     pulse = pick(searches, PULSE, "CLK", "fall_constraint", (1, 0), rises=False)
     above = replace(pulse, bracket=warm_bracket(pulse, 0.5 / 0.6 + 0.3), steps=WARM_STEPS)
-    with pytest.raises(FlowError, match="low end lies above the floor"):
+    with pytest.raises(BracketError, match="low end lies above the floor"):
         search_result(FUNCTION, above, fake_deck(above, lambda w: True), VDD)
     at_floor = replace(pulse, bracket=warm_bracket(pulse, 0.5 / 0.6), steps=WARM_STEPS)
     record = search_result(FUNCTION, at_floor, fake_deck(at_floor, lambda w: True), VDD)
     assert record["value_ns"] == pytest.approx(0.5 / 0.6)
 
 
-def test_an_aged_corner_cannot_start_from_itself():
-    with pytest.raises(FlowError, match="cannot start from its own constraint data"):
-        measure_aged_constraints(None, {"name": "tt"}, None, None, {"corner": "tt"})
+def test_every_warm_and_check_trial_frame_holds_its_reference_trial(searches):
+    # A hold trial's stop once followed the bracket's top alone, which a warm
+    # bracket near zero puts before the reference trial's late data move
+    values = fresh_values(fresh_data(searches))
+    checks = check_searches(searches, measured(searches))
+    for search in [warmed(s, values) for s in searches] + checks:
+        found = frame(search)
+        for points in (found.clock, found.data):
+            assert points_at(points, found.reference)[-1][0] < found.stop
 
 
 # ---------------------------------------------------------------------------
@@ -869,89 +1332,188 @@ def test_group_results_split_by_prefix_and_refuse_a_stray_name():
             group_results({name: 1.0}, 2)
 
 
-# ---------------------------------------------------------------------------
-# An aged corner whose tables are not checked off the grid
-# ---------------------------------------------------------------------------
-
-def unchecked(corner):
-    data = checked_data()
-    data["corner"] = corner
-    data["off_grid"] = {"bound_ns": CHECK_BOUND_NS, "checked": False, "rows": [], "misses": 0,
-                        "last_interval_checked": False, "refinement": {"run": False}}
-    return data
-
-
-def test_an_unchecked_aged_corner_writes_every_table():
-    data = unchecked("eol_uniform")
-    assert written_constraints(data, []) == data["constraints"]
-    assert check_problems(data) == []
-
-
-@pytest.mark.parametrize("corner", ["tt", CHECKED_AGED])
-def test_tt_and_the_checked_aged_corner_need_their_check(corner):
-    with pytest.raises(FlowError, match="hold no off-grid check, which that corner needs"):
-        written_constraints(unchecked(corner), [])
-    with pytest.raises(FlowError, match="hold no off-grid check, which that corner needs"):
-        check_problems(unchecked(corner))
-
-
 @pytest.mark.ngspice
 def test_a_group_finds_what_single_searches_find(extracted, tmp_path):
     # Two warm searches of one variant, each in its own process and both in one,
-    # so that the second search of the group runs after the first in its process
+    # so that the second search of the group runs after the first in its process.
+    # Each run has a build of its own, since a search is cached as if it ran alone.
     kit, netlist, corner, _ = extracted("sdfxtp_1")
-    function, every, load = cell_searches(kit, "sdfxtp_1")
+    function, every, load = constraints.cell_searches(kit, "sdfxtp_1")
     chosen = [s for s in every if (s.timing_type, s.pin) == (HOLD, "D")
               and s.table == "rise_constraint"][:2]
     values = {key_of(s): v for s, v in zip(chosen, (-0.08, -0.2))}
     warm = [warmed(s, values) for s in chosen]
-    single = run_searches(function, warm, netlist, corner, load, 2, tmp_path)
-    grouped = run_searches(function, warm, netlist, corner, load, 2, tmp_path, group=8)
+    single = run_searches(function, warm, netlist, corner, load, 2, tmp_path / "single",
+                          group=1)
+    grouped = run_searches(function, warm, netlist, corner, load, 2, tmp_path / "grouped",
+                           group=8)
     assert len(search_groups(warm)) == 1
     for one, many in zip(single, grouped):
         assert many["value_ns"] == one["value_ns"]
         assert many["reference_ns"] == one["reference_ns"]
 
 
-def test_every_warm_trial_frame_holds_its_reference_trial(searches):
-    # A hold trial's stop once followed the bracket's top alone, which a warm
-    # bracket near zero puts before the reference trial's late data move
-    for search in aged_searches(searches, fresh_data(searches)):
-        found = frame(search)
-        for points in (found.clock, found.data):
-            assert points_at(points, found.reference)[-1][0] < found.stop
-
-
-def test_the_tt_hold_stop_still_follows_the_bracket_top(searches):
-    search = pick(searches, HOLD, "D", "rise_constraint", (2, 2))
-    found = frame(search)
-    data_ramp = search.pin_slew / 0.6
-    assert found.stop == pytest.approx(found.edge + 2.0 + 0.5 * data_ramp + 3.0)
-
-
 # ---------------------------------------------------------------------------
-# Tables that a combined corner leaves out
+# Combined corners
 # ---------------------------------------------------------------------------
 
 WORST_KEY = "flow:left_out:sky130_fd_sc_hd__sdfxtp_1/eol_worst/SCE/setup_rising/fall_constraint"
 DROPPED   = [{"pin": "SCE", "timing_type": SETUP, "table": "fall_constraint",
               "lacking": ["eol_idle"]}]
 KEPT      = [{"pin": "SCE", "timing_type": SETUP, "rise_constraint": [[0.1]]}]
+COMBINED  = {"pin": "D", "timing_type": SETUP, "index_1": [0.01, 0.5], "index_2": [0.02, 0.4],
+             "rise_constraint": [[0.10, 0.14], [0.13, 0.19]]}
+
+
+def centre_rows(direct):
+    """A corner's own check rows: the centre of COMBINED's one cell and an edge."""
+    return [{"pin": "D", "timing_type": SETUP, "table": "rise_constraint",
+             "point": [0.255, 0.21], "kind": "centre", "direct_ns": direct},
+            {"pin": "D", "timing_type": SETUP, "table": "rise_constraint",
+             "point": [0.01, 0.21], "kind": "edge", "direct_ns": 0.5}]
+
+
+def test_combined_check_takes_the_largest_corner_in_either_order():
+    for idle, uniform, winner in ((0.139, 0.1415, "eol_uniform"), (0.1415, 0.139, "eol_idle")):
+        row, = combined_check([COMBINED], {"eol_idle": centre_rows(idle),
+                                           "eol_uniform": centre_rows(uniform)})
+        assert row["direct_state"] == winner and row["kind"] == "centre"
+        assert row["table_ns"] == pytest.approx(0.14)
+        assert row["error_ns"] == pytest.approx(-0.0015)
+        assert not row["misses"]
+
+
+def test_a_combined_corner_lacking_a_centre_fails():
+    with pytest.raises(FlowError, match="eol_idle holds 0 direct values of setup_rising of D"):
+        combined_check([COMBINED], {"eol_idle": centre_rows(0.1)[1:],
+                                    "eol_uniform": centre_rows(0.1)})
 
 
 def test_a_listed_table_without_a_maximum_passes():
-    assert combined_left_out_problems("sky130_fd_sc_hd__sdfxtp_1", "eol_worst", DROPPED, KEPT,
+    assert combined_left_out_problems(CELL, "eol_worst", DROPPED, KEPT,
                                       [(WORST_KEY, "left out at eol_idle")]) == []
 
 
 def test_a_table_without_a_maximum_that_is_not_listed_fails():
-    problem, = combined_left_out_problems("sky130_fd_sc_hd__sdfxtp_1", "eol_worst", DROPPED,
-                                          KEPT, [])
+    problem, = combined_left_out_problems(CELL, "eol_worst", DROPPED, KEPT, [])
     assert "has no maximum, since eol_idle left it out" in problem
 
 
 def test_a_row_of_a_written_combined_table_must_go():
     written = [{**KEPT[0], "fall_constraint": [[0.2]]}]
-    problem, = combined_left_out_problems("sky130_fd_sc_hd__sdfxtp_1", "eol_worst", [], written,
+    problem, = combined_left_out_problems(CELL, "eol_worst", [], written,
                                           [(WORST_KEY, "left out")])
     assert "is written, so its row must go" in problem
+
+
+# ---------------------------------------------------------------------------
+# Pulse kinks and state swaps of the grid
+# ---------------------------------------------------------------------------
+
+def test_a_kink_lies_between_a_width_above_the_floor_and_one_on_it():
+    entry = {"index_1": SLEWS, "rise_constraint": [0.2, 0.5 / 0.6, 1.5 / 0.6],
+             "fall_constraint": [0.25, 0.9, 1.5 / 0.6]}
+    assert kink_interval(entry, "rise_constraint") == (0.01, 0.5)
+    assert kink_interval(entry, "fall_constraint") == (0.5, 1.5)
+    assert kink_interval({**entry, "rise_constraint": [0.2, 0.9, 2.6]}, "rise_constraint") is None
+
+
+def floor_run(kinks, trials=None):
+    """Records of floor trials that pass above the kink of their data edge."""
+    def run(searches):
+        for s in searches:
+            assert s.bracket[0] == pytest.approx(s.clock_slew / 0.6)
+        if trials is not None:
+            trials.append(len(searches))
+        return [{"low": {"passes": s.clock_slew >= kinks[s.data_rises]}} for s in searches]
+    return run
+
+
+def test_a_kink_search_lands_just_above_the_later_kink(searches):
+    variants = pulse_variants(searches, "rise_constraint")
+    assert {s.data_rises for s in variants} == {True, False}
+    trials = []
+    found = kink_search(variants, (0.01, 0.5), floor_run({True: 0.3137, False: 0.29}, trials))
+    assert 0.3137 <= found["slew"] < 0.3137 + KINK_RESOLUTION_NS
+    assert found["failing"] < 0.3137
+    assert found["slew"] - found["failing"] <= KINK_RESOLUTION_NS
+    assert trials == [4] + [2] * len(found["steps"])
+
+
+def test_a_kink_search_whose_floor_passes_at_the_low_end_fails(searches):
+    variants = pulse_variants(searches, "rise_constraint")
+    with pytest.raises(FlowError, match="the floor must fail at 0.32 ns and pass at 0.5 ns"):
+        kink_search(variants, (0.32, 0.5), floor_run({True: 0.3137, False: 0.29}))
+
+
+def test_swap_intervals_find_a_changed_state_and_skip_a_tie(searches):
+    first = [[0.30, 0.10, 0.05], [0.40, 0.20, 0.12], [0.50, 0.45, 0.3010]]
+    second = [[0.10, 0.20, 0.25], [0.15, 0.25, 0.35], [0.20, 0.30, 0.3012]]
+    entry, = constraint_entries(*sce_records(searches, first, second))
+    assert swap_intervals(entry, "rise_constraint") == [(0, 0), (1, 0)]
+
+    # One stored state has nothing to swap
+    d_setup = group_of(measured(searches), "D", SETUP)
+    assert swap_intervals(d_setup, "rise_constraint") == []
+
+
+def test_a_swap_search_lands_where_the_states_cross(searches):
+    entry = group_of(measured(searches, planes), "SCE", SETUP)
+    assert swap_intervals(entry, "rise_constraint") == [(0, 0), (1, 0), (2, 0)]
+
+    def run(trials):
+        return [record_of(s, planes(s)) for s in trials]
+
+    found = swap_search(entry, "rise_constraint", 1, 0, searches, run)
+    crossing = (0.06 + 0.01 * 0.5) / 0.4
+    assert found["clock_slew"] == 0.5
+    assert abs(found["slew"] - crossing) < SWAP_RESOLUTION_NS
+
+
+# ---------------------------------------------------------------------------
+# Grid file
+# ---------------------------------------------------------------------------
+
+KIT_GROUPS = {("CLK", PULSE): (SLEWS, None), ("D", SETUP): (SLEWS, SLEWS)}
+
+
+def grid_found():
+    return {"grid": {("CLK", PULSE): ([0.01, 0.3137, 0.5, 1.5], None),
+                     ("D", SETUP): ([0.01, 0.255, 0.5, 1.5], [0.01, 0.5, 1.0, 1.5])},
+            "kinks": {"rise_constraint": {"tt": 0.3137}},
+            "swaps": [{"corner": "tt", "round": 0, "pin": "SCE", "timing_type": SETUP,
+                       "table": "rise_constraint", "clock_slew": 0.5, "slew": 0.16,
+                       "steps": 8}],
+            "rounds": [{"number": 0, "searches": 40, "checks": 30, "misses": 2, "added": 3}]}
+
+
+def test_a_written_grid_reads_back(tmp_path):
+    found = grid_found()
+    path = write_grid(found, tmp_path / "constraint_grid.toml")
+    read = read_grid(path, KIT_GROUPS)
+    assert read["grid"] == found["grid"]
+    assert read["kinks"] == found["kinks"]
+    assert read["rounds"] == found["rounds"]
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda found: found["grid"].update({("D", SETUP): ([0.01, 0.5, 0.255, 1.5], SLEWS)}),
+     "does not rise strictly"),
+    (lambda found: found["kinks"]["rise_constraint"].update(tt=0.31), "is no index point"),
+    (lambda found: found["grid"].pop(("D", SETUP)), "holds \\[.*\\], the kit"),
+    (lambda found: found["grid"].update({("D", SETUP): ([0.01, 0.255, 1.5], SLEWS)}),
+     "lacks the kit's index points \\[0.5\\]"),
+], ids=["index not rising", "kink off the index", "group missing", "kit point lost"])
+def test_a_garbled_grid_fails(tmp_path, edit, words):
+    found = grid_found()
+    edit(found)
+    path = write_grid(found, tmp_path / "constraint_grid.toml")
+    with pytest.raises(FlowError, match=words):
+        read_grid(path, KIT_GROUPS)
+
+
+def test_a_grid_of_another_cell_fails(tmp_path):
+    path = write_grid(grid_found(), tmp_path / "constraint_grid.toml")
+    path.write_text(path.read_text().replace(CELL, "sky130_fd_sc_hd__dfxtp_1"))
+    with pytest.raises(FlowError, match="is for sky130_fd_sc_hd__dfxtp_1, not"):
+        read_grid(path, KIT_GROUPS)

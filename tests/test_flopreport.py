@@ -69,6 +69,16 @@ def reference(tmp_path):
     return folder
 
 
+def checked(corner, error_ns, every=True):
+    row = {"pin": "D", "timing_type": "setup_rising", "table": "rise_constraint",
+           "point": [0.255, 0.255], "table_ns": 0.2, "direct_ns": 0.2 - error_ns,
+           "error_ns": error_ns, "misses": abs(error_ns) > 0.002}
+    return {"bound_ns": 0.002, "every": every, "misses": int(row["misses"]), "rows": [row],
+            "tables": [{"pin": "D", "timing_type": "setup_rising", "table": "rise_constraint",
+                        "points": 16 if every else 4, "misses": int(row["misses"]),
+                        "worst": row}]}
+
+
 def test_report_gives_the_medians_and_every_check(tmp_path):
     kit = Kit.load()
     from jeage.constraints import kit_constraints
@@ -76,22 +86,42 @@ def test_report_gives_the_medians_and_every_check(tmp_path):
                  if (g["pin"], g["timing_type"]) == ("D", "setup_rising"))
     entry = {key: group[key] for key in ("pin", "timing_type", "index_1", "index_2",
                                          "rise_constraint")}
-    check = {"bound_ns": 0.002, "misses": 1, "searches": [{}, {}],
-             "rows": [{"pin": "D", "timing_type": "setup_rising", "table": "rise_constraint",
-                       "point": [0.255, 0.255], "table_ns": 0.2, "direct_ns": 0.19,
-                       "error_ns": 0.01, "misses": True}],
-             "refinement": {"rounds": []}}
-    data = {"cell": CELL, "counts": {"searches": 9, "trials": 153}, "constraints": [entry],
-            "off_grid": check}
-    output = flop_report(kit, data, reference(tmp_path), tmp_path / "report.md", "make x")
+    counts = {"searches": 9, "check_searches": 16, "trials": 153}
+    checks = {"tt": {"cell": CELL, "counts": counts, "constraints": [entry],
+                     "off_grid": checked("tt", 0.01)},
+              "age_1s": {"cell": CELL, "counts": counts, "constraints": [entry],
+                         "off_grid": checked("age_1s", -0.0015, every=False)}}
+    committed = {"grid": {("D", "setup_rising"): ([0.01, 0.5, 1.5], [0.01, 0.5, 1.5]),
+                          ("CLK", "min_pulse_width"): ([0.01, 0.0968, 0.5], None)},
+                 "kinks": {"rise_constraint": {"tt": 0.0968}},
+                 "rounds": [{"number": 0, "searches": 312, "checks": 528, "misses": 40,
+                             "added": 5}]}
+    points = [{"table": "rise_constraint", "slew": 0.102, "table_ns": 0.19, "direct_ns": 0.18}]
+    output = flop_report(kit, checks, committed, points, reference(tmp_path),
+                         tmp_path / "report.md", "make x")
     text = output.read_text()
     assert "lies 4.50 % from the kit's" in text
     assert "| 4.00 | 5.00 | 15.00 | 2.00 |" in text
     assert "lie 20.00 % from the kit's at the median" in text
-    assert "| D | setup_rising | rise_constraint | 0.255, 0.255 | 0.2000 | 0.1900 | +10.00 | miss |" \
-        in text
-    assert "1 of 1 tables miss" in text and "`make x`" in text
-    assert "add 0 searches at new grid points, and the off-grid checks take 2 more" in text
+    assert "| tt | D | setup_rising | rise_constraint | every point | 16 | 1 | +10.00 | 0.255, " \
+        "0.255 |" in text
+    assert "| age_1s | D | setup_rising | rise_constraint | centres | 4 | 0 | -1.50 |" in text
+    assert "1 of 2 tables miss" in text and "`make x`" in text
+    assert "| CLK | min_pulse_width | 0.01, 0.0968, 0.5 |  |" in text
+    assert "| 0 | 312 | 528 | 40 | 5 |" in text
+    assert "rise_constraint at tt 96.80 ps" in text
+    assert "| rise_constraint | 0.102 | 0.1900 | 0.1800 | +10.00 |" in text
+    assert "9 grid searches and 16 check searches" in text
+
+
+def test_report_of_a_corner_without_a_check_is_an_error(tmp_path):
+    kit = Kit.load()
+    with pytest.raises(FlowError, match="the constraint data of eol_idle hold no off-grid check"):
+        flop_report(kit, {"tt": {"cell": CELL, "counts": {}, "constraints": [],
+                                 "off_grid": checked("tt", 0.0)},
+                          "eol_idle": {"cell": CELL, "off_grid": {}}},
+                    {"grid": {}, "kinks": {}, "rounds": []}, [], reference(tmp_path),
+                    tmp_path / "report.md", "make x")
 
 
 def test_report_without_clock_to_output_entries_is_an_error(tmp_path):
@@ -100,4 +130,6 @@ def test_report_without_clock_to_output_entries_is_an_error(tmp_path):
     (folder / "models" / "reference.tt.csv").write_text(
         HEADER + f"{CELL},CLK-D,setup_rising,rise_constraint,0 0,80,100\n")
     with pytest.raises(FlowError, match="no rising_edge entry"):
-        flop_report(Kit.load(), {"cell": CELL}, folder, tmp_path / "r.md", "make x")
+        flop_report(Kit.load(), {"tt": {"cell": CELL, "off_grid": checked("tt", 0.0)}}, {}, [],
+                    folder, tmp_path / "r.md",
+                    "make x")

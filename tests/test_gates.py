@@ -202,3 +202,39 @@ def test_configured_cell_missing_from_the_library_fails(tmp_path):
     pending = write(tmp_path, "pending", "flow:cell:x  not built yet\n")
     problems, _ = check_accuracy(config, tmp_path / "build", pending)
     assert problems == [f"{NOR} is in {config} and not left out, yet not in the written tt library"]
+
+
+# ---------------------------------------------------------------------------
+# Tables left out against the committed samples
+# ---------------------------------------------------------------------------
+
+FLOP_ROW = "flow:left_out:sky130_fd_sc_hd__sdfxtp_1/eol_idle/SCE/setup_rising/{table}"
+
+
+def test_a_left_out_table_that_stands_in_its_sample_fails():
+    from jeage.gates import sample_problems
+
+    # The committed eol_idle sample holds SCE's setup rise table
+    problems = sample_problems([(FLOP_ROW.format(table="rise_constraint"), "misses")])
+    assert len(problems) == 1 and "holds setup_rising of SCE rise_constraint" in problems[0]
+
+
+def test_a_left_out_table_absent_from_its_sample_passes():
+    from jeage.gates import sample_problems
+
+    # SCE's setup fall table is left out of the committed eol_idle sample
+    assert sample_problems([(FLOP_ROW.format(table="fall_constraint"), "misses")]) == []
+
+
+def test_a_left_out_table_of_a_corner_without_a_sample_passes(tmp_path):
+    from jeage.gates import sample_problems
+
+    row = FLOP_ROW.format(table="rise_constraint")
+    assert sample_problems([(row, "misses")], tmp_path) == []
+
+
+def test_a_garbled_left_out_row_is_an_error():
+    from jeage.gates import sample_problems
+
+    with pytest.raises(FlowError, match="names no cell, corner, pin"):
+        sample_problems([("flow:left_out:sky130_fd_sc_hd__sdfxtp_1/eol_idle", "misses")])

@@ -10,7 +10,7 @@ from .grid import BOUND_NS
 from .kit import short_name
 from .kitlib import TABLES
 from .shiftreport import CALIBRATION
-from .worst import Gap, corner_gaps, netlist_gaps, point_value
+from .worst import Gap, corner_gaps, netlist_gaps, point_value, reference_corner
 
 def group_key(arc):
     return (arc["related_pin"], arc["pin"], arc.get("timing_sense"), arc["timing_type"])
@@ -214,6 +214,65 @@ def flop_section(fresh, aged, number):
     return lines + [""] + (notes + [""] if notes else [])
 
 
+def constraint_gaps(worst, eol):
+    """Per constraint table of a combined flip-flop, the largest gap in ps between it
+    and each combined corner's table, with the point; tables that either side left
+    out are not compared."""
+    rows = []
+    for entry in worst.get("constraints", []):
+        for name, measured in eol.items():
+            other = next((e for e in measured.get("constraints", []) if
+                          (e["pin"], e["timing_type"]) == (entry["pin"], entry["timing_type"])),
+                         None)
+            if other is None or other.get("index_1") != entry.get("index_1") \
+                    or other.get("index_2") != entry.get("index_2"):
+                raise FlowError(f"{worst['cell']} {entry['timing_type']} of {entry['pin']}: "
+                                f"{name} holds no table on the grid of eol_worst")
+            for table in ("rise_constraint", "fall_constraint"):
+                if table not in entry or table not in other:
+                    continue
+                ours, theirs = flat(entry[table]), flat(other[table])
+                gaps = [(abs(a - b), a - b, k) for k, (a, b) in enumerate(zip(ours, theirs))]
+                size, gap, k = max(gaps, key=lambda item: (item[0], -item[2]))
+                columns = len(entry.get("index_2") or [None])
+                point = [entry["index_1"][k // columns]] + (
+                    [entry["index_2"][k % columns]] if entry.get("index_2") else [])
+                rows.append({"corner": name, "pin": entry["pin"],
+                             "timing_type": entry["timing_type"], "table": table,
+                             "gap_ps": gap * 1e3, "point": point})
+    return rows
+
+
+def flop_gap_section(worst, eol, number):
+    """The flip-flops' eol_worst constraint tables against the netlist each is signed
+    off on, beside its CLK to Q gaps."""
+    lines = []
+    for cell_worst, cell_eol in zip(worst, eol):
+        if not cell_worst.get("constraints"):
+            continue
+        name, share = reference_corner(cell_worst, cell_eol)
+        cell = short_name(cell_worst["cell"])
+        clock = [gap for gap in netlist_gaps(cell_worst, cell_eol)[name]]
+        largest = max(clock, key=lambda gap: gap.share)
+        rows = [row for row in constraint_gaps(cell_worst, {name: cell_eol[name]})]
+        lines += [f"## {number} Flip-flop constraints of eol_worst", "",
+                  f"eol_worst of {cell} is signed off on its {name} netlist, whose CLK to Q "
+                  f"tables lie within {share:.2f} of the tolerance (the worst, "
+                  f"{largest.place()}, {largest.gap * 1e3:+.2f} ps). signoff does not judge "
+                  "the constraint tables of a combined corner against that netlist, so the "
+                  f"table below sets each constraint table of eol_worst against {name}'s at "
+                  "every grid point and gives the largest gap (eol_worst less "
+                  f"{name}) and its point in ns. eol_worst's own check at every cell centre "
+                  "against the largest of the three corners' direct searches stands in "
+                  "reports/sdfxtp_1.md.", "",
+                  "| pin | timing type | table | largest gap ps | at ns |", "|---|---|---|---|---|"]
+        for row in rows:
+            lines.append(f"| {row['pin']} | {row['timing_type']} | {row['table']} | "
+                         f"{row['gap_ps']:+.2f} | {', '.join(f'{v:g}' for v in row['point'])} |")
+        lines.append("")
+    return lines
+
+
 def ageing_report(fresh, aged, worst, eol, output, command):
     """FRESH: tt measurements; AGED: corner to measurements; WORST: eol_worst
     measurements; EOL: per cell, the eol corners' measurements by corner."""
@@ -249,7 +308,9 @@ def ageing_report(fresh, aged, worst, eol, output, command):
     lines += gap_section(worst, eol)
     flops = flop_section(fresh, dict(aged, eol_worst=worst), 3)
     lines += flops
-    lines += [f"## {4 if flops else 3} Run", "",
+    gaps = flop_gap_section(worst, eol, 4 if flops else 3)
+    lines += gaps
+    lines += [f"## {3 + bool(flops) + bool(gaps)} Run", "",
               f"The figures come from `{command}`, after `make release` and `jeage worst`.", ""]
     Path(output).write_text("\n".join(lines))
     return output

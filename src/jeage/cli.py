@@ -17,15 +17,19 @@ from .characterise import (MAX_STEP_PS, REFERENCE_STEP_PS, STEP_LIMIT_PS, cell_a
 from .consistency import (consistency_report, full_medians,
                           measure_consistency, write_consistency)
 from .constraints import CELL as FLOP_CELL
-from .constraints import (CHECKED_AGED, CI_SUBSET, cell_searches, check_problems,
-                          combined_left_out_problems, count,
-                          measure_aged_constraints, measure_constraints,
-                          read_constraints, select, time_setup_trial, write_constraints,
+from .constraintgrid import (COMMAND as GRID_COMMAND, GRID_PATH, ROUND_CORNERS, confirm_kinks,
+                             read_grid, refine_grid, write_grid)
+from .constraints import CLOCK as CLOCK_PIN
+from .constraints import PULSE as PULSE_TYPE
+from .constraints import (CHECK_BOUND_NS, CI_SUBSET, EVERY_POINT, cell_searches, check_problems,
+                          combined_check, combined_left_out_problems, kit_grid,
+                          measure_constraints, planned, read_constraints, select,
+                          pulse_direct, table_at, table_checks, time_trials, write_constraints,
                           written_constraints)
 from .errors import FlowError
 from .extract import DEFAULT_MODE, MODES, extract_cell
 from .faultimpact import (CASES, crosscheck, impact_report, largest_move, largest_share,
-                          pending_problems, run_case, table_moves, usage)
+                          pending_problems, run_case, table_moves)
 from .flop import characterise_flop, describe_flop, flop_plan
 from .flopreport import flop_report
 from .gates import check_accuracy, read_configuration, summary
@@ -40,7 +44,7 @@ from .netlist import read_subckt
 from .pending import left_out, read_pending
 from .repairs import run_repairs
 from .shiftreport import idvg_report, shift_report
-from .spice import limit_processes
+from .spice import limit_processes, usage
 from .study import (build_study, extraction_report, histogram_report, index_point_report,
                     cell_median_report, load_index_errors, side_state_report, side_state_study,
                     written_tables)
@@ -52,6 +56,7 @@ from .worst import reference_corner, worst_measurement, written_worst_problems
 from .zsplit import WORKERS as Z_SPLIT_WORKERS
 
 BUILD = project_path("build")
+RELEASE_CONFIG = project_path("signoff", "jeage.toml")
 
 
 # ---------------------------------------------------------------------------
@@ -128,12 +133,35 @@ def stage_worst(kit, cell, corner_name):
     for row in dropped:
         print(f"{full_name(cell)} {corner_name}: {row['timing_type']} of {row['pin']} "
               f"{row['table']} is left out, as {', '.join(row['lacking'])} left it out")
+    if measured.get("constraints"):
+        measured = worst_constraint_check(cell, corner_name, corner["combines"], measured)
     problems = combined_left_out_problems(full_name(cell), corner_name, dropped,
                                           measured.get("constraints", []), read_pending())
     if problems:
         raise FlowError("; ".join(problems))
     path = write_measurement(measured, measure_path(corner_name, cell))
     print(f"combined {path}")
+
+
+def worst_constraint_check(cell, corner_name, combines, measured):
+    """The combined constraint tables at every cell centre against the largest of the
+    combined corners' direct searches there; a table that misses is left out."""
+    rows = combined_check(measured["constraints"], {
+        name: read_constraints(constraint_path(name, cell))["off_grid"]["rows"]
+        for name in combines})
+    data = {"cell": full_name(cell), "corner": corner_name,
+            "constraints": measured["constraints"],
+            "off_grid": {"bound_ns": CHECK_BOUND_NS, "every": False, "rows": rows,
+                         "tables": table_checks(rows), "misses": sum(r["misses"] for r in rows),
+                         "combines": list(combines)}}
+    write_constraints(data, constraint_path(corner_name, cell))
+    for row in data["off_grid"]["tables"]:
+        worst = row["worst"]
+        print(f"{full_name(cell)} {corner_name} off-grid {row['timing_type']} {row['pin']} "
+              f"{row['table']}: {row['points']} centres, {row['misses']} miss, worst "
+              f"{worst['error_ns'] * 1e3:+.2f} ps against {worst['direct_state']}")
+    return {**measured, "constraints": written_constraints(data, read_pending()),
+            "off_grid": data["off_grid"]["tables"]}
 
 
 def stage_characterise(kit, cell, corner_name, mode, workers, subset=None):
@@ -165,17 +193,25 @@ def constraint_path(corner_name, cell, subset=None):
     return BUILD / "constraints" / corner_name / f"{full_name(cell)}{suffix}"
 
 
+def committed_grid(kit, cell):
+    return read_grid(GRID_PATH, kit_grid(kit, cell))
+
+
+def tt_kinks(committed):
+    return {table: corners["tt"] for table, corners in committed["kinks"].items()
+            if "tt" in corners}
+
+
 def stage_flop(kit, cell, corner, netlist, mode, workers, subset=None):
     """A flip-flop's tables, and the constraint tables that pass their off-grid check.
 
-    An aged corner searches the tt grids, each search warm-started at its tt
-    value, so the tt constraints of the same subset must be built first.
+    Every corner searches the committed grid. An aged corner starts each search
+    from its tt value, so the tt constraints of the same subset must be built first.
     """
     measured = characterise_flop(kit, cell, corner, netlist, workers, BUILD)
-    if corner["name"] == "tt":
-        data = measure_constraints(kit, corner, netlist, BUILD / "constraints" / corner["name"],
-                                   workers, subset, refine=True)
-    else:
+    committed = committed_grid(kit, cell)
+    fresh = None
+    if corner["name"] != "tt":
         fresh_path = constraint_path("tt", cell, subset)
         if not fresh_path.is_file():
             raise FlowError(f"{fresh_path} not found; the tt constraints of the same subset "
@@ -183,21 +219,77 @@ def stage_flop(kit, cell, corner, netlist, mode, workers, subset=None):
         fresh = read_constraints(fresh_path)
         if json.loads(json.dumps(subset)) != fresh.get("subset"):
             raise FlowError(f"{fresh_path} holds the subset {fresh.get('subset')}, not {subset}")
-        data = measure_aged_constraints(kit, corner, netlist, BUILD / "constraints" / "aged",
-                                        fresh, workers, check=corner["name"] == CHECKED_AGED)
+    data = measure_constraints(kit, corner, netlist, BUILD,
+                               committed["grid"], workers, subset,
+                               every=corner["name"] in EVERY_POINT, fresh=fresh,
+                               kinks=tt_kinks(committed))
+
+    # The kink of each pulse table searched again where the grid records it
+    data["kinks"] = confirm_kinks(kit, data, committed, corner, netlist, workers, BUILD)
     path = write_constraints(data, constraint_path(corner["name"], cell, subset))
     print(f"constraints {path}")
-    for row in data["off_grid"]["rows"]:
-        print(f"off-grid {row['timing_type']} {row['pin']} {row['table']} at "
-              f"{', '.join(f'{value:g}' for value in row['point'])} ns: "
-              f"{row['error_ns'] * 1e3:+.2f} ps, {'miss' if row['misses'] else 'pass'}")
+    for row in data["off_grid"]["tables"]:
+        worst = row["worst"]
+        print(f"off-grid {row['timing_type']} {row['pin']} {row['table']}: {row['points']} "
+              f"points, {row['misses']} miss, worst {worst['error_ns'] * 1e3:+.2f} ps at "
+              f"{', '.join(f'{value:g}' for value in worst['point'])} ns")
+    for kink in data["kinks"]:
+        print(f"kink of {kink['table']}: searched {kink['slew']:.6f} ns, grid "
+              f"{kink['grid_slew']:.6f} ns")
     problems = check_problems(data, misses=False)
     if problems:
         raise FlowError(f"{full_name(cell)} off-grid check: {'; '.join(problems)}")
     measured["constraints"] = written_constraints(data, read_pending())
-    measured["off_grid"] = data["off_grid"]["rows"]
+    measured["off_grid"] = data["off_grid"]["tables"]
     path = write_measurement(measured, measure_path(corner["name"], cell, mode))
     print(f"measured {path}")
+
+
+# Clock slews of finding P2, where the eol_idle pulse-width tables spanned their kink
+KINK_POINTS = (("rise_constraint", 0.102), ("fall_constraint", 0.194))
+
+
+def stage_flop_report(kit, workers):
+    """reports/sdfxtp_1.md from the built release corners of the flip-flop."""
+    _, corners = sample(RELEASE_CONFIG)
+    checks = {}
+    for name in corners:
+        path = constraint_path(name, FLOP_CELL)
+        if not path.is_file():
+            raise FlowError(f"{path} not found; build the release first (make release)")
+        checks[name] = read_constraints(path)
+    corner = load_corner(kit, "eol_idle")
+    measured = read_measurement(measure_path("eol_idle", FLOP_CELL))
+    entry = next(e for e in measured["constraints"] if e["timing_type"] == PULSE_TYPE)
+    points = []
+    for table, slew in KINK_POINTS:
+        direct = pulse_direct(kit, corner, netlist_path("eol_idle", FLOP_CELL), table, slew,
+                              workers, BUILD)
+        points.append({"table": table, "slew": slew, "direct_ns": direct,
+                       "table_ns": table_at(entry, table, (slew,))})
+    output = flop_report(kit, checks, committed_grid(kit, FLOP_CELL), points,
+                         BUILD / "signoff" / short_name(FLOP_CELL),
+                         project_path("reports", "sdfxtp_1.md"), "make flop-report")
+    for point in points:
+        print(f"eol_idle {point['table']} at {point['slew']:g} ns: table "
+              f"{point['table_ns']:.4f} ns, direct {point['direct_ns']:.4f} ns")
+    print(f"wrote {output}")
+
+
+def stage_constraint_grid(kit, workers):
+    """The rounds of added points at tt and eol_idle, written as the committed grid."""
+    cell = FLOP_CELL
+    for name in ROUND_CORNERS:
+        if not netlist_path(name, cell).is_file():
+            raise FlowError(f"netlist {netlist_path(name, cell)} not found; run make "
+                            "aged-netlists")
+    limit_processes(workers)
+    found = refine_grid(kit, {name: netlist_path(name, cell) for name in ROUND_CORNERS},
+                        {name: load_corner(kit, name) for name in ROUND_CORNERS}, workers, BUILD)
+    path = write_grid(found)
+    for name, data in found["data"].items():
+        write_constraints(data, BUILD / "constraints" / "grid" / f"{full_name(cell)}.{name}.json")
+    print(f"wrote {path}")
 
 
 def stage_liberty(kit, cell, corner_name, mode):
@@ -325,15 +417,21 @@ def build_cell(kit, cell, corner, mode, workers, subset=None):
     stage_liberty(kit, cell, corner, mode)
 
 
-def cell_plan(kit, cell, subset=None):
-    """Counts of a cell's run, from its function and the kit's grids."""
+def cell_plan(kit, cell, subset=None, corners=("tt",)):
+    """Counts of a cell's run, from its function and the kit's grids; a flip-flop's
+    constraint searches on the committed grid over the characterised CORNERS."""
     if not describe_cell(kit, cell).ff:
         return plan(cell_arcs(kit, cell))
     counts = flop_plan(describe_flop(kit, cell))
-    _, searches, _ = cell_searches(kit, cell)
-    found = count(select(searches, subset))
-    return {**counts, "constraint_searches": found["searches"],
-            "constraint_transients_at_most": found["trials"]}
+    committed = committed_grid(kit, cell)
+    _, searches, _ = cell_searches(kit, cell, committed["grid"])
+    chosen = select(searches, subset, tt_kinks(committed))
+    found = [planned(chosen, every=name in EVERY_POINT) for name in corners
+             if "combines" not in load_corner(kit, name)]
+    return {**counts, "constraint_corners": len(found),
+            "constraint_grid_searches": sum(f["searches"] for f in found),
+            "constraint_check_searches": sum(f["check_searches"] for f in found),
+            "constraint_transients_at_most": sum(f["trials"] for f in found)}
 
 
 def build(kit, config, mode, workers, only_cells=None, only_corners=None, subset=None):
@@ -341,7 +439,7 @@ def build(kit, config, mode, workers, only_cells=None, only_corners=None, subset
     cells = [full_name(cell) for cell in only_cells] if only_cells else cells
     corners = only_corners or corners
     for cell in cells:
-        counts = cell_plan(kit, cell, subset)
+        counts = cell_plan(kit, cell, subset, corners)
         print(f"plan {full_name(cell)}: " + ", ".join(f"{k} {v}" for k, v in counts.items()))
     side_by_side(lambda cell: stage_extract(kit, cell, mode), cells, workers)
 
@@ -557,10 +655,14 @@ def written_liberty(corner_name, cell):
 def stage_worst_check(kit, cell, corner_name):
     """The written combined corner against the largest of its corners, figure by figure."""
     combines = load_corner(kit, corner_name)["combines"]
+    checked = constraint_path(corner_name, cell)
+    left_out = [(full_name(cell), CLOCK_PIN, row["pin"], row["timing_type"], row["table"])
+                for row in (read_constraints(checked)["off_grid"]["tables"]
+                            if checked.is_file() else []) if row["misses"]]
     problems = written_worst_problems(
         written_liberty(corner_name, cell),
         {name: written_liberty(name, cell) for name in combines},
-        {name: read_measurement(measure_path(name, cell)) for name in combines})
+        {name: read_measurement(measure_path(name, cell)) for name in combines}, left_out)
     if problems:
         raise FlowError(f"{full_name(cell)} {corner_name}: {len(problems)} figures are not the "
                         f"largest of {', '.join(combines)}, the first {problems[0]}")
@@ -622,6 +724,7 @@ def main(argv=None):
     commands.add_parser("z-capacitance")
     commands.add_parser("flop-report")
     commands.add_parser("trial-time")
+    commands.add_parser("constraint-grid")
     commands.add_parser("cell-medians").add_argument("--config",
                                                      default="signoff/cell_medians.toml")
     commands.add_parser("ageing-report").add_argument("--config", default="signoff/jeage.toml")
@@ -760,19 +863,20 @@ def main(argv=None):
             netlist = netlist_path("tt", FLOP_CELL)
             if not netlist.is_file():
                 stage_extract(kit, FLOP_CELL, DEFAULT_MODE)
-            found = time_setup_trial(kit, load_corner(kit, "tt"), netlist,
-                                     BUILD / "constraints" / "trial_time")
-            # The two decks run apart, so their difference is noisier than
+            found = time_trials(kit, load_corner(kit, "tt"), netlist,
+                                BUILD / "constraints" / "trial_time")
+            # The decks run apart, so their difference is noisier than
             # ngspice's own count of the transient
-            print(f"one setup trial of {found['search']}: the deck takes {found['wall_s']:.2f} s "
-                  f"of wall time and the same deck without the trial {found['parse_s']:.2f} s; "
-                  f"ngspice counts {found['transient_s']:.2f} s for the transient, "
-                  f"{found['timepoints']:.0f} timepoints over {found['stop_ns']:.2f} ns")
+            for timing_type, figures in found.items():
+                print(f"one {timing_type} trial of {figures['search']}: the deck takes "
+                      f"{figures['wall_s']:.2f} s of wall time and the same deck without the "
+                      f"trial {figures['parse_s']:.2f} s; ngspice counts "
+                      f"{figures['transient_s']:.2f} s for the transient, "
+                      f"{figures['timepoints']:.0f} timepoints over {figures['stop_ns']:.2f} ns")
+        elif arguments.command == "constraint-grid":
+            stage_constraint_grid(kit, arguments.jobs)
         elif arguments.command == "flop-report":
-            data = read_constraints(BUILD / "constraints" / "tt" / f"{full_name(FLOP_CELL)}.json")
-            output = flop_report(kit, data, BUILD / "signoff" / short_name(FLOP_CELL),
-                                 project_path("reports", "sdfxtp_1.md"), "make flop-report")
-            print(f"wrote {output}")
+            stage_flop_report(kit, arguments.jobs)
         elif arguments.command == "z-capacitance":
             stage_z_capacitance(arguments.jobs)
         elif arguments.command == "gates":

@@ -10,14 +10,13 @@ from .characterise import (arc_job, by_sense, cell_arcs, cell_ports, job_values,
                            slowest)
 from .errors import FlowError
 from .extract import extract_cell
-from .faultimpact import usage
 from .files import read_record, write_json
 from .gates import CELL_MEDIAN_LIMIT_PCT
 from .kit import full_name, short_name
 from .kitlib import TABLES, describe_cell, kit_tables
 from .lightload import schematic_netlist
 from .logic import describe_state
-from .spice import job_key, run_jobs
+from .spice import job_key, run_jobs, usage
 from .study import cell_medians, judged_run
 
 # Slew and load index of each end. The bare schematic runs at the heaviest

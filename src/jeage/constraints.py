@@ -18,7 +18,7 @@ from .grid import interpolate, interval
 from .kit import Kit, full_name, load_corner, project_path, short_name
 from .kitlib import attribute, describe_cell, read_cell, vector
 from .logic import Function, describe_state, side_states
-from .spice import Job, render, run_jobs
+from .spice import Job, cached_results, render, run_jobs, store_results, usage
 
 CELL          = "sdfxtp_1"
 CLOCK         = "CLK"
@@ -44,6 +44,11 @@ TRIALS_PER_SEARCH   = 1 + 2 + STEPS
 WARM_SPAN_NS        = 0.2
 WARM_STEPS          = 11
 
+# A check search starts from the table's own value plus or minus CHECK_SPAN_NS,
+# and eight steps take its 32 ps below 0.2 ps
+CHECK_SPAN_NS       = 0.016
+CHECK_STEPS         = 8
+
 # Searches of one side state and data edge share an ngspice process at an aged
 # corner, this many at most, so that the model library is parsed once a group
 GROUP_SIZE          = 8
@@ -52,10 +57,10 @@ GROUP_SIZE          = 8
 # ramp and GUARD_NS, the constrained pin moves no earlier than SETTLE_NS after
 # the first clock edge ends, and a reference trial keeps LONG_NS of margin.
 START_NS      = 0.2
-SETTLE_NS     = 1.5
-GUARD_NS      = 2.0
-LONG_NS       = 4.0
-AFTER_NS      = 3.0
+SETTLE_NS     = 1.0
+GUARD_NS      = 1.0
+LONG_NS       = 1.5
+AFTER_NS      = 1.5
 FINAL_NS      = 0.01
 
 # A hold trial stops at least this long after the reference trial's late data
@@ -66,25 +71,24 @@ MARK_HALF_NS  = 0.0005
 # Two PWL points closer than this in ns are one point
 SAME_TIME_NS  = 1e-9
 
-# Specification bound of the off-grid check, and the rounds of added midpoints
-# that a table which misses it may take
+# Specification bound of the off-grid check
 CHECK_BOUND_NS = 0.002
-REFINE_ROUNDS  = 3
 
-# CI runs one cell of the grid of each table below, so that the off-grid
-# check at the cell's centre reads the same four points as in the release (the
-# first cell of a rise table, the last of a fall table), which its rounds of
-# added points leave as they are. Each constraint kind is reached once.
+# Corners checked at the centre and edge midpoints of every cell; the other
+# corners are checked at the centres alone
+EVERY_POINT    = ("tt", "eol_idle")
+
+# CI builds the tables below on the committed grid, each over the grid points
+# that lie within its slew ranges in ns, and checks every cell of them at tt.
+# The pulse-width table runs from its first point to its kink at tt, so that
+# its points bisect and its kink is searched again.
+KINK = "kink"
 CI_SUBSET = (
-    # pin   timing type        table              index_1  index_2
-    ("D",   "hold_rising",     "rise_constraint", (0, 1),  (0, 1)),
-    ("SCE", "setup_rising",    "rise_constraint", (0, 1),  (0, 1)),
-    (CLOCK, "min_pulse_width", "fall_constraint", (1, 2),  (0,)),
+    # pin   timing type        table              clock slews   pin slews
+    ("D",   "hold_rising",     "rise_constraint", (0.01, 0.5),  (0.01, 0.5)),
+    ("SCE", "setup_rising",    "rise_constraint", (0.01, 0.5),  (0.01, 0.5)),
+    (CLOCK, "min_pulse_width", "rise_constraint", (0.01, KINK), None),
 )
-
-# The aged corner whose constraint tables are checked off the grid in the
-# release; the scan enable of idle stresses the scan mux PMOS all the time
-CHECKED_AGED  = "eol_idle"
 
 # Rows of signoff/pending that list a constraint table left out of the library
 LEFT_OUT_KEY = "flow:left_out:{cell}/{corner}/{pin}/{timing_type}/{table}"
@@ -93,6 +97,10 @@ LEFT_OUT_KEY = "flow:left_out:{cell}/{corner}/{pin}/{timing_type}/{table}"
 # ---------------------------------------------------------------------------
 # Searches
 # ---------------------------------------------------------------------------
+
+class BracketError(FlowError):
+    """Both ends of a search's bracket agree, so a wider bracket may hold the value."""
+
 
 @dataclass(frozen=True)
 class Search:
@@ -192,17 +200,30 @@ def count(searches):
     return {"searches": len(searches), "trials": sum(3 + s.steps for s in searches)}
 
 
-def select(searches, subset=None):
+def within(value, span):
+    low, high = span
+    return (low <= value <= high or math.isclose(value, low, rel_tol=1e-9, abs_tol=1e-12)
+            or math.isclose(value, high, rel_tol=1e-9, abs_tol=1e-12))
+
+
+def select(searches, subset=None, kinks=None):
     """The searches of SUBSET, the whole list without one.
 
-    SUBSET holds (pin, timing type, table, index_1 positions, index_2 positions).
+    SUBSET holds (pin, timing type, table, clock slew range, pin slew range), and
+    a range may end at KINK, the kink of the table in KINKS.
     """
     if subset is None:
         return list(searches)
     chosen = []
-    for pin, timing_type, table, rows, columns in subset:
+    for pin, timing_type, table, clock_span, pin_span in subset:
+        if KINK in clock_span:
+            if not kinks or table not in kinks:
+                raise FlowError(f"subset entry {timing_type} of {pin} {table} ends at a kink, "
+                                "which the grid does not hold")
+            clock_span = tuple(kinks[table] if end == KINK else end for end in clock_span)
         found = [s for s in searches if (s.pin, s.timing_type, s.table) == (pin, timing_type, table)
-                 and s.point is not None and s.point[0] in rows and s.point[1] in columns]
+                 and within(s.clock_slew, clock_span)
+                 and (pin_span is None or within(s.pin_slew, pin_span))]
         if not found:
             raise FlowError(f"subset entry {timing_type} of {pin} {table} holds no search")
         chosen += found
@@ -254,23 +275,27 @@ def flop_function(kit, cell):
     return Function(str(attribute(groups[0], "next_state")).strip('"'))
 
 
-def cell_searches(kit, cell=CELL):
-    """Searches of CELL on the kit's constraint grids, and the output load in pF."""
-    function = flop_function(kit, cell)
-    groups = kit_constraints(kit, cell)
-    grids, pulse_index = {}, None
-    for group in groups:
+def kit_grid(kit, cell=CELL):
+    """The kit's constraint index vectors of CELL by pin and timing type; a pulse
+    width has no second index."""
+    grid = {}
+    for group in kit_constraints(kit, cell):
         if group["related_pin"] != CLOCK:
             raise FlowError(f"{group['timing_type']} of {group['pin']} is related to "
                             f"{group['related_pin']}, not {CLOCK}")
-        if group["timing_type"] == PULSE:
-            pulse_index = group["index_1"]
-        else:
-            grids[(group["pin"], group["timing_type"])] = (group["index_1"], group["index_2"])
-    if pulse_index is None:
-        raise FlowError(f"{full_name(cell)} has no min_pulse_width group on {CLOCK}")
+        grid[(group["pin"], group["timing_type"])] = (group["index_1"], group.get("index_2"))
+    return grid
+
+
+def cell_searches(kit, cell=CELL, grid=None):
+    """Searches of CELL on GRID, the kit's grids without one, and the output load in pF."""
+    function = flop_function(kit, cell)
+    grid = grid if grid is not None else kit_grid(kit, cell)
+    if (CLOCK, PULSE) not in grid:
+        raise FlowError(f"{full_name(cell)} has no min_pulse_width grid on {CLOCK}")
+    grids = {key: value for key, value in grid.items() if key[1] != PULSE}
     load = kit_index(describe_cell(kit, cell), CLOCK, OUTPUT, "rising_edge").index_2[0]
-    return function, plan_searches(function, grids, pulse_index), load
+    return function, plan_searches(function, grids, grid[(CLOCK, PULSE)][0]), load
 
 
 # ---------------------------------------------------------------------------
@@ -306,7 +331,13 @@ def frame(search):
                 (time + 0.5 * clock_ramp, slope, 1 - level_before)]
 
     if search.timing_type in (SETUP, HOLD):
-        edge = max(settled + LONG_NS + 0.5 * data_ramp, first + 2 * phase)
+        # The reference's data ramp ends LONG_NS before the clock ramp starts, or
+        # starts LONG_NS after it ends. A hold trial first moves the data to the
+        # old value, a whole ramp clear of the earliest move that the bracket asks for.
+        reference = LONG_NS + 0.5 * (clock_ramp + data_ramp)
+        lead = (max(reference, high) if search.timing_type == SETUP
+                else max(LONG_NS, -low) + data_ramp)
+        edge = max(settled + lead + 0.5 * data_ramp, first + 2 * phase)
         fall = 0.5 * (first + edge)
         clock = rise + edge_at(fall, 0, 1) + edge_at(edge, 0, 0)
         if search.timing_type == SETUP:
@@ -314,13 +345,13 @@ def frame(search):
                     (edge + 0.5 * data_ramp, -1, new)]
             stop = edge + 0.5 * clock_ramp + AFTER_NS
         else:
-            before = edge - LONG_NS
+            before = edge - lead
             data = [(0.0, 0, new), (before - 0.5 * data_ramp, 0, new),
                     (before + 0.5 * data_ramp, 0, old), (edge - 0.5 * data_ramp, 1, old),
                     (edge + 0.5 * data_ramp, 1, new)]
             stop = edge + max(0.5 * clock_ramp, high + 0.5 * data_ramp,
-                              LONG_NS - AFTER_NS + 0.5 * data_ramp + REFERENCE_AFTER_NS) + AFTER_NS
-        reference = LONG_NS
+                              reference - AFTER_NS + 0.5 * data_ramp + REFERENCE_AFTER_NS) \
+                + AFTER_NS
     else:
         reference = low + LONG_NS
         moved = settled + 0.5 * data_ramp
@@ -479,8 +510,7 @@ def search_job(function, search, netlist, ports, corner, load_pf, cell=CELL):
     found = frame(search)
     state = search.side_state
     deck = render(
-        "constraint_search.sp",
-        title=f"{full_name(cell)} {search.name}, {corner['name']}",
+        "constraint_search.sp", title=f"{full_name(cell)} {search.name}",
         models=corner["models"], section=corner["section"], netlist=Path(netlist).resolve(),
         temp=corner["temp"], vdd=vdd, side_sources=side_sources(state, vdd), clock=CLOCK,
         data=search.data_pin, output=OUTPUT, load=f"{load_pf!r}p", ports=" ".join(ports),
@@ -584,19 +614,22 @@ def search_result(function, search, results, vdd):
               "point": list(search.point) if search.point else None,
               "bracket": list(search.bracket), "reference_ns": reference,
               "edge_ns": found.edge, "low": trials["low"], "high": trials["high"]}
+    if search.timing_type == PULSE and trials["low"]["passes"] and not trials["high"]["passes"]:
+        raise FlowError(f"{what}: the pulse of {low} ns passes and the longer one of {high} ns "
+                        "fails")
     if search.timing_type == PULSE and trials["low"]["passes"] and not at_floor(search):
-        raise FlowError(f"{what}: both ends of the bracket {low} to {high} ns pass, and the "
-                        f"low end lies above the floor {search.clock_slew / 0.6} ns")
+        raise BracketError(f"{what}: both ends of the bracket {low} to {high} ns pass, and the "
+                           f"low end lies above the floor {search.clock_slew / 0.6} ns")
     if search.timing_type == PULSE and trials["low"]["passes"]:
         if "mid_1" in results:
             raise SimulationError(f"{what}: the deck bisected although the floor passes")
         record.update(steps=[], value_ns=low, failing_ns=None)
         return record
     if search.timing_type == PULSE and not trials["high"]["passes"]:
-        raise FlowError(f"{what}: neither the floor {low} ns nor the top {high} ns passes")
+        raise BracketError(f"{what}: neither the pulse of {low} ns nor the top {high} ns passes")
     if trials["low"]["passes"] == trials["high"]["passes"]:
         both = "pass" if trials["low"]["passes"] else "fail"
-        raise FlowError(f"{what}: both ends of the bracket {low} to {high} ns {both}")
+        raise BracketError(f"{what}: both ends of the bracket {low} to {high} ns {both}")
 
     # Replay of the bisection from the deck's decisions
     last = 2 ** search.steps
@@ -732,35 +765,65 @@ def centre(index, which):
     return 0.5 * (index[which] + index[which + 1])
 
 
-def check_point(entry, table):
-    """Off-grid point of one table: the centre of the first cell for the rise
-    constraint and of the last cell for the fall constraint."""
-    axes = [entry["index_1"]] + ([entry["index_2"]] if entry["timing_type"] != PULSE else [])
-    return tuple(centre(index, 0 if table == "rise_constraint" else len(index) - 2)
-                 for index in axes)
+def check_points(entry, every=True):
+    """Check points of every cell of a group's grid, each with its kind.
+
+    A cell's centre is always checked and, with EVERY, the midpoints of its four
+    edges, the outer edges included; a midpoint that two cells share is listed
+    once. A one-axis table checks the middle of each interval.
+    """
+    index_1 = entry["index_1"]
+    if entry["timing_type"] == PULSE:
+        return [((centre(index_1, i),), "centre") for i in range(len(index_1) - 1)]
+    index_2 = entry["index_2"]
+    points = {}
+    for i in range(len(index_1) - 1):
+        for j in range(len(index_2) - 1):
+            x, y = centre(index_1, i), centre(index_2, j)
+            points[(x, y)] = "centre"
+            if every:
+                for edge in ((x, index_2[j]), (x, index_2[j + 1]), (index_1[i], y),
+                             (index_1[i + 1], y)):
+                    points.setdefault(edge, "edge")
+    return sorted(points.items())
 
 
-def check_searches(searches, entries):
-    """Searches at the off-grid point of every table, each side state or data edge."""
+def own_values(entry, table, search):
+    """The table of one side state or data edge of SEARCH, as its group holds it."""
+    state = state_words(search) if search.timing_type == PULSE else describe_state(
+        search.side_state)
+    values = entry.get("by_state", {}).get(table, {}).get(state)
+    if values is None:
+        raise FlowError(f"{entry['timing_type']} of {entry['pin']} {table} holds no values "
+                        f"for '{state}'")
+    return values
+
+
+def variants_of(searches, entry, table):
+    """One search of each side state or data edge of a table, in their first order."""
+    found = {}
+    for s in searches:
+        if (s.pin, s.timing_type, s.table) == (entry["pin"], entry["timing_type"], table):
+            found.setdefault((s.state, s.data_rises), s)
+    if not found:
+        raise FlowError(f"no search of {entry['timing_type']} of {entry['pin']} {table}")
+    return list(found.values())
+
+
+def check_searches(searches, entries, every=True):
+    """Searches at the check points of every table, each side state or data edge,
+    each warm-started at its own table's value there."""
     chosen = []
     for entry in entries:
         for table in entry_tables(entry):
-            point = check_point(entry, table)
-            members = [s for s in searches if s.pin == entry["pin"]
-                       and s.timing_type == entry["timing_type"] and s.table == table]
-            seen = set()
-            for s in members:
-                key = (s.state, s.data_rises)
-                if key in seen:
-                    continue
-                seen.add(key)
-                if s.timing_type == PULSE:
-                    floor = point[0] / 0.6
-                    chosen.append(replace(s, clock_slew=point[0], point=None,
-                                          bracket=(floor, floor + PULSE_SPAN_NS)))
-                else:
-                    chosen.append(replace(s, clock_slew=point[0], pin_slew=point[1],
-                                          point=None))
+            for s in variants_of(searches, entry, table):
+                own = {**entry, table: own_values(entry, table, s)}
+                for point, _ in check_points(entry, every):
+                    at = (replace(s, clock_slew=point[0], point=None) if s.timing_type == PULSE
+                          else replace(s, clock_slew=point[0], pin_slew=point[1], point=None))
+                    chosen.append(replace(at, bracket=warm_bracket(at, table_at(own, table, point),
+                                                                   CHECK_SPAN_NS),
+                                          steps=CHECK_STEPS))
     return chosen
 
 
@@ -782,25 +845,61 @@ def misses(direct_ns, table_ns, bound_ns=CHECK_BOUND_NS):
     return abs(direct_ns - table_ns) > bound_ns
 
 
-def off_grid_check(entries, searches, records):
-    """Each table against a direct bisection at its off-grid point."""
+def same_point(a, b):
+    return len(a) == len(b) and all(math.isclose(x, y, rel_tol=1e-9, abs_tol=1e-12)
+                                    for x, y in zip(a, b))
+
+
+def off_grid_check(entries, searches, records, every=True):
+    """Each table against direct bisection at every check point, as one row a point;
+    the direct value is the largest over the table's side states or data edges."""
     rows = []
     for entry in entries:
         for table in entry_tables(entry):
-            point = check_point(entry, table)
-            found = [(s, r) for s, r in zip(searches, records) if s.pin == entry["pin"]
-                     and s.timing_type == entry["timing_type"] and s.table == table]
-            if not found:
-                raise FlowError(f"off-grid check: no direct search of {entry['timing_type']} "
-                                f"of {entry['pin']} {table}")
-            direct, best = larger([r["value_ns"] for _, r in found])
-            interpolated = table_at(entry, table, point)
-            rows.append({"pin": entry["pin"], "timing_type": entry["timing_type"],
-                         "table": table, "point": list(point), "direct_ns": direct,
-                         "table_ns": interpolated, "error_ns": interpolated - direct,
-                         "direct_state": state_words(found[best][0]),
-                         "misses": misses(direct, interpolated)})
+            mine = [(s, r) for s, r in zip(searches, records) if s.pin == entry["pin"]
+                    and s.timing_type == entry["timing_type"] and s.table == table]
+            # Every side state or data edge of the table needs its own direct search
+            variants = len(entry["states"]) if "states" in entry else (
+                len(variants_of([s for s, _ in mine], entry, table)) if mine else 0)
+            for point, kind in check_points(entry, every):
+                found = [(s, r) for s, r in mine if same_point(
+                    (s.clock_slew,) if s.timing_type == PULSE else (s.clock_slew, s.pin_slew),
+                    point)]
+                if not found or len(found) != variants:
+                    raise FlowError(f"off-grid check: {len(found)} direct searches of "
+                                    f"{entry['timing_type']} of {entry['pin']} {table} at "
+                                    f"{point}, where each of its {variants} variants needs one")
+                values = [r.get("value_ns") if isinstance(r, dict) else None for _, r in found]
+                if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+                    raise FlowError(f"off-grid check: a direct value of {entry['timing_type']} "
+                                    f"of {entry['pin']} {table} at {point} is not a number "
+                                    f"({values})")
+                direct, best = larger(values)
+                interpolated = table_at(entry, table, point)
+                rows.append({"pin": entry["pin"], "timing_type": entry["timing_type"],
+                             "table": table, "point": list(point), "kind": kind,
+                             "direct_ns": direct, "table_ns": interpolated,
+                             "error_ns": interpolated - direct,
+                             "direct_state": state_words(found[best][0]),
+                             "misses": misses(direct, interpolated)})
     return rows
+
+
+def worst_row(rows):
+    """The row of the largest error by size; the first wins a tie."""
+    if not rows:
+        raise FlowError("no check row to take the worst of")
+    return rows[max(range(len(rows)), key=lambda k: (abs(rows[k]["error_ns"]), -k))]
+
+
+def table_checks(rows):
+    """One summary a table: its count of check points, misses and worst row."""
+    tables = {}
+    for row in rows:
+        tables.setdefault((row["pin"], row["timing_type"], row["table"]), []).append(row)
+    return [{"pin": pin, "timing_type": timing_type, "table": table, "points": len(mine),
+             "misses": sum(r["misses"] for r in mine), "worst": worst_row(mine)}
+            for (pin, timing_type, table), mine in tables.items()]
 
 
 def last_interval_checked(rows, entries):
@@ -815,40 +914,19 @@ def last_interval_checked(rows, entries):
     return False
 
 
-def refined_index(index, value):
-    """INDEX with the midpoint of the interval that holds VALUE, when VALUE is off it."""
-    if any(math.isclose(value, v, rel_tol=1e-12, abs_tol=1e-12) for v in index):
-        return list(index)
-    i = interval(index, value)
-    if not index[i] < value < index[i + 1]:
-        raise FlowError(f"{value} lies outside the index {index}")
-    return sorted(index + [centre(index, i)])
-
-
-def refinement(searches, entry, points):
-    """New index vectors of a table group that misses at POINTS, and the searches that
-    fill every new point of its grid for both tables."""
-    index_1, index_2 = list(entry["index_1"]), entry.get("index_2")
-    for point in points:
-        index_1 = refined_index(index_1, point[0])
-        if index_2 is not None:
-            index_2 = refined_index(index_2, point[1])
-    old = [s for s in searches if s.pin == entry["pin"] and s.timing_type == entry["timing_type"]
-           and s.point is not None]
-    variants = {(s.table, s.state, s.data_rises): s for s in old}
-    added = []
-    for s in variants.values():
-        for i, x in enumerate(index_1):
-            for j, y in enumerate(index_2 or [s.pin_slew]):
-                if x in entry["index_1"] and (index_2 is None or y in entry["index_2"]):
-                    continue
-                if s.timing_type == PULSE:
-                    floor = x / 0.6
-                    added.append(replace(s, clock_slew=x, point=(i, 0),
-                                         bracket=(floor, floor + PULSE_SPAN_NS)))
-                else:
-                    added.append(replace(s, clock_slew=x, pin_slew=y, point=(i, j)))
-    return {"index_1": index_1, "index_2": index_2, "searches": added}
+def added_points(entry, rows):
+    """Index points that the missed rows of ENTRY add: the off-grid coordinate of an
+    edge midpoint, both coordinates of a centre."""
+    axes = [entry["index_1"]] + ([entry["index_2"]] if entry["timing_type"] != PULSE else [])
+    added = [set() for _ in axes]
+    for row in rows:
+        if not row["misses"] or (row["pin"], row["timing_type"]) != (entry["pin"],
+                                                                     entry["timing_type"]):
+            continue
+        for axis, (index, value) in enumerate(zip(axes, row["point"])):
+            if not any(math.isclose(value, v, rel_tol=1e-12, abs_tol=1e-12) for v in index):
+                added[axis].add(value)
+    return [sorted(points) for points in added]
 
 
 # ---------------------------------------------------------------------------
@@ -917,105 +995,152 @@ def group_results(results, count):
     return found
 
 
-def run_searches(function, searches, netlist, corner, load_pf, workers, build, cell=CELL,
-                 group=1):
-    """Records of SEARCHES; every search that cannot give a value is listed in one error.
-
-    With GROUP above 1, searches of one variant share an ngspice process.
-    """
+def search_results(function, searches, netlist, corner, load_pf, workers, build, cell=CELL,
+                   group=GROUP_SIZE):
+    """RESULT values of each search. Each is cached under the deck it would have alone,
+    so that a search reached again in another group is not run twice, and those not
+    yet run share ngspice processes by variant, GROUP at most."""
     ports = cell_ports(netlist, cell)
-    if group == 1:
-        jobs = [search_job(function, s, netlist, ports, corner, load_pf, cell) for s in searches]
-        results = run_jobs(jobs, workers, build)
-    else:
-        groups = search_groups(searches, group)
-        jobs = [group_job(function, members, netlist, ports, corner, load_pf, cell)
-                for members in groups]
-        by_search = {}
-        for members, found in zip(groups, run_jobs(jobs, workers, build)):
-            by_search.update(zip(members, group_results(found, len(members))))
-        results = [by_search[s] for s in searches]
-    records, failures = [], []
-    for search, found in zip(searches, results):
-        try:
-            records.append(search_result(function, search, found, corner["vdd"]))
-        except FlowError as error:
-            failures.append(str(error))
-    if failures:
-        raise FlowError(f"{len(failures)} of {len(searches)} searches failed:\n  "
-                        + "\n  ".join(failures))
-    return records
+    singles = {s: search_job(function, s, netlist, ports, corner, load_pf, cell)
+               for s in searches}
+    found = {s: cached_results(job, build) for s, job in singles.items()}
+    missing = [s for s in singles if found[s] is None]
+    groups = search_groups(missing, group)
+    jobs = [group_job(function, members, netlist, ports, corner, load_pf, cell)
+            for members in groups]
+    for members, results in zip(groups, run_jobs(jobs, workers, build)):
+        for search, own in zip(members, group_results(results, len(members))):
+            store_results(singles[search], own, build)
+            found[search] = own
+    return [found[s] for s in searches]
 
 
-def measure_constraints(kit, corner, netlist, build, workers=WORKERS, subset=None, refine=False,
-                        cell=CELL, log=print):
-    """Constraint groups of CELL at CORNER with the off-grid check, as plain data.
+def full_bracket(search):
+    if search.timing_type == PULSE:
+        floor = search.clock_slew / 0.6
+        return (floor, floor + PULSE_SPAN_NS)
+    return tuple(SETUP_HOLD_BRACKET)
 
-    Where the check misses, the added index points and their searches are
-    listed, and searched when REFINE is set.
+
+def widened(search):
+    """The next wider bracket of a search whose ends agree, or None past the full one.
+
+    A check bracket of 16 ps a side widens to 200 ps a side about the same value,
+    and that to the full bracket of a tt search.
     """
-    function, every, load = cell_searches(kit, cell)
-    searches = select(every, subset)
-    counts = count(searches)
-    log(f"{full_name(cell)} {corner['name']}: {counts['searches']} searches, at most "
-        f"{counts['trials']} transients ({TRIALS_PER_SEARCH} a search)")
-    records = run_searches(function, searches, netlist, corner, load, workers, build, cell)
+    low, high = search.bracket
+    if search.steps == CHECK_STEPS:
+        return replace(search, bracket=warm_bracket(search, high - CHECK_SPAN_NS), steps=WARM_STEPS)
+    if search.steps == WARM_STEPS:
+        return replace(search, bracket=full_bracket(search), steps=STEPS)
+    return None
+
+
+def run_searches(function, searches, netlist, corner, load_pf, workers, build, cell=CELL,
+                 group=GROUP_SIZE, widen=False):
+    """Records of SEARCHES in their order; every search that cannot give a value is
+    listed in one error. With WIDEN, a search whose bracket ends agree runs again on
+    the next wider bracket."""
+    origin = {s: s for s in dict.fromkeys(searches)}
+    records, failures = {}, []
+    while origin:
+        current = list(origin)
+        results = search_results(function, current, netlist, corner, load_pf, workers, build,
+                                 cell, group)
+        again = {}
+        for search, found in zip(current, results):
+            try:
+                record = search_result(function, search, found, corner["vdd"])
+                record["widened"] = search.bracket != origin[search].bracket
+                records[origin[search]] = record
+            except BracketError as error:
+                wider = widened(search) if widen else None
+                if wider is None:
+                    failures.append(str(error))
+                else:
+                    again[wider] = origin[search]
+            except FlowError as error:
+                failures.append(str(error))
+        origin = again
+    if failures:
+        raise FlowError(f"{len(failures)} of {len(set(searches))} searches failed:\n  "
+                        + "\n  ".join(failures))
+    return [records[s] for s in searches]
+
+
+def check_shape(searches):
+    """Index vectors, tables and side states or data edges of each group of SEARCHES,
+    enough to place its check points before any search has run."""
+    shapes = {}
+    for s in searches:
+        shape = shapes.setdefault((s.pin, s.timing_type), {
+            "pin": s.pin, "timing_type": s.timing_type, "index_1": set(), "index_2": set(),
+            "variants": defaultdict(set)})
+        shape["index_1"].add(s.clock_slew)
+        shape["index_2"].add(s.pin_slew)
+        shape["variants"][s.table].add((s.state, s.data_rises))
+    return [{**shape, "index_1": sorted(shape["index_1"]), "index_2": sorted(shape["index_2"])}
+            for shape in shapes.values()]
+
+
+def checkable(entry):
+    """Whether a group has a cell to check: two points in every axis."""
+    axes = [entry["index_1"]] + ([entry["index_2"]] if entry["timing_type"] != PULSE else [])
+    return all(len(index) > 1 for index in axes)
+
+
+def planned(searches, every):
+    """Grid searches, check searches and transients at most, before anything runs."""
+    checks = sum(len(variants) * len(check_points(shape, every))
+                 for shape in check_shape(searches) if checkable(shape)
+                 for variants in shape["variants"].values())
+    grid = count(searches)
+    return {"searches": grid["searches"], "check_searches": checks,
+            "trials": grid["trials"] + checks * (3 + CHECK_STEPS)}
+
+
+def measure_constraints(kit, corner, netlist, build, grid, workers=WORKERS, subset=None,
+                        every=True, fresh=None, kinks=None, cell=CELL, log=print):
+    """Constraint groups of CELL at CORNER on GRID, with the off-grid check, as plain data.
+
+    Every cell of every table is checked at its centre and, with EVERY, at the
+    midpoints of its edges. With FRESH, the tt data of the same grid, each grid
+    search starts from its tt value.
+    """
+    function, searches, load = cell_searches(kit, cell, grid)
+    searches = select(searches, subset, kinks)
+    if fresh is not None:
+        if corner["name"] == fresh["corner"]:
+            raise FlowError(f"corner {corner['name']} cannot start from its own constraint data")
+        values = fresh_values(fresh)
+        searches = [warmed(s, values) for s in searches]
+    counts = planned(searches, every)
+    log(f"{full_name(cell)} {corner['name']}: {counts['searches']} grid searches and "
+        f"{counts['check_searches']} check searches, at most {counts['trials']} transients")
+    start_wall, start_cpu = usage()
+    records = run_searches(function, searches, netlist, corner, load, workers, build, cell,
+                           widen=fresh is not None)
     entries = constraint_entries(searches, records)
 
-    # Direct bisection off the grid, for tables of more than one point
-    checked = [e for e in entries if len(e["index_1"]) > 1]
-    checks = check_searches(searches, checked)
-    log(f"{full_name(cell)} {corner['name']}: off-grid check, {len(checks)} searches")
-    check_records = run_searches(function, checks, netlist, corner, load, workers, build, cell)
-    rows = off_grid_check(checked, checks, check_records)
+    # Direct bisection at the check points of every cell
+    checked = [e for e in entries if checkable(e)]
+    checks = check_searches(searches, checked, every)
+    check_records = run_searches(function, checks, netlist, corner, load, workers, build, cell,
+                                 widen=True)
+    rows = off_grid_check(checked, checks, check_records, every)
+    end_wall, end_cpu = usage()
 
-    # Midpoints where a table misses, searched at every new point of its group,
-    # and the group checked again at its new off-grid points, round by round
-    rounds, pending = [], []
-    for number in range(REFINE_ROUNDS):
-        groups, added = [], []
-        for entry in checked:
-            points = [row["point"] for row in rows if row["misses"] and row["pin"] == entry["pin"]
-                      and row["timing_type"] == entry["timing_type"]]
-            if not points:
-                continue
-            found = refinement(searches, entry, points)
-            groups.append({"pin": entry["pin"], "timing_type": entry["timing_type"],
-                           "points": points, "index_1": found["index_1"],
-                           "index_2": found["index_2"], "searches": len(found["searches"])})
-            added += found["searches"]
-        missed = sum(row["misses"] for row in rows)
-        log(f"{full_name(cell)} {corner['name']}: off-grid check, {missed} of {len(rows)} tables "
-            f"miss {CHECK_BOUND_NS * 1e3:g} ps; their added points need {len(added)} searches")
-        if not added:
-            break
-        if not refine:
-            pending = groups
-            break
-        searches = searches + added
-        records = records + run_searches(function, added, netlist, corner, load, workers,
-                                         build, cell)
-        entries = constraint_entries(searches, records)
-        names = {(group["pin"], group["timing_type"]) for group in groups}
-        checked = [e for e in entries if len(e["index_1"]) > 1]
-        again = [e for e in checked if (e["pin"], e["timing_type"]) in names]
-        more = check_searches(searches, again)
-        more_records = run_searches(function, more, netlist, corner, load, workers, build, cell)
-        rows = ([row for row in rows if (row["pin"], row["timing_type"]) not in names]
-                + off_grid_check(again, more, more_records))
-        checks, check_records = checks + more, check_records + more_records
-        rounds.append({"round": number + 1, "groups": groups, "searches": len(added),
-                       "check_searches": len(more)})
-    missed = sum(row["misses"] for row in rows)
+    # Children's CPU counts every ngspice process of this Python process, so a
+    # build that runs other cells beside this one inflates it
     return {"cell": full_name(cell), "corner": corner["name"], "netlist": str(netlist),
-            "load_pf": load, "steps": STEPS, "degrade_pct": DEGRADE_PCT,
-            "subset": subset, "counts": counts, "constraints": entries, "searches": records,
-            "off_grid": {"bound_ns": CHECK_BOUND_NS, "rows": rows, "misses": missed,
+            "load_pf": load, "degrade_pct": DEGRADE_PCT, "subset": subset, "counts": counts,
+            "usage": {"wall_s": end_wall - start_wall, "cpu_s": end_cpu - start_cpu},
+            "fresh_corner": fresh["corner"] if fresh else None,
+            "constraints": entries, "searches": records,
+            "off_grid": {"bound_ns": CHECK_BOUND_NS, "every": every, "rows": rows,
+                         "tables": table_checks(rows), "misses": sum(r["misses"] for r in rows),
                          "searches": check_records,
-                         "last_interval_checked": last_interval_checked(rows, checked),
-                         "refinement": {"groups": pending,
-                                        "searches": sum(g["searches"] for g in pending),
-                                        "rounds": rounds, "run": bool(rounds)}}}
+                         "last_interval_checked": last_interval_checked(rows, checked)}}
 
 
 # ---------------------------------------------------------------------------
@@ -1039,31 +1164,25 @@ def record_key(record):
 
 
 def fresh_values(fresh):
-    """The tt value of every search of FRESH, grid searches before check searches.
-
-    A check point of one round of added points is a grid point of the next, so
-    a check search may repeat a grid search; the grid search's value stands.
-    """
+    """The tt value of every grid search of FRESH."""
     values = {}
     for record in fresh["searches"]:
         key = record_key(record)
         if key in values:
             raise FlowError(f"tt constraint data hold two searches {record['search']}")
         values[key] = record["value_ns"]
-    for record in fresh.get("off_grid", {}).get("searches", []):
-        values.setdefault(record_key(record), record["value_ns"])
     return values
 
 
 def warm_bracket(search, value, span=WARM_SPAN_NS):
-    """The tt VALUE plus or minus SPAN; a pulse width never starts below its floor."""
+    """VALUE plus or minus SPAN; a pulse width never starts below its floor."""
     if value is None or not math.isfinite(value):
-        raise FlowError(f"{search.name}: tt value {value} is not a number")
+        raise FlowError(f"{search.name}: value {value} is not a number")
     low, high = value - span, value + span
     if search.timing_type == PULSE:
         floor = search.clock_slew / 0.6
         if value < floor and not math.isclose(value, floor, rel_tol=1e-9, abs_tol=1e-12):
-            raise FlowError(f"{search.name}: tt value {value} ns lies below the floor {floor} ns")
+            raise FlowError(f"{search.name}: value {value} ns lies below the floor {floor} ns")
         low = max(low, floor)
     return (low, high)
 
@@ -1075,68 +1194,6 @@ def warmed(search, values):
     return replace(search, bracket=warm_bracket(search, values[key]), steps=WARM_STEPS)
 
 
-def aged_searches(every, fresh):
-    """Searches at every index point of the tt tables of FRESH, added points too,
-    each warm-started at its tt value. EVERY holds the searches of the kit's grids,
-    which give each variant."""
-    values = fresh_values(fresh)
-    variants = defaultdict(dict)
-    for s in every:
-        variants[(s.pin, s.timing_type)][(s.table, s.state, s.data_rises)] = s
-    found = []
-    for entry in fresh["constraints"]:
-        members = variants.get((entry["pin"], entry["timing_type"]))
-        if not members:
-            raise FlowError(f"tt constraint data hold {entry['timing_type']} of {entry['pin']}, "
-                            "which the kit's grids lack")
-        for s in members.values():
-            if s.table not in entry:
-                continue
-            for i, x in enumerate(entry["index_1"]):
-                if s.timing_type == PULSE:
-                    found.append(warmed(replace(s, clock_slew=x, point=(i, 0)), values))
-                    continue
-                for j, y in enumerate(entry["index_2"]):
-                    found.append(warmed(replace(s, clock_slew=x, pin_slew=y, point=(i, j)),
-                                        values))
-    return found
-
-
-def measure_aged_constraints(kit, corner, netlist, build, fresh, workers=WORKERS, check=False,
-                             cell=CELL, log=print):
-    """Constraint groups of CELL at an aged CORNER on the tt grids of FRESH, each search
-    warm-started at its tt value, and the off-grid check where CHECK is set."""
-    if corner["name"] == fresh["corner"]:
-        raise FlowError(f"corner {corner['name']} cannot start from its own constraint data")
-    function, every, load = cell_searches(kit, cell)
-    searches = aged_searches(every, fresh)
-    counts = count(searches)
-    log(f"{full_name(cell)} {corner['name']}: {counts['searches']} searches from the "
-        f"{fresh['corner']} values, at most {counts['trials']} transients")
-    records = run_searches(function, searches, netlist, corner, load, workers, build, cell,
-                           GROUP_SIZE)
-    entries = constraint_entries(searches, records)
-    off_grid = {"bound_ns": CHECK_BOUND_NS, "checked": False, "rows": [], "misses": 0,
-                "searches": [], "last_interval_checked": False,
-                "refinement": {"groups": [], "searches": 0, "rounds": [], "run": False}}
-    if check:
-        checked = [e for e in entries if len(e["index_1"]) > 1]
-        values = fresh_values(fresh)
-        checks = [warmed(s, values) for s in check_searches(searches, checked)]
-        log(f"{full_name(cell)} {corner['name']}: off-grid check, {len(checks)} searches")
-        check_records = run_searches(function, checks, netlist, corner, load, workers, build,
-                                     cell, GROUP_SIZE)
-        rows = off_grid_check(checked, checks, check_records)
-        off_grid.update(checked=True, rows=rows, misses=sum(row["misses"] for row in rows),
-                        searches=check_records,
-                        last_interval_checked=last_interval_checked(rows, checked))
-    return {"cell": full_name(cell), "corner": corner["name"], "netlist": str(netlist),
-            "load_pf": load, "steps": WARM_STEPS, "degrade_pct": DEGRADE_PCT,
-            "subset": fresh.get("subset"), "counts": counts, "fresh_corner": fresh["corner"],
-            "warm_span_ns": WARM_SPAN_NS, "constraints": entries, "searches": records,
-            "off_grid": off_grid}
-
-
 def check_problems(data, misses=True):
     """Why the off-grid check of DATA does not hold the 2 ps bound; empty when it does.
 
@@ -1144,40 +1201,31 @@ def check_problems(data, misses=True):
     flow leaves a missed table out of the library (written_constraints).
     """
     check = data.get("off_grid") if isinstance(data, dict) else None
-    needed = ("rows", "misses", "last_interval_checked", "refinement")
+    needed = ("rows", "tables", "misses", "last_interval_checked", "every")
     if not isinstance(check, dict) or any(key not in check for key in needed):
         raise FlowError("constraint data hold no complete off-grid check")
-    if not checked_here(data):
-        return []
+    if check["every"] != (data["corner"] in EVERY_POINT):
+        raise FlowError(f"the constraint data of {data['corner']} are checked "
+                        f"{'at every point' if check['every'] else 'at the centres'}, where "
+                        f"{'every point' if data['corner'] in EVERY_POINT else 'the centres'} "
+                        "is the rule")
     problems = []
     if not check["rows"]:
         problems.append("no table has two points in an axis, so none was checked off the grid")
     elif not check["last_interval_checked"]:
         problems.append("no checked point lies in the last interval of every axis")
     missed = [row for row in check["rows"] if row["misses"]]
-    if len(missed) != check["misses"]:
+    if len(missed) != check["misses"] or sum(t["misses"] for t in check["tables"]) != len(missed):
         raise FlowError(f"the off-grid check counts {check['misses']} misses in "
                         f"{len(missed)} rows")
     if misses and missed:
-        worst = max(missed, key=lambda row: abs(row["error_ns"]))
-        rounds = len(check["refinement"].get("rounds", []))
-        after = (f"after {rounds} rounds of added points" if rounds
-                 else "their added points were not searched")
-        problems.append(f"{len(missed)} of {len(check['rows'])} tables miss "
-                        f"{check['bound_ns'] * 1e3:g} ps, the worst {worst['timing_type']} of "
-                        f"{worst['pin']} {worst['table']} by {worst['error_ns'] * 1e3:.2f} ps at "
-                        f"{worst['point']}; {after}")
+        worst = worst_row(missed)
+        tables = [t for t in check["tables"] if t["misses"]]
+        problems.append(f"{len(tables)} of {len(check['tables'])} tables miss "
+                        f"{check['bound_ns'] * 1e3:g} ps at {len(missed)} points, the worst "
+                        f"{worst['timing_type']} of {worst['pin']} {worst['table']} by "
+                        f"{worst['error_ns'] * 1e3:.2f} ps at {worst['point']}")
     return problems
-
-
-def checked_here(data):
-    """Whether DATA carry an off-grid check; tt and CHECKED_AGED must."""
-    if data["off_grid"].get("checked", True):
-        return True
-    if data["corner"] in ("tt", CHECKED_AGED):
-        raise FlowError(f"the constraint data of {data['corner']} hold no off-grid check, "
-                        "which that corner needs")
-    return False
 
 
 def left_out_key(cell, corner, row):
@@ -1193,16 +1241,14 @@ def written_constraints(data, rows):
     not; either otherwise is an error, as is a group left with no table.
     """
     check = data.get("off_grid")
-    if not isinstance(check, dict) or "rows" not in check:
+    if not isinstance(check, dict) or "tables" not in check:
         raise FlowError("constraint data hold no off-grid check")
-    if not checked_here(data):
-        return [dict(entry) for entry in data["constraints"]]
     keys = {key for key, _ in rows}
     found, problems = [], []
     for entry in data["constraints"]:
         kept = dict(entry)
         for table in entry_tables(entry):
-            row = next((r for r in check["rows"] if (r["pin"], r["timing_type"], r["table"])
+            row = next((r for r in check["tables"] if (r["pin"], r["timing_type"], r["table"])
                         == (entry["pin"], entry["timing_type"], table)), None)
             if row is None:
                 raise FlowError(f"{entry['timing_type']} of {entry['pin']} {table} has no "
@@ -1211,8 +1257,9 @@ def written_constraints(data, rows):
             if row["misses"]:
                 del kept[table]
                 if key not in keys:
-                    problems.append(f"{key} misses by {row['error_ns'] * 1e3:+.2f} ps and is "
-                                    "not listed in signoff/pending")
+                    problems.append(f"{key} misses at {row['misses']} of {row['points']} points, "
+                                    f"the worst by {row['worst']['error_ns'] * 1e3:+.2f} ps, and "
+                                    "is not listed in signoff/pending")
             elif key in keys:
                 problems.append(f"{key} passes its off-grid check, so its row must go")
         if entry_tables(kept):
@@ -1220,6 +1267,35 @@ def written_constraints(data, rows):
     if problems:
         raise FlowError("; ".join(problems))
     return found
+
+
+def combined_check(entries, corners):
+    """Each table of a combined corner at the centre of every cell, against the
+    largest of the direct searches of the corners it combines. CORNERS maps each
+    combined corner to the rows of its own off-grid check, which must hold every
+    centre."""
+    rows = []
+    for entry in entries:
+        for table in entry_tables(entry):
+            for point, kind in check_points(entry, every=False):
+                direct = []
+                for name, found in corners.items():
+                    mine = [r for r in found if (r["pin"], r["timing_type"], r["table"]) == (
+                        entry["pin"], entry["timing_type"], table) and same_point(r["point"],
+                                                                                 point)]
+                    if len(mine) != 1:
+                        raise FlowError(f"{name} holds {len(mine)} direct values of "
+                                        f"{entry['timing_type']} of {entry['pin']} {table} at "
+                                        f"{point}, where one is needed")
+                    direct.append((mine[0]["direct_ns"], name))
+                value, best = larger([d for d, _ in direct])
+                interpolated = table_at(entry, table, point)
+                rows.append({"pin": entry["pin"], "timing_type": entry["timing_type"],
+                             "table": table, "point": list(point), "kind": kind,
+                             "direct_ns": value, "table_ns": interpolated,
+                             "error_ns": interpolated - value, "direct_state": direct[best][1],
+                             "misses": misses(value, interpolated)})
+    return rows
 
 
 def combined_left_out_problems(cell, corner, dropped, entries, rows):
@@ -1252,16 +1328,17 @@ def read_constraints(path):
     return read_record(path, "constraint data", ("cell", "corner", "constraints", "searches"))
 
 
-def run_constraints(corner_name="tt", workers=WORKERS, subset=None, refine=False, output=None,
-                    log=print):
-    """Constraints of sdfxtp_1 on the built netlist of a corner, written as JSON."""
-    kit = Kit.load()
-    corner = load_corner(kit, corner_name)
-    name = full_name(CELL)
-    folder = project_path("build", "constraints", corner_name)
-    netlist = project_path("build", "netlist", corner_name, f"{name}.sp")
-    data = measure_constraints(kit, corner, netlist, folder, workers, subset, refine, log=log)
-    return write_constraints(data, output or folder / f"{name}.json")
+def pulse_direct(kit, corner, netlist, table, slew, workers, build, cell=CELL):
+    """The pulse width of TABLE at clock slew SLEW by direct search on the full bracket,
+    the larger over the data edges."""
+    function, searches, load = cell_searches(kit, cell)
+    chosen = []
+    for s in searches:
+        if s.timing_type == PULSE and s.table == table and s.point == (0, 0):
+            at = replace(s, clock_slew=slew, point=None)
+            chosen.append(replace(at, bracket=full_bracket(at), steps=STEPS))
+    records = run_searches(function, chosen, netlist, corner, load, workers, build)
+    return larger([r["value_ns"] for r in records])[0]
 
 
 # ---------------------------------------------------------------------------
@@ -1285,28 +1362,20 @@ def timed_run(deck, folder):
     return wall, log_text
 
 
-def time_setup_trial(kit, corner, netlist, folder, cell=CELL):
-    """Wall seconds of one setup trial alone, and of the model parse without it.
+def time_trials(kit, corner, netlist, folder, cell=CELL):
+    """Wall seconds of one setup and one hold trial, each alone, and of the model
+    parse without them.
 
-    The trial is the reference trial of D's rising setup at the first grid
-    point, one transient in a deck of its own. A second deck, the same without
-    its transient, gives the parse.
+    Each trial is the reference trial of D's rising table at the last grid
+    point of the kit, where both slews are slowest and the frame longest, one
+    transient in a deck of its own. A deck without a transient gives the parse.
     """
     function, searches, load = cell_searches(kit, cell)
-    search = next(s for s in searches if s.timing_type == SETUP and s.pin == "D"
-                  and s.table == "rise_constraint" and s.point == (0, 0))
-    start, target = levels(function, search)
-    found = frame(search)
-    vdd = corner["vdd"]
-    trial = render("constraint_reference.sp", offset_ns=f"{found.reference:g}",
-                   offset=repr(found.reference),
-                   clock_lines=pwl_lines("clock", merged(found.clock, found.reference, ""), vdd),
-                   data_lines=pwl_lines("data", merged(found.data, found.reference, ""), vdd),
-                   output_edge="rise" if target > start else "fall",
-                   **trial_values(search, found, target, vdd))
     ports = cell_ports(netlist, cell)
+    vdd = corner["vdd"]
+    folder = Path(folder)
 
-    def deck(trials):
+    def deck(search, trials):
         return render("constraint_search.sp", title=f"{full_name(cell)} timing of one trial",
                       models=corner["models"], section=corner["section"],
                       netlist=Path(netlist).resolve(), temp=corner["temp"], vdd=vdd,
@@ -1314,17 +1383,30 @@ def time_setup_trial(kit, corner, netlist, folder, cell=CELL):
                       data=search.data_pin, output=OUTPUT, load=f"{load!r}p",
                       ports=" ".join(ports), cell=full_name(cell), trials=trials)
 
-    folder = Path(folder)
-    parse, _ = timed_run(deck("echo parsed\nquit 0"), folder / "parse")
-    wall, log_text = timed_run(deck(trial + "\nrusage trantime\nrusage tranpoints"),
-                               folder / "trial")
-    figures = {}
-    for key, pattern in (("reference_ns", r"^RESULT reference (\S+)$"),
-                         ("transient_s", r"^Transient analysis time = (\S+)$"),
-                         ("timepoints", r"^Transient timepoints = (\S+)$")):
-        match = re.search(pattern, log_text, re.MULTILINE)
-        if match is None:
-            raise SimulationError(f"timing deck in {folder / 'trial'} printed no {key}")
-        figures[key] = float(match.group(1))
-    return {"search": search.name, "stop_ns": found.stop, "wall_s": wall, "parse_s": parse,
-            "trial_s": wall - parse, **figures}
+    found = {}
+    for timing_type in (SETUP, HOLD):
+        search = next(s for s in searches if s.timing_type == timing_type and s.pin == "D"
+                      and s.table == "rise_constraint" and s.point == (2, 2))
+        start, target = levels(function, search)
+        shape = frame(search)
+        trial = render("constraint_reference.sp", offset_ns=f"{shape.reference:g}",
+                       offset=repr(shape.reference),
+                       clock_lines=pwl_lines("clock", merged(shape.clock, shape.reference, ""),
+                                             vdd),
+                       data_lines=pwl_lines("data", merged(shape.data, shape.reference, ""), vdd),
+                       output_edge="rise" if target > start else "fall",
+                       **trial_values(search, shape, target, vdd))
+        parse, _ = timed_run(deck(search, "echo parsed\nquit 0"), folder / timing_type / "parse")
+        wall, log_text = timed_run(deck(search, trial + "\nrusage trantime\nrusage tranpoints"),
+                                   folder / timing_type / "trial")
+        figures = {}
+        for key, pattern in (("reference_ns", r"^RESULT reference (\S+)$"),
+                             ("transient_s", r"^Transient analysis time = (\S+)$"),
+                             ("timepoints", r"^Transient timepoints = (\S+)$")):
+            match = re.search(pattern, log_text, re.MULTILINE)
+            if match is None:
+                raise SimulationError(f"timing deck in {folder / timing_type} printed no {key}")
+            figures[key] = float(match.group(1))
+        found[timing_type] = {"search": search.name, "stop_ns": shape.stop, "wall_s": wall,
+                              "parse_s": parse, "trial_s": wall - parse, **figures}
+    return found

@@ -3,11 +3,9 @@
 # ---------------------------------------------------------------------------
 
 import os
-import resource
 import shutil
 import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -255,12 +253,6 @@ def run_case(kit, case, clean_netlist, build, workers, log=print):
                              project_path(case.workload) if case.workload else None)
     faulty = characterise(kit, case.cell, corner, netlist, workers, build, log)
     return clean, faulty
-
-
-def usage():
-    """A monotonic clock in seconds, and the CPU seconds of every finished child process."""
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return time.monotonic(), children.ru_utime + children.ru_stime
 
 
 def impact_report(summaries, per_table, crosschecks, output, command, cost):

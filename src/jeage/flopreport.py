@@ -5,7 +5,8 @@
 import statistics
 from pathlib import Path
 
-from .constraints import PULSE, REFINE_ROUNDS, TABLES, kit_constraints
+from .constraintgrid import COMMAND as GRID_COMMAND
+from .constraints import PULSE, TABLES, kit_constraints
 from .errors import FlowError
 from .grid import positions
 from .kit import full_name, short_name
@@ -53,7 +54,30 @@ def constraint_rows(kit, cell, entries):
 # Report
 # ---------------------------------------------------------------------------
 
-def flop_report(kit, data, reference_folder, output, command):
+def check_rows(checks):
+    """Per corner and table, its check points, misses and worst error, in corner order.
+    CHECKS maps each corner to the constraint data of its build."""
+    rows = []
+    for corner, data in checks.items():
+        check = data.get("off_grid")
+        if not isinstance(check, dict) or not check.get("tables"):
+            raise FlowError(f"the constraint data of {corner} hold no off-grid check")
+        for table in check["tables"]:
+            worst = table["worst"]
+            rows.append({"corner": corner, "pin": table["pin"],
+                         "timing_type": table["timing_type"], "table": table["table"],
+                         "points": table["points"], "misses": table["misses"],
+                         "kind": "every point" if check["every"] else "centres",
+                         "worst_ps": worst["error_ns"] * 1e3, "point": worst["point"]})
+    return rows
+
+
+def flop_report(kit, checks, committed, kink_points, reference_folder, output, command):
+    """reports/sdfxtp_1.md from the tt reference run of signoff, the constraint data
+    of every corner (CHECKS, tt first), the committed grid and the direct searches
+    at the pulse-width points of finding P2 (KINK_POINTS)."""
+    data = checks["tt"]
+    found = check_rows(checks)
     cell = full_name(data["cell"])
     table = read_reference(reference_folder)
     table = table[table["cell"] == cell]
@@ -64,12 +88,10 @@ def flop_report(kit, data, reference_folder, output, command):
     classes = class_medians(timing)
     overall = timing["error_pct"].abs().median()
     beside = constraint_medians(table).get(cell)
-    check = data["off_grid"]
-    rounds = check["refinement"].get("rounds", [])
     counts = data["counts"]
     rows = constraint_rows(kit, cell, data["constraints"])
 
-    lines = [f"# {short_name(cell)} at tt", "", "## 1 Result", "",
+    lines = [f"# {short_name(cell)} at every corner", "", "## 1 Result", "",
              f"CLK to Q of {cell} lies {overall:.2f} % from the kit's tt tables at the median "
              "of its delay and transition entries, the project's per-cell check. Its classes "
              "are given below.", "",
@@ -82,46 +104,72 @@ def flop_report(kit, data, reference_folder, output, command):
         lines += [f"The constraint entries that signoff compared lie {beside:.2f} % from the "
                   "kit's at the median. That figure is reported and not gated, since the "
                   "specification bounds the constraints against direct runs.", ""]
-    added = sum(found["searches"] for found in rounds)
-    lines += ["## 2 Constraints", "",
-              f"The run starts from {counts['searches']} searches of at most {counts['trials']} "
-              f"transients on the kit's grid. The rounds of section 3 add {added} searches at "
-              f"new grid points, and the off-grid checks take {len(check['searches'])} more. "
-              "Each table is compared below with the kit's at the kit's grid points, as the "
-              "median and the largest error of the table less the kit's.", "",
+
+    # Grid
+    lines += ["## 2 Grid", "",
+              "Every corner searches one committed grid, made by the rounds of added points at "
+              f"tt and eol_idle (`{GRID_COMMAND}`). The index vectors of each group are given "
+              "below in ns.", "", "| pin | timing type | index_1 | index_2 |", "|---|---|---|---|"]
+    for (pin, timing_type), (index_1, index_2) in sorted(committed["grid"].items()):
+        lines.append(f"| {pin} | {timing_type} | {', '.join(f'{v:g}' for v in index_1)} | "
+                     f"{', '.join(f'{v:g}' for v in index_2) if index_2 else ''} |")
+    lines += ["", "The rounds that made the grid are given below, with the searches of both "
+              "corners, their check points and misses, and the index points each round added.",
+              "", "| round | searches | check points | misses | points added |",
+              "|---|---|---|---|---|"]
+    for entry in committed["rounds"]:
+        lines.append(f"| {entry['number']} | {entry['searches']} | {entry['checks']} | "
+                     f"{entry['misses']} | {entry['added']} |")
+    kinks = ", ".join(f"{table} at {corner} {slew * 1e3:.2f} ps" for table, corners in
+                      sorted(committed["kinks"].items()) for corner, slew in sorted(corners.items()))
+    lines += ["", f"The clock slews of the pulse-width kinks are {kinks or 'none'}, each an "
+              "index point.", ""]
+
+    # Tables against the kit
+    lines += ["## 3 Constraints against the kit", "",
+              f"The tt build runs {counts['searches']} grid searches and "
+              f"{counts['check_searches']} check searches, of at most {counts['trials']} "
+              "transients. Each tt table is compared below with the kit's at the kit's grid "
+              "points, as the median and the largest error of the table less the kit's.", "",
               "| pin | timing type | table | points | median ps | largest ps |",
               "|---|---|---|---|---|---|"]
     for row in rows:
         lines.append(f"| {row['pin']} | {row['timing_type']} | {row['table']} | "
                      f"{row['points']} | {row['median_ps']:+.1f} | {row['largest_ps']:+.1f} |")
-    lines += ["", "## 3 Off-grid check", "",
-              "Each table is set against a direct bisection at one point off its grid, the "
-              "centre of its first cell for a rise table and of its last cell for a fall "
-              f"table, within {check['bound_ns'] * 1e3:g} ps. A table that misses gains the "
-              "midpoints of that cell and is checked again at the centre of its new cell, for "
-              f"at most {REFINE_ROUNDS} rounds, of which this run took {len(rounds)}. A table "
-              "that still "
-              "misses is left out of the written library and listed in signoff/pending. The "
-              "table gives the last check of every table.", "",
-              "| pin | timing type | table | point ns | table ns | direct ns | error ps | "
-              "verdict |", "|---|---|---|---|---|---|---|---|"]
-    for row in check["rows"]:
+
+    # Off-grid check
+    bound = data["off_grid"]["bound_ns"] * 1e3
+    lines += ["", "## 4 Off-grid check", "",
+              "Each table is set against a direct bisection off its grid, within "
+              f"{bound:g} ps. tt and eol_idle are checked at the centre and the four edge "
+              "midpoints of every cell, the other simulated corners at the centre of every "
+              "cell, which is a sample, and eol_worst at the same centres against the largest "
+              "of the three end-of-life corners' direct searches. A table that misses is left "
+              "out of its corner and listed in signoff/pending. The table gives, per corner and "
+              "table, the count of check points, the misses and the worst error of the table "
+              "less the direct value.", "",
+              "| corner | pin | timing type | table | checked at | points | misses | worst ps | "
+              "at ns |", "|---|---|---|---|---|---|---|---|---|"]
+    for row in found:
         point = ", ".join(f"{value:g}" for value in row["point"])
-        lines.append(f"| {row['pin']} | {row['timing_type']} | {row['table']} | {point} | "
-                     f"{row['table_ns']:.4f} | {row['direct_ns']:.4f} | "
-                     f"{row['error_ns'] * 1e3:+.2f} | {'miss' if row['misses'] else 'pass'} |")
-    worst = max(check["rows"], key=lambda row: abs(row["error_ns"]))
-    lines += ["", f"{check['misses']} of {len(check['rows'])} tables miss. The worst is "
-              f"{worst['timing_type']} of {worst['pin']} {worst['table']}, "
-              f"{worst['error_ns'] * 1e3:+.2f} ps.", ""]
-    if rounds:
-        lines += ["The rounds of added points are given below.", "",
-                  "| round | groups | searches | check searches |", "|---|---|---|---|"]
-        for found in rounds:
-            groups = ", ".join(f"{g['timing_type']} of {g['pin']}" for g in found["groups"])
-            lines.append(f"| {found['round']} | {groups} | {found['searches']} | "
-                         f"{found['check_searches']} |")
-        lines.append("")
-    lines += ["## 4 Run", "", f"The figures come from `{command}`.", ""]
+        lines.append(f"| {row['corner']} | {row['pin']} | {row['timing_type']} | {row['table']} "
+                     f"| {row['kind']} | {row['points']} | {row['misses']} | "
+                     f"{row['worst_ps']:+.2f} | {point} |")
+    missed = [row for row in found if row["misses"]]
+    worst = max(found, key=lambda row: abs(row["worst_ps"]))
+    lines += ["", f"{len(missed)} of {len(found)} tables miss. The worst is "
+              f"{worst['timing_type']} of {worst['pin']} {worst['table']} at {worst['corner']}, "
+              f"{worst['worst_ps']:+.2f} ps.", ""]
+
+    # Points of finding P2
+    lines += ["## 5 Pulse width at the eol_idle kink", "",
+              "Finding P2 of the design review read the eol_idle pulse-width tables across "
+              "their kink. The table below gives the built table and a direct search at the "
+              "same clock slews.", "",
+              "| table | clock slew ns | table ns | direct ns | error ps |", "|---|---|---|---|---|"]
+    for point in kink_points:
+        lines.append(f"| {point['table']} | {point['slew']:g} | {point['table_ns']:.4f} | "
+                     f"{point['direct_ns']:.4f} | {(point['table_ns'] - point['direct_ns']) * 1e3:+.2f} |")
+    lines += ["", "## 6 Run", "", f"The figures come from `{command}`.", ""]
     Path(output).write_text("\n".join(lines))
     return output

@@ -33,6 +33,7 @@ CELL_MEDIAN_LIMIT_PCT = 10.0
 TOOL_REASON           = "tool:"
 LEFT_OUT_FOLDER       = "left_out"
 CELL_GROUP            = re.compile(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', re.MULTILINE)
+LEFT_OUT_TABLE        = re.compile(r"^flow:left_out:([^/]+)/([^/]+)/([^/]+)/([^/]+)/([^/]+)$")
 
 
 # ---------------------------------------------------------------------------
@@ -205,6 +206,31 @@ def unlike_kit_corners(path, root=None):
     return found
 
 
+def sample_problems(rows, samples=None):
+    """Constraint tables that a flow:left_out row of ROWS names and that still stand
+    in the committed Liberty sample of their corner."""
+    from .worst import constraint_tables
+
+    samples = Path(samples or project_path("liberty"))
+    problems = []
+    for key, _ in rows:
+        match = LEFT_OUT_TABLE.match(key)
+        if match is None:
+            if key.startswith("flow:left_out:"):
+                raise FlowError(f"pending row {key} names no cell, corner, pin, timing type "
+                                "and table")
+            continue
+        cell, corner, pin, timing_type, table = match.groups()
+        sample = samples / corner / f"{cell}.lib"
+        if not sample.is_file():
+            continue
+        held = {(found[0], found[2], found[3], found[4]) for found in constraint_tables(sample)}
+        if (cell, pin, timing_type, table) in held:
+            problems.append(f"{sample} holds {timing_type} of {pin} {table}, which {key} "
+                            "leaves out")
+    return problems
+
+
 def check_accuracy(config, build=None, pending=None):
     """Problems of both accuracy gates and each corner's cell medians for one configuration.
 
@@ -214,7 +240,7 @@ def check_accuracy(config, build=None, pending=None):
     unlike = set(unlike_kit_corners(config))
     library = require_library(build / "lib")
     rows = read_rows(pending)
-    problems = pending_problems(rows, library)
+    problems = pending_problems(rows, library) + sample_problems(rows)
 
     run = build / "signoff" / name
     medians = {}

@@ -10,9 +10,11 @@ import json
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import threading
+import time
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -177,8 +179,30 @@ def run_job(job, build=None):
         return cached_or_run(job, key, build)
 
 
+def cache_path(key, build):
+    return Path(build) / "cache" / f"{key}.json"
+
+
+def cached_results(job, build=None):
+    """The cached results of JOB, or None where it has not run."""
+    cached = cache_path(job_key(job), build or project_path("build"))
+    return json.loads(cached.read_text())["results"] if cached.is_file() else None
+
+
+def store_results(job, results, build=None):
+    """RESULTS under the key of JOB, as if it had run alone; a reader never sees half."""
+    missing = [key for key in job.expected if key not in results]
+    if missing:
+        raise SimulationError(f"deck {job.name}: no value for {', '.join(missing[:5])}")
+    cached = cache_path(job_key(job), build or project_path("build"))
+    cached.parent.mkdir(parents=True, exist_ok=True)
+    temporary = cached.with_name(f"{cached.stem}.{os.getpid()}.{threading.get_ident()}.tmp")
+    temporary.write_text(json.dumps({"job": job.name, "results": results}, indent=1))
+    temporary.replace(cached)
+
+
 def cached_or_run(job, key, build):
-    cached = build / "cache" / f"{key}.json"
+    cached = cache_path(key, build)
     if cached.is_file():
         return json.loads(cached.read_text())["results"]
 
@@ -200,13 +224,15 @@ def cached_or_run(job, key, build):
         raise SimulationError(f"deck {job.name}: ngspice exited {result.returncode} "
                               f"(see {folder / 'ngspice.log'})")
     results = parse_results(job, log_text)
-
-    cached.parent.mkdir(parents=True, exist_ok=True)
-    temporary = cached.with_suffix(".tmp")
-    temporary.write_text(json.dumps({"job": job.name, "results": results}, indent=1))
-    temporary.replace(cached)
+    store_results(job, results, build)
     shutil.rmtree(folder, ignore_errors=True)
     return results
+
+
+def usage():
+    """A monotonic clock in seconds, and the CPU seconds of every finished child process."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.monotonic(), children.ru_utime + children.ru_stime
 
 
 def run_jobs(jobs, workers=None, build=None):

@@ -524,10 +524,11 @@ def constraint_tables(path):
     return tables
 
 
-def constraint_problems(worst, corners):
+def constraint_problems(worst, corners, left_out=()):
     """Points where a constraint table of WORST is not the largest of CORNERS, each
     a dict of constraint_tables keyed by corner name; a table or point that one
-    side lacks is an error."""
+    side lacks is an error, but for the tables of LEFT_OUT, which eol_worst left
+    out after its own off-grid check."""
     if not corners:
         raise FlowError("no corner to compare eol_worst with")
     if not worst:
@@ -539,7 +540,9 @@ def constraint_problems(worst, corners):
                             "holds")
     problems = [f"{key}: every corner holds the table, and eol_worst lacks it"
                 for key in sorted(set.intersection(*(set(t) for t in corners.values()))
-                                  - set(worst))]
+                                  - set(worst) - set(left_out))]
+    problems += [f"{key}: eol_worst holds the table that its off-grid check left out"
+                 for key in sorted(set(worst) & set(left_out))]
     for key, (index_1, index_2, values) in worst.items():
         for name, tables in corners.items():
             if (tables[key][0], tables[key][1]) != (index_1, index_2):
@@ -681,11 +684,12 @@ def figure_problems(worst, corners):
     return problems
 
 
-def written_worst_problems(worst_path, corner_paths, measurements):
+def written_worst_problems(worst_path, corner_paths, measurements, left_out=()):
     """Every figure of a written eol_worst library of one cell that is not the
     largest of its corners: delays with their transitions, leakage, power, pin
     capacitance and constraint tables. CORNER_PATHS and MEASUREMENTS are keyed
-    by corner name, in combine order."""
+    by corner name, in combine order; LEFT_OUT holds the constraint tables that
+    eol_worst's own check left out."""
     names = list(corner_paths)
     if sorted(names) != sorted(measurements):
         raise FlowError(f"libraries of {names} set against measurements of "
@@ -698,7 +702,7 @@ def written_worst_problems(worst_path, corner_paths, measurements):
     corners = {name: constraint_tables(corner_paths[name]) for name in names}
     found = constraint_tables(worst_path)
     if found or any(corners.values()):
-        problems += constraint_problems(found, corners)
+        problems += constraint_problems(found, corners, left_out)
     return problems
 
 

@@ -16,8 +16,8 @@ Two commands do all the set-up on a fresh machine and run the tests. The first b
 default, the CI sample into `build/lib/`: nor3_4, mux2i_2, inv_1 and nand2_1 at tt
 (`signoff/jeage-ci.toml`), inv_1 at the three eol corners and the combined corner eol_worst
 (`signoff/jeage-ci-aged.toml`), nand2_1 and buf_4 at eol_idle (`signoff/jeage-ci-map.toml`),
-and the scan flip-flop sdfxtp_1 at tt with a fixed subset of its constraints
-(`signoff/sdfxtp_1.toml`). Every extraction checks, net by net,
+and the scan flip-flop sdfxtp_1 at tt with a fixed subset of its constraints on the committed
+grid (`signoff/sdfxtp_1.toml`). Every extraction checks, net by net,
 that the resistance netlist carries the capacitance of the capacitance-only one within 1 %.
 The second runs the tests, which read what the first wrote.
 
@@ -49,14 +49,19 @@ compares OpenSTA's reading of its Z tables with direct ngspice runs (`reports/th
 run by CI), and `make extraction-study` repeats the supply treatment and light-load studies of
 the datasheet.
 
-The flip-flop targets are the following. `make flop` builds sdfxtp_1 at tt with the CI subset
-of its constraints, and `make flop CONSTRAINTS=all` with every search. An aged corner of
-sdfxtp_1 searches the grids of the tt constraints of the same subset, which must be built
-first. `make flop-report` runs
-every search, signoff's reference check and writes `reports/sdfxtp_1.md`, and `make trial-time`
-times one setup trial and the model parse. `make z-capacitance` takes the disabled Z
-capacitance of ebufn_4 apart (`reports/z_capacitance.md`). `make release` ends with sdfxtp_1
-and `signoff run signoff/sdfxtp_1.toml --release`.
+The flip-flop targets are the following. Every corner of sdfxtp_1 searches its setup, hold
+and pulse width on one committed grid, `tech/constraint_grid.toml`, which `make
+constraint-grid` makes from the rounds of added points at tt and eol_idle. `make flop`
+builds sdfxtp_1 at tt with the CI subset of its constraints on that grid, and `make flop
+CONSTRAINTS=all` with every search. An aged corner of sdfxtp_1 starts each search from the tt
+value of the same subset, which must be built first. Each build checks every cell of every
+table against direct searches, at the centre and the four edge midpoints at tt and eol_idle
+and at the centres elsewhere, and prints its count of searches before it runs. `make
+flop-report` reads the release's constraint data of every corner and writes
+`reports/sdfxtp_1.md`, and `make trial-time` times one setup and one hold trial and the model
+parse. `make z-capacitance` takes the disabled Z capacitance of ebufn_4 apart
+(`reports/z_capacitance.md`). `make release` ends with sdfxtp_1 and `signoff run
+signoff/sdfxtp_1.toml --release`.
 
 The extraction targets are the following. `make extraction-repairs` compares the on-resistance
 of the extracted inv_1 devices with the devices alone and simulates inv_1 at the first grid
