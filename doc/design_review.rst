@@ -674,8 +674,9 @@ or test that shows it.
      - Handled. At an aged corner, the searches of one side state and data
        edge run up to eight to a process, each printing under its own
        prefix, as section 17 of the plan allows. An ngspice test in
-       ``tests/test_constraints.py`` runs three warm searches alone and
-       grouped and finds the same values and reference delays.
+       ``tests/test_constraints.py`` runs two warm searches alone and
+       grouped, in separate build folders so that neither reads the
+       other's cache, and finds the same values and reference delays.
    * - G5
      - The skewed workload sets no pin of sdfxtp_1, so eol_skewed and
        eol_uniform give the cell the same netlist, yet a deck title that
@@ -683,3 +684,124 @@ or test that shows it.
      - Handled. Grouped decks leave the corner out of their title, and the
        aged corners share one cache, so eol_skewed reads the results of
        eol_uniform.
+
+7 Findings of the review after the flip-flop
+============================================
+
+The fifth review of the plan read the landing of sdfxtp_1 at every corner
+and gave findings P1 to P7 and K1 to K5, given in its section 5. The table
+below lists those that concern the constraint tables, P1 to P5 and K1 to
+K4, each with its failing case, severity, fix and the test or run that
+covers it. P6, P7 and K5 concern the CI budget and the workloads and are
+left to the issue that builds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 35 9 27 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Each constraint table was checked at one point, the centre of its
+       first cell for a rise table and of its last cell for a fall table.
+       An independent probe found 4 of 12 off-grid points of D's tables
+       beyond 2 ps on the eol_idle sample and 2 of 4 on the CI tt Liberty,
+       each in a cell where no check ran.
+     - High
+     - Every cell of every table is checked against direct bisection, at
+       its centre and the midpoints of its four edges at tt and eol_idle
+       and at its centre at the other simulated corners. A table that
+       misses anywhere is left out of its corner and listed.
+     - ``constraints.check_points`` and ``off_grid_check``, with
+       ``tests/test_constraints.py`` (a 3 by 3 grid gives 4 centres and 12
+       edge midpoints, each once); the release's checks per table and
+       corner in ``reports/sdfxtp_1.md`` (``make flop-report``); CI checks
+       every cell of its subset tables at tt.
+   * - P2
+     - The pulse width is the larger of an intrinsic width and the floor
+       slew/0.6, and the eol_idle tables spanned that kink. On the
+       committed eol_idle sample at 13e97aa the rise table read 196.06 ps
+       at a clock slew of 0.102 ns against 178.61 ps by direct search
+       (+17.45 ps), and the fall table 364.42 ps at 0.194 ns against
+       337.19 ps (+27.23 ps).
+     - High
+     - The clock slew at which the floor starts to pass is found by
+       bisection, below 0.2 ps of slew, at tt and at eol_idle, and written
+       as an index point of the one grid. Each build of a corner whose
+       kink the grid records searches it again and stops when it lands
+       more than two resolutions away.
+     - ``constraintgrid.kink_search`` with its tests; the direct searches
+       at both points, before in this row and after in section 5 of
+       ``reports/sdfxtp_1.md``.
+   * - P3
+     - A pulse search whose floor passed was written as the floor without
+       looking at its top, so a frame in which the longer pulse fails gave
+       the floor.
+     - Medium
+     - Both ends of every pulse search are simulated, and a search whose
+       floor passes and whose top fails stops the run.
+     - ``tests/test_constraints.py`` runs a fake deck in which the floor
+       passes and the top fails, and the search raises.
+   * - P4
+     - CI's pulse-width table lay where every value is the floor, so its
+       check compared 1.6667 ns with 1.6667 ns and bisected nothing.
+     - Medium
+     - CI's pulse table runs from the first index point to the tt kink, so
+       its points and checks bisect, and CI searches the kink again.
+     - ``CI_SUBSET`` in ``src/jeage/constraints.py``; ``make flop`` in CI
+       prints the kink it found beside the grid's.
+   * - P5
+     - eol_worst of the flip-flop was matched to its netlist on CLK to Q
+       alone, while its constraint tables are per-point maxima over the
+       three eol corners.
+     - Medium
+     - The eol corners share one grid, eol_worst is checked at every cell
+       centre against the largest of the three corners' direct searches,
+       and the ageing report gives the constraint gaps to the netlist that
+       eol_worst is signed off on beside its CLK to Q gaps.
+     - ``constraints.combined_check`` and ``ageingreport.constraint_gaps``
+       with their tests; the eol_worst rows of ``reports/sdfxtp_1.md``.
+   * - K1
+     - A check at a cell's centre alone cancels a saddle, since setup
+       tables bend in opposite senses along the two slews, and the SCE
+       table bends where its larger stored state changes.
+     - High
+     - The four edge midpoints are checked beside the centre, and where
+       the larger SCE state changes between neighbouring points along the
+       data slew, the slew of the swap is found by bisection and written
+       as an index point.
+     - ``tests/test_constraints.py`` holds a saddle that passes at the
+       centre and misses at an edge midpoint, and two states that swap
+       inside a cell; ``constraintgrid.swap_search`` with its test.
+   * - K2
+     - Rounds of added points in CI break its budget and form a chain of
+       dependent stages.
+     - High
+     - The release's rounds write the committed grid
+       ``tech/constraint_grid.toml`` with their generator (``make
+       constraint-grid``), and CI builds its subset on it with no rounds.
+       Check searches start from the table's own value plus or minus 16 ps
+       with 8 steps and widen when both ends agree.
+     - The count of grid and check searches that ``make flop`` prints
+       before it runs; ``tests/test_constraints.py`` for the widening.
+   * - K3
+     - Separate grids per aged corner would make eol_worst's per-point
+       maximum span a kink or take values that no simulation made.
+     - High
+     - One grid for every corner, the union of the points that the checks
+       at tt and eol_idle need, with both corners searched and checked on
+       the same grid in every round.
+     - ``constraintgrid.refine_grid``; every build reads the committed grid
+       and the rounds' data must match it.
+   * - K4
+     - The release cost of the constraints was understated about tenfold.
+     - Medium
+     - Check points that become grid points keep their search as the grid
+       value, check searches are warm-started, the trial frame is
+       shortened, and the counts of grid and check searches are computed
+       by code and printed before every build.
+     - ``jeage build`` prints the plan of every corner; the measured CPU
+       time of each corner stands in its constraint data.

@@ -1110,12 +1110,25 @@ def surface_run(monkeypatch, value):
     return calls
 
 
-def measure(kit, monkeypatch, tmp_path, corner, value, fresh=None, every=True):
+def measure(kit, monkeypatch, tmp_path, corner, value, fresh=None, every=True, known=None):
     calls = surface_run(monkeypatch, value)
-    data = constraints.measure_constraints(kit, {"name": corner, "vdd": VDD}, tmp_path / "cell.sp",
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text("* stand-in netlist, read for its digest alone\n")
+    data = constraints.measure_constraints(kit, {"name": corner, "vdd": VDD}, netlist,
                                            tmp_path, kit_grid(kit), 1, D_SETUP, every=every,
-                                           fresh=fresh, log=lambda text: None)
+                                           fresh=fresh, known=known, log=lambda text: None)
     return data, calls
+
+
+def test_a_known_check_record_stands_for_its_grid_point(kit, monkeypatch, tmp_path):
+    first, _ = measure(kit, monkeypatch, tmp_path, "tt", curved)
+    known = constraints.known_records(first)
+
+    # The records of the first run cover every grid point of the second
+    data, calls = measure(kit, monkeypatch, tmp_path, "tt", curved, known=known)
+    assert data["reused"] == 4
+    assert [len(call["searches"]) for call in calls] == [0, 5]
+    assert data["searches"] == first["searches"]
 
 
 def test_tt_checks_the_centre_and_edges_of_its_cell(kit, monkeypatch, tmp_path):
@@ -1446,20 +1459,69 @@ def test_a_kink_search_whose_floor_passes_at_the_low_end_fails(searches):
         kink_search(variants, (0.32, 0.5), floor_run({True: 0.3137, False: 0.29}))
 
 
-def test_swap_intervals_find_a_changed_state_and_skip_a_tie(searches):
+def midpoint_rows(entry, table, missed):
+    """Check rows at the data-slew midpoints of ENTRY, missing where MISSED holds."""
+    index_1, index_2 = entry["index_1"], entry["index_2"]
+    return [{"pin": entry["pin"], "timing_type": entry["timing_type"], "table": table,
+             "point": [x, 0.5 * (index_2[j] + index_2[j + 1])], "misses": missed(i, j)}
+            for i, x in enumerate(index_1) for j in range(len(index_2) - 1)]
+
+
+def midpoint_records(entry, table, off=0.0):
+    """Direct searches of each state at the data-slew midpoints, OFF from its own table."""
+    index_1, index_2 = entry["index_1"], entry["index_2"]
+    found = []
+    for state, values in entry["by_state"][table].items():
+        own = {**entry, table: values}
+        for x in index_1:
+            for j in range(len(index_2) - 1):
+                y = 0.5 * (index_2[j] + index_2[j + 1])
+                found.append({"pin": entry["pin"], "timing_type": entry["timing_type"],
+                              "table": table, "state": state, "clock_slew": x, "pin_slew": y,
+                              "value_ns": table_at(own, table, (x, y)) + off})
+    return found
+
+
+def swap_entry(searches):
     first = [[0.30, 0.10, 0.05], [0.40, 0.20, 0.12], [0.50, 0.45, 0.3010]]
     second = [[0.10, 0.20, 0.25], [0.15, 0.25, 0.35], [0.20, 0.30, 0.3012]]
     entry, = constraint_entries(*sce_records(searches, first, second))
-    assert swap_intervals(entry, "rise_constraint") == [(0, 0), (1, 0)]
+    return entry
+
+
+def test_swap_intervals_find_a_changed_state_and_skip_a_tie(searches):
+    entry = swap_entry(searches)
+    every = midpoint_rows(entry, "rise_constraint", lambda i, j: True)
+    records = midpoint_records(entry, "rise_constraint")
+    assert swap_intervals(entry, "rise_constraint", every, records) == [(0, 0), (1, 0)]
 
     # One stored state has nothing to swap
     d_setup = group_of(measured(searches), "D", SETUP)
-    assert swap_intervals(d_setup, "rise_constraint") == []
+    assert swap_intervals(d_setup, "rise_constraint", every, records) == []
+
+
+def test_a_swap_whose_midpoint_check_passes_is_not_searched(searches):
+    entry = swap_entry(searches)
+    rows = midpoint_rows(entry, "rise_constraint", lambda i, j: i == 1)
+    records = midpoint_records(entry, "rise_constraint")
+    assert swap_intervals(entry, "rise_constraint", rows, records) == [(1, 0)]
+    assert swap_intervals(entry, "rise_constraint", [], records) == []
+
+
+@pytest.mark.parametrize("off, found", [(0.0019, [(0, 0), (1, 0)]), (0.0021, [])])
+def test_a_swap_where_a_state_bends_past_the_bound_is_not_searched(searches, off, found):
+    # A state's own table missing its direct value means the bend, not the swap
+    entry = swap_entry(searches)
+    every = midpoint_rows(entry, "rise_constraint", lambda i, j: True)
+    records = midpoint_records(entry, "rise_constraint", off)
+    assert swap_intervals(entry, "rise_constraint", every, records) == found
 
 
 def test_a_swap_search_lands_where_the_states_cross(searches):
     entry = group_of(measured(searches, planes), "SCE", SETUP)
-    assert swap_intervals(entry, "rise_constraint") == [(0, 0), (1, 0), (2, 0)]
+    every = midpoint_rows(entry, "rise_constraint", lambda i, j: True)
+    records = midpoint_records(entry, "rise_constraint")
+    assert swap_intervals(entry, "rise_constraint", every, records) == [(0, 0), (1, 0), (2, 0)]
 
     def run(trials):
         return [record_of(s, planes(s)) for s in trials]

@@ -22,7 +22,7 @@ from .constraintgrid import (COMMAND as GRID_COMMAND, GRID_PATH, ROUND_CORNERS, 
 from .constraints import CLOCK as CLOCK_PIN
 from .constraints import PULSE as PULSE_TYPE
 from .constraints import (CHECK_BOUND_NS, CI_SUBSET, EVERY_POINT, cell_searches, check_problems,
-                          combined_check, combined_left_out_problems, kit_grid,
+                          combined_check, combined_left_out_problems, grid_rows, kit_grid,
                           measure_constraints, planned, read_constraints, select,
                           pulse_direct, table_at, table_checks, time_trials, write_constraints,
                           written_constraints)
@@ -44,7 +44,7 @@ from .netlist import read_subckt
 from .pending import left_out, read_pending
 from .repairs import run_repairs
 from .shiftreport import idvg_report, shift_report
-from .spice import limit_processes, usage
+from .spice import file_digest, limit_processes, usage
 from .study import (build_study, extraction_report, histogram_report, index_point_report,
                     cell_median_report, load_index_errors, side_state_report, side_state_study,
                     written_tables)
@@ -219,10 +219,12 @@ def stage_flop(kit, cell, corner, netlist, mode, workers, subset=None):
         fresh = read_constraints(fresh_path)
         if json.loads(json.dumps(subset)) != fresh.get("subset"):
             raise FlowError(f"{fresh_path} holds the subset {fresh.get('subset')}, not {subset}")
-    data = measure_constraints(kit, corner, netlist, BUILD,
-                               committed["grid"], workers, subset,
-                               every=corner["name"] in EVERY_POINT, fresh=fresh,
-                               kinks=tt_kinks(committed))
+    if subset is None and corner["name"] in ROUND_CORNERS:
+        data = round_data(cell, corner["name"], committed, netlist)
+    else:
+        data = measure_constraints(kit, corner, netlist, BUILD, committed["grid"], workers,
+                                   subset, every=corner["name"] in EVERY_POINT, fresh=fresh,
+                                   kinks=tt_kinks(committed))
 
     # The kink of each pulse table searched again where the grid records it
     data["kinks"] = confirm_kinks(kit, data, committed, corner, netlist, workers, BUILD)
@@ -276,6 +278,28 @@ def stage_flop_report(kit, workers):
     print(f"wrote {output}")
 
 
+def round_path(cell, corner_name):
+    return BUILD / "constraints" / "grid" / f"{full_name(cell)}.{corner_name}.json"
+
+
+def round_data(cell, corner_name, committed, netlist):
+    """The constraint data of the last round of make constraint-grid at a corner of its
+    rounds, which searched and checked the committed grid there; data of another grid
+    or netlist are refused."""
+    path = round_path(cell, corner_name)
+    if not path.is_file():
+        raise FlowError(f"{path} not found; the constraints of {corner_name} come from the "
+                        f"rounds of `{GRID_COMMAND}`, which must run first")
+    data = read_constraints(path)
+    if data.get("grid") != json.loads(json.dumps(grid_rows(committed["grid"]))):
+        raise FlowError(f"{path} was searched on another grid than {GRID_PATH}; run "
+                        f"`{GRID_COMMAND}` again")
+    if data.get("netlist_digest") != file_digest(netlist):
+        raise FlowError(f"{path} was searched on another netlist than {netlist}; run "
+                        f"`{GRID_COMMAND}` again")
+    return data
+
+
 def stage_constraint_grid(kit, workers):
     """The rounds of added points at tt and eol_idle, written as the committed grid."""
     cell = FLOP_CELL
@@ -288,7 +312,7 @@ def stage_constraint_grid(kit, workers):
                         {name: load_corner(kit, name) for name in ROUND_CORNERS}, workers, BUILD)
     path = write_grid(found)
     for name, data in found["data"].items():
-        write_constraints(data, BUILD / "constraints" / "grid" / f"{full_name(cell)}.{name}.json")
+        write_constraints(data, round_path(cell, name))
     print(f"wrote {path}")
 
 

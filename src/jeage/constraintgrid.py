@@ -8,8 +8,9 @@ from collections import defaultdict
 from dataclasses import replace
 
 from .constraints import (CELL, CHECK_SPAN_NS, CHECK_STEPS, CLOCK, PULSE, PULSE_SPAN_NS, TABLES,
-                          added_points, cell_searches, describe_state, kit_grid,
-                          measure_constraints, run_searches, table_at, warm_bracket)
+                          added_points, cell_searches, describe_state, kit_grid, known_records,
+                          measure_constraints, misses, run_searches, same_point, table_at,
+                          warm_bracket)
 from .errors import FlowError
 from .files import read_toml
 from .kit import full_name, project_path
@@ -19,16 +20,17 @@ COMMAND   = "make constraint-grid"
 
 # Corners whose rounds of added points make the grid
 ROUND_CORNERS = ("tt", "eol_idle")
-REFINE_ROUNDS = 3
+REFINE_ROUNDS = 2
 
 # The kink's clock slew and a state swap's data slew are bisected below these
 # widths in ns; a slew error moves a table there by less than twice as much
 KINK_RESOLUTION_NS = 0.0002
 SWAP_RESOLUTION_NS = 0.002
 
-# The pin whose two stored states a table takes the larger of. Neighbours whose
-# two states lie within SWAP_TIE_NS at either end hold the swap at that end, as
-# a swap point written in an earlier round does.
+# The pin whose two stored states a table takes the larger of. A swap is searched
+# where the check between two neighbours misses. Neighbours whose two states lie
+# within SWAP_TIE_NS at either end hold the swap at that end, as a swap point
+# written in an earlier round does.
 SWAP_PIN    = "SCE"
 SWAP_TIE_NS = 0.0005
 
@@ -193,9 +195,12 @@ def pulse_variants(searches, table):
 # State swaps of the scan enable
 # ---------------------------------------------------------------------------
 
-def swap_intervals(entry, table):
+def swap_intervals(entry, table, rows, records):
     """(row, j) of every pair of neighbouring points along the data slew whose
-    larger stored state differs, where neither end is a tie."""
+    larger stored state differs, where neither end is a tie and the check at the
+    midpoint between them misses while each state's own table holds its direct
+    search there, so that the swap and not the bend of a state makes the miss.
+    ROWS and RECORDS are the check rows and check searches of the same data."""
     chosen = entry["chosen"][table]
     states = list(entry["by_state"][table].values())
     if len(states) != 2:
@@ -204,8 +209,26 @@ def swap_intervals(entry, table):
     def tie(i, j):
         return abs(states[0][i][j] - states[1][i][j]) <= SWAP_TIE_NS
 
+    def missed(x, y):
+        return any(row["misses"] and (row["pin"], row["timing_type"], row["table"])
+                   == (entry["pin"], entry["timing_type"], table)
+                   and same_point(row["point"], (x, y)) for row in rows)
+
+    def states_hold(x, y):
+        own = [r for r in records if (r["pin"], r["timing_type"], r["table"]) == (
+            entry["pin"], entry["timing_type"], table)
+            and same_point((r["clock_slew"], r["pin_slew"]), (x, y))]
+        if len(own) != len(states):
+            return False
+        return not any(misses(r["value_ns"], table_at(
+            {**entry, table: entry["by_state"][table][r["state"]]}, table, (x, y)))
+            for r in own)
+
+    index_1, index_2 = entry["index_1"], entry["index_2"]
     return [(i, j) for i, row in enumerate(chosen) for j in range(len(row) - 1)
-            if row[j] != row[j + 1] and not tie(i, j) and not tie(i, j + 1)]
+            if row[j] != row[j + 1] and not tie(i, j) and not tie(i, j + 1)
+            and missed(index_1[i], 0.5 * (index_2[j] + index_2[j + 1]))
+            and states_hold(index_1[i], 0.5 * (index_2[j] + index_2[j + 1]))]
 
 
 def swap_search(entry, table, row, column, searches, run, resolution=SWAP_RESOLUTION_NS):
@@ -272,12 +295,14 @@ def refine_grid(kit, netlists, corners, workers, build, start=None, log=print):
     grid = start or kit_grid(kit, CELL)
     function, _, load = cell_searches(kit, CELL, grid)
     kinks, swaps, rounds = {}, [], []
+    known = {name: {} for name in ROUND_CORNERS}
     for number in range(REFINE_ROUNDS + 1):
         data, fresh = {}, None
         for name in ROUND_CORNERS:
-            data[name] = measure_constraints(kit, corners[name], netlists[name],
-                                             build, grid, workers,
-                                             every=True, fresh=fresh, log=log)
+            data[name] = measure_constraints(kit, corners[name], netlists[name], build, grid,
+                                             workers, every=True, fresh=fresh,
+                                             known=known[name], log=log)
+            known[name].update(known_records(data[name]))
             fresh = fresh or data[name]
         added = defaultdict(lambda: [set(), set()])
 
@@ -361,7 +386,8 @@ def state_swaps(searches, data, run):
             continue
         for table in TABLES:
             if table in entry:
-                for row, column in swap_intervals(entry, table):
+                for row, column in swap_intervals(entry, table, data["off_grid"]["rows"],
+                                                  data["off_grid"]["searches"]):
                     tasks.append(lambda entry=entry, table=table, row=row, column=column:
                                  swap_search(entry, table, row, column, searches, run))
     return tasks

@@ -18,7 +18,7 @@ from .grid import interpolate, interval
 from .kit import Kit, full_name, load_corner, project_path, short_name
 from .kitlib import attribute, describe_cell, read_cell, vector
 from .logic import Function, describe_state, side_states
-from .spice import Job, cached_results, render, run_jobs, store_results, usage
+from .spice import Job, cached_results, file_digest, render, run_jobs, store_results, usage
 
 CELL          = "sdfxtp_1"
 CLOCK         = "CLK"
@@ -1100,12 +1100,14 @@ def planned(searches, every):
 
 
 def measure_constraints(kit, corner, netlist, build, grid, workers=WORKERS, subset=None,
-                        every=True, fresh=None, kinks=None, cell=CELL, log=print):
+                        every=True, fresh=None, kinks=None, known=None, cell=CELL, log=print):
     """Constraint groups of CELL at CORNER on GRID, with the off-grid check, as plain data.
 
     Every cell of every table is checked at its centre and, with EVERY, at the
     midpoints of its edges. With FRESH, the tt data of the same grid, each grid
-    search starts from its tt value.
+    search starts from its tt value. KNOWN holds records of earlier searches at
+    this corner by search_key: a grid point found there is not searched again,
+    so a check point that becomes a grid point keeps its search as the grid value.
     """
     function, searches, load = cell_searches(kit, cell, grid)
     searches = select(searches, subset, kinks)
@@ -1114,12 +1116,17 @@ def measure_constraints(kit, corner, netlist, build, grid, workers=WORKERS, subs
             raise FlowError(f"corner {corner['name']} cannot start from its own constraint data")
         values = fresh_values(fresh)
         searches = [warmed(s, values) for s in searches]
+    known = known or {}
+    reused = {s: known[key_of(s)] for s in searches if key_of(s) in known}
     counts = planned(searches, every)
-    log(f"{full_name(cell)} {corner['name']}: {counts['searches']} grid searches and "
-        f"{counts['check_searches']} check searches, at most {counts['trials']} transients")
+    log(f"{full_name(cell)} {corner['name']}: {counts['searches']} grid searches, of which "
+        f"{len(reused)} were searched as check points before, and {counts['check_searches']} "
+        f"check searches, at most {counts['trials']} transients")
     start_wall, start_cpu = usage()
-    records = run_searches(function, searches, netlist, corner, load, workers, build, cell,
-                           widen=fresh is not None)
+    missing = [s for s in searches if s not in reused]
+    found = dict(zip(missing, run_searches(function, missing, netlist, corner, load, workers,
+                                           build, cell, widen=fresh is not None)))
+    records = [reused.get(s) or found[s] for s in searches]
     entries = constraint_entries(searches, records)
 
     # Direct bisection at the check points of every cell
@@ -1133,7 +1140,10 @@ def measure_constraints(kit, corner, netlist, build, grid, workers=WORKERS, subs
     # Children's CPU counts every ngspice process of this Python process, so a
     # build that runs other cells beside this one inflates it
     return {"cell": full_name(cell), "corner": corner["name"], "netlist": str(netlist),
-            "load_pf": load, "degrade_pct": DEGRADE_PCT, "subset": subset, "counts": counts,
+            "netlist_digest": file_digest(Path(netlist)), "load_pf": load,
+            "degrade_pct": DEGRADE_PCT, "subset": subset, "counts": counts,
+            "reused": len(reused),
+            "grid": grid_rows(grid),
             "usage": {"wall_s": end_wall - start_wall, "cpu_s": end_cpu - start_cpu},
             "fresh_corner": fresh["corner"] if fresh else None,
             "constraints": entries, "searches": records,
@@ -1161,6 +1171,21 @@ def key_of(search):
 def record_key(record):
     return search_key(record["timing_type"], record["pin"], record["table"], record["state"],
                       record["data_rises"], record["clock_slew"], record["pin_slew"])
+
+
+def grid_rows(grid):
+    """GRID as sorted rows of pin, timing type and index vectors, as JSON holds it."""
+    return [[pin, timing_type, list(index_1), None if index_2 is None else list(index_2)]
+            for (pin, timing_type), (index_1, index_2) in sorted(grid.items())]
+
+
+def known_records(data):
+    """Every grid and check record of constraint DATA by search_key; a check record
+    stands for a grid point that a later round adds."""
+    found = {}
+    for record in data["searches"] + data["off_grid"]["searches"]:
+        found.setdefault(record_key(record), record)
+    return found
 
 
 def fresh_values(fresh):
