@@ -1020,36 +1020,49 @@ edge that moves it. The Liberty holds the ff group with the kit's next state
 and the test_cell with the signal_type of SCD, SCE and Q.
 
 The constraints follow section 10 of the plan. Setup and hold of D, SCD and
-SCE to the rising CLK are searched on the kit's 3 by 3 grid, rising and
-falling, with SCE at both stored levels where D and SCD differ and the larger
-of the two written. A setup trial passes when Q takes the new value and the
-CLK to Q delay stays within 10 % of its value with a long setup. A hold trial
-passes when Q keeps the captured value within the same 10 %. Both ends of the
-bracket, -1 to +2 ns, are simulated first, and a search fails unless exactly
-one end passes. Fourteen bisection steps follow, and the passing end is
-written. The CLK pulse widths are searched from slew/0.6, the shortest
-full-swing pulse, to 1 ns more, and the floor is written where it passes. Q
-carries the kit's first load. Each search runs in one ngspice process with
-the bisection inside ``.control``, and Python judges every trial again from
-its measures. The full set is 156 searches of at most 2652 transients.
-One setup trial takes 1.28 to 1.92 s in ngspice's own count of the
-transient, 1780 timepoints over 8.73 ns, while parsing the models takes 8.5
-to 10.5 s (``make trial-time``, three runs), so a search of 17 trials parses
-the models once.
+SCE to the rising CLK are searched on one committed grid,
+``tech/constraint_grid.toml``, rising and falling, with SCE at both stored
+levels where D and SCD differ and the larger of the two written. A setup
+trial passes when Q takes the new value and the CLK to Q delay stays within
+10 % of its value with a long setup. A hold trial passes when Q keeps the
+captured value within the same 10 %. Both ends of the bracket, -1 to +2 ns
+at tt, are simulated first, and a search fails unless exactly one end
+passes. Fourteen bisection steps follow, and the passing end is written.
+The CLK pulse widths are searched from slew/0.6, the shortest full-swing
+pulse, to 1 ns more. Both ends are simulated, the floor is written where the
+floor and the top pass, and a search whose floor passes while its top fails
+stops the run. Q carries the kit's first load. The searches of one side
+state and data edge share an ngspice process, eight at most, with the
+bisection inside ``.control``, and Python judges every trial again from its
+measures. Each search is cached under the deck it would have alone, so a
+search reached again in another group is not run twice.
 
-Each table is then set against a direct search at one point off its grid,
-the centre of its first cell for a rise table and of its last cell for a
-fall table, within the specification's 2 ps. A table that misses gains the
-midpoints of that cell, its group is searched at the new points, and it is
-checked again at the centre of its new cell, for at most three rounds. A
-table that still misses is left out of the written library and listed in
-``signoff/pending`` by name with its error, and the build stops when such a
-table has no row or a passing one keeps one. On the kit's grid 11 of the 14
-tables missed, the worst the high pulse width at 0.255 ns by 72.2 ps. Three
-rounds added 454 searches, and every table now passes, the worst SCE
-hold_rising rise_constraint at 0.040625 ns by -1.60 ps
-(``reports/sdfxtp_1.md``, ``make flop-report``, which runs all 678 searches
-and signoff's reference check).
+The reference trial of a setup or hold search moves the data 1.5 ns clear of
+the clock ramp, plus half of both ramps, the clock phases before the measured
+edge last a ramp and 1 ns, and a trial ends 1.5 ns after the measured edge.
+``make trial-time`` times one setup and one hold trial alone at the kit's
+slowest grid point, where the frame is longest, and the model parse without
+them.
+
+The grid is made by the rounds of ``make constraint-grid`` at tt and at
+eol_idle, the corner that moves furthest from tt. A round searches the grid
+at both corners, eol_idle from the tt values, and checks every cell of every
+table against a direct bisection at its centre and at the midpoints of its
+four edges, within the specification's 2 ps. A check search starts from the
+table's own value plus or minus 16 ps, with eight steps, and widens to 200 ps
+a side and then to the full bracket when both ends agree. A missed edge
+midpoint adds its coordinate on that axis and a missed centre adds both, and
+a check point that becomes a grid point keeps its search as the grid value.
+In the first round the clock slew at which each pulse-width table meets its
+floor is found by bisection, below 0.2 ps of slew, at both corners, and
+written as an index point. Where the larger SCE state changes between two
+neighbours along the data slew and the check between them misses while each
+state alone holds it, the data slew of the swap is found by bisection and
+written as an index point. The rounds stop when no point is added or after
+two rounds of added points, and the grid of the last round is written with
+its rounds. Its data are the constraints of tt and eol_idle, and a build of
+either corner refuses them when they were searched on another grid or
+netlist.
 
 The table below gives the kit medians of sdfxtp_1 from ``make flop-report``.
 The delay and transition median is the per-cell check, and the constraint
@@ -1100,60 +1113,27 @@ all six. CLK to Q screens the four routes again at each corner and runs the
 halved grid for those kept, two routes at age_1s, age_1e4s and age_1e8s
 (338 transients) and three at the eol corners (507 transients).
 
-The constraints of an aged corner are searched on the grids of the tt
-constraints, the points that the tt rounds added included, so that every
-aged table has the tt index. Each of the 610 searches starts from the tt
-value of its own point, side state and data edge, with the bracket at that
-value plus or minus 200 ps, and a pulse width bracket never starts below
-its floor. Both ends are simulated first, and a search fails unless exactly
-one passes, or the floor passes for a pulse width. Eleven bisection steps
-follow, which leave 0.195 ps, below the plan's 0.2 ps. At an aged corner the
-searches of one side state and data edge share an ngspice process, eight
-at most, so that the models are parsed once a group, in 86 groups and at
-most 8540 transients a corner. An ngspice test runs two searches alone and
-grouped and finds the same values. The grouped decks leave the corner out
-of their title, so eol_skewed, whose netlist equals that of eol_uniform
-since the skewed workload sets no pin of sdfxtp_1, reads eol_uniform's
-results.
-
-The off-grid check runs at eol_idle in the release, the corner whose scan
-enable is never set, with each direct search warm-started from the tt direct
-search at the same point. The table below gives its result. Thirteen of the
-14 tables lie within 2 ps, and SCE setup_rising fall_constraint misses by
-+2.04 ps at the centre of its last cell. Inside that cell the larger of the
-two SCE states changes from point to point, so the interpolated maximum lies
-above the direct one. The table is left out of eol_idle and of eol_worst and
-stands in ``signoff/pending`` with its figures, and the SCE setup group keeps
-its rise table. The other aged corners are not checked off the grid, and
-their constraint data say so.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Table
-     - Point ns
-     - Table less direct ps
-   * - D setup_rising rise, fall
-     - 0.040625, 0.040625 and 1.25, 1.25
-     - -0.09, -0.92
-   * - D hold_rising rise, fall
-     - 0.255, 0.255 and 1.25, 1.25
-     - +1.46, +0.88
-   * - SCD setup_rising rise, fall
-     - 0.040625, 0.040625 and 1.25, 1.25
-     - -0.27, -0.59
-   * - SCD hold_rising rise, fall
-     - 0.040625, 0.040625 and 1.25, 1.25
-     - -1.15, +0.70
-   * - SCE setup_rising rise, fall
-     - 0.255, 0.255 and 1.25, 1.25
-     - -1.15, +2.04 (miss)
-   * - SCE hold_rising rise, fall
-     - 0.040625, 0.040625 and 1.25, 1.25
-     - -1.55, +0.23
-   * - CLK min_pulse_width rise, fall
-     - 0.040625 and 1
-     - +1.25, -0.00
+The constraints of every aged corner are searched on the committed grid, so
+that every corner's table has the same index. tt and eol_idle take the data
+of the last round of ``make constraint-grid``, which searched and checked
+that grid at every point. Each search of the other aged corners starts from
+the tt value of its own point, side state and data edge, with the bracket at
+that value plus or minus 200 ps, and a pulse width bracket never starts below
+its floor. Eleven bisection steps leave 0.195 ps, below the plan's 0.2 ps,
+and a bracket whose ends agree widens to the full one. These corners are
+checked at the centre of every cell, which is a sample, and eol_worst at the
+same centres against the largest of the three end-of-life corners' direct
+searches, which it reuses. A table that misses anywhere is left out of its
+corner and of eol_worst and stands in ``signoff/pending`` with its worst
+figure. The decks leave the corner out of their title, so eol_skewed, whose
+netlist equals that of eol_uniform since the skewed workload sets no pin of
+sdfxtp_1, reads eol_uniform's results. Every build prints its count of grid
+and check searches before it runs, and each corner's constraint data hold
+the wall and CPU time of its searches. ``reports/sdfxtp_1.md`` (``make
+flop-report``, after ``make release``) gives per corner and table the count
+of check points, the misses and the worst error, and the pulse widths at the
+clock slews where finding P2 of the design review read the eol_idle tables
+across their kink.
 
 eol_worst takes CLK to Q by the rule of section 12, and for each constraint
 point the largest setup, the largest hold and the longest pulse width of the

@@ -12,7 +12,8 @@ after the ageing runs. Each finding keeps its number, and its row gives the fail
 severity, the fix in the flow and the test or run that covers it. Where
 nothing in the repository covers a finding yet, the row says open and names
 the part of the flow that will cover it. Finding R13 comes from a probe run
-made after the review.
+made after the review. Section 7 records findings P1 to P5 and K1 to K4 of
+the review after the flip-flop, given in its section 5, in the same form.
 
 The coverage column states what the repository holds now, which is the
 age-zero flow and the aged corners of the combinational and three-state

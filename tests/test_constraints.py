@@ -1579,3 +1579,47 @@ def test_a_grid_of_another_cell_fails(tmp_path):
     path.write_text(path.read_text().replace(CELL, "sky130_fd_sc_hd__dfxtp_1"))
     with pytest.raises(FlowError, match="is for sky130_fd_sc_hd__dfxtp_1, not"):
         read_grid(path, KIT_GROUPS)
+
+
+# ---------------------------------------------------------------------------
+# The rounds' data as a build's constraints
+# ---------------------------------------------------------------------------
+
+def rounds_data(tmp_path, monkeypatch, grid):
+    import jeage.cli as cli
+
+    monkeypatch.setattr(cli, "BUILD", tmp_path)
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text("* stand-in netlist\n")
+    data = {"cell": CELL, "corner": "tt", "constraints": [], "searches": [],
+            "grid": constraints.grid_rows(grid), "netlist_digest": constraints.file_digest(netlist)}
+    path = cli.round_path("sdfxtp_1", "tt")
+    path.parent.mkdir(parents=True)
+    constraints.write_constraints(data, path)
+    return cli, netlist
+
+
+def test_the_rounds_data_stand_for_the_committed_grid(kit, tmp_path, monkeypatch):
+    grid = kit_grid(kit)
+    cli, netlist = rounds_data(tmp_path, monkeypatch, grid)
+    assert cli.round_data("sdfxtp_1", "tt", {"grid": grid}, netlist)["corner"] == "tt"
+
+
+def test_rounds_data_of_another_grid_or_netlist_are_refused(kit, tmp_path, monkeypatch):
+    grid = kit_grid(kit)
+    cli, netlist = rounds_data(tmp_path, monkeypatch, grid)
+    other = dict(grid)
+    other[("CLK", PULSE)] = ([0.01, 0.1, 0.5, 1.5], None)
+    with pytest.raises(FlowError, match="searched on another grid"):
+        cli.round_data("sdfxtp_1", "tt", {"grid": other}, netlist)
+    netlist.write_text("* another netlist\n")
+    with pytest.raises(FlowError, match="searched on another netlist"):
+        cli.round_data("sdfxtp_1", "tt", {"grid": grid}, netlist)
+
+
+def test_missing_rounds_data_is_an_error(kit, tmp_path, monkeypatch):
+    import jeage.cli as cli
+
+    monkeypatch.setattr(cli, "BUILD", tmp_path)
+    with pytest.raises(FlowError, match="must run first"):
+        cli.round_data("sdfxtp_1", "eol_idle", {"grid": kit_grid(kit)}, tmp_path / "cell.sp")

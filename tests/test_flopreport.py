@@ -108,7 +108,7 @@ def test_report_gives_the_medians_and_every_check(tmp_path):
     assert "| age_1s | D | setup_rising | rise_constraint | centres | 4 | 0 | -1.50 |" in text
     assert "1 of 2 tables miss" in text and "`make x`" in text
     assert "| CLK | min_pulse_width | 0.01, 0.0968, 0.5 |  |" in text
-    assert "| 0 | 312 | 528 | 40 | 5 |" in text
+    assert "| 0 | 312 | 528 | 40 | 5 |" in text and "points asked for" in text
     assert "rise_constraint at tt 96.80 ps" in text
     assert "| rise_constraint | 0.102 | 0.1900 | 0.1800 | +10.00 |" in text
     assert "9 grid searches and 16 check searches" in text

@@ -300,16 +300,19 @@ def round_data(cell, corner_name, committed, netlist):
     return data
 
 
-def stage_constraint_grid(kit, workers):
-    """The rounds of added points at tt and eol_idle, written as the committed grid."""
+def stage_constraint_grid(kit, workers, restart=False):
+    """The rounds of added points at tt and eol_idle, written as the committed grid;
+    they go on from the committed grid unless RESTART, which starts on the kit's."""
     cell = FLOP_CELL
     for name in ROUND_CORNERS:
         if not netlist_path(name, cell).is_file():
             raise FlowError(f"netlist {netlist_path(name, cell)} not found; run make "
                             "aged-netlists")
     limit_processes(workers)
+    start = None if restart or not GRID_PATH.is_file() else committed_grid(kit, cell)
     found = refine_grid(kit, {name: netlist_path(name, cell) for name in ROUND_CORNERS},
-                        {name: load_corner(kit, name) for name in ROUND_CORNERS}, workers, BUILD)
+                        {name: load_corner(kit, name) for name in ROUND_CORNERS}, workers, BUILD,
+                        start)
     path = write_grid(found)
     for name, data in found["data"].items():
         write_constraints(data, round_path(cell, name))
@@ -748,7 +751,8 @@ def main(argv=None):
     commands.add_parser("z-capacitance")
     commands.add_parser("flop-report")
     commands.add_parser("trial-time")
-    commands.add_parser("constraint-grid")
+    commands.add_parser("constraint-grid").add_argument(
+        "--restart", action="store_true", help="start the rounds on the kit's grid")
     commands.add_parser("cell-medians").add_argument("--config",
                                                      default="signoff/cell_medians.toml")
     commands.add_parser("ageing-report").add_argument("--config", default="signoff/jeage.toml")
@@ -898,7 +902,7 @@ def main(argv=None):
                       f"{figures['transient_s']:.2f} s for the transient, "
                       f"{figures['timepoints']:.0f} timepoints over {figures['stop_ns']:.2f} ns")
         elif arguments.command == "constraint-grid":
-            stage_constraint_grid(kit, arguments.jobs)
+            stage_constraint_grid(kit, arguments.jobs, arguments.restart)
         elif arguments.command == "flop-report":
             stage_flop_report(kit, arguments.jobs)
         elif arguments.command == "z-capacitance":

@@ -114,8 +114,9 @@ def flop_report(kit, checks, committed, kink_points, reference_folder, output, c
         lines.append(f"| {pin} | {timing_type} | {', '.join(f'{v:g}' for v in index_1)} | "
                      f"{', '.join(f'{v:g}' for v in index_2) if index_2 else ''} |")
     lines += ["", "The rounds that made the grid are given below, with the searches of both "
-              "corners, their check points and misses, and the index points each round added.",
-              "", "| round | searches | check points | misses | points added |",
+              "corners, their check points and misses, and the index points that the misses "
+              "asked for. Those of every round but the last were added to the grid.",
+              "", "| round | searches | check points | misses | points asked for |",
               "|---|---|---|---|---|"]
     for entry in committed["rounds"]:
         lines.append(f"| {entry['number']} | {entry['searches']} | {entry['checks']} | "
