@@ -1087,16 +1087,15 @@ the constraints against direct runs.
    * - setup, hold and pulse width entries
      - 12.88
 
-On the release Liberty, with every constraint table, ``signoff run
-signoff/sdfxtp_1.toml`` ends SIGNOFF PASS, with liberty 7 of 7, the
-reference check, logic 1 of 1 and arcs 35 of 35, which hold the setup, hold
-and pulse width items of every pin. CI builds the fixed subset of
-``CI_SUBSET`` in ``src/jeage/constraints.py``, D hold_rising and SCE
-setup_rising rise tables on the first cell of their grid and the CLK low
-pulse on the last interval of its index, 16 searches and 5 checks. Their
-check cells are those of the release, which the rounds leave as they are, so
-CI repeats the release's check of those tables, and it signs off that
-Liberty with the same configuration.
+CI builds the fixed subset of ``CI_SUBSET`` in ``src/jeage/constraints.py``
+on the committed grid, with no rounds: the D hold_rising and SCE setup_rising
+rise tables over the grid points from 0.01 to 0.5 ns in both slews, and the
+CLK high pulse (rise_constraint) from 0.01 ns to its tt kink, 31 grid
+searches and 50 check searches, which ``make flop`` prints before it runs.
+Every cell of those tables is checked at tt at its centre and four edge
+midpoints, the pulse table's points below the kink bisect, and the kink is
+searched again and must land within two resolutions of the grid's. CI signs
+off that Liberty with ``signoff/sdfxtp_1.toml``.
 
 ``.ci/run`` takes 2649 s on two cores and 1802 s on eight
 (``reports/budget.md``, ``jeage budget``), against the plan's 2700 s on two

@@ -1453,6 +1453,13 @@ def test_a_kink_search_lands_just_above_the_later_kink(searches):
     assert trials == [4] + [2] * len(found["steps"])
 
 
+def test_a_kink_search_starts_where_one_edge_passes_at_the_low_end(searches):
+    # The table's floor fails at 0.3 ns, where only the falling data edge passes
+    variants = pulse_variants(searches, "rise_constraint")
+    found = kink_search(variants, (0.3, 0.5), floor_run({True: 0.3137, False: 0.29}))
+    assert 0.3137 <= found["slew"] < 0.3137 + KINK_RESOLUTION_NS
+
+
 def test_a_kink_search_whose_floor_passes_at_the_low_end_fails(searches):
     variants = pulse_variants(searches, "rise_constraint")
     with pytest.raises(FlowError, match="the floor must fail at 0.32 ns and pass at 0.5 ns"):

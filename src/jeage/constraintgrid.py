@@ -164,13 +164,14 @@ def kink_search(searches, interval, run, resolution=KINK_RESOLUTION_NS):
     """Clock slew at which the floor starts to pass for every data edge of SEARCHES,
     by bisection of INTERVAL. RUN gives the records of a list of searches.
 
-    The floor must fail at the low end and pass at the high end. Returns the
-    passing end of the final bracket and every step.
+    The floor of the table, the larger over the data edges, must fail at the
+    low end (for some edge) and pass at the high end (for every edge). Returns
+    the passing end of the final bracket and every step.
     """
     low, high = interval
     ends = run(floor_trials(searches, low) + floor_trials(searches, high))
     half = len(searches)
-    if any(r["low"]["passes"] for r in ends[:half]) or not all(r["low"]["passes"]
+    if all(r["low"]["passes"] for r in ends[:half]) or not all(r["low"]["passes"]
                                                                  for r in ends[half:]):
         raise FlowError(f"kink search of {searches[0].table}: the floor must fail at {low} ns "
                         f"and pass at {high} ns")
