@@ -1158,7 +1158,12 @@ draws one leakage state fewer. ``signoff run signoff/sdfxtp_1.toml
 The ageing of sdfxtp_1 is given below as the ratio k of aged to fresh values
 by least squares, with the mean change of each constraint kind over every
 point of its tables (``reports/ageing.md`` section 3, ``make
-ageing-report``). Setup grows with age and hold falls further below zero, so
+ageing-report``). These figures are those of the release at 13e97aa, whose
+constraint tables were checked at one point each. The release on the
+committed grid leaves every constraint table out of every corner after its
+check of every cell, so ``make ageing-report`` was not run again on it, and
+the report's constraint gaps of eol_worst to its netlist have no table to
+compare yet. Setup grows with age and hold falls further below zero, so
 an aged flip-flop needs its data earlier and may release it sooner. Hold
 moves most at eol_idle, where the two PMOS on SCE are stressed all the time,
 and CLK to Q rises less there than at eol_uniform (k of 1.0201 against

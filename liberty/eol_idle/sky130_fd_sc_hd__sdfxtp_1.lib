@@ -210,22 +210,6 @@ library ("jeage_sky130_fd_sc_hd__tt_025C_1v80_eol_idle") {
       "0.0000000000, 1.2500000000, 2.5000000000" \
     );
   }
-    lu_table_template ("vio_4_4_1") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4");
-        index_2("1, 2, 3, 4");
-    }
-    lu_table_template ("constraint_6_0_1") {
-        variable_1 : "related_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6");
-    }
-    lu_table_template ("vio_7_7_1") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7");
-        index_2("1, 2, 3, 4, 5, 6, 7");
-    }
     cell ("sky130_fd_sc_hd__sdfxtp_1") {
         area : 26.2752000000;
         cell_leakage_power : 0.0186264214;
@@ -400,18 +384,6 @@ library ("jeage_sky130_fd_sc_hd__tt_025C_1v80_eol_idle") {
                     values("0.0233338839, 0.0232073435, 0.0229971026, 0.0227521205, 0.0224848155, 0.0224115441, 0.0228642178");
                 }
             }
-            timing () {
-                rise_constraint ("constraint_6_0_1") {
-                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    values("0.1654958288, 0.1710899949, 0.2208333333, 0.4250000000, 0.8333333333, 2.5000000000");
-                }
-                fall_constraint ("constraint_6_0_1") {
-                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    values("0.2758829753, 0.2835390270, 0.3033472200, 0.4250000000, 0.8333333333, 2.5000000000");
-                }
-                related_pin : "CLK";
-                timing_type : "min_pulse_width";
-            }
         }
         pin ("D") {
             direction : "input";
@@ -431,52 +403,6 @@ library ("jeage_sky130_fd_sc_hd__tt_025C_1v80_eol_idle") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     values("0.0080717882, 0.0079286159, 0.0077368792, 0.0075976836, 0.0075673860, 0.0077153195, 0.0082572439");
                 }
-            }
-            timing () {
-                rise_constraint ("vio_7_7_1") {
-                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1382690430, 0.1596923828, 0.1805664063, 0.2175537109, 0.2733886719, 0.3443725586, 0.3876831055", \
-                        "0.1126342773, 0.1340576172, 0.1549438477, 0.1922851563, 0.2483032227, 0.3192871094, 0.3620239258", \
-                        "0.0932128906, 0.1146362305, 0.1353271484, 0.1724975586, 0.2276000977, 0.2974975586, 0.3396850586", \
-                        "0.0726806641, 0.0942993164, 0.1149902344, 0.1510620117, 0.2032226562, 0.2703735352, 0.3111083984", \
-                        "0.0573242187, 0.0787475586, 0.0992553711, 0.1344116211, 0.1840209961, 0.2467529297, 0.2845458984", \
-                        "0.0511962891, 0.0724365234, 0.0927612305, 0.1271728516, 0.1751342773, 0.2345581055, 0.2703369141", \
-                        "0.0584716797, 0.0795288086, 0.0996704102, 0.1335327148, 0.1811279297, 0.2389038086, 0.2735717773");
-                }
-                fall_constraint ("vio_7_7_1") {
-                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2251464844, 0.2475341797, 0.2726684570, 0.3253295898, 0.4331054688, 0.6308349609, 0.7930419922", \
-                        "0.2018920898, 0.2242675781, 0.2492187500, 0.3020751953, 0.4100219727, 0.6075805664, 0.7697875977", \
-                        "0.1832031250, 0.2055908203, 0.2307250977, 0.2833862305, 0.3915283203, 0.5885375977, 0.7505615234", \
-                        "0.1548339844, 0.1770263672, 0.2021728516, 0.2550170898, 0.3631591797, 0.5594360352, 0.7220092773", \
-                        "0.1175048828, 0.1396972656, 0.1648315430, 0.2178710937, 0.3256591797, 0.5212036133, 0.6837646484", \
-                        "0.0743408203, 0.0969116211, 0.1222290039, 0.1752563477, 0.2823364258, 0.4764038086, 0.6385986328", \
-                        "0.0520874023, 0.0750122070, 0.1005126953, 0.1539184570, 0.2608276367, 0.4534179687, 0.6148681641");
-                }
-                related_pin : "CLK";
-                timing_type : "setup_rising";
-            }
-            timing () {
-                rise_constraint ("vio_4_4_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0773071289, -0.2025146484, -0.2558837891, -0.2819091797", \
-                        "-0.0277221680, -0.1481689453, -0.2019042969, -0.2314331055", \
-                        "-0.0243286133, -0.1436767578, -0.1964965820, -0.2260253906", \
-                        "-0.0337890625, -0.1524047852, -0.2048706055, -0.2340087891");
-                }
-                fall_constraint ("vio_4_4_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1000122070, -0.2976806641, -0.4427001953, -0.5576538086", \
-                        "-0.0177856445, -0.2219970703, -0.3962768555, -0.5373291016", \
-                        "0.0196899414, -0.1869140625, -0.3637695312, -0.5094238281", \
-                        "0.0388549805, -0.1695922852, -0.3477294922, -0.4950317383");
-                }
-                related_pin : "CLK";
-                timing_type : "hold_rising";
             }
         }
         pin ("Q") {
@@ -579,58 +505,6 @@ library ("jeage_sky130_fd_sc_hd__tt_025C_1v80_eol_idle") {
                     values("0.0126155904, 0.0125183001, 0.0123791592, 0.0122554432, 0.0121671667, 0.0121346662, 0.0123274760");
                 }
             }
-            timing () {
-                rise_constraint ("vio_7_7_1") {
-                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1666381836, 0.1851318359, 0.2027221680, 0.2358520508, 0.2907836914, 0.3669189453, 0.4177490234", \
-                        "0.1410034180, 0.1594970703, 0.1770874023, 0.2102172852, 0.2653198242, 0.3416381836, 0.3924682617", \
-                        "0.1212036133, 0.1398925781, 0.1572875977, 0.1904296875, 0.2447998047, 0.3205810547, 0.3710449219", \
-                        "0.1005004883, 0.1191894531, 0.1365844727, 0.1695434570, 0.2226318359, 0.2956420898, 0.3446533203", \
-                        "0.0847656250, 0.1034545898, 0.1208496094, 0.1536132813, 0.2057861328, 0.2762451172, 0.3224975586", \
-                        "0.0782714844, 0.0969482422, 0.1143432617, 0.1473144531, 0.1994873047, 0.2686523438, 0.3132446289", \
-                        "0.0853637695, 0.1038574219, 0.1212646484, 0.1540283203, 0.2063842773, 0.2753784180, 0.3194213867");
-                }
-                fall_constraint ("vio_7_7_1") {
-                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2794067383, 0.3051269531, 0.3294067383, 0.3777954102, 0.4740234375, 0.6560913086, 0.8117797852", \
-                        "0.2550292969, 0.2807617188, 0.3052368164, 0.3534301758, 0.4498535156, 0.6319213867, 0.7876098633", \
-                        "0.2361816406, 0.2620849609, 0.2863647461, 0.3347534180, 0.4311767578, 0.6130615234, 0.7687377930", \
-                        "0.2090942383, 0.2349975586, 0.2592773438, 0.3076660156, 0.4042724609, 0.5865112305, 0.7431152344", \
-                        "0.1741577148, 0.2000732422, 0.2243530273, 0.2727294922, 0.3693359375, 0.5521240234, 0.7094360352", \
-                        "0.1339477539, 0.1598632812, 0.1841430664, 0.2325195312, 0.3289428711, 0.5117187500, 0.6699707031", \
-                        "0.1142700195, 0.1403686523, 0.1648315430, 0.2132080078, 0.3092651367, 0.4916625977, 0.6497192383");
-                }
-                related_pin : "CLK";
-                timing_type : "setup_rising";
-            }
-            timing () {
-                rise_constraint ("vio_7_7_1") {
-                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1038452148, -0.1221557617, -0.1395507813, -0.1721313477, -0.2221069336, -0.2879516602, -0.3277832031", \
-                        "-0.0869873047, -0.1054931641, -0.1226928711, -0.1552856445, -0.2050659180, -0.2713012695, -0.3114746094", \
-                        "-0.0772827148, -0.0957885742, -0.1131835938, -0.1455810547, -0.1953735352, -0.2614135742, -0.3021362305", \
-                        "-0.0653808594, -0.0840698242, -0.1014648438, -0.1338745117, -0.1836547852, -0.2495117188, -0.2906127930", \
-                        "-0.0536865234, -0.0721801758, -0.0895751953, -0.1223632813, -0.1723266602, -0.2378173828, -0.2791015625", \
-                        "-0.0499267578, -0.0684326172, -0.0856323242, -0.1184204102, -0.1689331055, -0.2346069336, -0.2759033203", \
-                        "-0.0592163086, -0.0775390625, -0.0945556641, -0.1271484375, -0.1780273438, -0.2440795898, -0.2851806641");
-                }
-                fall_constraint ("vio_7_7_1") {
-                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1284912109, -0.1538574219, -0.1777709961, -0.2263549805, -0.3157104492, -0.4617919922, -0.5816040039", \
-                        "-0.1112792969, -0.1366455078, -0.1605590820, -0.2091308594, -0.2999511719, -0.4493286133, -0.5713256836", \
-                        "-0.1001220703, -0.1252929688, -0.1495849609, -0.1981567383, -0.2902465820, -0.4449707031, -0.5711669922", \
-                        "-0.0836547852, -0.1086547852, -0.1325683594, -0.1809570313, -0.2741210937, -0.4347290039, -0.5685058594", \
-                        "-0.0598999023, -0.0848876953, -0.1088134766, -0.1568237305, -0.2505249023, -0.4160766602, -0.5553466797", \
-                        "-0.0297607422, -0.0554931641, -0.0795898438, -0.1278076172, -0.2214843750, -0.3905151367, -0.5343750000", \
-                        "-0.0142700195, -0.0405517578, -0.0650146484, -0.1135986328, -0.2080200195, -0.3786987305, -0.5245849609");
-                }
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-            }
         }
         pin ("SCE") {
             direction : "input";
@@ -650,44 +524,6 @@ library ("jeage_sky130_fd_sc_hd__tt_025C_1v80_eol_idle") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     values("0.0185296981, 0.0181138978, 0.0177203451, 0.0174466895, 0.0173387578, 0.0174715532, 0.0182528236");
                 }
-            }
-            timing () {
-                rise_constraint ("vio_4_4_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2837768555, 0.3655639648, 0.3838867187, 0.4187133789", \
-                        "0.1770751953, 0.2586669922, 0.2769897461, 0.3170410156", \
-                        "0.1348510742, 0.2170043945, 0.2634521484, 0.3045043945", \
-                        "0.1137084961, 0.2041748047, 0.2688842773, 0.3088500977");
-                }
-                related_pin : "CLK";
-                timing_type : "setup_rising";
-            }
-            timing () {
-                rise_constraint ("vio_7_7_1") {
-                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0862548828, -0.1069580078, -0.1280151367, -0.1651733398, -0.2163940430, -0.2532836914, -0.2556030273", \
-                        "-0.0701538086, -0.0908447266, -0.1115234375, -0.1485107422, -0.1989990234, -0.2362792969, -0.2385986328", \
-                        "-0.0608032227, -0.0816894531, -0.1023803711, -0.1386108398, -0.1883789063, -0.2242187500, -0.2265380859", \
-                        "-0.0496459961, -0.0705200195, -0.0912109375, -0.1272705078, -0.1761230469, -0.2046630859, -0.2067993164", \
-                        "-0.0386718750, -0.0595581055, -0.0802490234, -0.1161254883, -0.1570922852, -0.1768676758, -0.1788208008", \
-                        "-0.0337890625, -0.0568969727, -0.0751708984, -0.0980468750, -0.1234619141, -0.1434326172, -0.1455688477", \
-                        "-0.0164550781, -0.0400878906, -0.0578491211, -0.0809082031, -0.1064941406, -0.1270141602, -0.1293457031");
-                }
-                fall_constraint ("vio_7_7_1") {
-                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1097290039, -0.1343627930, -0.1579101562, -0.2063232422, -0.2941162109, -0.4361694336, -0.5523803711", \
-                        "-0.0907104492, -0.1153442383, -0.1390625000, -0.1876586914, -0.2769165039, -0.4232055664, -0.5417724609", \
-                        "-0.0771850586, -0.1014526367, -0.1253784180, -0.1737792969, -0.2646728516, -0.4163208008, -0.5400024414", \
-                        "-0.0560058594, -0.0802612305, -0.1038085938, -0.1518432617, -0.2440307617, -0.4011840820, -0.5322509766", \
-                        "-0.0256591797, -0.0502807617, -0.0738281250, -0.1216918945, -0.2141967773, -0.3750366211, -0.5114624023", \
-                        "0.0123657227, -0.0131835938, -0.0374633789, -0.0856933594, -0.1785644531, -0.3414184570, -0.4805786133", \
-                        "0.0322753906, 0.0063598633, -0.0184814453, -0.0670776367, -0.1606811523, -0.3248291016, -0.4652709961");
-                }
-                related_pin : "CLK";
-                timing_type : "hold_rising";
             }
         }
         test_cell () {

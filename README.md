@@ -51,7 +51,12 @@ the datasheet.
 
 The flip-flop targets are the following. Every corner of sdfxtp_1 searches its setup, hold
 and pulse width on one committed grid, `tech/constraint_grid.toml`, which `make
-constraint-grid` makes from the rounds of added points at tt and eol_idle. `make flop`
+constraint-grid` makes from the rounds of added points at tt and eol_idle. It goes on from the
+rounds that the committed grid records, and `jeage constraint-grid --restart` starts again on
+the kit's grid. The release takes the constraints of tt and eol_idle from the last round's
+data, which it refuses when they were searched on another grid or netlist, so a release on a
+fresh machine first runs `jeage constraint-grid --restart`, which makes the committed grid
+again with its data. `make flop`
 builds sdfxtp_1 at tt with the CI subset of its constraints on that grid, and `make flop
 CONSTRAINTS=all` with every search. An aged corner of sdfxtp_1 starts each search from the tt
 value of the same subset, which must be built first. Each build checks every cell of every
