@@ -1059,10 +1059,23 @@ written as an index point. Where the larger SCE state changes between two
 neighbours along the data slew and the check between them misses while each
 state alone holds it, the data slew of the swap is found by bisection and
 written as an index point. The rounds stop when no point is added or after
-two rounds of added points, and the grid of the last round is written with
-its rounds. Its data are the constraints of tt and eol_idle, and a build of
-either corner refuses them when they were searched on another grid or
-netlist.
+a fixed count of rounds of added points, and the grid of the last round is
+written with its rounds. A later run goes on from the rounds that the
+committed grid records. Its data are the constraints of tt and eol_idle, and
+a build of either corner refuses them when they were searched on another grid
+or netlist.
+
+The committed grid holds one round of added points. On the kit's 3 by 3
+grids 354 of the 392 check rows of tt and eol_idle missed 2 ps, and the
+midpoints with the four kinks gave 5 by 5 setup and hold grids and an 8-point
+pulse index. On those, 828 of 1,372 check rows still miss, by the bend of
+the surfaces along both slews, and the misses ask for 50 more index points
+(``reports/sdfxtp_1.md`` section 2, ``make flop-report``). Every constraint
+table of tt and eol_idle therefore misses somewhere, the pulse-width tables
+at one or two points of their first interval, and each is left out of those
+corners and listed in ``signoff/pending`` with its worst figure, until
+further rounds add the points it needs. The next round, as ``make
+constraint-grid`` counts it before it runs, takes 3,364 check searches at tt.
 
 The table below gives the kit medians of sdfxtp_1 from ``make flop-report``.
 The delay and transition median is the per-cell check, and the constraint

@@ -133,3 +133,24 @@ def test_report_without_clock_to_output_entries_is_an_error(tmp_path):
         flop_report(Kit.load(), {"tt": {"cell": CELL, "off_grid": checked("tt", 0.0)}}, {}, [],
                     folder, tmp_path / "r.md",
                     "make x")
+
+
+def test_a_combined_corner_without_a_table_is_named(tmp_path):
+    kit = Kit.load()
+    counts = {"searches": 9, "check_searches": 16, "trials": 153}
+    checks = {"tt": {"cell": CELL, "counts": counts, "constraints": [],
+                     "off_grid": checked("tt", 0.004)},
+              "eol_worst": {"cell": CELL, "constraints": [],
+                            "off_grid": {"bound_ns": 0.002, "every": False, "rows": [],
+                                         "tables": []}}}
+    committed = {"grid": {}, "kinks": {}, "rounds": []}
+    text = flop_report(kit, checks, committed, [], reference(tmp_path), tmp_path / "report.md",
+                       "make x").read_text()
+    assert "eol_worst holds no constraint table to check" in text
+
+
+def test_a_corner_with_tables_and_no_check_rows_is_an_error(tmp_path):
+    checks = {"tt": {"cell": CELL, "constraints": [{"pin": "D"}],
+                     "off_grid": {"tables": [], "every": True}}}
+    with pytest.raises(FlowError, match="the constraint data of tt hold no off-grid check"):
+        flop_report(Kit.load(), checks, {}, [], reference(tmp_path), tmp_path / "r.md", "make x")

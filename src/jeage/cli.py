@@ -133,7 +133,7 @@ def stage_worst(kit, cell, corner_name):
     for row in dropped:
         print(f"{full_name(cell)} {corner_name}: {row['timing_type']} of {row['pin']} "
               f"{row['table']} is left out, as {', '.join(row['lacking'])} left it out")
-    if measured.get("constraints"):
+    if "constraints" in measured:
         measured = worst_constraint_check(cell, corner_name, corner["combines"], measured)
     problems = combined_left_out_problems(full_name(cell), corner_name, dropped,
                                           measured.get("constraints", []), read_pending())

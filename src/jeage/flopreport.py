@@ -60,7 +60,8 @@ def check_rows(checks):
     rows = []
     for corner, data in checks.items():
         check = data.get("off_grid")
-        if not isinstance(check, dict) or not check.get("tables"):
+        if not isinstance(check, dict) or not isinstance(check.get("tables"), list) or (
+                not check["tables"] and data.get("constraints")):
             raise FlowError(f"the constraint data of {corner} hold no off-grid check")
         for table in check["tables"]:
             worst = table["worst"]
@@ -161,6 +162,10 @@ def flop_report(kit, checks, committed, kink_points, reference_folder, output, c
     lines += ["", f"{len(missed)} of {len(found)} tables miss. The worst is "
               f"{worst['timing_type']} of {worst['pin']} {worst['table']} at {worst['corner']}, "
               f"{worst['worst_ps']:+.2f} ps.", ""]
+    empty = [corner for corner, data in checks.items() if not data["off_grid"]["tables"]]
+    if empty:
+        lines += [f"{', '.join(empty)} holds no constraint table to check, since the corners it "
+                  "combines left every table out.", ""]
 
     # Points of finding P2
     lines += ["## 5 Pulse width at the eol_idle kink", "",
