@@ -211,19 +211,30 @@ def test_configured_cell_missing_from_the_library_fails(tmp_path):
 FLOP_ROW = "flow:left_out:sky130_fd_sc_hd__sdfxtp_1/eol_idle/SCE/setup_rising/{table}"
 
 
-def test_a_left_out_table_that_stands_in_its_sample_fails():
+def flop_samples(folder):
+    """A samples folder whose eol_idle sdfxtp_1 holds SCE's setup rise table and not
+    its fall table, as the sample written at 13e97aa does."""
+    from jeage.kit import project_path
+
+    (folder / "eol_idle").mkdir()
+    case = project_path("tests", "cases", "sdfxtp_1_eol_idle_constraints.lib")
+    (folder / "eol_idle" / "sky130_fd_sc_hd__sdfxtp_1.lib").write_text(case.read_text())
+    return folder
+
+
+def test_a_left_out_table_that_stands_in_its_sample_fails(tmp_path):
     from jeage.gates import sample_problems
 
-    # The committed eol_idle sample holds SCE's setup rise table
-    problems = sample_problems([(FLOP_ROW.format(table="rise_constraint"), "misses")])
+    problems = sample_problems([(FLOP_ROW.format(table="rise_constraint"), "misses")],
+                               flop_samples(tmp_path))
     assert len(problems) == 1 and "holds setup_rising of SCE rise_constraint" in problems[0]
 
 
-def test_a_left_out_table_absent_from_its_sample_passes():
+def test_a_left_out_table_absent_from_its_sample_passes(tmp_path):
     from jeage.gates import sample_problems
 
-    # SCE's setup fall table is left out of the committed eol_idle sample
-    assert sample_problems([(FLOP_ROW.format(table="fall_constraint"), "misses")]) == []
+    rows = [(FLOP_ROW.format(table="fall_constraint"), "misses")]
+    assert sample_problems(rows, flop_samples(tmp_path)) == []
 
 
 def test_a_left_out_table_of_a_corner_without_a_sample_passes(tmp_path):
@@ -231,6 +242,13 @@ def test_a_left_out_table_of_a_corner_without_a_sample_passes(tmp_path):
 
     row = FLOP_ROW.format(table="rise_constraint")
     assert sample_problems([(row, "misses")], tmp_path) == []
+
+
+def test_the_committed_samples_hold_no_table_that_pending_leaves_out():
+    from jeage.gates import sample_problems
+    from jeage.pending import read_pending
+
+    assert sample_problems(read_pending()) == []
 
 
 def test_a_garbled_left_out_row_is_an_error():

@@ -574,7 +574,9 @@ def test_a_missing_or_garbled_constraint_table_fails(tmp_path):
 # The whole check of a written eol_worst library of a flip-flop
 # ---------------------------------------------------------------------------
 
-SAMPLE = project_path("liberty", "eol_idle", "sky130_fd_sc_hd__sdfxtp_1.lib")
+# The eol_idle sample of sdfxtp_1 as written at 13e97aa, which still held its
+# constraint tables; the committed sample leaves them out after their check
+SAMPLE = project_path("tests", "cases", "sdfxtp_1_eol_idle_constraints.lib")
 
 
 def raised(folder, name, after, by=0.001):
