@@ -1078,9 +1078,11 @@ further rounds add the points it needs. The next round, as ``make
 constraint-grid`` counts it before it runs, takes 3,364 check searches at tt.
 
 The table below gives the kit medians of sdfxtp_1 from ``make flop-report``.
-The delay and transition median is the per-cell check, and the constraint
-median is reported beside it and not gated, since the specification bounds
-the constraints against direct runs.
+The delay and transition median is the per-cell check. The library holds no
+constraint table now, so signoff's reference check compares none, and the
+report compares each searched table with the kit's at the kit's grid points
+instead, which is not gated, since the specification bounds the constraints
+against direct runs.
 
 .. list-table::
    :header-rows: 1
@@ -1097,8 +1099,6 @@ the constraints against direct runs.
      - 14.47
    * - fall_transition
      - 3.86
-   * - setup, hold and pulse width entries
-     - 12.88
 
 CI builds the fixed subset of ``CI_SUBSET`` in ``src/jeage/constraints.py``
 on the committed grid, with no rounds: the D hold_rising and SCE setup_rising
@@ -1161,12 +1161,12 @@ three eol netlists lie within the tolerance of every CLK to Q table, and
 eol_uniform is closest, at 0.24 of the tolerance, so it is written as the
 eol_worst netlist.
 
-In the release run signoff passes every item of sdfxtp_1 at every corner:
-liberty 3 of 3, logic 1 of 1 and arcs 35 of 35 at tt, eol_uniform,
-eol_skewed, age_1s and age_1e8s, and arcs 34 of 34 at eol_idle and
-eol_worst, which lack the left-out table, and at age_1e4s, where signoff
-draws one leakage state fewer. ``signoff run signoff/sdfxtp_1.toml
---release`` ends SIGNOFF PASS on the tt Liberty.
+In the release run at 13e97aa signoff passed every item of sdfxtp_1 at every
+corner, then with its constraint tables. The release on the committed grid
+rebuilt sdfxtp_1 at every corner and not the other cells, so ``signoff run
+signoff/jeage.toml --release`` was not run on it. On the CI tt Liberty, which
+holds no constraint table now, ``signoff run signoff/sdfxtp_1.toml`` ends
+SIGNOFF PASS, with arcs 21 of 21.
 
 The ageing of sdfxtp_1 is given below as the ratio k of aged to fresh values
 by least squares, with the mean change of each constraint kind over every

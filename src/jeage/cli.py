@@ -150,7 +150,7 @@ def worst_constraint_check(cell, corner_name, combines, measured):
         name: read_constraints(constraint_path(name, cell))["off_grid"]["rows"]
         for name in combines})
     data = {"cell": full_name(cell), "corner": corner_name,
-            "constraints": measured["constraints"],
+            "constraints": measured["constraints"], "searches": [],
             "off_grid": {"bound_ns": CHECK_BOUND_NS, "every": False, "rows": rows,
                          "tables": table_checks(rows), "misses": sum(r["misses"] for r in rows),
                          "combines": list(combines)}}
@@ -260,9 +260,12 @@ def stage_flop_report(kit, workers):
         if not path.is_file():
             raise FlowError(f"{path} not found; build the release first (make release)")
         checks[name] = read_constraints(path)
+    # The searched table, which the written library may leave out after its check
     corner = load_corner(kit, "eol_idle")
-    measured = read_measurement(measure_path("eol_idle", FLOP_CELL))
-    entry = next(e for e in measured["constraints"] if e["timing_type"] == PULSE_TYPE)
+    entries = [e for e in checks["eol_idle"]["constraints"] if e["timing_type"] == PULSE_TYPE]
+    if len(entries) != 1:
+        raise FlowError(f"the eol_idle constraint data hold {len(entries)} pulse-width groups")
+    entry = entries[0]
     points = []
     for table, slew in KINK_POINTS:
         direct = pulse_direct(kit, corner, netlist_path("eol_idle", FLOP_CELL), table, slew,

@@ -170,7 +170,8 @@ def flop_report(kit, checks, committed, kink_points, reference_folder, output, c
     # Points of finding P2
     lines += ["## 5 Pulse width at the eol_idle kink", "",
               "Finding P2 of the design review read the eol_idle pulse-width tables across "
-              "their kink. The table below gives the built table and a direct search at the "
+              "their kink. The table below gives the searched table on the committed grid, "
+              "which the library leaves out where its check misses, and a direct search at the "
               "same clock slews.", "",
               "| table | clock slew ns | table ns | direct ns | error ps |", "|---|---|---|---|---|"]
     for point in kink_points:
