@@ -15,7 +15,7 @@ from .characterise import MAX_STEP_PS, cell_ports, kit_index, side_sources
 from .errors import FlowError, SimulationError
 from .files import read_record, write_json
 from .grid import interpolate, interval
-from .kit import Kit, full_name, load_corner, project_path, short_name
+from .kit import full_name, short_name
 from .kitlib import attribute, describe_cell, read_cell, vector
 from .logic import Function, describe_state, side_states
 from .spice import Job, cached_results, file_digest, render, run_jobs, store_results, usage
