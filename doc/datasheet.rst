@@ -1141,7 +1141,8 @@ figure. The decks leave the corner out of their title, so eol_skewed, whose
 netlist equals that of eol_uniform since the skewed workload sets no pin of
 sdfxtp_1, reads eol_uniform's results. Every build prints its count of grid
 and check searches before it runs, and each corner's constraint data hold
-the wall and CPU time of its searches. ``reports/sdfxtp_1.md`` (``make
+the wall and CPU time of the run that wrote them, near zero after a replay
+from the cache. ``reports/sdfxtp_1.md`` (``make
 flop-report``, after ``make release``) gives per corner and table the count
 of check points, the misses and the worst error, and the pulse widths at the
 clock slews where finding P2 of the design review read the eol_idle tables

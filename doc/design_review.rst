@@ -804,5 +804,7 @@ left to the issue that builds them.
        value, check searches are warm-started, the trial frame is
        shortened, and the counts of grid and check searches are computed
        by code and printed before every build.
-     - ``jeage build`` prints the plan of every corner; the measured CPU
-       time of each corner stands in its constraint data.
+     - ``jeage build`` prints the plan of every corner. Each corner's
+       constraint data hold the wall and CPU time of the run that wrote
+       them, which a replay from the cache brings near zero, so the release's
+       time per corner is not yet measured apart.
