@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import concurrent.futures
 import json
 import os
 import sys
@@ -44,7 +43,7 @@ from .netlist import read_subckt
 from .pending import left_out, read_pending
 from .repairs import run_repairs
 from .shiftreport import idvg_report, shift_report
-from .spice import file_digest, limit_processes, usage
+from .spice import file_digest, limit_processes, side_by_side, usage
 from .study import (build_study, extraction_report, histogram_report, index_point_report,
                     cell_median_report, load_index_errors, side_state_report, side_state_study,
                     written_tables)
@@ -143,6 +142,17 @@ def stage_worst(kit, cell, corner_name):
     print(f"combined {path}")
 
 
+def print_checks(prefix, tables):
+    """One line a table of an off-grid check: its points, misses and worst error."""
+    for row in tables:
+        worst = row["worst"]
+        print(f"{prefix}off-grid {row['timing_type']} {row['pin']} {row['table']}: "
+              f"{row['points']} points, {row['misses']} miss, worst "
+              f"{worst['error_ns'] * 1e3:+.2f} ps at "
+              f"{', '.join(f'{value:g}' for value in worst['point'])} ns against "
+              f"{worst['direct_state']}")
+
+
 def worst_constraint_check(cell, corner_name, combines, measured):
     """The combined constraint tables at every cell centre against the largest of the
     combined corners' direct searches there; a table that misses is left out."""
@@ -155,11 +165,7 @@ def worst_constraint_check(cell, corner_name, combines, measured):
                          "tables": table_checks(rows), "misses": sum(r["misses"] for r in rows),
                          "combines": list(combines)}}
     write_constraints(data, constraint_path(corner_name, cell))
-    for row in data["off_grid"]["tables"]:
-        worst = row["worst"]
-        print(f"{full_name(cell)} {corner_name} off-grid {row['timing_type']} {row['pin']} "
-              f"{row['table']}: {row['points']} centres, {row['misses']} miss, worst "
-              f"{worst['error_ns'] * 1e3:+.2f} ps against {worst['direct_state']}")
+    print_checks(f"{full_name(cell)} {corner_name} ", data["off_grid"]["tables"])
     return {**measured, "constraints": written_constraints(data, read_pending()),
             "off_grid": data["off_grid"]["tables"]}
 
@@ -230,11 +236,7 @@ def stage_flop(kit, cell, corner, netlist, mode, workers, subset=None):
     data["kinks"] = confirm_kinks(kit, data, committed, corner, netlist, workers, BUILD)
     path = write_constraints(data, constraint_path(corner["name"], cell, subset))
     print(f"constraints {path}")
-    for row in data["off_grid"]["tables"]:
-        worst = row["worst"]
-        print(f"off-grid {row['timing_type']} {row['pin']} {row['table']}: {row['points']} "
-              f"points, {row['misses']} miss, worst {worst['error_ns'] * 1e3:+.2f} ps at "
-              f"{', '.join(f'{value:g}' for value in worst['point'])} ns")
+    print_checks("", data["off_grid"]["tables"])
     for kink in data["kinks"]:
         print(f"kink of {kink['table']}: searched {kink['slew']:.6f} ns, grid "
               f"{kink['grid_slew']:.6f} ns")
@@ -429,15 +431,6 @@ def stage_z_capacitance(workers):
     if missed:
         raise FlowError(f"the {' and '.join(missed)} junction by hand misses the simulated part "
                         f"by more than {100 * HAND_AGREEMENT:.0f} %")
-
-
-def side_by_side(task, items, at_once=None):
-    """TASK on every item, AT_ONCE of them together; any failure is raised after
-    all have ended."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=at_once or len(items)) as pool:
-        futures = [pool.submit(task, item) for item in items]
-        concurrent.futures.wait(futures)
-    return [future.result() for future in futures]
 
 
 def build_cell(kit, cell, corner, mode, workers, subset=None):

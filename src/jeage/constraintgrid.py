@@ -2,7 +2,6 @@
 # constraintgrid.py  One constraint grid of sdfxtp_1 for every corner
 # ---------------------------------------------------------------------------
 
-import concurrent.futures
 import math
 from collections import defaultdict
 from dataclasses import replace
@@ -14,6 +13,7 @@ from .constraints import (CELL, CHECK_SPAN_NS, CHECK_STEPS, CLOCK, PULSE, PULSE_
 from .errors import FlowError
 from .files import read_toml
 from .kit import full_name, project_path
+from .spice import side_by_side
 
 GRID_PATH = project_path("tech", "constraint_grid.toml")
 COMMAND   = "make constraint-grid"
@@ -327,7 +327,7 @@ def refine_grid(kit, netlists, corners, workers, build, start=None, log=print):
             if number == 0:
                 tasks += [(name, "kink", task) for task in pulse_kinks(searches, found, run)]
             tasks += [(name, "swap", task) for task in state_swaps(searches, found, run)]
-        for (name, kind, _), result in zip(tasks, together([task for *_, task in tasks])):
+        for (name, kind, _), result in zip(tasks, side_by_side(lambda task: task(), [task for *_, task in tasks])):
             if kind == "kink":
                 kinks.setdefault(result["table"], {})[name] = result["slew"]
                 added[(CLOCK, PULSE)][0].add(result["slew"])
@@ -350,17 +350,6 @@ def refine_grid(kit, netlists, corners, workers, build, start=None, log=print):
             break
         grid = union(grid, added)
     return {"grid": grid, "kinks": kinks, "swaps": swaps, "rounds": rounds, "data": data}
-
-
-def together(tasks):
-    """Every task at once, each a chain of dependent runs; failures are raised after
-    all have ended."""
-    if not tasks:
-        return []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(tasks)) as pool:
-        futures = [pool.submit(task) for task in tasks]
-        concurrent.futures.wait(futures)
-    return [future.result() for future in futures]
 
 
 def searcher(function, netlist, corner, load, workers, build):
@@ -431,7 +420,7 @@ def confirm_kinks(kit, data, committed, corner, netlist, workers, build):
                      kink_search(variants, interval, run))
         tables.append((table, slew))
     found = []
-    for (table, slew), result in zip(tables, together(tasks)):
+    for (table, slew), result in zip(tables, side_by_side(lambda task: task(), tasks)):
         if abs(result["slew"] - slew) > 2 * KINK_RESOLUTION_NS:
             raise FlowError(f"the kink of {table} at {corner['name']} lies at "
                             f"{result['slew']:.6f} ns, the committed grid's at {slew:.6f} ns; "

@@ -235,6 +235,17 @@ def usage():
     return time.monotonic(), children.ru_utime + children.ru_stime
 
 
+def side_by_side(task, items, at_once=None):
+    """TASK on every item, AT_ONCE of them together; any failure is raised after
+    all have ended."""
+    if not items:
+        return []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=at_once or len(items)) as pool:
+        futures = [pool.submit(task, item) for item in items]
+        concurrent.futures.wait(futures)
+    return [future.result() for future in futures]
+
+
 def run_jobs(jobs, workers=None, build=None):
     """Run JOBS in a pool; any failure is raised after the pool drains."""
     workers = workers or os.cpu_count()
