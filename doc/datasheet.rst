@@ -498,13 +498,15 @@ first. The extraction gives Y 2.17 fF of wire capacitance, and junctions of
 1.053 um2 on the twelve NMOS drains and 0.540 um2 on the four PMOS drains,
 while the kit's schematic gives its devices no junction area at all.
 
-The tables of every cell hold the slowest side state at each grid point, as
-Liberty's convention without ``when`` requires. On a221oi_1 the written rise
-tables lie 8.6 to 12.3 % above the kit at the median of each table and the
-fall tables 1.3 to 6.8 %, and one state of each pin holds every point of its
-table (``reports/side_states_a221oi_1.md``, run ``jeage side-states
-a221oi_1``). No state is picked for its agreement with the kit, because a
-default arc faster than some state of the cell is optimistic in STA.
+Since section 5 takes each point's transition from the state whose delay is
+written there, a transition table can be faster than the output edge of
+another state, as on mux2i_2 from A0 and A1 to Y at slow input slews. On
+a221oi_1 the written rise tables lie 8.6 to 12.3 % above the kit at the
+median of each table and the fall tables 1.3 to 6.8 %, and one state of each
+pin holds every point of its table (``reports/side_states_a221oi_1.md``, run
+``jeage side-states a221oi_1``). No state is picked for its agreement with
+the kit, because a default arc whose delay is faster than that of some state
+of the cell is optimistic in STA.
 
 7 Cells
 =======

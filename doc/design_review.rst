@@ -544,6 +544,11 @@ row names the run or test that shows it.
      - Fixed. Magic runs with relative paths and without address
        randomisation, and ``tests/test_extract.py`` extracts a cell twice
        in folders of different names and compares the text.
+   * - F8
+     - The datasheet read the tables as the slowest side state, yet
+       transitions follow the state of the written delay, so mux2i_2's A0
+       and A1 transitions can be faster than another state's edge.
+     - Decided. Datasheet section 6 says so.
 
 5 Review of the revised plan
 ============================

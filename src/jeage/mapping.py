@@ -25,9 +25,9 @@ DESIGNS = {
 
 YOSYS_TIMEOUT_S = 300
 
-# The default script of Yosys 0.69 maps with ABC's &nf, which crashes on a
-# library without a buffer cell, and none of the cells the project builds or
-# plans is a plain buffer. ABC's older mapper 'map' takes such a library.
+# The default script of Yosys 0.69 maps with ABC's &nf, which stops on a
+# library without a buffer cell, and the CI sample's tt library holds none.
+# ABC's older mapper 'map' takes such a library.
 # Yosys turns the commas of a '+' script into blanks.
 ABC_SCRIPT = "+strash;&get,-n;&fraig,-x;&put;scorr;dc2;dretime;strash;dch,-f;map"
 

@@ -25,8 +25,11 @@ The second runs the tests, which read what the first wrote.
     make test
 
 Among the tests, Yosys maps two small designs (a 4-bit ripple adder and four 2-to-1 muxes)
-with the merged tt and eol_idle libraries. Both designs map to library cells alone, and Yosys
-proves each equivalent to its source.
+with the merged tt and eol_idle libraries, through ABC's classic mapper:
+`abc -script +strash;&get,-n;&fraig,-x;&put;scorr;dc2;dretime;strash;dch,-f;map -liberty LIB`.
+Both designs map to library cells alone, and Yosys proves each equivalent to its source.
+Yosys's default `abc -liberty LIB` stops on a library that holds no buffer cell, such as the
+merged tt library of the CI sample.
 
 Both commands create the Python environment in `.venv` on first use, and every make target
 runs the tree's own `src` first on the path. `make merge CORNER=tt` joins the per-cell files of
